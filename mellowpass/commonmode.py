@@ -6,7 +6,7 @@
 import numpy as np
 
 from mellowpass import measure
-from mellowpass.loopgain import tian
+from mellowpass.loopgain import crossover, gain_at_db, tian
 from mellowpass.measure import MeasureError
 from mellowpass.spicedata import read_wrdata
 
@@ -19,6 +19,7 @@ FINAL_SPAN_S  = 20e-6
 SETTLE_BAND_V = 10e-3
 VOCM_MIN_V    = 0.85
 VOCM_MAX_V    = 0.95
+GAIN_AT_HZ    = 1e3
 
 CMFB_NODES = {
     "v1": ("v(xdut.v1p)", "v(xdut.v1n)"),
@@ -110,11 +111,13 @@ def settle_time(time, values, final, band):
 # ---- benches -----------------------------------------------------------------
 
 def cmfb(folder):
-    margins = {}
+    margins, gains, crossovers = {}, {}, {}
     for node, cells in LOOPS.items():
         frequency, loop_gain = probe_loop_gain(
             folder / f"cmfb_{node}_voltage.txt", folder / f"cmfb_{node}_current.txt", cells)
         margins[node] = margin(frequency, loop_gain)
+        gains[node] = gain_at_db(frequency, loop_gain, GAIN_AT_HZ)
+        crossovers[node] = crossover(frequency, loop_gain) / 1e3
 
     names = [name for pair in CMFB_NODES.values() for name in pair]
     data = read_wrdata(folder / "cmfb_tran.txt", names)
@@ -134,6 +137,12 @@ def cmfb(folder):
         "pm_deg":    [margins["v1"], margins["v2"]],
         "pm_v1_deg": margins["v1"],
         "pm_v2_deg": margins["v2"],
+        "gain_1k_db":         [gains["v1"], gains["v2"]],
+        "gain_1k_v1_db":      gains["v1"],
+        "gain_1k_v2_db":      gains["v2"],
+        "crossover_khz":      [crossovers["v1"], crossovers["v2"]],
+        "crossover_v1_khz":   crossovers["v1"],
+        "crossover_v2_khz":   crossovers["v2"],
         "vocm_v":    [levels["v1"], levels["v2"]],
         "vocm_v1_v": levels["v1"],
         "vocm_v2_v": levels["v2"],

@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from mellowpass import commonmode, measure
 from mellowpass.measure import MeasureError
@@ -98,6 +99,33 @@ def test_cmfb_figures(cmfb_folder):
     assert figures["pm_v2_deg"] == pytest.approx(v2_margin, abs=1e-6)
     assert figures["vocm_v"] == pytest.approx([0.897, 0.902], abs=1e-6)
     assert 30 < v1_margin < 80 and v2_margin > v1_margin
+
+
+def unity_frequency(gain, first, second):
+    return brentq(lambda f: abs(two_pole(f, gain, first, second)) - 1.0, 1e3, 1e9)
+
+
+def test_cmfb_gain_and_crossover(cmfb_folder):
+    figures = commonmode.cmfb(cmfb_folder)
+    v1_gain = 20 * math.log10(200.0 / math.sqrt(1 + (1e3 / 5e3) ** 2) / math.sqrt(1 + (1e3 / 5e6) ** 2))
+    v2_gain = 20 * math.log10(150.0 / math.sqrt(2) / math.sqrt(1 + (1e3 / 2e6) ** 2))
+
+    assert figures["gain_1k_db"] == pytest.approx([v1_gain, v2_gain], abs=0.01)
+    assert figures["gain_1k_v1_db"] > figures["gain_1k_v2_db"]
+    assert figures["crossover_khz"] == pytest.approx(
+        [unity_frequency(200.0, 5e3, 5e6) / 1e3, unity_frequency(150.0, 1e3, 2e6) / 1e3], rel=5e-3)
+    assert figures["crossover_v1_khz"] > figures["crossover_v2_khz"]
+
+
+def test_cmfb_gain_figures_follow_each_node(tmp_path):
+    # the nodes swapped, so a mix-up of v1 and v2 shows
+    write_probe(tmp_path, "v1", V1_CELLS, V2_LOOP)
+    write_probe(tmp_path, "v2", V2_CELLS, V1_LOOP)
+    write_levels(tmp_path)
+    figures = commonmode.cmfb(tmp_path)
+
+    assert figures["gain_1k_v1_db"] < figures["gain_1k_v2_db"]
+    assert figures["crossover_v1_khz"] < figures["crossover_v2_khz"]
 
 
 def test_cmfb_missing_file_raises(cmfb_folder):

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from mellowpass import commonmode, measure
-from mellowpass.loopgain import tian
+from mellowpass.loopgain import crossover, gain_at_db, tian
 from mellowpass.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "commonmode"
@@ -123,3 +123,58 @@ def test_ngspice_one_loop_of_three_never_reaches_0_db():
     assert loop_gain == pytest.approx(single / (1 + 2 * single), rel=1e-5)
     with pytest.raises(MeasureError, match="0 dB"):
         commonmode.margin(frequency, loop_gain)
+
+
+# ---- gain and crossover figures ------------------------------------------------
+
+def one_pole(frequency, dc_gain=1000.0, pole=1e3):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+def test_gain_and_crossover_of_one_pole_loop():
+    frequency = log_grid(1, 9, 50)
+    loop_gain = one_pole(frequency)
+
+    assert gain_at_db(frequency, loop_gain, 1e3) == pytest.approx(60 - 3.0103, abs=0.01)
+    assert crossover(frequency, loop_gain) == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=2e-3)
+
+
+def test_factor_of_two_moves_both_figures():
+    frequency = log_grid(1, 9, 50)
+    base = one_pole(frequency)
+    double = one_pole(frequency, dc_gain=2000.0)
+
+    assert gain_at_db(frequency, double, 1e3) - gain_at_db(frequency, base, 1e3) == pytest.approx(6.02, abs=0.01)
+    assert crossover(frequency, double) / crossover(frequency, base) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_crossover_takes_the_lowest_of_two_falls():
+    frequency = log_grid(2, 8, 200)
+    # one pole crossing near 100 kHz, and a resonance at 1 MHz with Q = 20
+    # that lifts the gain above 0 dB again and lets it fall a second time
+    base = one_pole(frequency, dc_gain=100.0, pole=1e3)
+    resonance = 1 / (1 + 1j * frequency / (1e6 * 20) - (frequency / 1e6) ** 2)
+    loop_gain = base * resonance
+
+    level = 20 * np.log10(abs(loop_gain))
+    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
+    assert falls.size == 2
+    assert crossover(frequency, loop_gain) == pytest.approx(1e5, rel=0.02)
+
+
+def test_figures_fail_on_missing_or_garbled_data():
+    frequency = log_grid(1, 9, 50)
+    loop_gain = one_pole(frequency)
+
+    with pytest.raises(MeasureError, match="0 dB"):
+        crossover(frequency, loop_gain * 1e-4)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        gain_at_db(frequency, loop_gain, 0.1)
+    garbled = loop_gain.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        gain_at_db(frequency, garbled, 1e3)
+    with pytest.raises(MeasureError):
+        crossover(frequency[:-1], loop_gain)
+    with pytest.raises(MeasureError):
+        crossover(frequency[::-1], loop_gain)

@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots clean
+.PHONY: setup build test unit signoff size plots clean headroom crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -34,6 +34,14 @@ size:
 
 clean:
 	rm -rf build
+
+# ---- runs outside CI ---------------------------------------------------------------
+# Their results are recorded in doc/crossings.rst.
+headroom:
+	signoff run offline/headroom.toml -v
+
+crossings: build
+	signoff run offline/crossings.toml -v
 
 plots:
 	signoff sim signoff/mellowpass.toml codes --corner tt --at vdd=1.8 --at temp=27

@@ -1,0 +1,34 @@
+mellowpass headroom bench
+* -----------------------------------------------------------------------------
+* headroom.sp
+* Saturation margin of every device of the four cells
+* -----------------------------------------------------------------------------
+.include ../cells/mellowpass.spice
+.include fixture.sp
+.param vdd=1.8
+
+VSP   SP VCMS 0
+VSN   SN VCMS 0
+
+.control
+set num_threads=1
+op
+
+* ---- vds - vdsat of every MOS ------------------------------------------------
+* Device probes need the schematic's instance names, so this bench runs with
+* the schematic of gm_cell only.
+foreach cell xg1 xg2 xg3 xg4
+foreach device xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xt1.msky130_fd_pr__nfet_01v8 xota.xt2.msky130_fd_pr__nfet_01v8 xota.xt3.msky130_fd_pr__nfet_01v8 xota.xt4.msky130_fd_pr__nfet_01v8 xota.xl1.msky130_fd_pr__pfet_01v8_lvt xota.xl2.msky130_fd_pr__pfet_01v8_lvt xota.xl3.msky130_fd_pr__pfet_01v8_lvt xota.xl4.msky130_fd_pr__pfet_01v8_lvt xcm.xa1.msky130_fd_pr__nfet_01v8_lvt xcm.xa2.msky130_fd_pr__nfet_01v8_lvt xcm.xb1.msky130_fd_pr__nfet_01v8_lvt xcm.xb2.msky130_fd_pr__nfet_01v8_lvt xcm.xta.msky130_fd_pr__nfet_01v8 xcm.xtb.msky130_fd_pr__nfet_01v8 xcm.xdc.msky130_fd_pr__pfet_01v8_lvt xcm.xdx.msky130_fd_pr__pfet_01v8_lvt xd.msky130_fd_pr__nfet_01v8
+set path = "m.xdut.xcore.{$cell}.{$device}"
+let margin_mv = 1000 * (abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
+echo "device $path"
+print margin_mv
+end
+end
+
+* ---- levels ------------------------------------------------------------------
+let vcmfb_v = v(xdut.lg1)
+let outcm_v = (v(outp) + v(outn)) / 2
+print vcmfb_v outcm_v
+.endc
+.end

@@ -23,10 +23,4 @@ XTB   SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.96 l=2.83 ad=1.15 as=1.15 pd=8.
 XDC   VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 XDX   X     X     VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 
-* ---- wire loads --------------------------------------------------------------
-CW1   SA    VSS 3f
-CW2   SB    VSS 3f
-CW3   X     VSS 3f
-CW4   VCMFB VSS 10f
-
 .ends cmfb

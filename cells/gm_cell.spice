@@ -15,8 +15,4 @@ XCM   OUTP OUTN VCM VCMFB IBIAS VDD VSS cmfb
 * unit of the tails, 2.5 uA from the bias block
 XD    IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.96 l=2.83 ad=1.15 as=1.15 pd=8.5 ps=8.5
 
-* ---- wire loads --------------------------------------------------------------
-CW1   IBIAS VSS 10f
-CW2   VLG   VSS 10f
-
 .ends gm_cell

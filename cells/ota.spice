@@ -30,11 +30,4 @@ XL2   OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 p
 XL3   OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 XL4   OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 
-* ---- wire loads --------------------------------------------------------------
-CW1   SP   VSS 10f
-CW2   SN   VSS 10f
-CW3   TAIL VSS 5f
-CW4   OUTP VSS 10f
-CW5   OUTN VSS 10f
-
 .ends ota

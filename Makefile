@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots clean
+.PHONY: setup build test unit signoff size plots clean layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -25,7 +25,13 @@ signoff: build
 	@cat signoff/pending
 	signoff run signoff/mellowpass.toml
 
-test: unit signoff
+# ---- layout ------------------------------------------------------------------------
+# The GDS is built, never committed.
+layout:
+	$(PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
+
+test: unit signoff layout
+	signoff run signoff/gm_cell.toml
 
 # ---- design flows ------------------------------------------------------------------
 # The 0.05 uS go budget cannot hold in this topology (see doc/failures.rst).

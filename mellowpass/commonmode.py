@@ -19,6 +19,7 @@ FINAL_SPAN_S  = 20e-6
 SETTLE_BAND_V = 10e-3
 VOCM_MIN_V    = 0.85
 VOCM_MAX_V    = 0.95
+CELL_GAIN_HZ  = 1e3
 
 CMFB_NODES = {
     "v1": ("v(xdut.v1p)", "v(xdut.v1n)"),
@@ -139,6 +140,38 @@ def cmfb(folder):
         "vocm_v2_v": levels["v2"],
     }
 
+
+
+def cell_cmfb(folder):
+    """One cell's CMFB loop, broken at VCMFB to VLG, on its share of C1."""
+    frequency, loop_gain = probe_loop_gain(
+        folder / "cell_cmfb_voltage.txt", folder / "cell_cmfb_current.txt", (1,))
+    phase_margin = margin(frequency, loop_gain)
+
+    # margin() has already refused a loop gain that never falls through 0 dB.
+    level_db = 20.0 * np.log10(np.abs(loop_gain))
+    first = np.flatnonzero((level_db[:-1] >= 0) & (level_db[1:] < 0))[0]
+    fraction = level_db[first] / (level_db[first] - level_db[first + 1])
+    unity = frequency[first] * (frequency[first + 1] / frequency[first]) ** fraction
+    if not frequency[0] <= CELL_GAIN_HZ <= frequency[-1]:
+        raise MeasureError(f"the AC runs do not reach {CELL_GAIN_HZ:.6g} Hz")
+    gain = float(np.interp(np.log10(CELL_GAIN_HZ), np.log10(frequency), level_db))
+
+    data = read_wrdata(folder / "cell_cmfb_tran.txt", ["v(outp)", "v(outn)"])
+    level = common_mode(data, ("v(outp)", "v(outn)"))
+    settled = settled_level(data["time"], level, "the outputs")
+    drift = level[0] - settled
+    if abs(drift) > SETTLED_V:
+        raise MeasureError(
+            f"output common mode moves {drift * 1e3:.3g} mV from the operating point "
+            f"to the end of the transient, so the AC runs saw an unsettled loop")
+
+    return {
+        "pm_deg":     phase_margin,
+        "gain_1k_db": gain,
+        "ugf_khz":    unity / 1e3,
+        "vocm_v":     settled,
+    }
 
 def startup(folder):
     names = [name for pair in STARTUP_NODES.values() for name in pair]

@@ -91,6 +91,7 @@ BENCHES = {
     "thd":      thd,
     "cmfb":     commonmode.cmfb,
     "startup":  commonmode.startup,
+    "cell_cmfb": commonmode.cell_cmfb,
 }
 
 

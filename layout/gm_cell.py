@@ -10,13 +10,18 @@ from pathlib import Path
 import gdstk
 
 # ---- device sizes (um) -------------------------------------------------------
-# The same sizes as cells/ota.spice and cells/cmfb.spice. Every island, row and
-# block below is placed from these, so a new size needs no other edit.
-PAIR  = {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.35, "fingers": 44}
-DEGEN = {"w": 1.41, "l": 104.59, "segments": 4}
-UNIT  = {"model": "nfet_01v8",     "w": 3.96, "l": 2.83}
-LOAD  = {"model": "pfet_01v8",     "w": 7.34, "l": 5.66}
-SENSE = {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0}
+# The sizes of cells/ota.spice and cells/cmfb.spice. Every island, row and
+# block below is placed from this table, so a new size needs no other edit.
+# The loads (XL1 to XL4) and the CMFB diodes (XDC, XDX) share "load", the tail
+# units, CMFB tails and bias diode share "unit".
+DEVICES = {
+    "pair":         {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.35, "fingers": 44},
+    "degeneration": {"model": "res_high_po",   "w": 1.41, "l": 104.59, "segments": 4},
+    "unit":         {"model": "nfet_01v8",     "w": 3.96, "l": 2.83},
+    "load":         {"model": "pfet_01v8",     "w": 7.34, "l": 5.66},
+    "sense":        {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0},
+}
+PAIR, DEGEN, UNIT, LOAD, SENSE = (DEVICES[name] for name in ("pair", "degeneration", "unit", "load", "sense"))
 
 # ---- GDS layers --------------------------------------------------------------
 NWELL, DIFF, TAP      = (64, 20), (65, 20), (65, 44)

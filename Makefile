@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots clean layout
+.PHONY: setup build test unit signoff size plots clean layout layout-figure
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -29,6 +29,9 @@ signoff: build
 # The GDS is built, never committed.
 layout:
 	$(PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
+
+layout-figure: layout
+	$(PYTHON) doc/gm_cell_layout.py
 
 test: unit signoff layout
 	signoff run signoff/gm_cell.toml

@@ -34,23 +34,23 @@ LVTN                  = (125, 44)
 LABEL                 = {MET1: (68, 5), MET3: (70, 5)}
 
 # ---- rules used (nm) ---------------------------------------------------------
-SD        = 290    # contacted source or drain
-CUT       = 170    # licon and mcon
-LICON_GAP = 170
-MCON_GAP  = 190
-ISLAND    = 540    # diffusion to diffusion
-STRIPE    = 260    # met1 over a contact column, wide enough for via1
-HEAD      = 235    # diffusion edge to the gate's poly contact
-BUS       = 300    # met2 line
-BUS_PITCH = 500
-GATE_BUS  = 900    # diffusion edge to the first gate line
-TRUNK     = 400    # met3 line
+SD          = 290   # contacted source or drain
+CUT         = 170   # licon and mcon
+LICON_GAP   = 170
+MCON_GAP    = 190
+ISLAND      = 540   # diffusion to diffusion
+STRIPE      = 260   # met1 over a contact column, wide enough for via1
+HEAD        = 235   # diffusion edge to the gate's poly contact
+BUS         = 300   # met2 line
+BUS_PITCH   = 500
+GATE_BUS    = 900   # diffusion edge to the first gate line
+TRUNK       = 400   # met3 line
 TRUNK_PITCH = 1000
-TAPW      = 290
-CLEAR     = 600    # ring to the nearest device or line
-ROW_GAP   = 300    # diffusion to the middle strap
-STRAP     = 500
-BLOCK_GAP = 1500
+TAPW        = 290
+CLEAR       = 600   # ring to the nearest device or line
+ROW_GAP     = 300   # diffusion to the middle strap
+STRAP       = 500
+BLOCK_GAP   = 1500
 
 
 def nm(um):
@@ -242,9 +242,7 @@ def degeneration(d, x0, y0, x1):
     if nm(DEGEN["w"]) != 1410 or segments % 2:
         raise SystemExit("the heads are drawn for w = 1.41 and an even count of segments")
     # A4 B4 B3 A3 A2 B2 B1 A1 for four segments, first segment at the top
-    order = []
-    for k in range(segments // 2):
-        order += ["A", "B", "B", "A"]
+    order = ["A", "B", "B", "A"] * (segments // 2)
     names = ["dummy"] + [f"{half}{segments - order[:i + 1].count(half) + 1}"
                          for i, half in enumerate(order)] + ["dummy"]
     pitch = 1890
@@ -412,11 +410,11 @@ def draw():
         d.box(MET3, column - TRUNK // 2, drops[0] - 200, column + TRUNK // 2, max(drops[-1], drops[0] + 400) + 200)
         if net in PORTS:
             d.labels.append((net, MET3, column, drops[-1]))
-    return d, width, top
+    return d
 
 
 def write(path):
-    d, width, height = draw()
+    d = draw()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("gm_cell")
     for layer, x0, y0, x1, y1 in d.shapes:
@@ -426,7 +424,8 @@ def write(path):
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
-    print(f"{path}: {width / 1000:.2f} x {height / 1000:.2f} um")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots clean headroom crossings
+.PHONY: setup build test unit signoff size plots clean layout layout-figure headroom crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -20,10 +20,19 @@ build:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/gm_cell.toml
 	signoff run signoff/mellowpass.toml
+
+# ---- layout ------------------------------------------------------------------------
+# The GDS is built, never committed.
+layout:
+	$(PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
+
+layout-figure: layout
+	$(PYTHON) doc/gm_cell_layout.py
 
 test: unit signoff
 

@@ -90,6 +90,18 @@ def settled_level(time, level, name):
     return mean
 
 
+def operating_level(time, level, name):
+    """Settled level of a transient that starts from the AC runs' operating
+    point, which must not have moved from it."""
+    settled = settled_level(time, level, name)
+    drift = level[0] - settled
+    if abs(drift) > SETTLED_V:
+        raise MeasureError(
+            f"common mode of {name} moves {drift * 1e3:.3g} mV from the operating "
+            f"point to the end of the transient, so the AC runs saw an unsettled loop")
+    return settled
+
+
 def settle_time(time, values, final, band):
     """Time from zero after which the record stays within band of final.
 
@@ -124,14 +136,7 @@ def cmfb(folder):
     time = data["time"]
     levels = {}
     for node, pair in CMFB_NODES.items():
-        level = common_mode(data, pair)
-        levels[node] = settled_level(time, level, node)
-        # The AC runs linearize at the operating point, the first transient point.
-        drift = level[0] - levels[node]
-        if abs(drift) > SETTLED_V:
-            raise MeasureError(
-                f"common mode of {node} moves {drift * 1e3:.3g} mV from the operating "
-                f"point to the end of the transient, so the AC runs saw an unsettled loop")
+        levels[node] = operating_level(time, common_mode(data, pair), node)
 
     return {
         "pm_deg":    [margins["v1"], margins["v2"]],
@@ -146,6 +151,21 @@ def cmfb(folder):
         "vocm_v":    [levels["v1"], levels["v2"]],
         "vocm_v1_v": levels["v1"],
         "vocm_v2_v": levels["v2"],
+    }
+
+
+
+def cell_cmfb(folder):
+    """One cell's CMFB loop, broken at VCMFB to VLG, on its share of C1."""
+    frequency, loop_gain = probe_loop_gain(
+        folder / "cell_cmfb_voltage.txt", folder / "cell_cmfb_current.txt", (1,))
+    data = read_wrdata(folder / "cell_cmfb_tran.txt", ["v(outp)", "v(outn)"])
+    level = common_mode(data, ("v(outp)", "v(outn)"))
+    return {
+        "pm_deg":     margin(frequency, loop_gain),
+        "gain_1k_db": gain_at_db(frequency, loop_gain, GAIN_AT_HZ),
+        "ugf_khz":    crossover(frequency, loop_gain) / 1e3,
+        "vocm_v":     operating_level(data["time"], level, "the outputs"),
     }
 
 

@@ -128,6 +128,46 @@ def test_cmfb_gain_figures_follow_each_node(tmp_path):
     assert figures["crossover_v1_khz"] < figures["crossover_v2_khz"]
 
 
+# ---- cell_cmfb bench -----------------------------------------------------------
+
+def write_cell(folder, loop_gain, start=None):
+    write_probe(folder, "v1", (1,), loop_gain)
+    for run in ("voltage", "current"):
+        (folder / f"cmfb_v1_{run}.txt").rename(folder / f"cell_cmfb_{run}.txt")
+    time = np.linspace(0.0, 300e-6, 3001)
+    level = np.full(time.size, 0.896)
+    if start is not None:
+        level[0] = start
+    write_wrdata(folder / "cell_cmfb_tran.txt", "time", time,
+                 {"v(outp)": level + 0.01, "v(outn)": level - 0.01})
+
+
+def test_cell_cmfb_figures(tmp_path):
+    write_cell(tmp_path, V2_LOOP)
+    figures = commonmode.cell_cmfb(tmp_path)
+
+    assert figures["pm_deg"] == pytest.approx(measure.phase_margin(FREQUENCY, V2_LOOP), abs=1e-6)
+    assert figures["gain_1k_db"] == pytest.approx(
+        20 * math.log10(150.0 / math.sqrt(2) / math.sqrt(1 + (1e3 / 2e6) ** 2)), abs=0.01)
+    assert figures["ugf_khz"] == pytest.approx(unity_frequency(150.0, 1e3, 2e6) / 1e3, rel=5e-3)
+    assert figures["vocm_v"] == pytest.approx(0.896, abs=1e-6)
+
+
+def test_cell_cmfb_fails_on_bad_records(tmp_path):
+    write_cell(tmp_path, V2_LOOP * 1e-3)
+    with pytest.raises(MeasureError, match="0 dB"):
+        commonmode.cell_cmfb(tmp_path)
+
+    write_cell(tmp_path, V2_LOOP, start=0.95)
+    with pytest.raises(MeasureError, match="operating point"):
+        commonmode.cell_cmfb(tmp_path)
+
+    write_cell(tmp_path, V2_LOOP)
+    (tmp_path / "cell_cmfb_tran.txt").unlink()
+    with pytest.raises(SpiceDataError, match="no such file"):
+        commonmode.cell_cmfb(tmp_path)
+
+
 def test_cmfb_missing_file_raises(cmfb_folder):
     (cmfb_folder / "cmfb_v2_current.txt").unlink()
     with pytest.raises(SpiceDataError, match="no such file"):

@@ -23,7 +23,10 @@ def half_fraction(factors):
 
 
 def latin_hypercube(count, factors, seed):
-    """Stratified interior points in [-1, 1], one per stratum in every factor."""
+    """Stratified interior points in [-1, 1], one per stratum in every factor.
+
+    seed is an integer or a sequence of integers, as numpy's default_rng takes.
+    """
     generator = np.random.default_rng(seed)
     points = np.empty((count, factors))
     for column in range(factors):
@@ -43,6 +46,15 @@ def coded_design(factors, runs, seed):
     if fill:
         parts.append(latin_hypercube(fill, factors, seed))
     return np.vstack(parts)
+
+
+def validation_design(factors, count, seed):
+    """Interior points for the out-of-sample errors.
+
+    They come from a second stream of the experiment's seed, so that they
+    differ from its Latin hypercube and still follow the seed.
+    """
+    return latin_hypercube(count, factors, [seed, 1])
 
 
 def decode(coded, centre, span=SPAN):

@@ -12,14 +12,16 @@ from flow import bench
 from flow.experiment import SPAN
 
 LVT = "nfet_01v8_lvt"
-PMOS = "pfet_01v8"
+LOAD = "pfet_01v8_lvt"
+LOAD_SLOW = "pfet_01v8_lvt_ss"
 NMOS = "nfet_01v8"
 
 # Model bin edges of the kit in um. Bins are chosen on the total width.
 WIDTH_EDGES = {LVT: (0.42, 1, 3, 5, 7, 1010),
-               PMOS: (0.42, 0.55, 1, 3, 5, 7, 1010),
+               LOAD: (0.42, 0.55, 1, 3, 5, 7, 1010),
                NMOS: (0.42, 0.55, 1, 3, 5, 7, 1010)}
 LENGTH_EDGES = (0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2)
+LOAD_LENGTH_EDGES = (0.35, 0.5, 1, 1.5, 2, 4, 8, 20.2)
 
 
 class DesignError(RuntimeError):
@@ -29,6 +31,7 @@ class DesignError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Targets:
     gm: float = 14e-6
+    gm_band: float = 0.01
     go: float = 0.05e-6
     hd3_dbc: float = -50.0
     peak: float = 0.15
@@ -36,17 +39,27 @@ class Targets:
     offset: float = 1.5e-3
     itail_budget: float = 8e-6
     tail_margin: float = 0.15
+    vcmfb_min: float = 0.55
 
     @property
     def g3_g1(self):
         return 4 * 10 ** (self.hd3_dbc / 20) / self.peak ** 2
+
+    @property
+    def vsg_max(self):
+        """Load VSG at ss, -20 C and 1.62 V that leaves VCMFB at its floor.
+
+        The floor keeps the CMFB's VCM-side sensing devices, whose drains are
+        VCMFB, about 50 mV out of triode there.
+        """
+        return bench.CONDITIONS["ss_high"]["vdd"] - self.vcmfb_min
 
 
 @dataclasses.dataclass(frozen=True)
 class Choices:
     pair_gm_id: float = 28.0
     pair_area: float = 100.0
-    load_gm_id: float = 8.0
+    load_steps: int = 2000
     tail_gm_id: float = 15.0
     tail_l: float = 2.83
     tail_count: int = 4
@@ -54,6 +67,10 @@ class Choices:
 
 
 # ---- model bins ------------------------------------------------------------
+
+def bin_of(value, edges):
+    return int(np.searchsorted(edges, value, side="right"))
+
 
 def box_in_bin(value, edges, span=SPAN):
     low, high = value * (1 - span), value * (1 + span)
@@ -150,6 +167,45 @@ def least_current(tables, length, targets, choices):
 
 # ---- whole cell ------------------------------------------------------------
 
+# ---- loads -----------------------------------------------------------------
+
+def load_row(tables, base, length, pair, targets, coefficients, reference, steps):
+    """Load unit of least offset at one length that keeps the pole and headroom.
+
+    The pole figure is the unit's gm / cgg against that of the reference unit,
+    since the VCMFB node carries only load and diode units at one current.
+    """
+    current = base.load_current
+    table_bin = bin_of(tables.width(LOAD), WIDTH_EDGES[LOAD])
+    low, high = tables.gm_id_range(LOAD, length)
+    best = None
+    tried = 0
+    for gm_id in np.linspace(low, high, steps)[1:-1]:
+        point = tables.at_gm_id(LOAD, length, gm_id)
+        width = current / point["id_w"]
+        if not box_in_bin(width, WIDTH_EDGES[LOAD]) or \
+                bin_of(width, WIDTH_EDGES[LOAD]) != table_bin:
+            continue
+        tried += 1
+        slow = tables.at_density(LOAD_SLOW, length, point["id_w"])
+        gm = gm_id * current
+        pole = gm / (point["cgg_w"] * width) / reference
+        candidate = dataclasses.replace(base, load_w=width, load_l=length, load_nf=1)
+        offset = bench.offset_sigma(candidate, targets.gm, gm, pair["res_half"], coefficients)
+        if slow["vgs"] > targets.vsg_max or pole < 1:
+            continue
+        row = {"length": length, "width": width, "gm_id": gm_id, "area": width * length,
+               "gds": point["gds_id"] * current, "vsg": point["vgs"],
+               "vsg_slow": slow["vgs"], "pole": pole, "offset": offset,
+               "design": candidate, "meets": offset["total"] <= targets.offset}
+        if best is None or offset["total"] < best["offset"]["total"]:
+            best = row
+    if best is None:
+        return {"length": length, "tried": tried, "design": None, "meets": False}
+    best["tried"] = tried
+    return best
+
+
 @dataclasses.dataclass
 class FirstOrder:
     design: bench.Design
@@ -160,9 +216,11 @@ class FirstOrder:
     tail: dict
     offset: dict
     table_gm_id: float
+    reference: float
 
 
-def design(tables, coefficients, targets=Targets(), choices=Choices()):
+def design(tables, coefficients, reference, targets=Targets(), choices=Choices()):
+    """First-order point. reference is gm / cgg of the reference load unit in rad/s."""
     pair_rows = []
     for length in tables.lengths(LVT):
         if not box_in_bin(length, LENGTH_EDGES):
@@ -185,34 +243,26 @@ def design(tables, coefficients, targets=Targets(), choices=Choices()):
     base = bench.Design(pair_w=pair_width, pair_l=pair["length"],
                         pair_nf=even_fingers(pair_width, choices.finger_max),
                         res_l=pair["res_l"], itail=itail,
-                        load_w=1.0, load_l=1.0, load_nf=2,
+                        load_w=1.0, load_l=1.0, load_nf=1,
                         tail_w=tail_width, tail_l=choices.tail_l,
                         tail_nf=max(1, math.ceil(tail_width / choices.finger_max)),
                         tail_count=choices.tail_count)
 
-    # Loads with the least gds inside the offset budget
-    load_rows = []
-    current = itail / 2
-    for length in tables.lengths(PMOS):
-        if not box_in_bin(length, LENGTH_EDGES):
-            continue
-        point = tables.at_gm_id(PMOS, length, choices.load_gm_id)
-        width = fit_in_bin(current / point["id_w"], WIDTH_EDGES[PMOS])
-        candidate = dataclasses.replace(base, load_w=width, load_l=length,
-                                        load_nf=even_fingers(width, choices.finger_max))
-        offset = bench.offset_sigma(candidate, targets.gm, choices.load_gm_id * current,
-                                    pair["res_half"], coefficients)
-        load_rows.append({"length": length, "width": width, "area": width * length,
-                          "gds": point["gds_id"] * current, "vsg": point["vgs"],
-                          "offset": offset, "design": candidate,
-                          "meets": offset["total"] <= targets.offset})
-    meeting = [row for row in load_rows if row["meets"]]
-    if not meeting:
-        raise DesignError("no load length meets the offset budget")
-    load = min(meeting, key=lambda row: row["gds"])
+    # Loads: least offset with the pole and headroom held, then least gds
+    load_rows = [load_row(tables, base, length, pair, targets, coefficients, reference,
+                          choices.load_steps)
+                 for length in tables.lengths(LOAD) if box_in_bin(length, LOAD_LENGTH_EDGES)]
+    feasible = [row for row in load_rows if row["design"] is not None]
+    if not feasible:
+        raise DesignError("no load length keeps both the VCMFB pole and the headroom")
+    meeting = [row for row in feasible if row["meets"]]
+    if meeting:
+        load = min(meeting, key=lambda row: row["gds"])
+    else:
+        load = min(feasible, key=lambda row: row["offset"]["total"])
 
     chosen = load["design"]
     table_gm_id = tables.at_current_density(LVT, chosen.pair_l,
                                             chosen.itail / 2 / chosen.pair_w)
     return FirstOrder(chosen, pair, pair_rows, load, load_rows, tail, load["offset"],
-                      table_gm_id)
+                      table_gm_id, reference)

@@ -52,6 +52,18 @@ class Fit:
     samples: int
 
 
+def relative_errors(monomial, x, y):
+    """Mean and largest abs(fit - y) / y over samples the fit may not have seen."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 2 or y.shape != (x.shape[0],) or len(y) == 0:
+        raise FitError(f"shapes {x.shape} and {y.shape} do not match")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(y <= 0):
+        raise FitError("non-finite or non-positive sample")
+    error = np.abs(monomial(x) - y) / y
+    return float(error.mean()), float(error.max())
+
+
 def fit_monomial(x, y):
     """Least squares of log y on log x, with relative errors on the samples."""
     x = np.asarray(x, dtype=float)
@@ -117,6 +129,24 @@ def box_range(monomial, lower, upper):
     return monomial.coefficient * np.exp(low), monomial.coefficient * np.exp(high)
 
 
+def _reach_with_others(constraints, a_ub, b_ub, bounds):
+    """Best value of each constraint's monomial while all the others hold."""
+    lines = []
+    for index, constraint in enumerate(constraints):
+        others = [row for row in range(len(b_ub)) if row != index]
+        result = linprog(a_ub[index], A_ub=a_ub[others] if others else None,
+                         b_ub=b_ub[others] if others else None, bounds=bounds,
+                         method="highs")
+        if result.status != 0:
+            continue
+        value = np.exp(float(np.asarray(constraint.monomial.exponents) @ result.x))
+        reach = constraint.monomial.coefficient * value
+        target = constraint.bound if constraint.target is None else constraint.target
+        lines.append(f"with the others held, {constraint.name} reaches at best {reach:.4g} "
+                     f"against {constraint.sense} {target:.4g} (bound {constraint.bound:.4g})")
+    return lines
+
+
 def solve(objective, constraints, lower, upper, centre=None, tolerance=0.0):
     """Minimise a monomial over monomial constraints inside a box.
 
@@ -151,6 +181,7 @@ def solve(objective, constraints, lower, upper, centre=None, tolerance=0.0):
                              f"cannot hold anywhere in the box (best {reach:.4g})")
         if not lines:
             lines.append("every constraint can hold alone, but not all together")
+        lines += _reach_with_others(constraints, a_ub, b_ub, bounds)
         raise InfeasibleError("geometric program is infeasible: " + "; ".join(lines))
     if first.status != 0:
         raise RuntimeError(f"linprog failed: status {first.status}, {first.message}")

@@ -11,18 +11,27 @@ import time
 
 import numpy as np
 
-from flow import bench, experiment, firstorder, monomial, report, spice, tables
+from flow import bench, cell, experiment, firstorder, monomial, report, spice, tables
 
 RUNS = 64
+VALIDATION_RUNS = 16
 SEED = 20110509
-FIGURES = ("gm", "go", "g3_g1", "noise", "offset")
+FIGURES = ("gm", "go", "g3_g1", "noise", "offset", "vsg_ss", "pole")
 GRID = 0.01
 CURRENT_GRID = 10e-9
+CELL = spice.ROOT / "cells" / "ota.spice"
 
 # Tail currents this close to the least one count as equal, so variables with
 # negligible fitted exponents stay at the centre. Keep it below the mean fit
 # errors listed in the report.
 TOLERANCE = 0.002
+
+# The cell as sized with pfet_01v8 loads. Its VCMFB pole with LVT loads of the
+# same size is the floor of the program, so the CMFB margin does not fall below
+# what those loads give.
+REFERENCE = bench.Design(pair_w=429.44, pair_l=0.35, pair_nf=44, res_l=104.59,
+                         itail=10.2e-6, load_w=7.34, load_l=5.66, load_nf=1,
+                         tail_w=3.96, tail_l=2.83, tail_nf=1, tail_count=4)
 
 
 # ---- experiment ------------------------------------------------------------
@@ -30,18 +39,31 @@ TOLERANCE = 0.002
 def _sample_job(design, name, coefficients):
     def job(folder):
         result = bench.simulate(design, folder, name)
+        slow = bench.simulate(design, folder, f"{name}_ss", corner="ss_high")
         result["offset"] = bench.offset_from_run(design, result, coefficients)["total"]
+        result["vsg_ss"] = slow["vsg"]
+        result["slow_margin"] = slow["saturation_margin"]
         result["vector"] = design.vector()
         return result
     return job
 
 
-def run_experiment(centre, runs, seed, workers, coefficients):
-    coded = experiment.coded_design(len(bench.VARIABLES), runs, seed)
-    points = experiment.decode(coded, centre.vector())
-    jobs = [_sample_job(centre.with_vector(point), f"sample{index:02d}", coefficients)
-            for index, point in enumerate(points)]
-    return coded, spice.run_pool(jobs, workers, "worker")
+def experiment_points(runs, seed, validation_runs=VALIDATION_RUNS):
+    """Coded experiment and coded out-of-sample points, both from the seed."""
+    factors = len(bench.VARIABLES)
+    return (experiment.coded_design(factors, runs, seed),
+            experiment.validation_design(factors, validation_runs, seed))
+
+
+def run_samples(centre, coded, checks, workers, coefficients):
+    """Simulate the experiment and the out-of-sample points in one pool."""
+    jobs = []
+    for prefix, points in (("sample", coded), ("check", checks)):
+        for index, point in enumerate(experiment.decode(points, centre.vector())):
+            jobs.append(_sample_job(centre.with_vector(point), f"{prefix}{index:02d}",
+                                    coefficients))
+    results = spice.run_pool(jobs, workers, "worker")
+    return results[:len(coded)], results[len(coded):]
 
 
 # ---- fits and program ------------------------------------------------------
@@ -53,28 +75,52 @@ def fit_figures(samples):
                   for figure in FIGURES}
 
 
-def program(fits, targets, go_max):
-    """Constraints of the program, each bound tightened by its fit's largest error.
+def validation_errors(fits, checks):
+    """Mean and largest relative error of each fit on the saturated check points."""
+    kept = [check for check in checks if check["saturated"]]
+    if not kept:
+        raise monomial.FitError("no out-of-sample point is saturated")
+    x = np.array([check["vector"] for check in kept])
+    return kept, {figure: monomial.relative_errors(fit.monomial, x,
+                                                   [check[figure] for check in kept])
+                  for figure, fit in fits.items()}
 
-    A fit that is no worse at the solution than on the samples then leaves the
-    re-simulated point on the right side of its target.
+
+def tightening(fits, out_of_sample):
+    """Error that tightens each bound: the larger of in-sample and out-of-sample."""
+    return {figure: max(fit.max_error, out_of_sample[figure][1])
+            for figure, fit in fits.items()}
+
+
+def program(fits, errors, targets, go_max, offset_max, pole_min):
+    """Constraints of the program, each bound tightened by its figure's error.
+
+    A fit that is no worse at the solution than on the samples and the check
+    points then leaves the re-simulated point on the right side of its target.
+    Gm is held within a narrow band above its target, because the filter's
+    capacitors are sized for it and a higher Gm would otherwise be spent on
+    a lower input-referred offset.
     """
     temperature = bench.CONDITIONS["tt"]["temp"] + 273.15
     noise_limit = math.sqrt(targets.excess * 4 * bench.BOLTZMANN * temperature)
-    noise_error = fits["noise"].max_error + 0.5 * fits["gm"].max_error
 
     def below(name, model, target, error):
         return monomial.Constraint(name, model, "<=", target * (1 - error), target)
 
+    def above(name, model, target, error):
+        return monomial.Constraint(name, model, ">=", target * (1 + error), target)
+
     return [
-        monomial.Constraint("Gm", fits["gm"].monomial, ">=",
-                            targets.gm * (1 + fits["gm"].max_error), targets.gm),
-        below("go", fits["go"].monomial, go_max, fits["go"].max_error),
-        below("abs(g3/g1)", fits["g3_g1"].monomial, targets.g3_g1, fits["g3_g1"].max_error),
+        above("Gm", fits["gm"].monomial, targets.gm, errors["gm"]),
+        below("Gm, upper", fits["gm"].monomial, targets.gm * (1 + targets.gm_band),
+              errors["gm"]),
+        below("go", fits["go"].monomial, go_max, errors["go"]),
+        below("abs(g3/g1)", fits["g3_g1"].monomial, targets.g3_g1, errors["g3_g1"]),
         below("noise * sqrt(Gm)", fits["noise"].monomial * fits["gm"].monomial ** 0.5,
-              noise_limit, noise_error),
-        below("offset sigma", fits["offset"].monomial, targets.offset,
-              fits["offset"].max_error),
+              noise_limit, errors["noise"] + 0.5 * errors["gm"]),
+        below("offset sigma", fits["offset"].monomial, offset_max, errors["offset"]),
+        below("load VSG at ss", fits["vsg_ss"].monomial, targets.vsg_max, errors["vsg_ss"]),
+        above("VCMFB pole", fits["pole"].monomial, pole_min, errors["pole"]),
     ]
 
 
@@ -112,11 +158,10 @@ def to_grid(design, lower, upper):
 def check_bins(design, centre):
     pairs = [(design.pair_w, centre.pair_w, firstorder.WIDTH_EDGES[firstorder.LVT]),
              (design.pair_l, centre.pair_l, firstorder.LENGTH_EDGES),
-             (design.load_w, centre.load_w, firstorder.WIDTH_EDGES[firstorder.PMOS]),
-             (design.load_l, centre.load_l, firstorder.LENGTH_EDGES)]
+             (design.load_w, centre.load_w, firstorder.WIDTH_EDGES[firstorder.LOAD]),
+             (design.load_l, centre.load_l, firstorder.LOAD_LENGTH_EDGES)]
     for value, reference, edges in pairs:
-        if np.searchsorted(edges, value, side="right") != \
-                np.searchsorted(edges, reference, side="right"):
+        if firstorder.bin_of(value, edges) != firstorder.bin_of(reference, edges):
             raise firstorder.DesignError(f"{value} left the model bin of {reference}")
 
 
@@ -130,12 +175,19 @@ def parse(argv):
     parser.add_argument("--runs", type=int, default=RUNS,
                         help=f"experiment size, at most {RUNS} (default {RUNS})")
     parser.add_argument("--seed", type=int, default=SEED,
-                        help="seed of the interior points of the experiment")
+                        help="seed of the interior and out-of-sample points")
     parser.add_argument("--go-max", type=float, default=firstorder.Targets.go * 1e6,
                         help="bound on the output conductance of one output in uS "
                              "(default: the 0.05 uS target)")
+    parser.add_argument("--offset-max", type=float,
+                        default=firstorder.Targets.offset * 1e3,
+                        help="bound on the input offset sigma of one cell in mV "
+                             "(default: the 1.5 mV target)")
     parser.add_argument("--report", default=str(spice.ROOT / "flow" / "size_report.md"),
                         help="report path")
+    parser.add_argument("--cell", default=str(CELL),
+                        help="path of the ota subcircuit that the flow writes and "
+                             "simulates (default cells/ota.spice)")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= 8:
         parser.error("--workers must be 1 to 8")
@@ -143,6 +195,8 @@ def parse(argv):
         parser.error(f"--runs must be 34 to {RUNS}")
     if not args.go_max > 0:
         parser.error("--go-max must be positive")
+    if not args.offset_max > 0:
+        parser.error("--offset-max must be positive")
     return args
 
 
@@ -151,6 +205,8 @@ def command_line(args):
     words = ["python3 -m flow.size"]
     if args.go_max != firstorder.Targets.go * 1e6:
         words.append(f"--go-max {args.go_max:g}")
+    if args.offset_max != firstorder.Targets.offset * 1e3:
+        words.append(f"--offset-max {args.offset_max:g}")
     if args.runs != RUNS:
         words.append(f"--runs {args.runs}")
     if args.seed != SEED:
@@ -158,31 +214,52 @@ def command_line(args):
     return " ".join(words)
 
 
+def _pair_jobs(design, name, **options):
+    return [lambda folder: bench.simulate(design, folder, name, **options),
+            lambda folder: bench.simulate(design, folder, f"{name}_ss", corner="ss_high",
+                                          **options)]
+
+
 def main(argv=None):
     args = parse(argv)
     start = time.monotonic()
     targets = firstorder.Targets()
     go_max = args.go_max * 1e-6
+    offset_max = args.offset_max * 1e-3
 
     table_set = tables.load_tables(args.workers)
     coefficients = spice.mismatch_coefficients()
-    first = firstorder.design(table_set, coefficients, targets)
+    reference, reference_slow = spice.run_pool(_pair_jobs(REFERENCE, "reference"),
+                                               args.workers, "worker")
+    reference["vsg_ss"] = reference_slow["vsg"]
+    reference["offset_parts"] = bench.offset_from_run(REFERENCE, reference, coefficients)
+    diode = reference["devices"]["xld"]
+    print(f"reference: VCMFB pole {reference['pole'] * 1e-6:.3f} MHz, load VSG at ss "
+          f"{reference['vsg_ss']:.3f} V, offset sigma "
+          f"{reference['offset_parts']['total'] * 1e3:.3f} mV")
+
+    first = firstorder.design(table_set, coefficients, diode["gm"] / diode["cgg"], targets)
     centre = first.design
     print(f"first-order point: pair {centre.pair_w:.2f}/{centre.pair_l:.2f} um, "
           f"table gm/ID {first.table_gm_id:.2f} /V, R half l {centre.res_l:.2f} um, "
-          f"Itail {centre.itail * 1e6:.3f} uA, load {centre.load_w:.2f}/{centre.load_l:.2f} um")
+          f"Itail {centre.itail * 1e6:.3f} uA, load unit {centre.load_w:.2f}/"
+          f"{centre.load_l:.2f} um at gm/ID {first.load['gm_id']:.2f} /V")
 
-    coded, samples = run_experiment(centre, args.runs, args.seed, args.workers,
-                                    coefficients)
+    coded, checks = experiment_points(args.runs, args.seed)
+    samples, validation = run_samples(centre, coded, checks, args.workers, coefficients)
     kept, fits = fit_figures(samples)
+    checked, out_of_sample = validation_errors(fits, validation)
+    errors = tightening(fits, out_of_sample)
     print(f"experiment: {len(samples)} runs, {len(samples) - len(kept)} discarded "
-          "for saturation")
+          f"for saturation; {len(checked)} of {len(validation)} check points kept")
     for figure, fit in fits.items():
-        print(f"fit {figure}: mean error {fit.mean_error:.2%}, max {fit.max_error:.2%}")
+        print(f"fit {figure}: mean error {fit.mean_error:.2%}, max {fit.max_error:.2%}, "
+              f"out of sample mean {out_of_sample[figure][0]:.2%}, "
+              f"max {out_of_sample[figure][1]:.2%}")
 
     lower = centre.vector() * (1 - experiment.SPAN)
     upper = centre.vector() * (1 + experiment.SPAN)
-    constraints = program(fits, targets, go_max)
+    constraints = program(fits, errors, targets, go_max, offset_max, reference["pole"])
     objective = monomial.Monomial.variable(bench.VARIABLES.index("itail"),
                                            len(bench.VARIABLES))
     try:
@@ -196,24 +273,29 @@ def main(argv=None):
 
     chosen = to_grid(centre.with_vector(solution.x), lower, upper)
     check_bins(chosen, centre)
-    jobs = [lambda folder: bench.simulate(chosen, folder, "chosen"),
-            lambda folder: bench.simulate(chosen, folder, "chosen_ss", corner="ss_high")]
-    typical, slow = spice.run_pool(jobs, args.workers, "worker")
+    cell.write(chosen, args.cell)
+    typical, slow = spice.run_pool(_pair_jobs(chosen, "chosen", cell_path=args.cell),
+                                   args.workers, "worker")
     typical["offset_parts"] = bench.offset_from_run(chosen, typical, coefficients)
     typical["offset"] = typical["offset_parts"]["total"]
+    typical["vsg_ss"] = slow["vsg"]
 
     centre_run = samples[int(np.flatnonzero(np.all(coded == 0, axis=1))[0])]
     text = report.render(
-        targets=targets, go_max=go_max, first=first, centre_run=centre_run,
-        coded=coded, samples=samples, kept=kept, fits=fits, constraints=constraints,
-        solution=solution, lower=lower, upper=upper, chosen=chosen,
-        typical=typical, slow=slow, seed=args.seed, tolerance=TOLERANCE,
-        command=command_line(args))
+        targets=targets, go_max=go_max, offset_max=offset_max,
+        coefficients=coefficients, first=first,
+        reference=reference, reference_slow=reference_slow, centre_run=centre_run,
+        coded=coded, samples=samples, kept=kept, validation=validation, checked=checked,
+        fits=fits, out_of_sample=out_of_sample, errors=errors, constraints=constraints,
+        solution=solution, lower=lower, upper=upper, chosen=chosen, typical=typical,
+        slow=slow, seed=args.seed, tolerance=TOLERANCE, command=command_line(args))
     with open(args.report, "w") as handle:
         handle.write(text)
     print(f"chosen point: Gm {typical['gm'] * 1e6:.3f} uS, go {typical['go'] * 1e6:.4f} uS, "
-          f"|g3/g1| {typical['g3_g1']:.4f} /V^2, noise {typical['noise'] * 1e9:.2f} nV/rtHz")
-    print(f"report written to {args.report} after {time.monotonic() - start:.0f} s")
+          f"|g3/g1| {typical['g3_g1']:.4f} /V^2, noise {typical['noise'] * 1e9:.2f} nV/rtHz, "
+          f"offset {typical['offset'] * 1e3:.3f} mV, VCMFB pole "
+          f"{typical['pole'] * 1e-6:.3f} MHz, load VSG at ss {typical['vsg_ss']:.3f} V")
+    print(f"{args.cell} and {args.report} written after {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -13,16 +13,23 @@ from flow import spice
 TABLE_WIDTH = 10.0
 RES_WIDTH = 1.41
 TEMPERATURE = 27.0
+LOAD_LENGTHS = (2.83, 4.5, 5.66, 7.0, 9.0, 11.31)
+KEYS = ("id", "gm", "gds", "gmbs", "vdsat", "cgg")
 
 # Bias of each table: drain-source and source-bulk voltage magnitudes that the
-# device sees in the transconductor at typical.
+# device sees in the transconductor. The load tables are 4 um wide, inside the
+# 3 to 5 um model bin of the load unit, because the kit's bins differ in
+# threshold. The slow load table stands for the diode, so its VDS is near VSG.
 DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": 1,
-                      "vds": 0.4, "vsb": 0.5, "lengths": (0.35, 0.71, 1.41, 2.83)},
-    "pfet_01v8":     {"model": "sky130_fd_pr__pfet_01v8", "polarity": -1,
-                      "vds": 0.9, "vsb": 0.0, "lengths": (1.41, 2.83, 5.66, 12.71)},
-    "nfet_01v8":     {"model": "sky130_fd_pr__nfet_01v8", "polarity": 1,
-                      "vds": 0.35, "vsb": 0.0, "lengths": (1.41, 2.83, 5.66)},
+    "nfet_01v8_lvt":    {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": 1,
+                         "vds": 0.4, "vsb": 0.5, "lengths": (0.35, 0.71, 1.41, 2.83)},
+    "pfet_01v8_lvt":    {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": -1,
+                         "vds": 0.9, "vsb": 0.0, "width": 4.0, "lengths": LOAD_LENGTHS},
+    "pfet_01v8_lvt_ss": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": -1,
+                         "vds": 1.0, "vsb": 0.0, "width": 4.0, "lengths": LOAD_LENGTHS,
+                         "corner": "ss_high", "temp": -20.0},
+    "nfet_01v8":        {"model": "sky130_fd_pr__nfet_01v8", "polarity": 1,
+                         "vds": 0.35, "vsb": 0.0, "lengths": (1.41, 2.83, 5.66)},
 }
 RES_LENGTHS = (20.0, 100.0, 200.0)
 VGS_STEP = 0.01
@@ -35,17 +42,27 @@ class TableError(RuntimeError):
 
 # ---- decks -----------------------------------------------------------------
 
+def _width(device):
+    return DEVICES[device].get("width", TABLE_WIDTH)
+
+
+def _conditions(device):
+    spec = DEVICES[device]
+    return spec.get("corner", "tt"), spec.get("temp", TEMPERATURE)
+
+
 def table_deck(device, length, name):
     spec = DEVICES[device]
     sign = spec["polarity"]
     model = spec["model"]
-    width = TABLE_WIDTH
+    width = _width(device)
+    corner, temperature = _conditions(device)
     inner = f"@m.xm.m{model}"
-    vectors = " ".join(f"{inner}[{key}]" for key in ("id", "gm", "gds", "gmbs", "vdsat"))
-    lines = [f"* gm/ID table of {model} at l = {length} um",
-             *spice.model_lines("tt"),
+    vectors = " ".join(f"{inner}[{key}]" for key in KEYS)
+    lines = [f"* gm/ID table of {model} at l = {length} um, {corner}",
+             *spice.model_lines(corner),
              ".option sparse",
-             f".temp {TEMPERATURE}",
+             f".temp {temperature}",
              f"VD d 0 {sign * spec['vds']}",
              "VG g 0 0",
              f"VB b 0 {-sign * spec['vsb']}",
@@ -83,12 +100,13 @@ def _table_job(device, length):
         name = f"table_{device}_{str(length).replace('.', 'p')}"
         spice.run_deck(table_deck(device, length, name), folder, name)
         rows = int(round(VGS_STOP / VGS_STEP)) + 1
-        vgs, columns = spice.read_columns(folder / f"{name}.txt", 5, rows)
-        ident, gm, gds, gmbs, vdsat = np.abs(columns).T
+        vgs, columns = spice.read_columns(folder / f"{name}.txt", len(KEYS), rows)
+        ident, gm, gds, gmbs, vdsat, cgg = np.abs(columns).T
+        width = _width(device)
         return {"device": device, "length": length, "vgs": np.abs(vgs).tolist(),
-                "id_w": (ident / TABLE_WIDTH).tolist(), "gm_id": (gm / ident).tolist(),
+                "id_w": (ident / width).tolist(), "gm_id": (gm / ident).tolist(),
                 "gds_id": (gds / ident).tolist(), "gmb_gm": (gmbs / gm).tolist(),
-                "vdsat": vdsat.tolist()}
+                "vdsat": vdsat.tolist(), "cgg_w": (cgg / width).tolist()}
     return job
 
 
@@ -106,8 +124,9 @@ def _resistor_job(folder):
 
 def _settings():
     return {"devices": DEVICES, "width": TABLE_WIDTH, "res_width": RES_WIDTH,
-            "res_lengths": RES_LENGTHS, "temperature": TEMPERATURE,
-            "step": VGS_STEP, "stop": VGS_STOP, "models": spice.model_lines("tt")}
+            "res_lengths": RES_LENGTHS, "temperature": TEMPERATURE, "keys": KEYS,
+            "step": VGS_STEP, "stop": VGS_STOP,
+            "models": {corner: spice.model_lines(corner) for corner in ("tt", "ss_high")}}
 
 
 def load_tables(workers):
@@ -138,6 +157,9 @@ class Tables:
                        for curve in stored["curves"]}
         self.resistor = stored["resistor"]
 
+    def width(self, device):
+        return _width(device)
+
     def lengths(self, device):
         return sorted(length for name, length in self.curves if name == device)
 
@@ -165,7 +187,7 @@ class Tables:
             raise TableError(f"{curve['device']} at l = {curve['length']}: no usable branch")
         order = slice(end, start - 1 if start > 0 else None, -1)
         return {key: np.array(curve[key])[order]
-                for key in ("vgs", "id_w", "gm_id", "gds_id", "gmb_gm", "vdsat")}
+                for key in ("vgs", "id_w", "gm_id", "gds_id", "gmb_gm", "vdsat", "cgg_w")}
 
     def at_gm_id(self, device, length, gm_id):
         branch = self._branch(self._curve(device, length))
@@ -174,18 +196,26 @@ class Tables:
             raise TableError(f"{device} at l = {length} reaches gm/ID "
                              f"{ratios[0]:.2f} to {ratios[-1]:.2f}, not {gm_id}")
         point = {"gm_id": gm_id}
-        for key in ("vgs", "gds_id", "gmb_gm", "vdsat"):
+        for key in ("vgs", "gds_id", "gmb_gm", "vdsat", "cgg_w"):
             point[key] = float(np.interp(gm_id, ratios, branch[key]))
         point["id_w"] = float(np.exp(np.interp(gm_id, ratios, np.log(branch["id_w"]))))
         return point
 
-    def at_current_density(self, device, length, id_w):
+    def at_density(self, device, length, id_w):
         branch = self._branch(self._curve(device, length))
         logs = np.log(branch["id_w"])[::-1]
         if not logs[0] <= np.log(id_w) <= logs[-1]:
             raise TableError(f"{device} at l = {length}: current density {id_w:.3g} A/um "
                              "is outside the table")
-        return float(np.interp(np.log(id_w), logs, branch["gm_id"][::-1]))
+        return {key: float(np.interp(np.log(id_w), logs, branch[key][::-1]))
+                for key in ("vgs", "gm_id", "gds_id", "gmb_gm", "vdsat", "cgg_w")}
+
+    def at_current_density(self, device, length, id_w):
+        return self.at_density(device, length, id_w)["gm_id"]
+
+    def gm_id_range(self, device, length):
+        ratios = self._branch(self._curve(device, length))["gm_id"]
+        return float(ratios[0]), float(ratios[-1])
 
     def id_curve(self, device, length):
         """Gate voltage against current density over the whole sweep."""

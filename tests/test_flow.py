@@ -4,11 +4,13 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from flow import bench, experiment, firstorder, monomial, size, spice
+from flow import bench, cell, experiment, firstorder, monomial, report, size, spice, tables
 
 SEED = 7
 CENTRE = np.array([300.0, 0.35, 100.0, 10e-6, 15.0, 5.66])
@@ -216,11 +218,438 @@ def test_output_parsing_fails_loudly(tmp_path):
 
 def test_offset_estimate():
     design = bench.Design(pair_w=400, pair_l=0.35, pair_nf=40, res_l=100, itail=10e-6,
-                          load_w=15, load_l=5.66, load_nf=2, tail_w=4, tail_l=2.83,
+                          load_w=7.5, load_l=5.66, load_nf=1, tail_w=4, tail_l=2.83,
                           tail_nf=1, tail_count=4)
-    coefficients = {"nfet_01v8_lvt": 5e-3, "pfet_01v8": 6e-3, "res_high_po": 0.02}
-    parts = bench.offset_sigma(design, 14e-6, 40e-6, 25e3, coefficients)
+    coefficients = {"nfet_01v8_lvt": 5e-3, "pfet_01v8_lvt": 6e-3, "res_high_po": 0.02}
+    parts = bench.offset_sigma(design, 14e-6, 20e-6, 25e3, coefficients)
     assert parts["pair"] == pytest.approx(math.sqrt(2) * 5e-3 / math.sqrt(140))
     assert parts["load"] == pytest.approx(40 / 28 * math.sqrt(2) * 6e-3 / math.sqrt(84.9))
     assert parts["total"] == pytest.approx(math.sqrt(parts["pair"] ** 2 + parts["load"] ** 2
                                                      + parts["res"] ** 2))
+
+
+# ---- fake simulator ----------------------------------------------------------
+# Figures follow known monomials of the sizes with a small deterministic ripple,
+# so that the fits have errors to tighten by. Samples in one corner of the box
+# come back unsaturated with spoiled figures.
+
+FAKE_CENTRE = bench.Design(pair_w=429.38, pair_l=0.35, pair_nf=44, res_l=106.89,
+                           itail=9.909e-6, load_w=3.69, load_l=7.0, load_nf=1,
+                           tail_w=3.96, tail_l=2.83, tail_nf=1, tail_count=4)
+FAKE_COEFFICIENTS = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 7e-3,
+                     "nfet_01v8": 3.356e-3, "res_high_po": 0.0102}
+LAWS = {"gm": (14.2e-6, (0.008, 0.0, -0.79, 0.2, 0.0, 0.0)),
+        "go": (0.33e-6, (0.0, -0.3, -0.6, 0.3, 0.08, 0.2)),
+        "g3_g1": (0.55, (0.0, -0.03, -2.4, -2.4, 0.0, 0.0)),
+        "noise": (55e-9, (0.0, 0.0, 0.6, 0.0, 0.1, -0.15)),
+        "pole": (2.9e6, (0.0, 0.0, 0.0, 0.5, -0.5, -1.5)),
+        "vsg": (1.03, (0.0, 0.0, 0.0, 0.08, -0.07, 0.07)),
+        "load_gm": (13e-6, (0.0, 0.0, 0.0, 0.6, 0.3, -0.4))}
+
+
+def law(figure, design):
+    coefficient, exponents = LAWS[figure]
+    ratio = design.vector() / FAKE_CENTRE.vector()
+    ripple = math.exp(0.002 * math.sin(float(np.sum(ratio * (3, 5, 7, 11, 13, 17))) * 40))
+    return coefficient * float(np.prod(ratio ** np.asarray(exponents))) * ripple
+
+
+def fake_unsaturated(design):
+    ratio = design.vector() / FAKE_CENTRE.vector()
+    return ratio[1] < 0.97 and ratio[5] > 1.03
+
+
+def fake_result(design, corner="tt", spoiled=False):
+    scale = 2.5 if spoiled else 1.0
+    vdd = bench.CONDITIONS[corner]["vdd"]
+    vsg = law("vsg", design) * (1.0 if corner == "ss_high" else 0.89) * scale
+    res_half = 24.4e3 * design.res_l / FAKE_CENTRE.res_l
+    devices = {}
+    for path, _, role in bench.devices(design):
+        current = design.itail / 2 if role == "pair" else design.load_current
+        gm = law("load_gm", design) * scale if "load" in role else 28 * current
+        devices[path.split(".")[-1]] = {
+            "vds": 0.4, "vdsat": 0.1, "id": current, "gm": gm, "gds": 1e-8,
+            "cgg": gm / (2 * math.pi * 13e6), "margin": 0.3, "role": role}
+    if spoiled:
+        devices["xl1"]["margin"] = 0.02
+    result = {"corner": corner, "v_tail": 0.35, "v_source": 0.35 + design.itail / 2 * res_half,
+              "v_vcmfb": vdd - vsg, "v_vbn": 0.66, "vsg": vsg, "devices": devices,
+              "saturation_margin": min(entry["margin"] for entry in devices.values())}
+    result["saturated"] = result["saturation_margin"] >= bench.SATURATION_MARGIN
+    if corner != "tt":
+        return result
+    for figure in ("gm", "go", "g3_g1", "noise", "pole"):
+        result[figure] = law(figure, design) * scale
+    result.update(g1=result["gm"], g3=-8e-6, hd3_dbc=20 * math.log10(result["g3_g1"] * 0.15 ** 2 / 4),
+                  noise_1k=120e-9, noise_bound=bench.noise_bound(result["gm"]),
+                  excess=2.6)
+    return result
+
+
+class FakeSimulator:
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, design, folder, name, corner="tt", cell_path=None):
+        if cell_path is not None:
+            assert Path(cell_path).read_text() == cell.text(design)
+        self.calls.append({"name": name, "corner": corner, "vector": design.vector(),
+                           "cell_path": cell_path})
+        if name.startswith("reference"):
+            result = fake_result(design, corner)
+            if corner == "tt":
+                result["pole"] = 2.6e6
+            return result
+        return fake_result(design, corner, spoiled=fake_unsaturated(design))
+
+    def vectors(self, prefix):
+        found = {call["name"]: call["vector"] for call in self.calls
+                 if call["name"].startswith(prefix) and call["corner"] == "tt"}
+        return np.array([found[name] for name in sorted(found)])
+
+
+def fake_first_order():
+    pair = {"length": 0.35, "width": 429.38, "area": 300.6, "itail": 9.909e-6,
+            "two_over_gm": 14.4e3, "r_total": 49.8e3, "res_half": 24.9e3, "go_pair": 0.26e-6,
+            "g1": 14e-6, "g3_g1": 0.56, "v_tail": 0.34}
+    offset = {"pair": 0.6e-3, "load": 1.2e-3, "res": 0.3e-3, "total": 1.37e-3}
+    load = {"length": 7.0, "gm_id": 4.85, "width": 3.69, "vsg": 0.915, "vsg_slow": 1.03,
+            "pole": 1.01, "gds": 0.04e-6, "offset": offset, "meets": True,
+            "design": FAKE_CENTRE, "tried": 40}
+    empty = {"length": 9.0, "tried": 30, "design": None, "meets": False}
+    return firstorder.FirstOrder(FAKE_CENTRE, pair, [pair], load, [load, empty],
+                                 {"vdsat": 0.118, "unit_current": 2.48e-6}, offset, 28.0,
+                                 8.1e7)
+
+
+@pytest.fixture
+def fake_flow(tmp_path, monkeypatch):
+    """Runs size.main with the simulator, tables and first-order design faked."""
+    captured = {}
+    real_render = report.render
+
+    def render(**options):
+        captured.clear()
+        captured.update(options)
+        return real_render(**options)
+
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(tables, "load_tables", lambda workers: None)
+    monkeypatch.setattr(spice, "mismatch_coefficients", lambda: dict(FAKE_COEFFICIENTS))
+    monkeypatch.setattr(firstorder, "design", lambda *args, **options: fake_first_order())
+    monkeypatch.setattr(report, "render", render)
+
+    def run(*words):
+        simulator = FakeSimulator()
+        monkeypatch.setattr(bench, "simulate", simulator)
+        cell_path = tmp_path / "ota.spice"
+        report_path = tmp_path / "report.md"
+        status = size.main(["--workers", "2", "--go-max", "0.4", "--cell", str(cell_path),
+                            "--report", str(report_path), *words])
+        return status, simulator, dict(captured), cell_path, report_path
+    return run
+
+
+# ---- whole flow on the fake simulator ------------------------------------------
+
+def test_flow_follows_its_seed(fake_flow):
+    _, first, _, _, _ = fake_flow("--seed", "11")
+    _, again, _, _, _ = fake_flow("--seed", "11")
+    _, other, _, _, _ = fake_flow("--seed", "12")
+    faces = 2 ** (len(bench.VARIABLES) - 1) + 1
+    assert np.array_equal(first.vectors("sample"), again.vectors("sample"))
+    assert np.array_equal(first.vectors("check"), again.vectors("check"))
+    assert np.array_equal(first.vectors("sample")[:faces], other.vectors("sample")[:faces])
+    assert not np.any(np.all(np.isclose(first.vectors("sample")[faces:],
+                                        other.vectors("sample")[faces:]), axis=1))
+    assert not np.any(np.all(np.isclose(first.vectors("check"), other.vectors("check")),
+                             axis=1))
+
+
+def test_check_points_are_fresh_and_inside_the_box(fake_flow):
+    status, simulator, captured, _, _ = fake_flow("--seed", "11")
+    assert status == 0
+    samples = simulator.vectors("sample")
+    checks = simulator.vectors("check")
+    assert len(samples) == size.RUNS and len(checks) == size.VALIDATION_RUNS
+    for check in checks:
+        assert not np.any(np.all(np.isclose(samples, check, rtol=1e-9), axis=1))
+    assert np.all(checks > captured["lower"]) and np.all(checks < captured["upper"])
+
+
+def test_flow_discards_unsaturated_samples(fake_flow):
+    status, simulator, captured, _, report_path = fake_flow("--seed", "11")
+    assert status == 0
+    samples = captured["samples"]
+    spoiled = [sample for sample in samples if not sample["saturated"]]
+    assert 0 < len(spoiled) < len(samples) - 20
+    assert len(captured["kept"]) == len(samples) - len(spoiled)
+    assert all(sample["saturated"] for sample in captured["kept"])
+    assert len(captured["checked"]) == sum(check["saturated"]
+                                           for check in captured["validation"])
+
+    # A spoiled sample in the fit would pull these exponents far off.
+    for figure in ("gm", "go", "g3_g1", "noise", "pole"):
+        fit = captured["fits"][figure]
+        assert np.allclose(fit.monomial.exponents, LAWS[figure][1], atol=0.05), figure
+        assert fit.max_error < 0.01
+    assert f"{len(spoiled)} of {len(samples)} runs were discarded" in report_path.read_text()
+
+
+def test_flow_tightens_every_bound_by_its_error(fake_flow):
+    status, _, captured, _, _ = fake_flow("--seed", "11")
+    assert status == 0
+    fits, out_of_sample, errors = (captured["fits"], captured["out_of_sample"],
+                                   captured["errors"])
+    for figure, fit in fits.items():
+        assert errors[figure] == max(fit.max_error, out_of_sample[figure][1])
+        assert errors[figure] > 0
+    expected = {"Gm": errors["gm"], "Gm, upper": errors["gm"], "go": errors["go"],
+                "abs(g3/g1)": errors["g3_g1"],
+                "noise * sqrt(Gm)": errors["noise"] + 0.5 * errors["gm"],
+                "offset sigma": errors["offset"], "load VSG at ss": errors["vsg_ss"],
+                "VCMFB pole": errors["pole"]}
+    constraints = captured["constraints"]
+    assert sorted(constraint.name for constraint in constraints) == sorted(expected)
+    x = captured["solution"].x
+    for constraint in constraints:
+        sign = 1 if constraint.sense == ">=" else -1
+        assert constraint.bound == pytest.approx(
+            constraint.target * (1 + sign * expected[constraint.name]), rel=1e-12)
+        assert sign * (constraint.monomial(x) - constraint.bound) >= -1e-9 * constraint.bound
+
+
+def test_flow_writes_and_simulates_the_product_cell(fake_flow):
+    status, simulator, captured, cell_path, report_path = fake_flow("--seed", "11")
+    assert status == 0
+    chosen = captured["chosen"]
+    assert cell_path.read_text() == cell.text(chosen)
+    final = [call for call in simulator.calls if call["name"].startswith("chosen")]
+    assert {call["corner"] for call in final} == {"tt", "ss_high"}
+    assert all(call["cell_path"] == str(cell_path) for call in final)
+    assert all(call["cell_path"] is None for call in simulator.calls
+               if call["name"].startswith(("sample", "check")))
+    text = report_path.read_text()
+    for heading in ("## 3 Performance", "## 9 Monomial fits", "Out-of-sample max"):
+        assert heading in text
+
+
+def test_flow_fails_when_offset_cannot_hold(fake_flow, capsys):
+    status, _, _, cell_path, report_path = fake_flow("--seed", "11", "--offset-max", "0.5")
+    assert status == 1
+    assert "offset sigma" in capsys.readouterr().err
+    assert not cell_path.exists() and not report_path.exists()
+
+
+# ---- pieces of the flow ----------------------------------------------------------
+
+def fit_of(error):
+    return monomial.Fit(monomial.Monomial(1.0, (0.0,) * 6), error / 2, error, 60)
+
+
+def test_tightening_takes_the_larger_error():
+    fits = {"gm": fit_of(0.004), "go": fit_of(0.001)}
+    out_of_sample = {"gm": (0.001, 0.002), "go": (0.002, 0.006)}
+    errors = size.tightening(fits, out_of_sample)
+    assert errors == {"gm": 0.004, "go": 0.006}
+
+
+def test_program_bounds_are_tightened():
+    fits = {figure: fit_of(0.01 * (index + 1)) for index, figure in enumerate(size.FIGURES)}
+    errors = {figure: 0.02 * (index + 1) for index, figure in enumerate(size.FIGURES)}
+    targets = firstorder.Targets()
+    constraints = {constraint.name: constraint
+                   for constraint in size.program(fits, errors, targets, 0.4e-6, 1.9e-3, 2.7e6)}
+    assert constraints["Gm"].bound == pytest.approx(targets.gm * (1 + errors["gm"]))
+    assert constraints["Gm, upper"].bound == pytest.approx(
+        targets.gm * (1 + targets.gm_band) * (1 - errors["gm"]))
+    assert constraints["go"].bound == pytest.approx(0.4e-6 * (1 - errors["go"]))
+    assert constraints["offset sigma"].bound == pytest.approx(1.9e-3 * (1 - errors["offset"]))
+    assert constraints["offset sigma"].target == 1.9e-3
+    assert constraints["load VSG at ss"].bound == pytest.approx(
+        (1.62 - 0.55) * (1 - errors["vsg_ss"]))
+    assert constraints["VCMFB pole"].bound == pytest.approx(2.7e6 * (1 + errors["pole"]))
+    assert constraints["VCMFB pole"].sense == ">="
+
+
+def sample(vector, value, saturated):
+    return {"vector": np.asarray(vector, dtype=float), "saturated": saturated,
+            **{figure: value for figure in size.FIGURES}}
+
+
+def test_fit_figures_discards_unsaturated_samples():
+    x, y = synthetic(2e-5, (0.1, -0.2, -0.8, 0.3, 0.05, -0.4))
+    samples = [sample(row, value, True) for row, value in zip(x, y)]
+    samples[5] = sample(x[5], y[5] * 3, False)
+    samples[40] = sample(x[40], y[40] / 3, False)
+    kept, fits = size.fit_figures(samples)
+    assert len(kept) == 62
+    assert fits["gm"].max_error < 1e-9
+
+
+def test_validation_errors_use_saturated_points_only():
+    x, y = synthetic(2e-5, (0.1, -0.2, -0.8, 0.3, 0.05, -0.4), runs=40)
+    fit = monomial.fit_monomial(x, y)
+    fits = {figure: fit for figure in size.FIGURES}
+    checks = [sample(x[index], y[index] * 1.02, True) for index in range(3)]
+    checks.append(sample(x[3], y[3] * 5, False))
+    kept, errors = size.validation_errors(fits, checks)
+    assert len(kept) == 3
+    assert errors["gm"][0] == pytest.approx(0.02 / 1.02, rel=1e-6)
+    assert errors["gm"][1] == pytest.approx(0.02 / 1.02, rel=1e-6)
+    with pytest.raises(monomial.FitError):
+        size.validation_errors(fits, [checks[3]])
+
+
+def test_validation_points_follow_the_seed():
+    first = experiment.validation_design(6, 16, 3)
+    assert first.shape == (16, 6) and np.all(np.abs(first) < 1)
+    assert np.array_equal(first, experiment.validation_design(6, 16, 3))
+    assert not np.allclose(first, experiment.validation_design(6, 16, 4))
+    interior = experiment.coded_design(6, 64, 3)[33:]
+    assert not np.any(np.all(np.isclose(interior[:16], first), axis=1))
+
+
+def test_infeasible_program_names_the_best_reach():
+    lower, upper = CENTRE * 0.9, CENTRE * 1.1
+    objective = monomial.Monomial.variable(3, 6)
+    current = monomial.Monomial.variable(3, 6)
+    area = monomial.Monomial(1.0, (0, 0, 0, 0, 1, 1))
+    constraints = [monomial.Constraint("current", current, ">=", CENTRE[3]),
+                   monomial.Constraint("spread", current * area ** -1, "<=",
+                                       CENTRE[3] / (CENTRE[4] * CENTRE[5]) * 0.8)]
+    with pytest.raises(monomial.InfeasibleError, match="with the others held, spread"):
+        monomial.solve(objective, constraints, lower, upper)
+
+
+# ---- bench -----------------------------------------------------------------------
+
+def fake_run_deck(design, margins, decks):
+    """ngspice stand-in that prints the bench's figures and writes its files."""
+    def run_deck(text, folder, name):
+        decks.append(text)
+        _, names = bench._operating_point_lines(design)
+        values = {name: 1e-6 for name in names}
+        values.update(v_tail=0.35, v_source=0.47, v_vcmfb=0.9, v_vbn=0.66)
+        for path, _, _ in bench.devices(design):
+            key = bench._name(path)
+            values[f"{key}_vds"] = 0.5
+            values[f"{key}_vdsat"] = 0.5 - margins.get(path.split(".")[-1], 0.3)
+        values.update(gm_ac=14e-6, go_ac=0.3e-6, pole_ac=2.8e6)
+        vid = np.linspace(-bench.SWEEP_PEAK, bench.SWEEP_PEAK, 61)
+        np.savetxt(Path(folder) / f"{name}_transfer.txt",
+                   np.column_stack([vid, 14e-6 * vid - 8e-6 * vid ** 3]))
+        frequency = np.logspace(2, 6, 41)
+        np.savetxt(Path(folder) / f"{name}_noise.txt",
+                   np.column_stack([frequency, 55e-9 * np.ones(41)]))
+        return "\n".join(f"{key} = {value:.6e}" for key, value in values.items())
+    return run_deck
+
+
+@pytest.mark.parametrize("margin, saturated", [(0.3, True), (0.051, True),
+                                               (0.049, False), (-0.1, False)])
+def test_simulate_flags_a_device_out_of_saturation(tmp_path, monkeypatch, margin, saturated):
+    decks = []
+    monkeypatch.setattr(spice, "model_lines", lambda corner="tt": ["* models"])
+    monkeypatch.setattr(spice, "run_deck", fake_run_deck(FAKE_CENTRE, {"xl3": margin}, decks))
+    result = bench.simulate(FAKE_CENTRE, tmp_path, "sample")
+    assert result["saturated"] is saturated
+    assert result["saturation_margin"] == pytest.approx(min(margin, 0.3))
+    assert result["devices"]["xl3"]["margin"] == pytest.approx(margin)
+
+
+def test_simulate_runs_the_written_cell(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "model_lines", lambda corner="tt": ["* models"])
+    monkeypatch.setattr(spice, "run_deck", fake_run_deck(FAKE_CENTRE, {}, decks))
+    result = bench.simulate(FAKE_CENTRE, tmp_path, "sample")
+    own = tmp_path / "sample_ota.spice"
+    assert f".include {own.resolve()}" in decks[0]
+    assert "XOTA inp inn outp outn vcmfb vbn vdd 0 ota" in decks[0]
+    assert not any(line.startswith(("XM", "XR", "XL1", "XT1")) for line in decks[0].splitlines())
+    assert result["pole"] == pytest.approx(2.8e6)
+
+    product = tmp_path / "product" / "ota.spice"
+    cell.write(FAKE_CENTRE, product)
+    bench.simulate(FAKE_CENTRE, tmp_path, "chosen", cell_path=product)
+    assert f".include {product.resolve()}" in decks[1]
+    stale = FAKE_CENTRE.with_vector(FAKE_CENTRE.vector() * 1.01)
+    with pytest.raises(spice.SimulationError):
+        bench.simulate(stale, tmp_path, "chosen", cell_path=product)
+
+
+# ---- cell writer -------------------------------------------------------------------
+
+def instance_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line[:1] in ("X", "C")}
+
+
+def parameters(words):
+    return dict(word.split("=") for word in words if "=" in word)
+
+
+def test_writer_has_the_product_structure():
+    text = cell.text(FAKE_CENTRE)
+    found = instance_lines(text)
+    devices = ["XM1", "XM2", "XR1", "XR2"] + [f"XT{unit}" for unit in range(1, 5)] \
+        + [f"XL{unit}" for unit in range(1, 5)]
+    assert sorted(found) == sorted(devices + [f"CW{unit}" for unit in range(1, 6)])
+    assert ".subckt ota INP INN OUTP OUTN VCMFB VBN VDD VSS" in text
+    assert [found[name][1] for name in ("XL1", "XL2", "XL3", "XL4")] == \
+        ["OUTN", "OUTN", "OUTP", "OUTP"]
+    for name in devices:
+        if name.startswith("XR"):
+            continue
+        assert {"w", "l", "ad", "as", "pd", "ps"} <= set(parameters(found[name]))
+        assert "m" not in parameters(found[name])
+    assert all(found[f"XL{unit}"][5] == cell.LOAD_MODEL for unit in range(1, 5))
+    assert cell.GENERATED in text
+
+    bare = cell.text(FAKE_CENTRE, wire_loads=False)
+    assert not any(name.startswith("CW") for name in instance_lines(bare))
+    assert bare == re.sub(r"\* ---- wire loads.*?\n\n", "", text, flags=re.S)
+
+
+def test_junction_areas_of_fingered_and_single_devices():
+    pair = cell.junctions(429.44, 44)
+    assert pair["ad"] == pytest.approx(62.27, abs=0.01)
+    assert pair["as"] == pytest.approx(65.1, abs=0.01)
+    assert pair["pd"] == pytest.approx(12.76, abs=0.01)
+    assert pair["ps"] == pytest.approx(32.86, abs=0.01)
+    load = cell.junctions(7.34, 1)
+    assert load == pytest.approx({"ad": 2.1286, "as": 2.1286, "pd": 15.26, "ps": 15.26})
+    with pytest.raises(cell.CellError):
+        cell.junctions(10.0, 3)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def committed_design():
+    """Sizes read back from cells/ota.spice."""
+    text = (ROOT / "cells" / "ota.spice").read_text()
+    found = instance_lines(text)
+    pair, res, tail, load = (parameters(found[name]) for name in ("XM1", "XR1", "XT1", "XL1"))
+    itail = float(re.search(r"Itail = ([0-9.]+) uA", text).group(1)) * 1e-6
+    return text, bench.Design(
+        pair_w=float(pair["w"]), pair_l=float(pair["l"]), pair_nf=int(pair.get("nf", 1)),
+        res_l=float(res["l"]), itail=itail, load_w=float(load["w"]), load_l=float(load["l"]),
+        load_nf=int(load.get("nf", 1)), tail_w=float(tail["w"]), tail_l=float(tail["l"]),
+        tail_nf=int(tail.get("nf", 1)), tail_count=4)
+
+
+def test_committed_cell_is_the_writer_text():
+    text, design = committed_design()
+    assert text == cell.text(design)
+
+
+def test_cmfb_diodes_are_load_units():
+    _, design = committed_design()
+    load = instance_lines(cell.text(design))["XL1"]
+    cmfb = instance_lines((ROOT / "cells" / "cmfb.spice").read_text())
+    for name in ("XDC", "XDX"):
+        assert cmfb[name][5] == load[5] == cell.LOAD_MODEL
+        assert {key: float(value) for key, value in parameters(cmfb[name]).items()} == \
+            {key: float(value) for key, value in parameters(load).items()}

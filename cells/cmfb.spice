@@ -19,9 +19,9 @@ XTA   SA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.96 l=2.83 ad=1.15 as=1.15 pd=8.
 XTB   SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.96 l=2.83 ad=1.15 as=1.15 pd=8.5 ps=8.5
 
 * ---- diode loads -------------------------------------------------------------
-* one load unit each, so the ota loads mirror 2.5 uA up to 5 uA
-XDC   VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
-XDX   X     X     VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
+* one LVT load unit each, so the ota loads mirror 2.5 uA up to 5 uA
+XDC   VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.38 ad=0.96 as=0.96 pd=7.22 ps=7.22
+XDX   X     X     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.38 ad=0.96 as=0.96 pd=7.22 ps=7.22
 
 * ---- wire loads --------------------------------------------------------------
 CW1   SA    VSS 3f

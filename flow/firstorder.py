@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from flow import bench
+from flow import bench, cell
 from flow.experiment import SPAN
 
 LVT = "nfet_01v8_lvt"
@@ -135,7 +135,7 @@ def size_pair(tables, length, itail, targets, choices):
     gds = point["gds_id"] * current
     return {"length": length, "width": width, "itail": itail, "area": 2 * width * length,
             "gm": gm, "eta": eta, "two_over_gm": 2 / gm, "r_total": r_total,
-            "res_half": res_half, "res_l": tables.resistor_length(res_half),
+            "res_half": res_half, "res_l": tables.resistor_length(res_half, cell.RES_SEGMENTS),
             "g1": g1, "g3_g1": abs(g3 / g1),
             "go_pair": gds / (2 + gm * (1 + eta) * r_total),
             "vgs": point["vgs"], "vdsat": point["vdsat"],

@@ -147,7 +147,7 @@ def to_grid(design, lower, upper):
         design,
         pair_w=finger(design.pair_w, design.pair_nf, "pair_w"),
         pair_l=_on_grid(design.pair_l, GRID, *bounds["pair_l"]),
-        res_l=_on_grid(design.res_l, GRID, *bounds["res_l"]),
+        res_l=_on_grid(design.res_l, cell.RES_SEGMENTS * GRID, *bounds["res_l"]),
         itail=_on_grid(design.itail, CURRENT_GRID, *bounds["itail"]),
         load_w=finger(design.load_w, design.load_nf, "load_w"),
         load_l=_on_grid(design.load_l, GRID, *bounds["load_l"]),

@@ -227,5 +227,7 @@ class Tables:
     def resistance(self, length):
         return self.resistor["ohm_offset"] + self.resistor["ohm_per_um"] * length
 
-    def resistor_length(self, ohms):
-        return (ohms - self.resistor["ohm_offset"]) / self.resistor["ohm_per_um"]
+    def resistor_length(self, ohms, segments=1):
+        """Total length of a resistor drawn as equal segments in series, each
+        with its own contact resistance."""
+        return (ohms - segments * self.resistor["ohm_offset"]) / self.resistor["ohm_per_um"]

@@ -593,9 +593,10 @@ def parameters(words):
 def test_writer_has_the_product_structure():
     text = cell.text(FAKE_CENTRE)
     found = instance_lines(text)
-    devices = ["XM1", "XM2", "XR1", "XR2"] + [f"XT{unit}" for unit in range(1, 5)] \
+    segments = [f"XR{half}{letter}" for half in (1, 2) for letter in "ABCD"]
+    devices = ["XM1", "XM2"] + segments + [f"XT{unit}" for unit in range(1, 5)] \
         + [f"XL{unit}" for unit in range(1, 5)]
-    assert sorted(found) == sorted(devices + [f"CW{unit}" for unit in range(1, 6)])
+    assert sorted(found) == sorted(devices)
     assert ".subckt ota INP INN OUTP OUTN VCMFB VBN VDD VSS" in text
     assert [found[name][1] for name in ("XL1", "XL2", "XL3", "XL4")] == \
         ["OUTN", "OUTN", "OUTP", "OUTP"]
@@ -607,9 +608,17 @@ def test_writer_has_the_product_structure():
     assert all(found[f"XL{unit}"][5] == cell.LOAD_MODEL for unit in range(1, 5))
     assert cell.GENERATED in text
 
-    bare = cell.text(FAKE_CENTRE, wire_loads=False)
-    assert not any(name.startswith("CW") for name in instance_lines(bare))
-    assert bare == re.sub(r"\* ---- wire loads.*?\n\n", "", text, flags=re.S)
+
+def test_degeneration_halves_are_series_segments():
+    found = instance_lines(cell.text(FAKE_CENTRE))
+    for half, top in ((1, "SP"), (2, "SN")):
+        chain = [found[f"XR{half}{letter}"] for letter in "ABCD"]
+        assert chain[0][1] == top and chain[-1][2] == "TAIL"
+        for first, second in zip(chain, chain[1:]):
+            assert first[2] == second[1]
+        lengths = [float(parameters(words)["l"]) for words in chain]
+        assert sum(lengths) == pytest.approx(FAKE_CENTRE.res_l, abs=0.02)
+        assert len(set(lengths)) == 1
 
 
 def test_junction_areas_of_fingered_and_single_devices():
@@ -631,11 +640,11 @@ def committed_design():
     """Sizes read back from cells/ota.spice."""
     text = (ROOT / "cells" / "ota.spice").read_text()
     found = instance_lines(text)
-    pair, res, tail, load = (parameters(found[name]) for name in ("XM1", "XR1", "XT1", "XL1"))
+    pair, res, tail, load = (parameters(found[name]) for name in ("XM1", "XR1A", "XT1", "XL1"))
     itail = float(re.search(r"Itail = ([0-9.]+) uA", text).group(1)) * 1e-6
     return text, bench.Design(
         pair_w=float(pair["w"]), pair_l=float(pair["l"]), pair_nf=int(pair.get("nf", 1)),
-        res_l=float(res["l"]), itail=itail, load_w=float(load["w"]), load_l=float(load["l"]),
+        res_l=float(res["l"]) * cell.RES_SEGMENTS, itail=itail, load_w=float(load["w"]), load_l=float(load["l"]),
         load_nf=int(load.get("nf", 1)), tail_w=float(tail["w"]), tail_l=float(tail["l"]),
         tail_nf=int(tail.get("nf", 1)), tail_count=4)
 

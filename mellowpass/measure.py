@@ -333,17 +333,21 @@ def bracket_search(gain_at, bits=5, target_db=-3.01):
 
     gain_at(code) gives the gain at 200 kHz in dB relative to the 10 kHz gain at
     the same code. A trial bit is kept while that gain is above target_db, which
-    means the cutoff is still above 200 kHz. Returns (code, log) with log holding
-    (code, gain_db) for every measurement in order.
+    means the cutoff is still above 200 kHz. Each code is measured once at most,
+    so the bracketing codes take the gains that the search logged. Returns
+    (code, log) with log holding (code, gain_db) for every measurement in order.
     """
     log = []
+    measured = {}
 
     def measure(code):
-        value = float(gain_at(code))
-        if not math.isfinite(value):
-            raise MeasureError(f"gain at code {code} is {value}")
-        log.append((code, value))
-        return value
+        if code not in measured:
+            value = float(gain_at(code))
+            if not math.isfinite(value):
+                raise MeasureError(f"gain at code {code} is {value}")
+            measured[code] = value
+            log.append((code, value))
+        return measured[code]
 
     code = 0
     for bit in reversed(range(bits)):

@@ -275,7 +275,7 @@ def test_bracket_keeps_nearer_neighbour(offset, expected):
     code, log = measure.bracket_search(linear_gain(offset))
 
     assert code == expected
-    assert [entry[0] for entry in log] == [16, 24, 20, 18, 17, 16, 17]
+    assert [entry[0] for entry in log] == [16, 24, 20, 18, 17]
     assert log[-1] == (17, pytest.approx(offset - 0.25 * 17))
 
 
@@ -286,7 +286,45 @@ def test_bracket_every_threshold():
         code, log = measure.bracket_search(gain_at)
 
         assert code == nearest_by_gain(gain_at) == round(crossing)
-        assert len(log) == 7
+        assert len(log) == (6 if crossing < 1 else 5)
+
+
+def counted(gain_at):
+    calls = []
+
+    def measured(code):
+        calls.append(code)
+        return gain_at(code)
+    return measured, calls
+
+
+def measured_twice_choice(gain_at, bits=5):
+    """The search as it stood when it measured the bracketing codes again."""
+    code = 0
+    for bit in reversed(range(bits)):
+        if gain_at(code | (1 << bit)) > TARGET:
+            code |= 1 << bit
+    candidates = sorted({code, min(code + 1, 31)})
+    return min(candidates, key=lambda candidate: (abs(gain_at(candidate) - TARGET), candidate))
+
+
+def bent_gain(crossing):
+    # Unequal steps, so the nearer of the two bracketing codes is not always the rounded crossing
+    return lambda code: TARGET - 0.3 * (code - crossing) - 0.01 * (code - crossing) * abs(code - crossing)
+
+
+@pytest.mark.parametrize("make_gain", [
+    lambda crossing: linear_gain(TARGET + 0.25 * crossing),
+    bent_gain,
+])
+def test_bracket_measures_each_code_once_with_the_same_choice(make_gain):
+    for crossing in np.arange(-0.4, 31.5, 0.1):
+        gain_at, calls = counted(make_gain(crossing))
+        code, log = measure.bracket_search(gain_at)
+
+        assert len(calls) == len(set(calls)) == len(log)
+        assert [entry[0] for entry in log] == calls
+        assert code == measured_twice_choice(make_gain(crossing))
 
 
 def test_bracket_with_passband_droop():
@@ -310,11 +348,11 @@ def test_bracket_with_passband_droop():
 def test_bracket_target_beyond_ends():
     code, log = measure.bracket_search(linear_gain(-1.0, 0.01))
     assert code == 31
-    assert [entry[0] for entry in log] == [16, 24, 28, 30, 31, 31]
+    assert [entry[0] for entry in log] == [16, 24, 28, 30, 31]
 
     code, log = measure.bracket_search(linear_gain(-5.0, 0.01))
     assert code == 0
-    assert [entry[0] for entry in log] == [16, 8, 4, 2, 1, 0, 1]
+    assert [entry[0] for entry in log] == [16, 8, 4, 2, 1, 0]
 
 
 def test_bracket_nan_gain_raises():

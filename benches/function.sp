@@ -18,7 +18,7 @@ VN2   SN2 0   DC 0.9 SIN(0.9 -25m 2meg)
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
 
-* ---- code nearest 200 kHz ----------------------------------------------------
+* ---- code trimmed at 27 C ----------------------------------------------------
 .include nearest_code.sp
 
 * ---- transient at that code --------------------------------------------------

@@ -1,7 +1,7 @@
 mellowpass noise bench
 * -----------------------------------------------------------------------------
 * noise.sp
-* Differential output noise at the code nearest 200 kHz
+* Differential output noise at the code trimmed at 27 C
 * -----------------------------------------------------------------------------
 .include ../cells/mellowpass.spice
 .include fixture.sp
@@ -14,7 +14,7 @@ VN    SN 0 DC 0.9 AC -0.5
 set num_threads=1
 save v(outp) v(outn)
 
-* ---- code nearest 200 kHz ----------------------------------------------------
+* ---- code trimmed at 27 C ----------------------------------------------------
 .include nearest_code.sp
 
 * ---- output noise ------------------------------------------------------------

@@ -15,7 +15,7 @@ VN    SN 0 DC 0.9 AC -0.5 SIN(0.9 -75m 10k)
 set num_threads=1
 save v(outp) v(outn)
 
-* ---- code nearest 200 kHz ----------------------------------------------------
+* ---- code trimmed at 27 C ----------------------------------------------------
 .include nearest_code.sp
 
 * ---- tone --------------------------------------------------------------------

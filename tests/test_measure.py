@@ -4,6 +4,9 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +16,7 @@ from mellowpass.measure import MeasureError
 
 TONE_HZ = 10e3
 TARGET  = -3.01
+CASES   = Path(__file__).parent / "cases" / "measure"
 
 
 def record(stop, step, seed=1):
@@ -258,6 +262,42 @@ def test_nearest_code_nothing_measured_raises():
 def test_nearest_code_wrong_count_raises():
     with pytest.raises(MeasureError, match="expected 32"):
         measure.nearest_code(linear_cutoffs(251e3)[:31])
+
+
+# ---- nearest code in the benches --------------------------------------------
+
+def nearest_code_deck(tmp_path, variant):
+    done = subprocess.run(["ngspice", "-b", str(CASES / f"nearest_code_{variant}.cir")],
+                          cwd=tmp_path, capture_output=True, text=True)
+    printed = re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout)
+    return done, {name: float(value) for name, value in printed}
+
+
+def rc_cutoff_khz(code, temp):
+    resistance = 10e3 * (1 + 2e-3 * (temp - 27))
+    return 1e-3 / (2 * math.pi * resistance * 61.93e-12 * (1 + 0.024 * code))
+
+
+def test_deck_search_picks_the_code_at_27c_and_runs_at_its_own_temperature(tmp_path):
+    done, figures = nearest_code_deck(tmp_path, "rc")
+
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["codes_measured"] == 32
+    nearest_at_85c = min(range(32), key=lambda code: abs(rc_cutoff_khz(code, 85) - 200))
+    assert nearest_at_85c == 6
+    assert figures["code"] == 12
+    assert figures["fc27_khz"] == pytest.approx(rc_cutoff_khz(12, 27), rel=5e-3)
+    assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85), rel=5e-3)
+
+
+@pytest.mark.parametrize("variant, found", [("flat", 0), ("partial", 29)])
+def test_deck_search_stops_when_a_code_has_no_cutoff(tmp_path, variant, found):
+    done, figures = nearest_code_deck(tmp_path, variant)
+
+    assert done.returncode != 0
+    assert figures["codes_measured"] == found
+    assert f"found at {found} of 32 codes" in done.stdout
+    assert "code" not in figures and "fc_khz" not in figures
 
 
 # ---- bracket search ---------------------------------------------------------

@@ -87,3 +87,58 @@ A .noise run of one degeneration half (res_high_po, w = 1.41 um,
 l = 104.59 um) at tt and 27 C gives 20.10 nV/rtHz, which is the thermal noise
 of its 24.37 kOhm. The poly resistors are noisy in ngspice, so the noise bench
 counts them.
+
+2.1 One mismatch draw for every deck of a trim sample
+-----------------------------------------------------
+
+The trim bench runs one ngspice deck for each code that the search measures
+and one more for the check, so each deck must draw the same mismatch of a
+sample. A search on one draw and a check on another would trim a part that is
+never measured. The tester prints the device vectors listed in
+MELLOWPASS_PROBE from every deck it runs, and the following run on the
+schematic printed them for the nominal part and two mismatch samples at tt,
+27 C and 1.62 V.
+
+.. code-block:: sh
+
+   MELLOWPASS_PROBE="@m.xdut.xcore.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] \
+   @m.xdut.xcore.xg1.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto] \
+   @m.xdut.xcore.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]" \
+   signoff sim signoff/mellowpass.toml trim --corner tt --samples 2 --at vdd=1.62 --schematic
+
+The probed devices are the two input transistors of gm1. Their threshold shift
+(delvto) is the mismatch draw itself, and vth is the threshold at the operating
+point of each deck. The table below gives the figures of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Decks
+     - M1 delvto (uV)
+     - M2 delvto (uV)
+     - M1 vth, search (mV)
+     - M1 vth, check (mV)
+   * - nominal
+     - codes 16, 8, 12, 14, 13; check at 12
+     - 0
+     - 0
+     - 610.159 to 610.167
+     - 611.677
+   * - sample 1
+     - codes 16, 8, 12, 14, 13; check at 13
+     - -463.2259827
+     - 115.2406804
+     - 609.864 to 609.872
+     - 611.372
+   * - sample 2
+     - codes 16, 8, 12, 14, 13; check at 12
+     - 299.1790192
+     - -328.8848304
+     - 610.375 to 610.384
+     - 611.895
+
+Each sample's delvto agrees to every printed digit in its six decks and
+differs from the other sample's. vth is 1.5 mV higher in the check because the
+search runs at 1.8 V and the check at the sample's 1.62 V, which moves the
+operating point and not the draw.

@@ -32,6 +32,14 @@ WINDOW = 100e-6
 STEP = 25e-9
 
 
+# ---- mismatch probes -----------------------------------------------------------
+# MELLOWPASS_PROBE may name device vectors, separated by spaces, that every deck
+# prints and the tester copies to its output, to show that the search and the
+# check of one sample see the same mismatch draw. Device vectors exist on the
+# schematic only, because extraction renumbers the devices.
+PROBE = "MELLOWPASS_PROBE"
+
+
 class TesterError(RuntimeError):
     pass
 
@@ -47,6 +55,9 @@ def simulate(folder, name, body):
     """Runs one deck in the run folder, and fails on any ngspice error."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    probes = os.environ.get(PROBE, "").split()
+    if probes:
+        body = body.replace(".endc", "".join(f"print {probe}\n" for probe in probes) + ".endc")
     deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n{top_level()}\n"
                     f".include {FIXTURE}\n{body}\n.end\n")
@@ -54,6 +65,16 @@ def simulate(folder, name, body):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", done.stdout + done.stderr):
         raise TesterError(f"ngspice failed in {name}; see {log}")
+    for probe in probes:
+        print(f"probe {name} {probe} {probed(done.stdout, probe)}")
+
+
+def probed(output, probe):
+    """The value that ngspice printed for one vector."""
+    found = re.findall(rf"(?im)^\s*{re.escape(probe)}\s*=\s*(\S+)\s*$", output)
+    if len(found) != 1:
+        raise TesterError(f"{probe} was printed {len(found)} times, expected once")
+    return found[0]
 
 
 def tone_gain_db(folder, code):

@@ -30,3 +30,28 @@ def test_simulator_error_is_raised(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(tester.TesterError):
         tester.simulate(tmp_path, "broken", "XBAD a b nosuchcell\n.op")
+
+
+def test_probes_are_printed_in_every_deck(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv(tester.PROBE, "@m.x1[vth] v(a)")
+    with pytest.raises(tester.TesterError):
+        tester.simulate(tmp_path, "probed", "XBAD a b nosuchcell\n.control\nop\n.endc")
+    assert "op\nprint @m.x1[vth]\nprint v(a)\n.endc" in (tmp_path / "probed.sp").read_text()
+
+
+def test_probe_value_is_read():
+    output = "Circuit: probe\n@m.x1[vth] = 6.101670e-01\n@m.x2[vth] = 6.2e-01\n"
+    assert tester.probed(output, "@m.x1[vth]") == "6.101670e-01"
+    assert tester.probed(output, "@M.X2[VTH]") == "6.2e-01"
+
+
+@pytest.mark.parametrize("output", ["", "@m.x1[vth] = 1\n@m.x1[vth] = 2\n", "@m.x1[vth]\n"])
+def test_probe_missing_or_repeated_fails(output):
+    with pytest.raises(tester.TesterError):
+        tester.probed(output, "@m.x1[vth]")

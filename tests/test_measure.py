@@ -4,6 +4,9 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +16,7 @@ from mellowpass.measure import MeasureError
 
 TONE_HZ = 10e3
 TARGET  = -3.01
+CASES   = Path(__file__).parent / "cases" / "measure"
 
 
 def record(stop, step, seed=1):
@@ -260,6 +264,42 @@ def test_nearest_code_wrong_count_raises():
         measure.nearest_code(linear_cutoffs(251e3)[:31])
 
 
+# ---- nearest code in the benches --------------------------------------------
+
+def nearest_code_deck(tmp_path, variant):
+    done = subprocess.run(["ngspice", "-b", str(CASES / f"nearest_code_{variant}.cir")],
+                          cwd=tmp_path, capture_output=True, text=True)
+    printed = re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout)
+    return done, {name: float(value) for name, value in printed}
+
+
+def rc_cutoff_khz(code, temp):
+    resistance = 10e3 * (1 + 2e-3 * (temp - 27))
+    return 1e-3 / (2 * math.pi * resistance * 61.93e-12 * (1 + 0.024 * code))
+
+
+def test_deck_search_picks_the_code_at_27c_and_runs_at_its_own_temperature(tmp_path):
+    done, figures = nearest_code_deck(tmp_path, "rc")
+
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["codes_measured"] == 32
+    nearest_at_85c = min(range(32), key=lambda code: abs(rc_cutoff_khz(code, 85) - 200))
+    assert nearest_at_85c == 6
+    assert figures["code"] == 12
+    assert figures["fc27_khz"] == pytest.approx(rc_cutoff_khz(12, 27), rel=5e-3)
+    assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85), rel=5e-3)
+
+
+@pytest.mark.parametrize("variant, found", [("flat", 0), ("partial", 29)])
+def test_deck_search_stops_when_a_code_has_no_cutoff(tmp_path, variant, found):
+    done, figures = nearest_code_deck(tmp_path, variant)
+
+    assert done.returncode != 0
+    assert figures["codes_measured"] == found
+    assert f"found at {found} of 32 codes" in done.stdout
+    assert "code" not in figures and "fc_khz" not in figures
+
+
 # ---- bracket search ---------------------------------------------------------
 
 def linear_gain(offset, slope=0.25):
@@ -275,7 +315,7 @@ def test_bracket_keeps_nearer_neighbour(offset, expected):
     code, log = measure.bracket_search(linear_gain(offset))
 
     assert code == expected
-    assert [entry[0] for entry in log] == [16, 24, 20, 18, 17, 16, 17]
+    assert [entry[0] for entry in log] == [16, 24, 20, 18, 17]
     assert log[-1] == (17, pytest.approx(offset - 0.25 * 17))
 
 
@@ -286,7 +326,45 @@ def test_bracket_every_threshold():
         code, log = measure.bracket_search(gain_at)
 
         assert code == nearest_by_gain(gain_at) == round(crossing)
-        assert len(log) == 7
+        assert len(log) == (6 if crossing < 1 else 5)
+
+
+def counted(gain_at):
+    calls = []
+
+    def measured(code):
+        calls.append(code)
+        return gain_at(code)
+    return measured, calls
+
+
+def measured_twice_choice(gain_at, bits=5):
+    """The search as it stood when it measured the bracketing codes again."""
+    code = 0
+    for bit in reversed(range(bits)):
+        if gain_at(code | (1 << bit)) > TARGET:
+            code |= 1 << bit
+    candidates = sorted({code, min(code + 1, 31)})
+    return min(candidates, key=lambda candidate: (abs(gain_at(candidate) - TARGET), candidate))
+
+
+def bent_gain(crossing):
+    # Unequal steps, so the nearer of the two bracketing codes is not always the rounded crossing
+    return lambda code: TARGET - 0.3 * (code - crossing) - 0.01 * (code - crossing) * abs(code - crossing)
+
+
+@pytest.mark.parametrize("make_gain", [
+    lambda crossing: linear_gain(TARGET + 0.25 * crossing),
+    bent_gain,
+])
+def test_bracket_measures_each_code_once_with_the_same_choice(make_gain):
+    for crossing in np.arange(-0.4, 31.5, 0.1):
+        gain_at, calls = counted(make_gain(crossing))
+        code, log = measure.bracket_search(gain_at)
+
+        assert len(calls) == len(set(calls)) == len(log)
+        assert [entry[0] for entry in log] == calls
+        assert code == measured_twice_choice(make_gain(crossing))
 
 
 def test_bracket_with_passband_droop():
@@ -310,11 +388,11 @@ def test_bracket_with_passband_droop():
 def test_bracket_target_beyond_ends():
     code, log = measure.bracket_search(linear_gain(-1.0, 0.01))
     assert code == 31
-    assert [entry[0] for entry in log] == [16, 24, 28, 30, 31, 31]
+    assert [entry[0] for entry in log] == [16, 24, 28, 30, 31]
 
     code, log = measure.bracket_search(linear_gain(-5.0, 0.01))
     assert code == 0
-    assert [entry[0] for entry in log] == [16, 8, 4, 2, 1, 0, 1]
+    assert [entry[0] for entry in log] == [16, 8, 4, 2, 1, 0]
 
 
 def test_bracket_nan_gain_raises():

@@ -15,10 +15,10 @@ import gdstk
 # The loads (XL1 to XL4) and the CMFB diodes (XDC, XDX) share "load", the tail
 # units, CMFB tails and bias diode share "unit".
 DEVICES = {
-    "pair":         {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.35, "fingers": 44},
-    "degeneration": {"model": "res_high_po",   "w": 1.41, "l": 104.59, "segments": 4},
+    "pair":         {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.37, "fingers": 44},
+    "degeneration": {"model": "res_high_po",   "w": 1.41, "l": 100.88, "segments": 4},
     "unit":         {"model": "nfet_01v8",     "w": 3.96, "l": 2.83},
-    "load":         {"model": "pfet_01v8",     "w": 7.34, "l": 5.66},
+    "load":         {"model": "pfet_01v8_lvt", "w": 3.32, "l": 7.38},
     "sense":        {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0},
 }
 PAIR, DEGEN, UNIT, LOAD, SENSE = (DEVICES[name] for name in ("pair", "degeneration", "unit", "load", "sense"))

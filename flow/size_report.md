@@ -17,11 +17,11 @@ The sizes below are on the 0.01 um grid and are those of cells/ota.spice, which 
 | Device | Instances | Model | w per finger (um) | nf | w total (um) | l (um) | Count |
 |---|---|---|---|---|---|---|---|
 | Input pair | XM1, XM2 | sky130_fd_pr__nfet_01v8_lvt | 9.76 | 44 | 429.44 | 0.37 | 2 |
-| Degeneration half | XR1, XR2 | sky130_fd_pr__res_high_po | 1.41 |  |  | 104.52 | 2 |
+| Degeneration segment | XR1A to XR2D | sky130_fd_pr__res_high_po | 1.41 |  |  | 25.22 | 8 |
 | Tail unit | XT1 to XT4 | sky130_fd_pr__nfet_01v8 | 3.96 | 1 | 3.96 | 2.83 | 4 |
 | Load unit | XL1 to XL4 | sky130_fd_pr__pfet_01v8_lvt | 3.32 | 1 | 3.32 | 7.38 | 4 |
 
-The tail current is 10.20 uA, so each tail unit and each load unit carry 2.55 uA. The CMFB's diode units XDC and XDX mirror into the loads and must be load units, sky130_fd_pr__pfet_01v8_lvt with w = 3.32 um and l = 7.38 um. Each degeneration half measures 24.35 kOhm at the operating point.
+The tail current is 10.20 uA, so each tail unit and each load unit carry 2.55 uA. The CMFB's diode units XDC and XDX mirror into the loads and must be load units, sky130_fd_pr__pfet_01v8_lvt with w = 3.32 um and l = 7.38 um. Each degeneration half measures 24.34 kOhm at the operating point.
 
 ## 3 Performance
 
@@ -29,15 +29,15 @@ The re-simulated figures of the chosen point are compared with their fits and ta
 
 | Figure | Target | Fit | Simulation | Fit error | Met |
 |---|---|---|---|---|---|
-| Gm (uS) | 14 to 14.14 | 14.04 | 14.06 | -0.11% | yes |
-| go (uS) | <= 0.05 | 0.3225 | 0.3227 | -0.08% | no |
-| abs(g3/g1) (1/V^2) | <= 0.5622 | 0.5595 | 0.5605 | -0.17% | yes |
-| Input noise (nV/rtHz) | <= 76.78 | 47.4 | 47.35 | +0.11% | yes |
-| Offset sigma (mV) | <= 1.5 | 1.928 | 1.924 | +0.23% | no |
+| Gm (uS) | 14 to 14.14 | 14.05 | 14.06 | -0.11% | yes |
+| go (uS) | <= 0.05 | 0.3225 | 0.3228 | -0.09% | no |
+| abs(g3/g1) (1/V^2) | <= 0.5622 | 0.5597 | 0.5607 | -0.19% | yes |
+| Input noise (nV/rtHz) | <= 76.77 | 47.4 | 47.34 | +0.12% | yes |
+| Offset sigma (mV) | <= 1.5 | 1.929 | 1.925 | +0.23% | no |
 | Load VSG at ss (V) | <= 1.07 | 1.06 | 1.061 | -0.05% | yes |
 | VCMFB pole (MHz) | >= 2.748 | 2.752 | 2.754 | -0.06% | yes |
 | VCMFB at ss, 1.62 V (V) | >= 0.55 |  | 0.559 |  | yes |
-| HD3 at 150 mV peak (dBc) | <= -50 |  | -50.03 |  | yes |
+| HD3 at 150 mV peak (dBc) | <= -50 |  | -50.02 |  | yes |
 | Excess noise factor xi | <= 5 |  | 1.901 |  | yes |
 
 Further figures of the chosen point are listed in the following table.
@@ -45,9 +45,9 @@ Further figures of the chosen point are listed in the following table.
 | Figure | Value |
 |---|---|
 | Cubic fit g1 (uS) | 14.06 |
-| Cubic fit g3 (uA/V^3) | -7.882 |
-| Input noise density at 1 kHz (nV/rtHz) | 71.09 |
-| Noise bound sqrt(5 * 4kT / Gm) (nV/rtHz) | 76.78 |
+| Cubic fit g3 (uA/V^3) | -7.887 |
+| Input noise density at 1 kHz (nV/rtHz) | 71.08 |
+| Noise bound sqrt(5 * 4kT / Gm) (nV/rtHz) | 76.77 |
 | Pair gm/ID (1/V) | 27.95 |
 | Pair drain current (uA) | 4.984 |
 | 2/gm of the pair (kOhm) | 14.36 |
@@ -99,8 +99,8 @@ The Pelgrom estimate of the input offset sigma uses the mismatch coefficients of
 |---|---|
 | Input pair | 0.612 |
 | Loads | 1.799 |
-| Degeneration halves | 0.298 |
-| Total | 1.924 |
+| Degeneration halves | 0.303 |
+| Total | 1.925 |
 
 ## 6 Reference load
 
@@ -113,8 +113,8 @@ The reference is the cell as it was sized with pfet_01v8 loads (pair 429.44/0.35
 | Load gm/ID (1/V) | 6.84 | 4.512 |
 | Load VSG at ss, 1.62 V (V) | 0.894 | 1.061 |
 | VCMFB at ss, 1.62 V (V) | 0.726 | 0.559 |
-| Offset sigma, loads (mV) | 2.101 | 1.799 |
-| Offset sigma, total (mV) | 2.214 | 1.924 |
+| Offset sigma, loads (mV) | 2.159 | 1.799 |
+| Offset sigma, total (mV) | 2.270 | 1.925 |
 
 ## 7 First-order design
 
@@ -153,9 +153,9 @@ The first-order point is listed in the following table, with the table's figures
 | Tail vdsat (V) | 0.118 | 0.117 |
 | Load gm/ID (1/V) | 4.85 | 4.84 |
 | Load VSG at ss (V) | 1.025 | 1.025 |
-| Offset sigma (mV) | 1.967 | 1.998 |
+| Offset sigma (mV) | 1.968 | 1.998 |
 
-The centre point has pair w = 429.38 um (nf = 44), l = 0.35 um, R half l = 106.89 um, Itail = 9.909 uA, load units of w = 3.69 um, l = 7.00 um, and 4 tail units of w = 3.96 um, l = 2.83 um at gm/ID = 15 /V. Every box edge of pair and load lies inside one model bin of the kit.
+The centre point has pair w = 429.38 um (nf = 44), l = 0.35 um, R half l = 103.27 um, Itail = 9.909 uA, load units of w = 3.69 um, l = 7.00 um, and 4 tail units of w = 3.96 um, l = 2.83 um at gm/ID = 15 /V. Every box edge of pair and load lies inside one model bin of the kit.
 
 ## 8 Experiment
 
@@ -165,7 +165,7 @@ The experiment holds 64 runs in six variables: the 32-run half fraction 2^(6-1) 
 |---|---|---|---|
 | pair w (um) | 429.4 | 386.4 | 472.3 |
 | pair l (um) | 0.35 | 0.315 | 0.385 |
-| R half l (um) | 106.9 | 96.2 | 117.6 |
+| R half l (um) | 103.3 | 92.94 | 113.6 |
 | Itail (uA) | 9.909 | 8.918 | 10.9 |
 | load unit w (um) | 3.687 | 3.318 | 4.055 |
 | load l (um) | 7 | 6.3 | 7.7 |
@@ -180,11 +180,11 @@ Each figure is fitted as y = c * prod(x_i^a_i) by least squares on log y over th
 
 | Figure | c | pair w | pair l | R half l | Itail | load unit w | load l | Mean error | Max error | Out-of-sample mean | Out-of-sample max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Gm | 0.004989 | +0.008 | +0.002 | -0.789 | +0.196 | -0.000 | +0.000 | 0.11% | 0.24% | 0.08% | 0.12% |
-| go | 0.0004072 | +0.008 | -0.311 | -0.617 | +0.369 | -0.105 | -0.130 | 0.18% | 0.61% | 0.11% | 0.23% |
-| abs(g3/g1) | 2.653e-08 | +0.001 | -0.027 | -2.417 | -2.442 | -0.002 | +0.002 | 0.24% | 0.50% | 0.13% | 0.25% |
-| Input noise | 3.6e-09 | -0.005 | +0.000 | +0.546 | -0.014 | +0.078 | -0.091 | 0.12% | 0.41% | 0.09% | 0.15% |
-| Offset sigma | 0.05182 | -0.059 | -0.052 | +0.702 | +0.402 | -0.094 | -0.760 | 0.18% | 1.03% | 0.16% | 0.25% |
+| Gm | 0.004283 | +0.008 | +0.002 | -0.762 | +0.196 | -0.000 | +0.000 | 0.11% | 0.24% | 0.08% | 0.13% |
+| go | 0.0003612 | +0.008 | -0.311 | -0.596 | +0.369 | -0.105 | -0.130 | 0.18% | 0.61% | 0.11% | 0.23% |
+| abs(g3/g1) | 1.661e-08 | +0.001 | -0.027 | -2.335 | -2.442 | -0.002 | +0.002 | 0.23% | 0.50% | 0.14% | 0.26% |
+| Input noise | 3.999e-09 | -0.005 | +0.000 | +0.527 | -0.013 | +0.078 | -0.091 | 0.12% | 0.40% | 0.09% | 0.15% |
+| Offset sigma | 0.05973 | -0.059 | -0.052 | +0.678 | +0.402 | -0.094 | -0.759 | 0.18% | 1.02% | 0.16% | 0.25% |
 | Load VSG at ss | 6.904 | -0.000 | -0.000 | -0.000 | +0.177 | -0.176 | +0.187 | 0.04% | 0.16% | 0.03% | 0.04% |
 | VCMFB pole | 5.875e+10 | -0.001 | -0.000 | -0.000 | +0.564 | -0.546 | -1.413 | 0.06% | 0.25% | 0.04% | 0.08% |
 
@@ -194,30 +194,30 @@ The program minimises Itail inside the box subject to the constraints in the fol
 
 | Constraint | Target (SI) | Tightened by | Bound (SI) | At solution (SI) | Range in box (SI) | Active |
 |---|---|---|---|---|---|---|
-| Gm | >= 1.4e-05 | 0.24% | 1.403e-05 | 1.404e-05 | 1.245e-05 to 1.52e-05 | no |
-| Gm, upper | <= 1.414e-05 | 0.24% | 1.411e-05 | 1.404e-05 | 1.245e-05 to 1.52e-05 | no |
-| go | <= 4e-07 | 0.61% | 3.975e-07 | 3.231e-07 | 2.743e-07 to 3.736e-07 | no |
-| abs(g3/g1) | <= 0.5622 | 0.50% | 0.5594 | 0.5594 | 0.3573 to 0.9532 | yes |
-| noise * sqrt(Gm) | <= 2.879e-10 | 0.53% | 2.864e-10 | 1.776e-10 | 1.727e-10 to 1.874e-10 | no |
-| offset sigma | <= 0.00195 | 1.03% | 0.00193 | 0.00193 | 0.001625 to 0.002462 | yes |
+| Gm | >= 1.4e-05 | 0.24% | 1.403e-05 | 1.404e-05 | 1.248e-05 to 1.516e-05 | no |
+| Gm, upper | <= 1.414e-05 | 0.24% | 1.411e-05 | 1.404e-05 | 1.248e-05 to 1.516e-05 | no |
+| go | <= 4e-07 | 0.61% | 3.976e-07 | 3.227e-07 | 2.748e-07 to 3.727e-07 | no |
+| abs(g3/g1) | <= 0.5622 | 0.50% | 0.5594 | 0.5594 | 0.36 to 0.9449 | yes |
+| noise * sqrt(Gm) | <= 2.879e-10 | 0.52% | 2.864e-10 | 1.776e-10 | 1.728e-10 to 1.873e-10 | no |
+| offset sigma | <= 0.00195 | 1.02% | 0.00193 | 0.00193 | 0.00163 to 0.002457 | yes |
 | load VSG at ss | <= 1.07 | 0.16% | 1.068 | 1.06 | 0.9703 to 1.082 | no |
 | VCMFB pole | >= 2.748e+06 | 0.25% | 2.755e+06 | 2.755e+06 | 2.154e+06 to 3.574e+06 | yes |
 
-scipy.optimize.linprog (HiGHS) returned status 0 ("Optimization terminated successfully. (HiGHS Status 7: Optimal)") after 16 iterations. The least tail current is 10.1815 uA and the point taken has 10.2019 uA. It is listed before and after rounding in the following table.
+scipy.optimize.linprog (HiGHS) returned status 0 ("Optimization terminated successfully. (HiGHS Status 7: Optimal)") after 16 iterations. The least tail current is 10.1810 uA and the point taken has 10.2014 uA. It is listed before and after rounding in the following table.
 
 | Variable | Solution | On grid | From centre |
 |---|---|---|---|
 | pair w (um) | 429.4 | 429.4 | -0.00% |
-| pair l (um) | 0.3678 | 0.37 | +5.09% |
-| R half l (um) | 104.5 | 104.5 | -2.22% |
+| pair l (um) | 0.3692 | 0.37 | +5.50% |
+| R half l (um) | 100.9 | 100.9 | -2.30% |
 | Itail (uA) | 10.2 | 10.2 | +2.95% |
 | load unit w (um) | 3.318 | 3.32 | -10.00% |
 | load l (um) | 7.377 | 7.38 | +5.38% |
 
 ## 11 Departures from the targets
 
-The program ran with go <= 0.4 uS instead of the 0.05 uS target, because the fitted go stays at or above 0.274 uS everywhere in the box, so the target makes the program infeasible. In this topology the pair's drain conductance reaches the output divided by about 2 + (gm + gmb) * R, which with Gm fixed is nearly Gm * (gds/ID) / (gm/ID). The tables put the pair's share at 0.263 uS for l = 0.35 um and still 0.114 uS for l = 2.83 um (section 7), before the loads add theirs.
+The program ran with go <= 0.4 uS instead of the 0.05 uS target, because the fitted go stays at or above 0.275 uS everywhere in the box, so the target makes the program infeasible. In this topology the pair's drain conductance reaches the output divided by about 2 + (gm + gmb) * R, which with Gm fixed is nearly Gm * (gds/ID) / (gm/ID). The tables put the pair's share at 0.263 uS for l = 0.35 um and still 0.114 uS for l = 2.83 um (section 7), before the loads add theirs.
 
 The program ran with an offset sigma bound of 1.95 mV instead of the 1.5 mV target, because no point of the box holds the target together with the VCMFB pole and the headroom at ss. The pfet_01v8_lvt threshold coefficient is 10.89 mV um against 5.46 mV um for the pair. At a fixed current a load's share of the offset goes as gm / sqrt(w * l) and its pole as gm / (w * l), so a pole floor leaves only a larger overdrive to cut the offset, and the headroom at ss limits that. The first-order sweep of section 7 finds no load unit below 1.97 mV with the pole and headroom held.
 
-Offset sigma is 1.924 mV in the re-simulation against <= 1.5 mV.
+Offset sigma is 1.925 mV in the re-simulation against <= 1.5 mV.

@@ -36,7 +36,8 @@ selects the plot before the integrated totals with ``setplot previous``.
 
 The plan held each cell's go to 0.05 uS. The sizing flow (its report, on the
 schematic of the ota alone) found no point in its
-box below 0.28 uS, and the chosen point has 0.34 uS. The degenerated LVT pair
+box below 0.28 uS. The first chosen point had 0.34 uS, and the point with LVT
+loads (1.5) has 0.32 uS. The degenerated LVT pair
 alone gives about 0.26 uS at l = 0.35 um and still 0.11 uS at l = 2.83 um with
 3700 um^2 of gate, and the loads add 0.08 uS. The three cells on node v1 then
 add about 7% of damping, so C2 / C1 was set to about 1.6 instead of 2 to bring
@@ -48,18 +49,33 @@ pair would restore the budget and is the fix if the step margin proves too
 small. ``make size`` passes ``--go-max 0.4`` because the flow stops with an
 infeasibility error at the 0.05 uS budget.
 
-1.5 CMFB sensing device in triode at ss, -20 C, 1.62 V
-------------------------------------------------------
+1.5 CMFB sensing devices in triode at 1.62 V
+--------------------------------------------
 
-The PMOS loads of pfet_01v8 need about 1.34 V of source-gate voltage at
-ss, -20 C, so VCMFB falls to 0.29 V at 1.62 V (an operating point of the
-offset deck at ss, run by hand on the schematic). The VCM-side sensing devices
-of the CMFB then have a drain-source voltage of 51 mV against a vdsat of
-105 mV and work in triode. The common-mode loops still settle within 10 mV of
-0.9 V and keep their margin at that corner (cmfb bench in the full sign-off
-run on the schematic), so the design stands for now. The fix, if a corner run fails, is an LVT load or a CMFB that
-does not stack its sensing pair under the load's gate voltage. Both change the
-offset budget, because the LVT PMOS has twice the threshold mismatch.
+The first cut loaded each cell with pfet_01v8 units (w = 7.34 um,
+l = 5.66 um), which need a source-gate voltage of about 1.34 V at ss, -20 C.
+VCMFB, which is also the drain of the VCM-side sensing devices (XA2, XB2), then
+sat near 0.29 V at 1.62 V. The fault was not confined to ss and the cold end.
+vds - vdsat of those devices was -54 mV at ss, -20 C, -62 mV at tt, -20 C,
+-16 mV at ss, 85 C and -30 mV at ff, 85 C, every one at 1.62 V, against
++126 mV at tt, 27 C, 1.8 V. In triode the sensing pairs lost gain, so each
+node's common-mode loop gain at 1 kHz fell from 45 to 49 dB to 33 to 36 dB,
+the v1 crossover from about 1.4 MHz to 0.38 MHz, and the output node's
+crossover to about 70 kHz at ss and tt, -20 C, below the filter's own cutoff.
+The locked rows still passed, because the margin and the level held. The cmfb
+bench now prints each node's loop gain at 1 kHz and its crossover, and the
+project rows cmfb_gain (40 dB) and cmfb_crossover (100 kHz) caught the fault on
+the old cell (33.5 dB and 74.9 kHz at ss, -20 C, 1.62 V).
+
+The loads and the CMFB's two diode units became pfet_01v8_lvt, whose
+source-gate voltage is about 0.45 V lower at the same size. The sizing flow
+sized them again (w = 3.32 um, l = 7.38 um) with two added constraints, a load
+source-gate voltage at ss, -20 C, 1.62 V that leaves VCMFB at 0.55 V or more,
+and a VCMFB pole no lower than that of the old unit drawn as an LVT device. The
+headroom run (``make headroom``, schematic) gives at least 165 mV of
+vds - vdsat on every device of the four cells at every corner, supply and
+temperature end and at the crossings, and VCMFB is 0.58 V at ss, -20 C,
+1.62 V. Figures are in doc/crossings.rst.
 
 1.6 Tail current above the budget
 ---------------------------------
@@ -79,6 +95,29 @@ supply by about 3% over the range, and Gm follows it by a quarter of that.
 trim_cutoff still holds with 1.6% of margin at every corner. A low-voltage
 cascode on the bias block's PMOS outputs and turn-around device is the fix if
 a later corner or the extracted layout eats that margin.
+
+1.8 Degeneration segments simulate high on the drawn cell
+---------------------------------------------------------
+
+The first extraction of the drawn gm_cell gave a Gm 2.7% below the schematic
+(13.62 uS against 14.00 uS at tt, 27 C, 1.8 V). Each degeneration half is
+drawn as four segments joined by metal, and each segment carries the contact
+resistance of its two heads, so a half of 104.59 um measures 25.20 kOhm as four
+segments and 24.37 kOhm as one device. The schematic now writes each half as
+its four segments in series, and the sizing flow sized them again
+(4 x 25.22 um a half).
+
+1.9 Cell offset above its budget with LVT loads
+-----------------------------------------------
+
+The plan gives each cell an input-referred offset sigma of 1.5 mV. The
+pfet_01v8_lvt threshold coefficient (10.89 mV um) is almost twice that of
+pfet_01v8, and the VCMFB pole and the headroom at ss bound the load's size and
+overdrive, so the sizing flow finds no point below 1.91 mV and the chosen cell
+has 1.92 mV (its report, section 11). ``make size`` passes
+``--offset-max 1.95``. The filter's output offset stays within the
+specification's 4 mV at every corner (doc/crossings.rst and the README's
+results).
 
 2 Checks of the kit
 ===================

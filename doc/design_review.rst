@@ -9,8 +9,11 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand
 calculation and reported only faults that they could show. A second reading of
 the plan later added two cases on the filter shape and the passband gain. The
-table below keeps every case, its severity, the fix and the test or run that
-covers it.
+landed design was then read and simulated one bench and one corner at a time,
+which gave cases D1 to D6, and the CMFB that D1 changed was reviewed again by a
+reviewer who had only the specification and the new cell (cases C1 onward).
+The table below keeps every case, its severity, the fix and the test or run
+that covers it.
 
 2 Findings
 ==========
@@ -75,7 +78,9 @@ The findings are listed in the following table.
      - At a temperature end no code reaches 200 kHz, so a search for the
        nearest code finds no crossing.
      - medium
-     - The nearest-code search returns the end code there and does not fail.
+     - The code is searched at 27 C, where every corner reaches 200 kHz, and
+       kept at the temperature ends (D3). The search routine still returns
+       the end code when no code reaches the target.
      - noise, thd and function benches at every corner; unit test of the
        search on responses that never reach the target at either end
    * - R7
@@ -98,3 +103,75 @@ The findings are listed in the following table.
      - The function bench also reports the signed 10 kHz gain from
        INP - INN to OUTP - OUTN.
      - project row passband_gain, held between +0.95 and +1.05 at every corner
+   * - D1
+     - The pfet_01v8 loads need about 1.34 V of source-gate voltage at ss,
+       -20 C, so VCMFB sat near 0.29 V at 1.62 V and the VCM-side CMFB
+       sensing devices ran in triode at every process corner (vds - vdsat
+       down to -62 mV). The loop gain at 1 kHz fell to 33 to 36 dB and the
+       output node's crossover to about 70 kHz, while every locked row passed.
+     - medium
+     - The loads and the CMFB diode units are pfet_01v8_lvt, sized again by
+       the flow with a bound on the load's source-gate voltage at ss and a
+       floor on the VCMFB pole. The cmfb bench prints each node's loop gain
+       at 1 kHz and its crossover.
+     - project rows cmfb_gain (40 dB) and cmfb_crossover (100 kHz) at every
+       corner; headroom run at every corner and crossing (``make headroom``,
+       50 mV on every device, doc/crossings.rst); unit tests of the gain and
+       crossover routines
+   * - D2
+     - When no code's cutoff could be measured, the code search kept code 0,
+       and its measure waiver let the noise, thd and function benches report
+       figures from a broken filter.
+     - low
+     - The search counts the codes it measured, prints codes_measured and
+       stops ngspice with an error unless all 32 were found. The waivers are
+       removed.
+     - noise, thd and function benches at every corner; unit tests on an RC
+       deck with no cutoff in the sweep and one with three codes outside it,
+       both of which must fail
+   * - D3
+     - At -20 C and 85 C the benches picked the code nearest 200 kHz at that
+       temperature, a capacitance that no trimmed part has.
+     - low
+     - The search runs at 27 C at the run's corner and supply
+       (``option temp=27``), and the next reset restores the run's
+       temperature with that code. The benches print code, fc27_khz and
+       fc_khz.
+     - noise, thd and function benches at every corner; unit test in which an
+       RC deck at 85 C must choose its 27 C code
+   * - D4
+     - The sizing flow simulated its own copy of the transconductor, with one
+       load device a side and other junction areas, so the product netlist
+       was never simulated at the chosen point. Its fit errors were in-sample
+       only, and its tests passed a flow that ignored its seed, forced every
+       sample saturated, skipped the discard or dropped the bound tightening.
+     - medium
+     - The flow writes cells/ota.spice with the writer that makes every
+       experiment sample, and the final run simulates that file after
+       checking it is the writer's text. Sixteen fresh seeded points give
+       out-of-sample errors, and each bound is tightened by the larger
+       maximum error.
+     - sizing report (out-of-sample columns); flow unit tests that run the
+       whole flow on a fake simulator and fail for each of the four broken
+       flows; a test that holds cells/ota.spice to the writer's text
+   * - D5
+     - Offset was drawn at the typical corner only, and the CMFB, trim-range
+       and trim figures had no mismatch run.
+     - medium
+     - Project row offset_extremes (50 samples at ss, -20 C, 1.62 V and ff,
+       85 C, 1.98 V, sigma at most 4 mV) and 10-sample rows at tt at both
+       supply ends for the CMFB margin and level, trim step, passband shape
+       and trimmed cutoff, every sample held. A probed run showed that every
+       deck of one trim sample draws the same mismatch.
+     - rows offset_extremes, cmfb_pm_mismatch, cmfb_vocm_mismatch,
+       trim_step_mismatch, passband_shape_mismatch, trim_cutoff_mismatch;
+       design notes, section 2.1
+   * - D6
+     - After the five-bit search the two bracketing codes were simulated a
+       second time.
+     - low
+     - The search keeps each code's gain and reuses it, so no code is
+       measured twice.
+     - trim bench (trim_cutoff, trim_cutoff_mismatch); unit test that counts
+       the measurements across crossings in both orders and checks the
+       choice against the earlier search

@@ -42,9 +42,10 @@ cells' output conductance.
 The production trim runs at 27 C and 1.8 V. Two tones of 10 kHz and 200 kHz
 are applied together, and the gain at 200 kHz over the gain at 10 kHz is
 compared with -3.01 dB. A binary search sets the five bits from TRIM4 down,
-keeping a bit while the gain is still above -3.01 dB. The two codes that
-bracket the threshold are then measured again, and the one whose gain is nearer
--3.01 dB is kept, so the search error is at most half a step. The routine is
+keeping a bit while the gain is still above -3.01 dB. Of the two codes that
+bracket the threshold, whose gains the search has already measured, the one
+whose gain is nearer -3.01 dB is kept, so the search error is at most half a
+step. The routine is
 mellowpass/tester.py.
 
 Offset is not trimmed. The output offset has a sigma of 3.2 mV at code 16.

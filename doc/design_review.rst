@@ -11,9 +11,9 @@ calculation and reported only faults that they could show. A second reading of
 the plan later added two cases on the filter shape and the passband gain. The
 landed design was then read and simulated one bench and one corner at a time,
 which gave cases D1 to D6, and the CMFB that D1 changed was reviewed again by a
-reviewer who had only the specification and the new cell (cases C1 onward).
-The table below keeps every case, its severity, the fix and the test or run
-that covers it.
+reviewer who had only the specification and the new cell (section 3). The
+table below keeps every case, its severity, the fix and the test or run that
+covers it.
 
 2 Findings
 ==========
@@ -175,3 +175,56 @@ The findings are listed in the following table.
      - trim bench (trim_cutoff, trim_cutoff_mismatch); unit test that counts
        the measurements across crossings in both orders and checks the
        choice against the earlier search
+
+3 Review of the LVT-loaded CMFB
+===============================
+
+The cell with LVT loads was reviewed by a reviewer who had only the
+specification and the cell's netlists. The review simulated the whole biquad
+on the schematic at the twelve corner points, tt at 1.8 V and 27 C, two
+crossings and several 27 C points, and found no failing case. The cases
+worked are listed in the following table with the figure nearest its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Worst figure in the review
+     - Covered by
+   * - Polarity of the common-mode loop
+     - negative feedback, loop phase near 0 deg at DC
+     - margin routine, which refuses positive feedback
+   * - Headroom at rest, four cells and bias, 15 corner points
+     - 165 mV on the CMFB tails at ss, low passives, 1.62 V, -20 C
+     - ``make headroom`` (doc/crossings.rst)
+   * - Headroom with 300 mVpp at 10 kHz and 200 kHz
+     - 142 mV on the CMFB tails at ss, -20 C
+     - not in a bench; recorded here
+   * - Loop gain at 1 kHz
+     - v1 42.1 dB at 1.62 V, 85 C; v2 40.6 dB at code 31 with high
+       passives, 1.62 V, 85 C, a code that trim does not choose there
+     - cmfb_gain (code 0, every corner)
+   * - Crossover
+     - v1 621 kHz; v2 119 kHz at the same code-31 point, 214 kHz at code 0
+     - cmfb_crossover (code 0, every corner)
+   * - Phase margin
+     - v1 60.1 deg at code 0, low passives, ff, 1.98 V, 85 C; 200 fF more on
+       each VCMFB net and 100 fF more on each VLG net bring it to 55.1 deg
+     - cmfb_pm and cell_cmfb_pm on the extracted cell
+   * - Start-up from a 10 us ramp, outputs from 0 V, 100 runs with three VCM
+       timings and two reference timings
+     - no latch, every case at VCM within 16 us
+     - startup row
+   * - Output offset of four cells
+     - 3.51 mV sigma over 500 samples at ss, 1.98 V, -20 C
+     - offset and offset_extremes rows
+   * - Output common mode under mismatch
+     - sigma 3.6 mV, worst sample 12 mV from 0.9 V
+     - cmfb_vocm_mismatch
+
+Three margins are thin and are watched. The offset sigma of about 3.5 mV at
+ss leaves 0.5 mV to the specification's 4 mV. The v1 loop gain at 1.62 V and
+85 C is 2 dB above its 40 dB row. A 150 mV differential output lowers the v2
+crossover by about 20%, which no small-signal row sees.
+

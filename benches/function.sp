@@ -22,7 +22,7 @@ save v(outp) v(outn) v(inp) v(inn)
 .include nearest_code.sp
 
 * ---- transient at that code --------------------------------------------------
-tran 20n 300u 0 20n
+tran 20n 160u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(inp) v(inn) v(outp) v(outn)

@@ -29,7 +29,7 @@ REFERENCE_HZ = 10e3
 TONE_AMPLITUDE = 0.025
 SETTLE = 60e-6
 WINDOW = 100e-6
-STEP = 25e-9
+STEP = 50e-9
 
 
 # ---- mismatch probes -----------------------------------------------------------

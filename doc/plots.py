@@ -24,7 +24,7 @@ from mellowpass.spicedata import read_wrdata
 
 RUNS = ROOT / "build" / "signoff"
 OUT = ROOT / "doc"
-SOURCE = "schematic, signoff sim at tt (1.8 V, 27 C)"
+SOURCE = "extracted gm_cell, signoff sim at tt (1.8 V, 27 C)"
 
 
 def run_folder(bench):

@@ -88,13 +88,15 @@ tail runs at 10 uA and each cell draws 17.5 uA.
 --------------------------------------------
 
 The plan allows the cutoff to move 0.5% between 1.62 V and 1.98 V. The trim
-bench at tt (trimmed at 1.8 V to code 12, schematic) reads 201.3 kHz at 1.62 V
-and 202.8 kHz at 1.98 V, a move of 0.74%. The bias mirrors are neither
-cascoded nor matched in drain voltage, so each cell's tail current follows the
-supply by about 3% over the range, and Gm follows it by a quarter of that.
-trim_cutoff still holds with 1.6% of margin at every corner. A low-voltage
+bench at tt first read 201.3 kHz at 1.62 V and 202.8 kHz at 1.98 V (trimmed at
+1.8 V to code 12, schematic), a move of 0.74%. With the LVT loads and the
+extracted gm_cell it reads 199.01 kHz and 201.12 kHz (code 12, ``signoff sim
+signoff/mellowpass.toml trim --corner tt --samples 0``), a move of 1.06%. The
+bias mirrors are neither cascoded nor matched in drain voltage, so each cell's
+tail current follows the supply, and Gm follows it by a quarter of that.
+trim_cutoff still holds with 1.5% of margin at every corner. A low-voltage
 cascode on the bias block's PMOS outputs and turn-around device is the fix if
-a later corner or the extracted layout eats that margin.
+a later change eats that margin.
 
 1.8 Degeneration segments simulate high on the drawn cell
 ---------------------------------------------------------

@@ -21,24 +21,25 @@ def test_main_refuses_to_run_outside_sign_off(monkeypatch):
         tester.main()
 
 
-def test_simulator_error_is_raised(tmp_path, monkeypatch):
+@pytest.fixture
+def empty_sign_off(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* no models\n")
     netlist.write_text("* no cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path
+
+
+def test_simulator_error_is_raised(empty_sign_off):
+    tmp_path = empty_sign_off
     with pytest.raises(tester.TesterError):
         tester.simulate(tmp_path, "broken", "XBAD a b nosuchcell\n.op")
 
 
-def test_probes_are_printed_in_every_deck(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* no models\n")
-    netlist.write_text("* no cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_probes_are_printed_in_every_deck(empty_sign_off, monkeypatch):
+    tmp_path = empty_sign_off
     monkeypatch.setenv(tester.PROBE, "@m.x1[vth] v(a)")
     with pytest.raises(tester.TesterError):
         tester.simulate(tmp_path, "probed", "XBAD a b nosuchcell\n.control\nop\n.endc")

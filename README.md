@@ -9,8 +9,8 @@ corner (schematic, the sign-off run of section 3).
 ## 1 Design
 
 Four identical transconductor cells and two integrating nodes form a
-two-integrator loop. Each cell is a degenerated LVT NMOS pair with PMOS loads
-and its own continuous-time CMFB. Q rests on the capacitor ratio C2 / C1 and on
+two-integrator loop. Each cell is a degenerated LVT NMOS pair with LVT PMOS
+loads and its own continuous-time CMFB. Q rests on the capacitor ratio C2 / C1 and on
 four copies of one cell, so it holds over process. The cutoff follows Gm / C
 and is trimmed by capacitance alone. The signal path is shown below, where each
 arrow is a differential pair of nets.
@@ -37,34 +37,39 @@ The blocks are listed in the following table.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.spice | LVT pair, two res_high_po halves to one tail node, four tail units, PMOS loads |
+| ota | cells/ota.spice | LVT pair, two res_high_po halves of four segments to one tail node, four tail units, LVT PMOS loads |
 | cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, diode load driving VCMFB |
-| gm_cell | cells/gm_cell.spice | ota, cmfb and the cell's bias diode |
+| gm_cell | cells/gm_cell.spice, layout/gm_cell.py | ota, cmfb and the cell's bias diode; drawn, and extracted in every bench |
 | trimcap | cells/trimcap.spice | 31 unit MIMs in binary bits, NMOS bottom-plate switches |
 | fixcap1, fixcap2 | cells/fixcap1.spice, cells/fixcap2.spice | fixed integrating capacitance of v1 and v2 from the same unit MIM |
 | bias | cells/bias.spice | reference diode on IREF and PMOS mirrors to the four cells |
 | mellowpass | cells/mellowpass.spice | the biquad core (biquad), whose CMFB outputs mellowpass joins to the load gates |
 
-The capacitor netlists are typed out by cells/capacitors.py, which is committed
-beside them. Every other netlist is hand-written.
+The capacitor netlists are typed out by cells/capacitors.py and the ota by the
+sizing flow (flow/cell.py), each committed beside its generator. Every other
+netlist is hand-written. The layout of gm_cell is drawn by the gdstk script
+layout/gm_cell.py at build time, and no GDS is committed.
 
 ## 2 Use
 
 The sign-off tool `signoff` must be installed on the machine, together with
-ngspice and the SKY130 PDK under $PDK_ROOT. It judges every figure against the
+ngspice, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT. It judges every figure against the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list signoff/pending.
 
-Set-up and the full test (unit tests, then `signoff run` on every
-configuration in signoff/) are two commands:
+Set-up and the full test (unit tests, the layout built from its script, then
+`signoff run` on every configuration in signoff/) are two commands:
 
 ```
 make setup
 make test
 ```
 
-`make plots` remakes the curves in doc/, and `make size` reruns the sizing
-flow. CI runs .ci/run, which installs the packages and calls `make test`.
+`make plots` remakes the curves in doc/, `make layout-figure` the picture of
+the layout, and `make size` reruns the sizing flow. `make headroom` and
+`make crossings` run the configurations in offline/, outside CI, and their
+results are in doc/crossings.rst. CI runs .ci/run, which installs the packages
+and calls `make test`.
 
 ## 3 Results
 

@@ -9,8 +9,9 @@ mellowpass is a fully differential second-order gm-C Butterworth low-pass
 filter on SKY130 for the anti-alias slot ahead of a sigma-delta converter. Its
 cutoff is trimmed to 200 kHz by a 5-bit binary capacitor array whose code is
 held on five pins. The filter runs from 1.62 V to 1.98 V and from -20 C to
-85 C. Every figure in this datasheet comes from schematic simulation, because
-the cell is not drawn yet.
+85 C. Every figure in this datasheet comes from simulation of the extracted
+transconductor cell (gm_cell, drawn and extracted with its capacitance) with
+the schematics of the bias block and the capacitor arrays.
 
 2 Pins
 ======
@@ -34,10 +35,10 @@ TRIM0..4   input     1.8 V CMOS levels, static after trim, code 31 adds most
 
 The cutoff is the frequency at which the gain falls 3.01 dB below the gain at
 10 kHz at the same code. The figures in this section come from the full
-sign-off run on the schematic that section 3 of the README names. Before trim it lies between 210 and 335 kHz at code 0
-and between 119 and 191 kHz at code 31 over process, and each code step lowers
-it by at most 2.44%. The nominal passband gain is 0.97 to 0.98, set by the
-cells' output conductance.
+sign-off run that section 3 of the README names. Before trim it lies between
+207 and 330 kHz at code 0 and between 118 and 190 kHz at code 31 over process,
+and each code step lowers it by at most 2.40%. The nominal passband gain is
+0.97 to 0.98, set by the cells' output conductance.
 
 The production trim runs at 27 C and 1.8 V. Two tones of 10 kHz and 200 kHz
 are applied together, and the gain at 200 kHz over the gain at 10 kHz is
@@ -48,7 +49,8 @@ whose gain is nearer -3.01 dB is kept, so the search error is at most half a
 step. The routine is
 mellowpass/tester.py.
 
-Offset is not trimmed. The output offset has a sigma of 3.2 mV at code 16.
+Offset is not trimmed. The output offset has a sigma of 3.2 mV at code 16 at
+the typical corner and 3.7 mV at the slow corner (50 samples each).
 
 4 Application notes
 ===================
@@ -67,7 +69,7 @@ and use moves the trimmed cutoff with it.
 ================
 
 The curves below were made by ``make plots`` from the codes and noise benches
-at tt, 1.8 V and 27 C, on the schematic.
+at tt, 1.8 V and 27 C, with the extracted gm_cell.
 
 .. image:: response.png
 
@@ -76,3 +78,14 @@ at tt, 1.8 V and 27 C, on the schematic.
 .. image:: noise.png
 
 The sign-off results at every corner are listed in section 3 of the README.
+
+6 Layout
+========
+
+The transconductor cell gm_cell is drawn by layout/gm_cell.py (44.1 um by
+104.8 um). The input pair is a common-centroid checkerboard of two-finger
+units, the degeneration halves are four segments each, interleaved, and the
+tail, bias and load units sit in matched arrays with dummies at their ends and
+guard rings around each block.
+
+.. image:: gm_cell_layout.png

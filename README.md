@@ -4,7 +4,7 @@ mellowpass is a fully differential second-order gm-C Butterworth low-pass
 filter for SKY130, built as a hard macro ahead of a sigma-delta converter. Its
 cutoff is trimmed in production to 200 kHz by a 5-bit capacitor array. It runs
 from 1.62 V to 1.98 V over -20 C to 85 C and draws 0.145 mW at the typical
-corner (schematic, the sign-off run of section 3).
+corner (extracted gm_cell, the sign-off run of section 3).
 
 ## 1 Design
 
@@ -73,53 +73,90 @@ and calls `make test`.
 
 ## 3 Results
 
-The figures below come from one full `signoff run signoff/mellowpass.toml` on
-the schematic (no layout is drawn yet), run on 2026-12-25. It ended SIGNOFF
-OPEN, with the model row as its only open item. Each figure is the one
-nearest the limit, first over the tt runs (both supply and temperature ends
-where the row asks for them) and then over every corner.
+The figures below come from the clean-clone run of .ci/run on 2026-12-25
+(`signoff run signoff/gm_cell.toml`, SIGNOFF PASS, and
+`signoff run signoff/mellowpass.toml`, SIGNOFF OPEN with the model row as its
+only open item). Every filter bench simulated the extracted gm_cell
+(capacitance only) with the schematics of bias, trimcap, fixcap1 and fixcap2,
+which is why the sign-off table calls these rows "met on the schematic". Each
+figure is the one nearest the limit, first over the tt runs (both supply and
+temperature ends where the row asks for them) and then over every corner.
+Where a row draws mismatch samples, the last column gives the sigma or the
+worst sample.
 
-| Row | Limit | Worst at tt | Worst at any corner | Status |
-|---|---|---|---|---|
-| function_typical (rejection, 10 kHz over 2 MHz) | >= 30 dB | 40.2 dB | 40.2 dB | met |
-| function | >= 30 dB | 39.9 dB | 39.7 dB | met |
-| trim_cutoff (error after trim) | -3 to 3 % | 1.40 % | 1.40 % | met |
-| trim_reach_top (code 0 cutoff) | >= 200 kHz | 260.1 kHz | 209.6 kHz | met |
-| trim_reach_bottom (code 31 cutoff) | <= 200 kHz | 149.3 kHz | 191.5 kHz | met |
-| trim_step | <= 2.5 % | 2.42 % | 2.44 % | met |
-| noise (1 kHz to 1 MHz) | <= 120 uVrms | 62.6 uVrms | 67.1 uVrms | met |
-| noise_stretch | <= 80 uVrms | 62.6 uVrms | 67.1 uVrms | met (stretch) |
-| thd (10 kHz, 300 mVpp) | <= -40 dBc | -61.9 dBc | -58.6 dBc | met |
-| thd_stretch | <= -46 dBc | -61.9 dBc | -58.6 dBc | met (stretch) |
-| cmfb_pm | >= 55 deg | 65.3 deg | 62.7 deg | met |
-| cmfb_vocm | 0.85 to 0.95 V | 0.893 V | 0.891 V | met |
-| startup | <= 200 us | 19.5 us | 20.3 us | met |
-| offset (sigma of 50 samples) | <= 4 mV | 3.24 mV | 3.24 mV | met |
-| power | <= 0.5 mW | 0.145 mW | 0.145 mW | met |
-| model_agreement | -3 to 3 % | none | none | open, the model is not built yet |
-| passband_shape (project row) | -0.2 to 0.2 dB | 0.064 dB | 0.066 dB | met |
-| passband_gain (project row) | 0.95 to 1.05 | 0.973 | 0.972 | met |
+| Row | Limit | Worst at tt | Worst at any corner | Mismatch | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical (rejection, 10 kHz over 2 MHz) | >= 30 dB | 40.2 dB | 40.2 dB | | extracted gm_cell | met |
+| function | >= 30 dB | 39.3 dB | 39.1 dB | | extracted gm_cell | met |
+| trim_cutoff (error after trim) | -3 to 3 % | 0.56 % | -1.44 % | worst of 20: -1.28 % | extracted gm_cell | met |
+| trim_reach_top (code 0 cutoff) | >= 200 kHz | 256.2 kHz | 206.7 kHz | | extracted gm_cell | met |
+| trim_reach_bottom (code 31 cutoff) | <= 200 kHz | 148.5 kHz | 190.3 kHz | | extracted gm_cell | met |
+| trim_step | <= 2.5 % | 2.39 % | 2.40 % | worst of 20: 2.39 % | extracted gm_cell | met |
+| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.5 uVrms | 55.1 uVrms | | extracted gm_cell | met |
+| noise_stretch | <= 80 uVrms | 51.5 uVrms | 55.1 uVrms | | extracted gm_cell | met (stretch) |
+| thd (10 kHz, 300 mVpp) | <= -40 dBc | -61.7 dBc | -58.7 dBc | | extracted gm_cell | met |
+| thd_stretch | <= -46 dBc | -61.7 dBc | -58.7 dBc | | extracted gm_cell | met (stretch) |
+| cmfb_pm | >= 55 deg | 62.0 deg | 58.6 deg | worst of 20: 61.8 deg | extracted gm_cell | met |
+| cmfb_vocm | 0.85 to 0.95 V | 0.899 V | 0.899 V | worst of 20: 0.909 V | extracted gm_cell | met |
+| startup | <= 200 us | 15.5 us | 16.4 us | | extracted gm_cell | met |
+| offset (sigma of 50 samples) | <= 4 mV | 3.21 mV | 3.21 mV | sigma at tt | extracted gm_cell | met |
+| power | <= 0.5 mW | 0.145 mW | 0.145 mW | | extracted gm_cell | met |
+| model_agreement | -3 to 3 % | none | none | | | open, the model is not built yet |
+| passband_shape (project row) | -0.2 to 0.2 dB | 0.097 dB | 0.108 dB | worst of 20: 0.110 dB | extracted gm_cell | met |
+| passband_gain (project row) | 0.95 to 1.05 | 0.971 | 0.970 | | extracted gm_cell | met |
+| cmfb_gain (project row, 1 kHz) | >= 40 dB | 42.4 dB | 42.2 dB | | extracted gm_cell | met |
+| cmfb_crossover (project row) | >= 100 kHz | 234 kHz | 205 kHz | | extracted gm_cell | met |
+| offset_extremes (project row, sigma of 50 samples) | <= 4 mV | | 3.69 mV (ss) | sigma at ss and ff | extracted gm_cell | met |
+| cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.5 deg | 57.0 deg | | extracted gm_cell | met |
 
-The offset row draws its mismatch samples at the typical corner only. The two
-project rows hold the filter's shape and its signed passband gain, which no
-ratio of the locked rows can see.
+The mismatch column of trim_cutoff, trim_step, cmfb_pm, cmfb_vocm and
+passband_shape comes from the project rows of the same name with the suffix
+_mismatch (10 samples at tt and 27 C at each supply end, every sample held).
+The project rows passband_shape and passband_gain hold the filter's shape and
+its signed passband gain, which no ratio of the locked rows can see, and
+cmfb_gain and cmfb_crossover hold the common-mode loops' gain and bandwidth.
+
+The physical figures of the drawn gm_cell, from the same run of
+signoff/gm_cell.toml, are listed in the following table.
+
+| Check | Result |
+|---|---|
+| Area | 4621 um^2 (44.10 um x 104.80 um) |
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS | match |
+| Extracted wiring capacitance | 627 fF |
+| Planted layout fault (an open degeneration half) | caught by LVS |
+
+The stages of each block are listed in the following table.
+
+| Block | Schematic | Layout | DRC | LVS | Extraction | Model |
+|---|---|---|---|---|---|---|
+| gm_cell (ota, cmfb) | done | done | clean | match | capacitance | not built |
+| bias | done | not drawn | | | | not built |
+| trimcap, fixcap1, fixcap2 | generated | not drawn | | | | not built |
+| mellowpass | done | not drawn | | | | not built |
+
+The runs at the crossings of the ranges and the headroom of every device are
+recorded in doc/crossings.rst.
 
 ## 4 Open items
 
 The list signoff/pending holds every part of the specification not built yet:
-the Python model and its bench, the 200-draw trim yield, the drawn gm_cell and
-its analog configuration, the planted faults and the runs at the crossings of
-the ranges. Design failures met so far, with cause and fix, are in
-doc/failures.rst, and the design review table is in doc/design_review.rst.
+the Python model and its bench, the 200-draw trim yield, the two planted
+circuit faults and the second, 50 kHz bandwidth. Design failures met so far,
+with cause and fix, are in doc/failures.rst, and the design review table is in
+doc/design_review.rst.
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | the hand-written subcircuits and the capacitor script |
+| cells/ | the subcircuits and the capacitor script |
+| layout/ | the gdstk script that draws gm_cell |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
 | mellowpass/ | measurement routines, bench post-processing, the trim tester |
 | flow/ | the sizing flow and its report |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, test inputs in tests/cases/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| offline/ | configurations of the runs outside CI (headroom, crossings) |
+| tests/ | unit tests, test inputs in tests/cases/, the planted layout fault in tests/faults/ |
 | doc/ | datasheet, design review, design notes, curves |

@@ -18,4 +18,4 @@ open item, whose 24 rows took 1672 s.
 The trim bench takes the largest share, because every sample runs five
 transient searches and one AC check on the extracted cell. Its tone
 transients use a 50 ns step, which moved the searched gains by at most 3 mdB
-against a 25 ns step at tt and chose the same codes.
+against a 25 ns step at tt and 1.62 V and chose the same code.

@@ -118,8 +118,8 @@ pfet_01v8, and the VCMFB pole and the headroom at ss bound the load's size and
 overdrive, so the sizing flow finds no point below 1.91 mV and the chosen cell
 has 1.92 mV (its report, section 11). ``make size`` passes
 ``--offset-max 1.95``. The filter's output offset stays within the
-specification's 4 mV at every corner (doc/crossings.rst and the README's
-results).
+specification's 4 mV at the typical, slow and fast corners (the README's
+results, rows offset and offset_extremes).
 
 2 Checks of the kit
 ===================

@@ -6,7 +6,7 @@
 import numpy as np
 
 from mellowpass import measure
-from mellowpass.loopgain import crossover, gain_at_db, tian
+from mellowpass.loopgain import tian
 from mellowpass.measure import MeasureError
 from mellowpass.spicedata import read_wrdata
 
@@ -128,8 +128,8 @@ def cmfb(folder):
         frequency, loop_gain = probe_loop_gain(
             folder / f"cmfb_{node}_voltage.txt", folder / f"cmfb_{node}_current.txt", cells)
         margins[node] = margin(frequency, loop_gain)
-        gains[node] = gain_at_db(frequency, loop_gain, GAIN_AT_HZ)
-        crossovers[node] = crossover(frequency, loop_gain) / 1e3
+        gains[node] = measure.loop_gain_db(frequency, loop_gain, GAIN_AT_HZ)
+        crossovers[node] = measure.crossover(frequency, loop_gain) / 1e3
 
     names = [name for pair in CMFB_NODES.values() for name in pair]
     data = read_wrdata(folder / "cmfb_tran.txt", names)
@@ -139,20 +139,19 @@ def cmfb(folder):
         levels[node] = operating_level(time, common_mode(data, pair), node)
 
     return {
-        "pm_deg":    [margins["v1"], margins["v2"]],
-        "pm_v1_deg": margins["v1"],
-        "pm_v2_deg": margins["v2"],
-        "gain_1k_db":         [gains["v1"], gains["v2"]],
-        "gain_1k_v1_db":      gains["v1"],
-        "gain_1k_v2_db":      gains["v2"],
-        "crossover_khz":      [crossovers["v1"], crossovers["v2"]],
-        "crossover_v1_khz":   crossovers["v1"],
-        "crossover_v2_khz":   crossovers["v2"],
-        "vocm_v":    [levels["v1"], levels["v2"]],
-        "vocm_v1_v": levels["v1"],
-        "vocm_v2_v": levels["v2"],
+        "pm_deg":           [margins["v1"], margins["v2"]],
+        "pm_v1_deg":        margins["v1"],
+        "pm_v2_deg":        margins["v2"],
+        "gain_1k_db":       [gains["v1"], gains["v2"]],
+        "gain_1k_v1_db":    gains["v1"],
+        "gain_1k_v2_db":    gains["v2"],
+        "crossover_khz":    [crossovers["v1"], crossovers["v2"]],
+        "crossover_v1_khz": crossovers["v1"],
+        "crossover_v2_khz": crossovers["v2"],
+        "vocm_v":           [levels["v1"], levels["v2"]],
+        "vocm_v1_v":        levels["v1"],
+        "vocm_v2_v":        levels["v2"],
     }
-
 
 
 def cell_cmfb(folder):
@@ -163,8 +162,8 @@ def cell_cmfb(folder):
     level = common_mode(data, ("v(outp)", "v(outn)"))
     return {
         "pm_deg":     margin(frequency, loop_gain),
-        "gain_1k_db": gain_at_db(frequency, loop_gain, GAIN_AT_HZ),
-        "ugf_khz":    crossover(frequency, loop_gain) / 1e3,
+        "gain_1k_db": measure.loop_gain_db(frequency, loop_gain, GAIN_AT_HZ),
+        "ugf_khz":    measure.crossover(frequency, loop_gain) / 1e3,
         "vocm_v":     operating_level(data["time"], level, "the outputs"),
     }
 

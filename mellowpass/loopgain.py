@@ -51,39 +51,3 @@ def _complex(name, values):
         raise MeasureError(f"{name} contains NaN or infinity")
     return values
 
-
-# ---- loop gain figures -------------------------------------------------------
-
-def _level_db(frequency, loop_gain):
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = _complex("loop gain", loop_gain)
-    if frequency.shape != loop_gain.shape or frequency.size < 2:
-        raise MeasureError(
-            f"{frequency.size} frequencies for {loop_gain.size} loop-gain points")
-    if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be positive and increasing")
-    magnitude = np.abs(loop_gain)
-    if np.any(magnitude <= 0):
-        raise MeasureError("loop gain has a zero magnitude")
-    return frequency, 20.0 * np.log10(magnitude)
-
-
-def gain_at_db(frequency, loop_gain, at):
-    """Loop gain magnitude in dB at one frequency, interpolated in log frequency."""
-    frequency, level = _level_db(frequency, loop_gain)
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(
-            f"{at:.6g} Hz lies outside the sweep, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
-    return float(np.interp(np.log(at), np.log(frequency), level))
-
-
-def crossover(frequency, loop_gain):
-    """Lowest frequency at which the loop gain falls through 0 dB, interpolated
-    in log frequency."""
-    frequency, level = _level_db(frequency, loop_gain)
-    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
-    if falls.size == 0:
-        raise MeasureError("loop gain never falls through 0 dB")
-    index = falls[0]
-    fraction = level[index] / (level[index] - level[index + 1])
-    return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction)

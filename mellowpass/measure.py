@@ -266,6 +266,23 @@ def integrated_noise(frequency, density, low, high):
 
 # ---- loop stability ---------------------------------------------------------
 
+def _loop_level(frequency, loop_gain):
+    frequency = _frequency_axis(frequency)
+    loop_gain = _matching("loop gain", loop_gain, frequency.size, complex)
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude <= 0):
+        raise MeasureError("loop gain has a zero magnitude")
+    return frequency, loop_gain, 20.0 * np.log10(magnitude)
+
+
+def _zero_db_falls(level_db):
+    """Index and interpolation fraction of every fall of a level through 0 dB."""
+    falls = np.flatnonzero((level_db[:-1] >= 0) & (level_db[1:] < 0))
+    if falls.size == 0:
+        raise MeasureError("loop gain never falls through 0 dB")
+    return [(index, level_db[index] / (level_db[index] - level_db[index + 1])) for index in falls]
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a negative-feedback loop.
 
@@ -276,26 +293,33 @@ def phase_margin(frequency, loop_gain):
     that starts near 180 deg is positive feedback. Where |L| falls through 1
     more than once, the smallest margin is returned.
     """
-    frequency = _frequency_axis(frequency)
-    loop_gain = _matching("loop gain", loop_gain, frequency.size, complex)
-    magnitude = np.abs(loop_gain)
-    if np.any(magnitude <= 0):
-        raise MeasureError("loop gain has a zero magnitude")
-    level_db = 20.0 * np.log10(magnitude)
+    frequency, loop_gain, level_db = _loop_level(frequency, loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if abs(phase[0]) > 90.0:
         raise MeasureError(f"loop gain starts at {phase[0]:.1f} deg, which is positive feedback")
 
-    falls = np.flatnonzero((level_db[:-1] >= 0) & (level_db[1:] < 0))
-    if falls.size == 0:
-        raise MeasureError("loop gain never falls through 0 dB")
-
     margins = []
-    for index in falls:
-        fraction = level_db[index] / (level_db[index] - level_db[index + 1])
+    for index, fraction in _zero_db_falls(level_db):
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
         margins.append(180.0 + crossing_phase)
     return min(margins)
+
+
+def loop_gain_db(frequency, loop_gain, at):
+    """Loop gain magnitude in dB at one frequency, interpolated in log frequency."""
+    frequency, _, level_db = _loop_level(frequency, loop_gain)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(
+            f"{at:.6g} Hz lies outside the sweep, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    return float(np.interp(np.log(at), np.log(frequency), level_db))
+
+
+def crossover(frequency, loop_gain):
+    """Lowest frequency at which the loop gain falls through 0 dB, interpolated
+    in log frequency."""
+    frequency, _, level_db = _loop_level(frequency, loop_gain)
+    index, fraction = _zero_db_falls(level_db)[0]
+    return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction)
 
 
 # ---- trim -------------------------------------------------------------------

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from mellowpass import commonmode, measure
-from mellowpass.loopgain import crossover, gain_at_db, tian
+from mellowpass.loopgain import tian
+from mellowpass.measure import crossover, loop_gain_db
 from mellowpass.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "commonmode"
@@ -135,7 +136,7 @@ def test_gain_and_crossover_of_one_pole_loop():
     frequency = log_grid(1, 9, 50)
     loop_gain = one_pole(frequency)
 
-    assert gain_at_db(frequency, loop_gain, 1e3) == pytest.approx(60 - 3.0103, abs=0.01)
+    assert loop_gain_db(frequency, loop_gain, 1e3) == pytest.approx(60 - 3.0103, abs=0.01)
     assert crossover(frequency, loop_gain) == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=2e-3)
 
 
@@ -144,7 +145,7 @@ def test_factor_of_two_moves_both_figures():
     base = one_pole(frequency)
     double = one_pole(frequency, dc_gain=2000.0)
 
-    assert gain_at_db(frequency, double, 1e3) - gain_at_db(frequency, base, 1e3) == pytest.approx(6.02, abs=0.01)
+    assert loop_gain_db(frequency, double, 1e3) - loop_gain_db(frequency, base, 1e3) == pytest.approx(6.02, abs=0.01)
     assert crossover(frequency, double) / crossover(frequency, base) == pytest.approx(2.0, rel=2e-3)
 
 
@@ -169,11 +170,11 @@ def test_figures_fail_on_missing_or_garbled_data():
     with pytest.raises(MeasureError, match="0 dB"):
         crossover(frequency, loop_gain * 1e-4)
     with pytest.raises(MeasureError, match="outside the sweep"):
-        gain_at_db(frequency, loop_gain, 0.1)
+        loop_gain_db(frequency, loop_gain, 0.1)
     garbled = loop_gain.copy()
     garbled[10] = np.nan
     with pytest.raises(MeasureError):
-        gain_at_db(frequency, garbled, 1e3)
+        loop_gain_db(frequency, garbled, 1e3)
     with pytest.raises(MeasureError):
         crossover(frequency[:-1], loop_gain)
     with pytest.raises(MeasureError):

@@ -1,0 +1,316 @@
+# -----------------------------------------------------------------------------
+# blocks.py
+# Block simulations that give the model its parameters
+# -----------------------------------------------------------------------------
+"""The four gm_cell instances, fed by the bias block as in the filter, and the
+ten capacitor cells with their switches, each simulated on its own at one
+supply and temperature. Every deck includes the sign-off header and netlist of
+the run, so the cells are the extracted gm_cell and the corner's models, and a
+mismatch sample draws its own devices."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from mellowpass.model import Cell, Filter, NoiseDensity
+from mellowpass.spicedata import SpiceDataError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "mellowpass.spice"
+SURROUNDINGS = ROOT / "benches" / "surroundings.sp"
+
+CELLS = 4
+CODES = 32
+BITS = 5
+FREQUENCY = 200e3
+SWEEP_V = 0.3
+SWEEP_STEP_V = 0.01
+NOISE_LOW = 1e3
+NOISE_HIGH = 1e6
+
+# ---- capacitor cells -----------------------------------------------------------
+# Instance names and nodes as in the biquad, so that each cell draws its own
+# mismatch. v1 carries one trim array a side, v2 two.
+CAPACITORS = {
+    "F1P": ("V1P", "fixcap1"), "F1N": ("V1N", "fixcap1"),
+    "T1P": ("V1P", "trimcap"), "T1N": ("V1N", "trimcap"),
+    "F2P": ("V2P", "fixcap2"), "F2N": ("V2N", "fixcap2"),
+    "T2P": ("V2P", "trimcap"), "T3P": ("V2P", "trimcap"),
+    "T2N": ("V2N", "trimcap"), "T3N": ("V2N", "trimcap"),
+}
+NODES = ("V1P", "V1N", "V2P", "V2N")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ---- deck ----------------------------------------------------------------------
+
+def tag(vdd):
+    return f"{vdd:.2f}".replace(".", "p")
+
+
+def _header(temp):
+    return [f".temp {temp:g}", "VDD  VDD 0 {vdd}"]
+
+
+def _control(supplies, saved, body):
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    for vdd in supplies:
+        control += [f"* ---- {vdd:g} V", f"alter VDD dc = {vdd:g}"] + body(vdd, tag(vdd))
+    return control + [".endc"]
+
+
+def cell_deck(supplies, temp, full):
+    """Four gm_cell instances fed by the bias block, inputs driven differentially
+    about 0.9 V and outputs held at 0.9 V, every current read from its source.
+    Supply and AC drives change with alter, never with reset, so the netlist is
+    read once and a mismatch sample keeps its draw. Without full, the sweep
+    gives the offset alone and no noise is run."""
+    lines = _header(temp) + [
+        "VCM  VCM 0 0.9",
+        "IREF VDD IREF 10u",
+        "RIREF VDD IREF 50meg",
+        "XBIAS IREF IB1 IB2 IB3 IB4 VDD 0 bias",
+        "VID  VID 0 DC 0 AC 1"]
+    for cell in range(1, CELLS + 1):
+        lines += [
+            f"EP{cell} IP{cell} VCM VID 0 0.5",
+            f"EN{cell} IN{cell} VCM VID 0 -0.5",
+            f"XG{cell} IP{cell} IN{cell} OP{cell} ON{cell} VCM IB{cell} CM{cell} CM{cell} VDD 0 gm_cell",
+            f"VOP{cell} OP{cell} 0 DC 0.9 AC 0",
+            f"VON{cell} ON{cell} 0 DC 0.9 AC 0 180",
+            f"HP{cell} NP{cell} 0 VOP{cell} 0.5",
+            f"HN{cell} NO{cell} NP{cell} VON{cell} -0.5"]
+
+    def drive(inputs):
+        steps = [f"alter @VID[acmag] = {int(inputs)}"]
+        for cell in range(1, CELLS + 1):
+            steps += [f"alter @VOP{cell}[acmag] = {0.5 * (not inputs):g}",
+                      f"alter @VON{cell}[acmag] = {0.5 * (not inputs):g}"]
+        return steps
+
+    currents = " ".join(f"i(VOP{cell}) i(VON{cell}) i(EP{cell}) i(EN{cell})" for cell in range(1, CELLS + 1))
+    outputs = " ".join(f"i(VOP{cell}) i(VON{cell})" for cell in range(1, CELLS + 1))
+    single = f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
+
+    def body(vdd, name):
+        steps = drive(True) + [single, f"wrdata in_{name} {currents}"]
+        steps += drive(False) + [single, f"wrdata out_{name} {currents}"]
+        steps += drive(True)
+        span = SWEEP_V if full else SWEEP_STEP_V
+        steps += [f"dc VID {-span:g} {span:g} {SWEEP_STEP_V:g}", f"wrdata dc_{name} {outputs}"]
+        if full:
+            for cell in range(1, CELLS + 1):
+                steps += [f"noise v(NO{cell}) VID dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}",
+                          "setplot previous",
+                          f"wrdata noise_{name}_{cell} inoise_spectrum"]
+        return steps
+
+    probes = " ".join(f"v(NO{cell})" for cell in range(1, CELLS + 1))
+    return "\n".join(lines + _control(supplies, f"{currents} {probes}", body))
+
+
+def capacitor_deck(supplies, temp):
+    """The ten capacitor cells, each top plate driven from its own source and
+    the trim pins through 1 kOhm, as the filter's surroundings drive them."""
+    lines = _header(temp)
+    for bit in range(BITS):
+        lines += [f"VT{bit} TS{bit} 0 0", f"RT{bit} TS{bit} TRIM{bit} 1k"]
+    trims = " ".join(f"TRIM{bit}" for bit in range(BITS))
+    for name, (_, kind) in CAPACITORS.items():
+        lines.append(f"VC{name} C{name} 0 DC 0.9 AC 1")
+        pins = f"C{name} {trims} 0" if kind == "trimcap" else f"C{name} 0"
+        lines.append(f"XC{name} {pins} {kind}")
+    plates = " ".join(f"i(VC{name})" for name in CAPACITORS)
+
+    def body(vdd, name):
+        steps = []
+        for code in range(CODES):
+            steps += [f"alter VT{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(BITS)]
+            steps += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata caps_{name}_{code} {plates}"]
+        return steps
+
+    return "\n".join(lines + _control(supplies, plates, body))
+
+
+def simulate(folder, name, body):
+    """Runs one deck in the run folder with the sign-off header and netlist, and
+    fails on any ngspice error."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise BlockError(f"{variable} is not set: block runs need the sign-off header and netlist")
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    header, netlist = (Path(os.environ[variable]).resolve() for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
+        raise BlockError(f"ngspice failed in {name}; see {log}")
+
+
+# ---- readers -------------------------------------------------------------------
+
+def _single_point(path, names):
+    try:
+        data = read_wrdata(path, names)
+    except SpiceDataError as error:
+        raise BlockError(str(error)) from None
+    values = {}
+    for name in names:
+        column = np.atleast_1d(data[name])
+        if column.size != 1:
+            raise BlockError(f"{path}: {name} has {column.size} points, expected one")
+        values[name] = complex(column[0])
+    return values
+
+
+def _cell_currents(path, cell):
+    names = [f"i(VOP{cell})", f"i(VON{cell})", f"i(EP{cell})", f"i(EN{cell})"]
+    return _single_point(path, names), names
+
+
+def read_cells(folder, supply, full):
+    """Cell parameters from the files of the cell deck.
+
+    Currents are ngspice branch currents, which flow from a source's positive
+    node through it, so the current into the cell's OUTP pin is -i(VOP) and into
+    its INP pin -i(EP). Per side, in differential mode:
+      Y11 = i(INP) / v(INP)    Y12 = i(INP) / v(OUTP)
+      Y21 = i(OUTP) / v(INP)   Y22 = i(OUTP) / v(OUTP)
+    and gm is the differential output current per differential input, which is
+    -Y21 / 2 because v(INP) is half the differential input."""
+    folder = Path(folder)
+    omega = 2 * math.pi * FREQUENCY
+    cells = []
+    name = tag(supply)
+    sweep = _sweep(folder / f"dc_{name}", full)
+    for cell in range(1, CELLS + 1):
+        drive_in, (vop, von, eip, ein) = _cell_currents(folder / f"in_{name}", cell)
+        drive_out, _ = _cell_currents(folder / f"out_{name}", cell)
+        into_outp = (-drive_in[vop] + drive_in[von]) / 2
+        into_inp = (-drive_in[eip] + drive_in[ein]) / 2
+        y21 = into_outp / 0.5
+        y11 = into_inp / 0.5
+        y22 = (-drive_out[vop] + drive_out[von]) / 2 / 0.5
+        y12 = (-drive_out[eip] + drive_out[ein]) / 2 / 0.5
+        gm = -y21.real / 2
+        if not gm > 0:
+            raise BlockError(f"cell {cell}: gm is {gm:.4g} S, expected positive")
+        g3, offset = _cubic(sweep, cell, gm)
+        density = _noise(folder / f"noise_{name}_{cell}") if full else None
+        cells.append(Cell(gm=gm, go=y22.real, cin=y11.imag / omega, cout=y22.imag / omega,
+                          cf=y12.imag / omega, cx=y21.imag / omega, g3=g3, offset=offset,
+                          noise=density))
+    return cells
+
+
+def _sweep(path, full):
+    names = [f"i(VOP{cell})" for cell in range(1, CELLS + 1)] + \
+            [f"i(VON{cell})" for cell in range(1, CELLS + 1)]
+    try:
+        data = read_wrdata(path, names)
+    except SpiceDataError as error:
+        raise BlockError(str(error)) from None
+    scale = next(values for name, values in data.items() if name not in names)
+    expected = round(2 * SWEEP_V / SWEEP_STEP_V) + 1 if full else 3
+    if scale.size != expected:
+        raise BlockError(f"{path}: {scale.size} sweep points, expected {expected}")
+    return scale, data
+
+
+def _cubic(sweep, cell, gm):
+    """Differential output current against differential input, fitted with odd
+    terms up to the fifth order. Returns the cubic coefficient (A/V^3), or None
+    from the short sweep, and the input offset (V), the current at zero input
+    over gm."""
+    vid, data = sweep
+    current = (data[f"i(VOP{cell})"] - data[f"i(VON{cell})"]) / 2
+    at_zero = float(np.interp(0.0, vid, current))
+    offset = at_zero / gm
+    if vid.size < 7:
+        return None, offset
+    odd = current - at_zero
+    basis = np.column_stack([vid, vid ** 3, vid ** 5])
+    coefficients, *_ = np.linalg.lstsq(basis, odd, rcond=None)
+    return float(coefficients[1]), offset
+
+
+def _noise(path):
+    try:
+        data = read_wrdata(path, ["inoise_spectrum"])
+    except SpiceDataError as error:
+        raise BlockError(str(error)) from None
+    return NoiseDensity.fit(data["frequency"], data["inoise_spectrum"] ** 2)
+
+
+def read_capacitors(folder, supply):
+    """Capacitance of every node, per side, at every code: Im(Y) / w of the
+    capacitor cells on that node, the p and n sides averaged."""
+    folder = Path(folder)
+    omega = 2 * math.pi * FREQUENCY
+    names = [f"i(VC{name})" for name in CAPACITORS]
+    c1, c2 = [], []
+    for code in range(CODES):
+        values = _single_point(folder / f"caps_{tag(supply)}_{code}", names)
+        per_node = dict.fromkeys(NODES, 0.0)
+        for name, (node, _) in CAPACITORS.items():
+            # current into the top plate is -i(VC)
+            per_node[node] += (-values[f"i(VC{name})"]).imag / omega
+        c1.append((per_node["V1P"] + per_node["V1N"]) / 2)
+        c2.append((per_node["V2P"] + per_node["V2N"]) / 2)
+    return np.array(c1), np.array(c2)
+
+
+def wire_loads():
+    """The wire capacitance that the biquad's netlist gives each integrating
+    node, per side (F)."""
+    found = {}
+    for line in TOP.read_text().splitlines():
+        match = re.match(r"\s*CW\w*\s+(V1P|V1N|OUTP|OUTN)\s+VSS\s+([\d.]+)f\s*$", line, re.I)
+        if match:
+            found[match.group(1).upper()] = float(match.group(2)) * 1e-15
+    if set(found) != {"V1P", "V1N", "OUTP", "OUTN"}:
+        raise BlockError(f"wire loads found on {sorted(found)}, expected all four integrating nodes")
+    return (found["V1P"] + found["V1N"]) / 2, (found["OUTP"] + found["OUTN"]) / 2
+
+
+def converter_load():
+    """The converter's input capacitance on each output, per side (F), as the
+    benches' surroundings give it."""
+    found = {}
+    for line in SURROUNDINGS.read_text().splitlines():
+        match = re.match(r"\s*CL\w*\s+(OUTP|OUTN)\s+0\s+([\d.]+)p\s*$", line, re.I)
+        if match:
+            found[match.group(1).upper()] = float(match.group(2)) * 1e-12
+    if set(found) != {"OUTP", "OUTN"}:
+        raise BlockError(f"converter load found on {sorted(found)}, expected OUTP and OUTN")
+    return (found["OUTP"] + found["OUTN"]) / 2
+
+
+# ---- one temperature -----------------------------------------------------------
+
+def characterise(folder, name, supplies, temp, full=True, process=""):
+    """Simulates every block at one temperature and each supply, and returns
+    the filter's parameters there, keyed by supply. process holds .param lines
+    that follow the sign-off header, for a drawn process point."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    simulate(folder, "cells", process + cell_deck(supplies, temp, full))
+    simulate(folder, "capacitors", process + capacitor_deck(supplies, temp))
+    wire1, wire2 = wire_loads()
+    load = converter_load()
+    filters = {}
+    for supply in supplies:
+        c1, c2 = read_capacitors(folder, supply)
+        filters[supply] = Filter(cells=tuple(read_cells(folder, supply, full)),
+                                 c1=c1 + wire1, c2=c2 + wire2 + load, temp=temp)
+    return filters

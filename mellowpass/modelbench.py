@@ -1,0 +1,61 @@
+# -----------------------------------------------------------------------------
+# modelbench.py
+# Model bench: trimmed model cutoff against the transistors
+# -----------------------------------------------------------------------------
+"""Run by the sign-off configuration as a command bench, once for each corner,
+supply and temperature. The blocks are simulated at 1.8 V and 27 C, where the
+production trim runs, and at the run's own supply and temperature. The tester's
+search picks the code on the model, and the model's cutoff at that code is
+compared with an AC run of the transistor filter at the same code."""
+
+import os
+import sys
+from pathlib import Path
+
+from mellowpass import blocks, measure, model, tester
+
+THD_AMPLITUDE = 0.15
+THD_FREQUENCY = 10e3
+
+
+def environment():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: the model bench runs as a sign-off command bench")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def main():
+    folder, vdd, temp = environment()
+
+    trimming = blocks.characterise(folder, "trim", [tester.TRIM_SUPPLY], 27.0, full=False)
+    code, log = model.trim(trimming[tester.TRIM_SUPPLY])
+    for trial, gain in log:
+        print(f"search code {trial:2d}: {gain:+.3f} dB")
+
+    running = blocks.characterise(folder, "run", [vdd], temp)[vdd]
+    predicted = model.cutoff(running, code)
+    simulated = tester.ac_cutoff(folder, code)
+    every = model.cutoffs(running)
+
+    print(f"code = {code}")
+    print(f"fc_khz = {predicted / 1e3:.6g}")
+    print(f"fc_transistor_khz = {simulated / 1e3:.6g}")
+    print(f"fc_agreement_pct = {(predicted / simulated - 1) * 100:.6g}")
+    print(f"q = {model.quality(running, code):.6g}")
+    print(f"fc_code0_khz = {every[0] / 1e3:.6g}")
+    print(f"fc_code31_khz = {every[-1] / 1e3:.6g}")
+    print(f"max_step_pct = {measure.max_step_pct(every):.6g}")
+    print(f"vn_uvrms = {model.integrated_noise(running, code) * 1e6:.6g}")
+    print(f"thd_dbc = {model.harmonic_distortion_db(running, code, THD_AMPLITUDE, THD_FREQUENCY):.6g}")
+    for number, cell in enumerate(running.cells, start=1):
+        print(f"gm{number}_us = {cell.gm * 1e6:.6g}")
+    print(f"c1_code0_pf = {running.c1[0] * 1e12:.6g}")
+    print(f"c2_code0_pf = {running.c2[0] * 1e12:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockError, model.ModelError, tester.TesterError, ValueError) as error:
+        sys.exit(f"model bench failed: {error}")

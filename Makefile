@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots clean layout layout-figure headroom crossings
+.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -55,7 +55,29 @@ headroom:
 crossings: build
 	signoff run offline/crossings.toml -v
 
-plots:
-	signoff sim signoff/mellowpass.toml codes --corner tt --at vdd=1.8 --at temp=27
-	signoff sim signoff/mellowpass.toml noise --corner tt --at vdd=1.8 --at temp=27
+# ---- datasheet curves -----------------------------------------------------------
+# Every plot run is one signoff sim with one ngspice, so PLOT_JOBS bounds the
+# simulators running at once. The mismatch rows are left out (--samples 0).
+PLOT_JOBS = 3
+PLOT_RUNS = build/plots
+THD_VPP   = 0.1 0.2 0.3 0.4 0.5 0.6
+VDD_tt    = 1.8
+VDD_ss    = 1.62
+VDD_ff    = 1.98
+PLOT_SIM  = signoff sim signoff/mellowpass.toml -j 1 --samples 0 --at temp=27
+
+plots: layout
+	rm -rf $(PLOT_RUNS)
+	$(MAKE) -j $(PLOT_JOBS) --output-sync=target plot-runs
 	$(PYTHON) doc/plots.py
+
+plot-runs: $(THD_VPP:%=plot-thd-%) plot-codes-tt plot-codes-ss plot-codes-ff plot-noise plot-cmfb
+
+plot-thd-%:
+	$(PLOT_SIM) thd_amplitude --corner tt --at vdd=$(VDD_tt) --at vpp=$* --out $(PLOT_RUNS)/thd_$*
+
+plot-codes-%:
+	$(PLOT_SIM) codes --corner $* --at vdd=$(VDD_$*) --out $(PLOT_RUNS)/codes_$*
+
+plot-noise plot-cmfb: plot-%:
+	$(PLOT_SIM) $* --corner tt --at vdd=$(VDD_tt) --out $(PLOT_RUNS)/$*

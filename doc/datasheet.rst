@@ -68,14 +68,22 @@ and use moves the trimmed cutoff with it.
 5 Typical curves
 ================
 
-The curves below were made by ``make plots`` from the codes and noise benches
-at tt, 1.8 V and 27 C, with the extracted gm_cell.
+The curves below were made by ``make plots`` from ``signoff sim`` runs with the
+extracted gm_cell, at tt, 1.8 V and 27 C unless the title of a curve says
+otherwise. The cutoff against code is shown at each process corner with its own
+passives and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), all at 27 C,
+and its values are listed in cutoff_code.csv. The distortion curve sweeps the
+differential amplitude of the 10 kHz tone at the code trimmed at 27 C.
 
 .. image:: response.png
 
 .. image:: cutoff_code.png
 
 .. image:: noise.png
+
+.. image:: thd_amplitude.png
+
+.. image:: cmfb_loop.png
 
 The sign-off results at every corner are listed in section 3 of the README.
 

@@ -20,11 +20,15 @@ build:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The yield report lists every missed draw of the run, and runs even when the
+# sign-off fails, so that a failed yield row shows its misses.
 signoff: build layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/gm_cell.toml
-	signoff run signoff/mellowpass.toml
+	status=0; signoff run signoff/mellowpass.toml || status=$$?; \
+	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mellowpass/spec/yield || status=1; \
+	exit $$status
 
 # ---- layout ------------------------------------------------------------------------
 # The GDS is built, never committed.
@@ -55,12 +59,18 @@ headroom:
 crossings: build
 	signoff run offline/crossings.toml -v
 
+# The 200 draws of the trim yield row, on their own.
+yield: build layout
+	signoff sim signoff/mellowpass.toml yield --corner tt --samples 200 --out build/yield
+	$(PYTHON) -m mellowpass.trimyield --report build/yield/spec/yield
+
 # ---- datasheet curves -----------------------------------------------------------
 # Every plot run is one signoff sim with one ngspice, so PLOT_JOBS bounds the
 # simulators running at once. The mismatch rows are left out (--samples 0).
 PLOT_JOBS = 3
 PLOT_RUNS = build/plots
 THD_VPP   = 0.1 0.2 0.3 0.4 0.5 0.6
+TEMPS     = -20 0 27 50 85
 VDD_tt    = 1.8
 VDD_ss    = 1.62
 VDD_ff    = 1.98
@@ -71,7 +81,8 @@ plots: layout
 	$(MAKE) -j $(PLOT_JOBS) --output-sync=target plot-runs
 	$(PYTHON) doc/plots.py
 
-plot-runs: $(THD_VPP:%=plot-thd-%) plot-codes-tt plot-codes-ss plot-codes-ff plot-noise plot-cmfb
+plot-runs: $(THD_VPP:%=plot-thd-%) plot-codes-tt plot-codes-ss plot-codes-ff plot-noise plot-cmfb \
+	$(TEMPS:%=plot-temperature-%)
 
 plot-thd-%:
 	$(PLOT_SIM) thd_amplitude --corner tt --at vdd=$(VDD_tt) --at vpp=$* --out $(PLOT_RUNS)/thd_$*
@@ -81,3 +92,8 @@ plot-codes-%:
 
 plot-noise plot-cmfb: plot-%:
 	$(PLOT_SIM) $* --corner tt --at vdd=$(VDD_tt) --out $(PLOT_RUNS)/$*
+
+# The model bench trims at 27 C and then runs at its own temperature.
+plot-temperature-%:
+	signoff sim signoff/mellowpass.toml -j 1 --samples 0 model --corner tt --at vdd=$(VDD_tt) \
+		--at temp=$* --out $(PLOT_RUNS)/temperature_$*

@@ -130,6 +130,37 @@ def thd_amplitude():
     save(plot, "thd_amplitude.png")
 
 
+# ---- cutoff against temperature at the trimmed code ----------------------------
+
+def cutoff_temperature():
+    runs = sorted(RUNS.glob("temperature_*"), key=lambda run: float(run.name.split("_")[1]))
+    if len(runs) < 2:
+        raise SystemExit(f"fewer than two temperature runs in {RUNS}: run make plots")
+    names = ["code", "fc_khz", "fc_transistor_khz"]
+    temps, rows = [], []
+    for run in runs:
+        logs = list((run / "spec" / "model").glob("tt_temp_*/command.log"))
+        if len(logs) != 1:
+            raise SystemExit(f"{run}: expected one model run, found {len(logs)}")
+        temps.append(float(run.name.split("_")[1]))
+        rows.append(read_figures(logs[0].read_text(), names))
+    codes = {int(row["code"]) for row in rows}
+    if len(codes) != 1:
+        raise SystemExit(f"the temperature runs trimmed to different codes: {sorted(codes)}")
+
+    plot, axes = figure()
+    axes.plot(temps, [row["fc_transistor_khz"] for row in rows], "o-", markersize=3, label="transistors (AC)")
+    axes.plot(temps, [row["fc_khz"] for row in rows], "x--", markersize=4, label="model")
+    axes.axhline(200, color="k", linewidth=0.6)
+    axes.set(xlabel="temperature (C)", ylabel="cutoff (kHz)")
+    axes.legend(fontsize=6)
+    title(axes, f"Cutoff against temperature at code {codes.pop()}, trimmed at 27 C", "model",
+          "tt, 1.8 V")
+    save(plot, "cutoff_temperature.png")
+    for temp, row in zip(temps, rows):
+        print(f"cutoff at {temp:g} C: {row['fc_transistor_khz']:.2f} kHz transistors, {row['fc_khz']:.2f} kHz model")
+
+
 # ---- common-mode loops ---------------------------------------------------------
 
 def cmfb_loop():
@@ -154,4 +185,5 @@ if __name__ == "__main__":
     cutoff_code()
     noise()
     thd_amplitude()
+    cutoff_temperature()
     cmfb_loop()

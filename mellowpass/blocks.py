@@ -60,9 +60,9 @@ def _header(temp):
 
 
 def _control(supplies, saved, body):
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for vdd in supplies:
-        control += [f"* ---- {vdd:g} V", f"alter VDD dc = {vdd:g}"] + body(vdd, tag(vdd))
+        control += [f"* ---- {vdd:g} V", f"save {saved}", f"alter VDD dc = {vdd:g}"] + body(vdd, tag(vdd))
     return control + [".endc"]
 
 
@@ -106,6 +106,8 @@ def cell_deck(supplies, temp, full):
         span = SWEEP_V if full else SWEEP_STEP_V
         steps += [f"dc VID {-span:g} {span:g} {SWEEP_STEP_V:g}", f"wrdata dc_{name} {outputs}"]
         if full:
+            # ngspice writes no noise vectors while a save list is set
+            steps.append("save all")
             for cell in range(1, CELLS + 1):
                 steps += [f"noise v(NO{cell}) VID dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}",
                           "setplot previous",

@@ -17,8 +17,10 @@ BOTTOM_PLATE_WIRE_FF = 3.0
 BITS = 5
 
 # ---- fixed parts ---------------------------------------------------------------
-# Sized so that C2 = 2 * C1 at every code, with the 1 pF load and the cells'
-# device capacitance counted.
+# With the cells' output conductance damping v1 as well, these counts give a
+# pole Q of 0.73 at code 0 to 0.70 at code 31 (model, tt, 1.8 V, 27 C). The
+# node capacitance ratio C2 / C1 is then about 1.64 to 1.78, load and the cells'
+# input and output capacitance counted, not 2.
 FIXCAP1_UNITS = 42
 FIXCAP2_UNITS = 74
 

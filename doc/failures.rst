@@ -183,3 +183,73 @@ Each sample's delvto agrees to every printed digit in its six decks and
 differs from the other sample's. vth is 1.5 mV higher in the check because the
 search runs at 1.8 V and the check at the sample's 1.62 V, which moves the
 operating point and not the draw.
+
+3 Model
+=======
+
+3.1 Process draws lost in plain parameter lines
+-----------------------------------------------
+
+The first yield draws wrote the kit's resistor and MIM parameters
+(sw_sky130_fd_pr__res_high_po_rs, sw_cap_mim_ca and the others of the corner
+files) as plain .param lines after the sign-off header. A draw at the slow end
+then gave the typical capacitance and Gm. ngspice sets a parameter whose
+expression holds a random function after every plain one, and the kit's
+parameter lines carry a zero multiple of gauss or agauss, so the kit's typical
+value overwrote the drawn one. Every drawn line now carries the same zero
+multiple of agauss (mellowpass/trimyield.py), and section 3.3 shows that the
+ends of the draw reproduce the kit's corners.
+
+3.2 Noise vectors dropped by a save list
+----------------------------------------
+
+The block runs save only the currents that the model reads, to keep each
+ngspice near 0.3 GB. With that save list in force, a .noise run reports "no data
+saved for Noise analysis" and writes no spectrum, so the model bench failed at
+its first run. The cell deck sets ``save all`` before its noise runs and sets
+the list again for the next supply.
+
+3.3 Process draws at the corner ends
+------------------------------------
+
+The yield draws move the transistors, the resistors and the MIMs between the
+kit's corner files on the typical corner's header. At +1 and -1 they must give
+the slow and fast corners. The block runs at 1.8 V and 27 C were made once on
+the typical header with every family at +1 and at -1, and once on the sign-off
+headers of the ss and ff corners (extracted gm_cell, the tt, ss and ff trim run
+folders of the last sign-off run). The table below gives gm1 and the node
+capacitance of v1, which agree to every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - gm1 (uS)
+     - go1 (uS)
+     - C1 at code 0 (pF)
+     - C1 at code 31 (pF)
+     - Model cutoff at code 0 (kHz)
+   * - ss
+     - 12.650
+     - 0.5024
+     - 13.649
+     - 23.472
+     - 208.09
+   * - tt, every family at +1
+     - 12.650
+     - 0.5024
+     - 13.649
+     - 23.472
+     - 208.09
+   * - ff
+     - 15.780
+     - 0.6474
+     - 10.585
+     - 18.158
+     - 328.71
+   * - tt, every family at -1
+     - 15.780
+     - 0.6474
+     - 10.585
+     - 18.158
+     - 328.71

@@ -27,7 +27,11 @@ CELLS = 4
 CODES = 32
 BITS = 5
 FREQUENCY = 200e3
-SWEEP_V = 0.3
+# The cubic is fitted over the full-scale peak of a 300 mVpp differential tone,
+# where the fifth-order term does not yet count. A fit over twice that span
+# with a fifth-order term gave a cubic 2 dB short of the cell's own third
+# harmonic at full scale.
+SWEEP_V = 0.15
 SWEEP_STEP_V = 0.01
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
@@ -188,8 +192,8 @@ def read_cells(folder, supply, full):
     its INP pin -i(EP). Per side, in differential mode:
       Y11 = i(INP) / v(INP)    Y12 = i(INP) / v(OUTP)
       Y21 = i(OUTP) / v(INP)   Y22 = i(OUTP) / v(OUTP)
-    and gm is the differential output current per differential input, which is
-    -Y21 / 2 because v(INP) is half the differential input."""
+    and gm is the current out of OUTP (and into OUTN) per volt of differential
+    input, which is -Y21 / 2 because v(INP) is half the differential input."""
     folder = Path(folder)
     omega = 2 * math.pi * FREQUENCY
     cells = []
@@ -230,10 +234,9 @@ def _sweep(path, full):
 
 
 def _cubic(sweep, cell, gm):
-    """Differential output current against differential input, fitted with odd
-    terms up to the fifth order. Returns the cubic coefficient (A/V^3), or None
-    from the short sweep, and the input offset (V), the current at zero input
-    over gm."""
+    """Output current against differential input, fitted with a linear and a
+    cubic term. Returns the cubic coefficient (A/V^3), or None from the short
+    sweep, and the input offset (V), the current at zero input over gm."""
     vid, data = sweep
     current = (data[f"i(VOP{cell})"] - data[f"i(VON{cell})"]) / 2
     at_zero = float(np.interp(0.0, vid, current))
@@ -241,7 +244,7 @@ def _cubic(sweep, cell, gm):
     if vid.size < 7:
         return None, offset
     odd = current - at_zero
-    basis = np.column_stack([vid, vid ** 3, vid ** 5])
+    basis = np.column_stack([vid, vid ** 3])
     coefficients, *_ = np.linalg.lstsq(basis, odd, rcond=None)
     return float(coefficients[1]), offset
 

@@ -13,8 +13,9 @@ side, with i(INP) = Y11 v(INP) + Y12 v(OUTP) and i(OUTP) = Y21 v(INP) + Y22 v(OU
 
     Y11 = s cin    Y12 = s cf    Y21 = -2 gm + s cx    Y22 = go + s cout
 
-so gm is the differential output current per differential input. A cell whose
-input or output is crossed (INP on the negative side) enters with a sign."""
+so gm is the current out of OUTP (and into OUTN) per volt of differential
+input. A cell whose input or output is crossed (INP on the negative side)
+enters with a sign."""
 
 import math
 from dataclasses import dataclass, field, replace
@@ -76,7 +77,7 @@ class NoiseDensity:
 
 @dataclass(frozen=True)
 class Cell:
-    gm: float                     # S, differential output current per differential input
+    gm: float                     # S, current out of OUTP per differential input volt
     go: float = 0.0               # S, output conductance per side
     cin: float = 0.0              # F, input capacitance per side
     cout: float = 0.0             # F, output capacitance per side

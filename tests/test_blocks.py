@@ -101,7 +101,7 @@ def test_cell_parameters_are_read_back(tmp_path):
 
 
 def test_cubic_term_is_fitted_from_the_full_sweep(tmp_path):
-    write_cells(tmp_path, 1.62, points=61)
+    write_cells(tmp_path, 1.62, points=round(2 * blocks.SWEEP_V / blocks.SWEEP_STEP_V) + 1)
     sweep = blocks._sweep(tmp_path / "dc_1p62", full=True)
     g3, offset = blocks._cubic(sweep, 1, 14e-6)
     # the offset enters the sweep as gm * offset, a constant the fit takes out

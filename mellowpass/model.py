@@ -105,9 +105,6 @@ class Filter:
                 raise ModelError(f"{name} has {values.size} codes, expected {CODES}")
             if not np.all(np.isfinite(values)) or np.any(values <= 0):
                 raise ModelError(f"{name} must be positive at every code")
-            if np.any(np.diff(values) <= 0):
-                code = int(np.argmax(np.diff(values) <= 0)) + 1
-                raise ModelError(f"{name} does not rise from code {code - 1} to code {code}")
             object.__setattr__(self, name, values)
         for number, cell in enumerate(self.cells, start=1):
             if not cell.gm > 0:

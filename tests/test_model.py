@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from mellowpass import model
+from mellowpass import measure, model
 from mellowpass.model import Cell, Filter, ModelError, NoiseDensity
 
 GM = 14e-6
@@ -92,16 +92,19 @@ def test_negative_gm_is_refused():
         model.with_cell(butterworth(), 3, gm=-GM)
 
 
-def test_skipped_trim_code_is_refused():
-    skipped = C1.copy()
-    skipped[16] = skipped[15]
-    with pytest.raises(ModelError):
-        butterworth(c1=skipped)
-
-
 def test_missing_trim_code_is_refused():
     with pytest.raises(ModelError):
         butterworth(c1=C1[:-1])
+
+
+def test_trim_bit_short_of_a_unit_shows_a_double_step():
+    # bit 3 with seven units: code 8 adds nothing and code 16 two units
+    units = np.array([code - (code >> 3 & 1) for code in range(model.CODES)])
+    short = 12e-12 + units * 0.3e-12
+    assert measure.max_step_pct(model.cutoffs(butterworth())) < 2.5
+    steps = np.diff(model.cutoffs(butterworth(c1=short)))
+    assert steps[7] == pytest.approx(0.0, abs=1e-6)
+    assert measure.max_step_pct(model.cutoffs(butterworth(c1=short))) > 3.5
 
 
 # ---- trim ------------------------------------------------------------------------

@@ -228,3 +228,73 @@ ss leaves 0.5 mV to the specification's 4 mV. The v1 loop gain at 1.62 V and
 85 C is 2 dB above its 40 dB row. A 150 mV differential output lowers the v2
 crossover by about 20%, which no small-signal row sees.
 
+
+4 Review of the model
+=====================
+
+The model (mellowpass/model.py, its block runs in mellowpass/blocks.py, the
+model bench and the yield draws) was reviewed against the specification by a
+reviewer who had no part in it and got only the specification, the model's
+code and its description. The cases worked and the faults found are listed in
+the following table. Every case was run on the extracted gm_cell with the
+schematic capacitor cells and bias block, without mismatch unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - Fix or reason for none
+     - Covered by
+   * - Model bench at tt (five temperatures), ff 1.98 V 85 C, ss 1.62 V
+       -20 C, as first committed
+     - high: no value at any run. The cell deck's save list made ngspice
+       drop its noise vectors, so the bench exited with an error
+     - ``save all`` before the noise runs (doc/failures.rst 3.2)
+     - model_agreement and model_trim_step, every corner
+   * - THD at tt, 1.8 V, 27 C, code 12, 150 mV peak
+     - medium: model -64.66 dBc against -62.53 dBc from the thd bench. The
+       cubic of a fifth-order fit over +-0.3 V fell 2 dB short of the cell's
+       own third harmonic at full scale
+     - cubic fitted over +-0.15 V alone, model now -62.74 dBc at the same
+       point (section 6 of the datasheet)
+     - model bench prints thd_dbc beside the thd bench's figure
+   * - Misses of the 200 yield draws
+     - medium: the sign-off prints only the mean of the 0/1 figure
+     - ``make test`` and ``make yield`` print the yield and every miss with
+       its draws and error (mellowpass/trimyield.py --report)
+     - trim_yield row and the report after it
+   * - Device capacitance at ff 1.98 V 85 C and ss 1.62 V -20 C, crossed
+       cells gm2 and gm4
+     - no fault: model within +0.08% of the transistors at codes 0, 31 and
+       the trimmed code. Flipping gm2's transcapacitance moves the cutoff
+       0.8%, dropping its input capacitance 1.5%, so a sign slip would show
+     - model_agreement
+   * - MIM edge term, codes 0 and 31, off-state units with their switch
+     - no fault: codes 0 and 31 agree within 0.08% at both process
+       extremes. The block run carries the off switch and the bottom-plate
+       wire, and one unit size scales fixed and trim parts alike
+     - model_agreement, model_trim_step
+   * - Temperature ends, trim at 27 C
+     - no fault: the trim block runs are at 1.8 V and 27 C, the check runs at
+       the run's supply and temperature, as is the transistor AC run. At ss,
+       27 C the tester's tone gains match the model's within 0.02 dB and both
+       pick code 2
+     - model_agreement
+   * - Noise at tt, 1.8 V, 27 C, code 12
+     - no fault: model 47.11 uVrms, noise bench 47.13 uVrms
+     - model bench prints vn_uvrms beside the noise bench's figure
+   * - Process draws at +-1 against the kit's ss and ff headers
+     - no fault: MIM unit, res_high_po and LVT nfet currents equal to six
+       digits
+     - doc/failures.rst 3.3
+   * - Wording of gm and of the capacitor counts
+     - low: gm was called a differential output current, and
+       cells/capacitors.py claimed C2 = 2 * C1 with device capacitance counted
+     - gm is named as the current out of OUTP per volt of differential input,
+       and the capacitor comment gives the ratio of 1.64 to 1.78 and the Q
+     - not in a test
+
+The reviewer did not run the cross combinations (ff at -20 C, ss at 85 C) or
+the full 200-draw yield. Those points are covered by the model_agreement row at
+every corner and both temperature ends and by the trim_yield row in CI.

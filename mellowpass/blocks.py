@@ -11,13 +11,12 @@ mismatch sample draws its own devices."""
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from mellowpass.model import Cell, Filter, NoiseDensity
-from mellowpass.spicedata import SpiceDataError, read_wrdata
+from mellowpass.spicedata import SimulationError, SpiceDataError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mellowpass.spice"
@@ -151,16 +150,11 @@ def simulate(folder, name, body):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
             raise BlockError(f"{variable} is not set: block runs need the sign-off header and netlist")
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     header, netlist = (Path(os.environ[variable]).resolve() for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
-        raise BlockError(f"ngspice failed in {name}; see {log}")
+    try:
+        run_deck(folder, name, f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    except SimulationError as error:
+        raise BlockError(str(error)) from None
 
 
 # ---- readers -------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,29 @@ import numpy as np
 
 class SpiceDataError(ValueError):
     pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---- batch runs -------------------------------------------------------------
+
+_FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+
+
+def run_deck(folder, name, text):
+    """Writes NAME.sp in folder, runs ngspice on it in batch mode there and keeps
+    its output in NAME.log. Any ngspice error fails the run. Returns stdout."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or _FAILED.search(done.stdout + done.stderr):
+        raise SimulationError(f"ngspice failed in {name}; see {log}")
+    return done.stdout
 
 
 # ---- wrdata files -----------------------------------------------------------

@@ -9,12 +9,12 @@ own supply."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from mellowpass import measure
 from mellowpass.post import pins, response
+from mellowpass.spicedata import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mellowpass.spice"
@@ -53,20 +53,17 @@ def top_level():
 
 def simulate(folder, name, body):
     """Runs one deck in the run folder, and fails on any ngspice error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     probes = os.environ.get(PROBE, "").split()
     if probes:
         body = body.replace(".endc", "".join(f"print {probe}\n" for probe in probes) + ".endc")
-    deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n{top_level()}\n"
-                    f".include {FIXTURE}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", done.stdout + done.stderr):
-        raise TesterError(f"ngspice failed in {name}; see {log}")
+    try:
+        output = run_deck(folder, name, f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                                        f".include {os.environ['SIGNOFF_NETLIST']}\n{top_level()}\n"
+                                        f".include {FIXTURE}\n{body}\n.end\n")
+    except SimulationError as error:
+        raise TesterError(str(error)) from None
     for probe in probes:
-        print(f"probe {name} {probe} {probed(done.stdout, probe)}")
+        print(f"probe {name} {probe} {probed(output, probe)}")
 
 
 def probed(output, probe):

@@ -177,12 +177,6 @@ def test_block_runs_need_the_sign_off_header(tmp_path, monkeypatch):
         blocks.simulate(tmp_path, "cells", "")
 
 
-def test_simulator_error_is_raised(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* no models\n")
-    netlist.write_text("* no cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_simulator_error_is_raised(empty_sign_off):
     with pytest.raises(blocks.BlockError):
-        blocks.simulate(tmp_path, "broken", "XBAD a b nosuchcell\n.op")
+        blocks.simulate(empty_sign_off, "broken", "XBAD a b nosuchcell\n.op")

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from mellowpass.measure import signed_gain
-from mellowpass.spicedata import SpiceDataError, read_figures, read_wrdata
+from mellowpass.spicedata import SimulationError, SpiceDataError, read_figures, read_wrdata, run_deck
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
@@ -179,3 +179,17 @@ def test_repeated_frequency_raises(tmp_path):
     text = " frequency  g\n 1.0  1.0\n 1.0  2.0\n"
     with pytest.raises(SpiceDataError, match="not increasing"):
         read_wrdata(write(tmp_path, text), ["g"])
+
+
+# ---- batch runs ---------------------------------------------------------------
+
+def test_batch_run_returns_the_output_and_keeps_the_log(tmp_path):
+    output = run_deck(tmp_path, "divider", "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n"
+                                            ".control\nop\nprint v(b)\n.endc\n.end\n")
+    assert read_figures(output, ["v(b)"])["v(b)"] == pytest.approx(0.75)
+    assert (tmp_path / "divider.log").read_text().count("v(b)") >= 1
+
+
+def test_batch_run_with_an_error_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(tmp_path, "broken", "* broken\nXBAD a b nosuchcell\n.op\n.end\n")

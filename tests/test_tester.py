@@ -21,17 +21,6 @@ def test_main_refuses_to_run_outside_sign_off(monkeypatch):
         tester.main()
 
 
-@pytest.fixture
-def empty_sign_off(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* no models\n")
-    netlist.write_text("* no cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    return tmp_path
-
-
 def test_simulator_error_is_raised(empty_sign_off):
     tmp_path = empty_sign_off
     with pytest.raises(tester.TesterError):

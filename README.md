@@ -66,10 +66,20 @@ make test
 ```
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
-the layout, and `make size` reruns the sizing flow. `make headroom` and
-`make crossings` run the configurations in offline/, outside CI, and their
-results are in doc/crossings.rst. CI runs .ci/run, which installs the packages
-and calls `make test`.
+the layout, and `make size` reruns the sizing flow. `make yield` runs the 200
+draws of the trim yield on their own and prints the yield and every miss, as
+`make test` does after its sign-off run. `make headroom` and `make crossings`
+run the configurations in offline/, outside CI, and their results are in
+doc/crossings.rst. CI runs .ci/run, which installs the packages and calls
+`make test`.
+
+The Python model of the filter (mellowpass/model.py) solves the biquad's nodal
+equations with each cell's Gm, output conductance, input and output
+capacitance, cubic term and noise, taken from block runs of the extracted
+gm_cell, the bias block and the capacitor cells at the run's corner
+(mellowpass/blocks.py). The model bench compares its trimmed cutoff with the
+transistor filter, and the yield bench trims 200 draws of process and
+mismatch. Both are described in section 6 of the datasheet (doc/datasheet.rst).
 
 ## 3 Results
 
@@ -154,9 +164,9 @@ doc/design_review.rst.
 | cells/ | the subcircuits and the capacitor script |
 | layout/ | the gdstk script that draws gm_cell |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
-| mellowpass/ | measurement routines, bench post-processing, the trim tester |
+| mellowpass/ | measurement routines, bench post-processing, the trim tester, the model, its block runs and its benches |
 | flow/ | the sizing flow and its report |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | offline/ | configurations of the runs outside CI (headroom, crossings) |
-| tests/ | unit tests, test inputs in tests/cases/, the planted layout fault in tests/faults/ |
+| tests/ | unit tests, test inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, curves |

@@ -253,3 +253,53 @@ capacitance of v1, which agree to every printed digit.
      - 10.585
      - 18.158
      - 328.71
+
+4 Planted faults
+================
+
+Each planted fault is a patch in tests/faults/ that the sign-off command
+applies to a copy of the project, and each must turn a row that passes into
+one that fails. The faults and the figures that catch them are listed in the
+following table (signoff sim at tt on patched copies, extracted gm_cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean
+     - Faulted
+   * - open_degeneration_half (gm_cell configuration)
+     - one degeneration segment left open in the layout
+     - LVS
+     - match
+     - mismatch
+   * - fault_circuit
+     - gm1 drives the output node in place of v1, a copy of gm3's output
+       nets, so the response falls at one slope above the cutoff
+     - function_typical
+     - 40.15 dB
+     - 24.98 dB
+   * - fault_circuit_model
+     - trim bit 3 one unit short, so code 16 steps by two units
+     - model_trim_step (the model's step through the capacitor cells' block
+       runs)
+     - 2.34 %
+     - 3.49 %
+   * - uncrossed_damping (listed miss)
+     - gm4's inputs not crossed, so the damping turns into a negative
+       conductance and the filter latches
+     - function_typical
+     - 40.15 dB
+     - 82.36 dB, not caught
+
+The latched filter's differential output switches between about +1.4 V and
+-1.4 V with the sign of the 10 kHz tone. That square wave has nothing at 2 MHz,
+so the rejection ratio of the function rows reads high and cannot tell a
+latched filter from a working one. The fault stays in as a listed miss on
+signoff/pending. The project row passband_gain reads 8.0 to 43 at the four tt
+points under this fault against 0.95 to 1.05, so it sees the slip, but no fault
+entry points at it because that row reruns twelve function runs. The trim-bit
+fault also fails the transistor row trim_step (3.46 to 3.52% at the four tt
+points against 2.32 to 2.39% clean).

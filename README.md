@@ -151,11 +151,12 @@ recorded in doc/crossings.rst.
 
 ## 4 Open items
 
-The list signoff/pending holds every part of the specification not built yet:
-the Python model and its bench, the 200-draw trim yield, the two planted
-circuit faults and the second, 50 kHz bandwidth. Design failures met so far,
-with cause and fix, are in doc/failures.rst, and the design review table is in
-doc/design_review.rst.
+The list signoff/pending holds the second, 50 kHz bandwidth, which the
+specification names as later work, and one planted fault kept as a listed miss:
+with gm4's inputs not crossed the filter latches, and the function rows'
+rejection ratio does not see it (doc/failures.rst, section 4). Design failures
+met so far, with cause and fix, are in doc/failures.rst, and the design review
+table is in doc/design_review.rst.
 
 ## 5 Layout of the repository
 

@@ -48,10 +48,20 @@ def main():
     print(f"max_step_pct = {measure.max_step_pct(every):.6g}")
     print(f"vn_uvrms = {model.integrated_noise(running, code) * 1e6:.6g}")
     print(f"thd_dbc = {model.harmonic_distortion_db(running, code, THD_AMPLITUDE, THD_FREQUENCY):.6g}")
+
+    # ---- parameters of the run
     for number, cell in enumerate(running.cells, start=1):
         print(f"gm{number}_us = {cell.gm * 1e6:.6g}")
-    print(f"c1_code0_pf = {running.c1[0] * 1e12:.6g}")
-    print(f"c2_code0_pf = {running.c2[0] * 1e12:.6g}")
+    first = running.cells[0]
+    print(f"go1_us = {first.go * 1e6:.6g}")
+    for name in ("cin", "cout", "cf", "cx"):
+        print(f"{name}1_ff = {getattr(first, name) * 1e15:.6g}")
+    print(f"g3_1_ua_v3 = {first.g3 * 1e6:.6g}")
+    print(f"noise1_nv = {first.noise.white ** 0.5 * 1e9:.6g}")
+    print(f"noise1_corner_khz = {first.noise.corner / 1e3:.6g}")
+    for code in (0, model.CODES - 1):
+        print(f"c1_code{code}_pf = {running.c1[code] * 1e12:.6g}")
+        print(f"c2_code{code}_pf = {running.c2[code] * 1e12:.6g}")
 
 
 if __name__ == "__main__":

@@ -111,12 +111,14 @@ worst sample.
 | startup | <= 200 us | 15.5 us | 16.4 us | | extracted gm_cell | met |
 | offset (sigma of 50 samples) | <= 4 mV | 3.21 mV | 3.21 mV | sigma at tt | extracted gm_cell | met |
 | power | <= 0.5 mW | 0.145 mW | 0.145 mW | | extracted gm_cell | met |
-| model_agreement | -3 to 3 % | none | none | | | open, the model is not built yet |
+| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.086 % | +0.092 % | | model and extracted gm_cell | met |
 | passband_shape (project row) | -0.2 to 0.2 dB | 0.097 dB | 0.108 dB | worst of 20: 0.110 dB | extracted gm_cell | met |
 | passband_gain (project row) | 0.95 to 1.05 | 0.971 | 0.970 | | extracted gm_cell | met |
 | cmfb_gain (project row, 1 kHz) | >= 40 dB | 42.4 dB | 42.2 dB | | extracted gm_cell | met |
 | cmfb_crossover (project row) | >= 100 kHz | 234 kHz | 205 kHz | | extracted gm_cell | met |
 | offset_extremes (project row, sigma of 50 samples) | <= 4 mV | | 3.69 mV (ss) | sigma at ss and ff | extracted gm_cell | met |
+| trim_yield (project row, 200 draws) | >= 99 % | | | 100 %, worst error -1.74 % | model | met |
+| model_trim_step (project row) | <= 2.5 % | 2.34 % | 2.36 % | | model | met |
 | cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.5 deg | 57.0 deg | | extracted gm_cell | met |
 
 The mismatch column of trim_cutoff, trim_step, cmfb_pm, cmfb_vocm and
@@ -141,10 +143,10 @@ The stages of each block are listed in the following table.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Model |
 |---|---|---|---|---|---|---|
-| gm_cell (ota, cmfb) | done | done | clean | match | capacitance | not built |
-| bias | done | not drawn | | | | not built |
-| trimcap, fixcap1, fixcap2 | generated | not drawn | | | | not built |
-| mellowpass | done | not drawn | | | | not built |
+| gm_cell (ota, cmfb) | done | done | clean | match | capacitance | block runs |
+| bias | done | not drawn | | | | block runs |
+| trimcap, fixcap1, fixcap2 | generated | not drawn | | | | block runs |
+| mellowpass | done | not drawn | | | | nodal model |
 
 The runs at the crossings of the ranges and the headroom of every device are
 recorded in doc/crossings.rst.

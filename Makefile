@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings
+.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mellowpass.model import Cell, Filter, NoiseDensity
+from mellowpass.model import CODES, Cell, Filter, NoiseDensity
 from mellowpass.spicedata import SimulationError, SpiceDataError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,6 @@ TOP = ROOT / "cells" / "mellowpass.spice"
 SURROUNDINGS = ROOT / "benches" / "surroundings.sp"
 
 CELLS = 4
-CODES = 32
 BITS = 5
 FREQUENCY = 200e3
 # The cubic is fitted over the full-scale peak of a 300 mVpp differential tone,
@@ -36,8 +35,9 @@ NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
 
 # ---- capacitor cells -----------------------------------------------------------
-# Instance names and nodes as in the biquad, so that each cell draws its own
-# mismatch. v1 carries one trim array a side, v2 two.
+# One instance for every capacitor cell of the biquad, named as there and on
+# the node it loads, so each draws its own mismatch. v1 carries one trim array
+# a side, v2 two.
 CAPACITORS = {
     "F1P": ("V1P", "fixcap1"), "F1N": ("V1N", "fixcap1"),
     "T1P": ("V1P", "trimcap"), "T1N": ("V1N", "trimcap"),

@@ -269,24 +269,29 @@ schematic capacitor cells and bias block, without mismatch unless stated.
      - no fault: model within +0.08% of the transistors at codes 0, 31 and
        the trimmed code. Flipping gm2's transcapacitance moves the cutoff
        0.8%, dropping its input capacitance 1.5%, so a sign slip would show
+     - none needed
      - model_agreement
    * - MIM edge term, codes 0 and 31, off-state units with their switch
      - no fault: codes 0 and 31 agree within 0.08% at both process
        extremes. The block run carries the off switch and the bottom-plate
        wire, and one unit size scales fixed and trim parts alike
+     - none needed
      - model_agreement, model_trim_step
    * - Temperature ends, trim at 27 C
      - no fault: the trim block runs are at 1.8 V and 27 C, the check runs at
        the run's supply and temperature, as is the transistor AC run. At ss,
        27 C the tester's tone gains match the model's within 0.02 dB and both
        pick code 2
+     - none needed
      - model_agreement
    * - Noise at tt, 1.8 V, 27 C, code 12
      - no fault: model 47.11 uVrms, noise bench 47.13 uVrms
+     - none needed
      - model bench prints vn_uvrms beside the noise bench's figure
    * - Process draws at +-1 against the kit's ss and ff headers
      - no fault: MIM unit, res_high_po and LVT nfet currents equal to six
        digits
+     - none needed
      - doc/failures.rst 3.3
    * - Wording of gm and of the capacitor counts
      - low: gm was called a differential output current, and

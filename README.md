@@ -84,9 +84,10 @@ mismatch. Both are described in section 6 of the datasheet (doc/datasheet.rst).
 ## 3 Results
 
 The figures below come from the clean-clone run of .ci/run on 2026-12-25
-(`signoff run signoff/gm_cell.toml`, SIGNOFF PASS, and
-`signoff run signoff/mellowpass.toml`, SIGNOFF OPEN with the model row as its
-only open item). Every filter bench simulated the extracted gm_cell
+recorded in doc/ci.rst (`signoff run signoff/gm_cell.toml`, SIGNOFF PASS, and
+`signoff run signoff/mellowpass.toml`, SIGNOFF OPEN, every row met and one
+planted fault a listed miss). Rows marked model come from the Python model,
+whose parameters come from block runs of the same netlists. Every filter bench simulated the extracted gm_cell
 (capacitance only) with the schematics of bias, trimcap, fixcap1 and fixcap2,
 which is why the sign-off table calls these rows "met on the schematic". Each
 figure is the one nearest the limit, first over the tt runs (both supply and
@@ -138,6 +139,15 @@ signoff/gm_cell.toml, are listed in the following table.
 | LVS | match |
 | Extracted wiring capacitance | 627 fF |
 | Planted layout fault (an open degeneration half) | caught by LVS |
+
+The planted circuit faults of the same run are listed in the following table
+(doc/failures.rst, section 4).
+
+| Fault | Slip | Row | Result |
+|---|---|---|---|
+| fault_circuit | gm1 drives the output node in place of v1 | function_typical | caught |
+| fault_circuit_model | trim bit 3 one unit short | model_trim_step | caught |
+| uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | listed miss |
 
 The stages of each block are listed in the following table.
 

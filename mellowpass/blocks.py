@@ -173,11 +173,6 @@ def _single_point(path, names):
     return values
 
 
-def _cell_currents(path, cell):
-    names = [f"i(VOP{cell})", f"i(VON{cell})", f"i(EP{cell})", f"i(EN{cell})"]
-    return _single_point(path, names), names
-
-
 def read_cells(folder, supply, full):
     """Cell parameters from the files of the cell deck.
 
@@ -193,9 +188,11 @@ def read_cells(folder, supply, full):
     cells = []
     name = tag(supply)
     sweep = _sweep(folder / f"dc_{name}", full)
+    names = [f"i({source}{cell})" for cell in range(1, CELLS + 1) for source in ("VOP", "VON", "EP", "EN")]
+    drive_in = _single_point(folder / f"in_{name}", names)
+    drive_out = _single_point(folder / f"out_{name}", names)
     for cell in range(1, CELLS + 1):
-        drive_in, (vop, von, eip, ein) = _cell_currents(folder / f"in_{name}", cell)
-        drive_out, _ = _cell_currents(folder / f"out_{name}", cell)
+        vop, von, eip, ein = (f"i({source}{cell})" for source in ("VOP", "VON", "EP", "EN"))
         into_outp = (-drive_in[vop] + drive_in[von]) / 2
         into_inp = (-drive_in[eip] + drive_in[ein]) / 2
         y21 = into_outp / 0.5
@@ -269,30 +266,30 @@ def read_capacitors(folder, supply):
     return np.array(c1), np.array(c2)
 
 
+def _per_side(path, element, positive, negative, ground, unit, scale):
+    """Mean capacitance per side (F) of the capacitors named element* that load
+    the two nets of a pair in a netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"\s*{element}\w*\s+({positive}|{negative})\s+{ground}\s+([\d.]+){unit}\s*$", line, re.I)
+        if match:
+            found[match.group(1).upper()] = float(match.group(2)) * scale
+    if set(found) != {positive, negative}:
+        raise BlockError(f"{path.name}: {element} capacitors found on {sorted(found)}, expected {positive} and {negative}")
+    return (found[positive] + found[negative]) / 2
+
+
 def wire_loads():
     """The wire capacitance that the biquad's netlist gives each integrating
     node, per side (F)."""
-    found = {}
-    for line in TOP.read_text().splitlines():
-        match = re.match(r"\s*CW\w*\s+(V1P|V1N|OUTP|OUTN)\s+VSS\s+([\d.]+)f\s*$", line, re.I)
-        if match:
-            found[match.group(1).upper()] = float(match.group(2)) * 1e-15
-    if set(found) != {"V1P", "V1N", "OUTP", "OUTN"}:
-        raise BlockError(f"wire loads found on {sorted(found)}, expected all four integrating nodes")
-    return (found["V1P"] + found["V1N"]) / 2, (found["OUTP"] + found["OUTN"]) / 2
+    return (_per_side(TOP, "CW", "V1P", "V1N", "VSS", "f", 1e-15),
+            _per_side(TOP, "CW", "OUTP", "OUTN", "VSS", "f", 1e-15))
 
 
 def converter_load():
     """The converter's input capacitance on each output, per side (F), as the
     benches' surroundings give it."""
-    found = {}
-    for line in SURROUNDINGS.read_text().splitlines():
-        match = re.match(r"\s*CL\w*\s+(OUTP|OUTN)\s+0\s+([\d.]+)p\s*$", line, re.I)
-        if match:
-            found[match.group(1).upper()] = float(match.group(2)) * 1e-12
-    if set(found) != {"OUTP", "OUTN"}:
-        raise BlockError(f"converter load found on {sorted(found)}, expected OUTP and OUTN")
-    return (found["OUTP"] + found["OUTN"]) / 2
+    return _per_side(SURROUNDINGS, "CL", "OUTP", "OUTN", "0", "p", 1e-12)
 
 
 # ---- one temperature -----------------------------------------------------------
@@ -311,5 +308,5 @@ def characterise(folder, name, supplies, temp, full=True, process=""):
     for supply in supplies:
         c1, c2 = read_capacitors(folder, supply)
         filters[supply] = Filter(cells=tuple(read_cells(folder, supply, full)),
-                                 c1=c1 + wire1, c2=c2 + wire2 + load, temp=temp)
+                                 c1=c1 + wire1, c2=c2 + wire2 + load)
     return filters

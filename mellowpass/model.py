@@ -93,7 +93,6 @@ class Filter:
     cells: tuple                  # gm1 to gm4
     c1: np.ndarray                # F per side on v1, every code (MIMs, switches, wires)
     c2: np.ndarray                # F per side on v2, every code (MIMs, switches, wires, load)
-    temp: float = 27.0
     wiring: tuple = field(default=WIRING)
 
     def __post_init__(self):

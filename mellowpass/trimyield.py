@@ -13,7 +13,6 @@ and the trimmed cutoff is checked at both supply ends.
 With --report FOLDER it prints the yield and every miss of a finished run."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -22,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from mellowpass import blocks, model, tester
+from mellowpass.spicedata import SpiceDataError, read_figures
 
 SUPPLIES = (tester.TRIM_SUPPLY, 1.62, 1.98)
 TRIM_TEMP = 27.0
@@ -128,9 +128,6 @@ def main():
 
 # ---- report ----------------------------------------------------------------------
 
-_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
 def report(folder):
     """Yield and every miss of the finished samples under folder, one
     command.log a sample. A sample without its figures fails the report."""
@@ -138,18 +135,23 @@ def report(folder):
                   key=lambda path: int(re.search(r"sample_(\d+)", str(path)).group(1)))
     if not logs:
         raise YieldError(f"no yield samples under {folder}")
+    drawn = [f"{family}_position" for family in FAMILIES]
     misses = []
     for log in logs:
-        figures = dict(match.groups() for match in map(_FIGURE.match, log.read_text().splitlines()) if match)
-        if figures.get("trimmed") not in ("0", "1"):
-            raise YieldError(f"{log}: no trimmed figure")
-        if figures["trimmed"] == "0":
-            misses.append((log.parent.name, figures))
+        text = log.read_text()
+        try:
+            trimmed = read_figures(text, ["trimmed"])["trimmed"]
+            if trimmed not in (0, 1):
+                raise YieldError(f"{log}: trimmed is {trimmed}, expected 0 or 1")
+            if trimmed == 0:
+                misses.append((log.parent.name, read_figures(text, drawn + ["code", "fc_error_pct"])))
+        except SpiceDataError as error:
+            raise YieldError(f"{log}: {error}") from None
     trimmed = len(logs) - len(misses)
     print(f"trim yield on the model: {trimmed} of {len(logs)} samples ({100 * trimmed / len(logs):.1f}%)")
     for sample, figures in misses:
-        drawn = ", ".join(f"{family} {figures.get(family + '_position')}" for family in FAMILIES)
-        print(f"  miss {sample}: {drawn}, code {figures.get('code')}, error {figures.get('fc_error_pct')} %")
+        where = ", ".join(f"{name.removesuffix('_position')} {figures[name]:g}" for name in drawn)
+        print(f"  miss {sample}: {where}, code {figures['code']:g}, error {figures['fc_error_pct']:g} %")
     return trimmed, len(logs)
 
 

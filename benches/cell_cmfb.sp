@@ -5,11 +5,13 @@ mellowpass cell_cmfb bench
 * -----------------------------------------------------------------------------
 .include ../cells/gm_cell.spice
 .param vdd=1.8
+.param bw50=0
+.csparam bw50={bw50}
 
 * ---- cell with its CMFB loop open --------------------------------------------
 * The CMFB output (CM1) reaches the load gates (LG1) through the probe instead
 * of the join that the filter makes.
-XDUT  INP INN OUTP OUTN VCM IBIAS CM1 LG1 VDD 0 gm_cell
+XDUT  INP INN OUTP OUTN VCM IBIAS CM1 LG1 BW50 BW200 VDD 0 gm_cell
 
 * ---- supply, bias and common mode --------------------------------------------
 VDD   VDD 0 {vdd}
@@ -18,6 +20,11 @@ RVCM  VCMS VCM 1k
 * one mirror output of the bias block, 50 MOhm output resistance
 IB    VDD IBIAS 2.5u
 RIB   VDD IBIAS 50meg
+
+* ---- mode pins ---------------------------------------------------------------
+* The bias block's inverter makes BW200 in the filter.
+VBW50  BW50  0 {vdd*bw50}
+VBW200 BW200 0 {vdd*(1-bw50)}
 
 * ---- inputs at VCM -----------------------------------------------------------
 VIN   VIS 0 0.9
@@ -67,6 +74,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cm1) i(vpr1) v(outp) v(outn)
+print bw50
 
 alter @vpr1[acmag] = 1
 ac dec 50 100 1g

@@ -10,7 +10,7 @@ mellowpass cmfb bench
 * ---- biquad with open common-mode loops --------------------------------------
 * Each cell's CMFB output (CM1 to CM4) reaches its own load gates (LG1 to LG4)
 * through a probe instead of the join that mellowpass makes.
-XDUT  VDD 0 INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+XDUT  VDD 0 INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BW50
 + CM1 LG1 CM2 LG2 CM3 LG3 CM4 LG4 biquad
 
 * ---- inputs at VCM -----------------------------------------------------------
@@ -35,6 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cm1) v(cm2) v(cm3) v(cm4) i(vpr1) i(vpr2) i(vpr3) i(vpr4) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
+print bw50
 
 * ---- trim code 0 -------------------------------------------------------------
 * least capacitance, so the highest loop bandwidth
@@ -45,7 +46,7 @@ reset
 alter @vpr1[acmag] = 1
 alter @vpr2[acmag] = 1
 alter @vpr4[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 100 1g
 wrdata cmfb_v1_voltage.txt v(cm1) v(cm2) v(cm4)
 
 alter @vpr1[acmag] = 0
@@ -54,7 +55,7 @@ alter @vpr4[acmag] = 0
 alter @ipr1[acmag] = 1
 alter @ipr2[acmag] = 1
 alter @ipr4[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 100 1g
 wrdata cmfb_v1_current.txt i(vpr1) i(vpr2) i(vpr4)
 
 alter @ipr1[acmag] = 0
@@ -63,12 +64,12 @@ alter @ipr4[acmag] = 0
 
 * ---- node v2, its loop broken alone ------------------------------------------
 alter @vpr3[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 100 1g
 wrdata cmfb_v2_voltage.txt v(cm3)
 
 alter @vpr3[acmag] = 0
 alter @ipr3[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 100 1g
 wrdata cmfb_v2_current.txt i(vpr3)
 
 alter @ipr3[acmag] = 0

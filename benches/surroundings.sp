@@ -6,11 +6,20 @@
 * and places the filter between the nets named here.
 
 .param code=16
+.param bw50=0
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
 .param bit3={floor(code/8) - 2*floor(code/16)}
 .param bit4={floor(code/16) - 2*floor(code/32)}
+
+* ---- frequency scale of the mode ---------------------------------------------
+* Every frequency that belongs to the filter, and every time step that follows
+* one, scales by a quarter in the 50 kHz mode. fscale reaches the control
+* section as a vector.
+.param fscale={1 - 0.75*bw50}
+.csparam fscale={fscale}
+.csparam bw50={bw50}
 
 * ---- supply and reference ----------------------------------------------------
 VDD   VDD 0 {vdd}
@@ -38,6 +47,11 @@ RT1   TS1 TRIM1 1k
 RT2   TS2 TRIM2 1k
 RT3   TS3 TRIM3 1k
 RT4   TS4 TRIM4 1k
+
+* ---- bandwidth pin -----------------------------------------------------------
+* Written with the trim code, from the same register file.
+VBW   BWS 0 DC {vdd*bw50} PWL(0 0 12u 0 12.05u {vdd*bw50})
+RBW   BWS BW50 1k
 
 * ---- converter input ---------------------------------------------------------
 CLP   OUTP 0 1p

@@ -3,7 +3,7 @@
 * Reference mirrors feeding the four transconductor cells
 * -----------------------------------------------------------------------------
 
-.subckt bias IREF IB1 IB2 IB3 IB4 VDD VSS
+.subckt bias IREF IB1 IB2 IB3 IB4 BW50 BW200 VDD VSS
 
 * ---- reference diode ---------------------------------------------------------
 * four tail units take the 10 uA reference, 2.5 uA each
@@ -22,6 +22,12 @@ XP1   IB1  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd
 XP2   IB2  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 XP3   IB3  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
 XP4   IB4  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd=15.26 ps=15.26
+
+* ---- mode inverter -----------------------------------------------------------
+* BW200, the complement of the BW50 pin, for every cell's mode switches. Static,
+* so minimum devices serve.
+XNI   BW200 BW50 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI   BW200 BW50 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- wire loads --------------------------------------------------------------
 CW1   IREF VSS 10f

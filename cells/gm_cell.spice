@@ -5,10 +5,11 @@
 .include ota.spice
 .include cmfb.spice
 
-.subckt gm_cell INP INN OUTP OUTN VCM IBIAS VCMFB VLG VDD VSS
+.subckt gm_cell INP INN OUTP OUTN VCM IBIAS VCMFB VLG BW50 BW200 VDD VSS
 
-* The bias diode's gate line is the IBIAS pin itself.
-XOTA  INP INN OUTP OUTN VLG IBIAS VDD VSS ota
+* The bias diode's gate line is the IBIAS pin itself. BW50 high and BW200 low
+* select the 50 kHz mode, which changes the ota alone.
+XOTA  INP INN OUTP OUTN VLG IBIAS BW50 BW200 VDD VSS ota
 XCM   OUTP OUTN VCM VCMFB IBIAS VDD VSS cmfb
 
 * ---- bias diode --------------------------------------------------------------

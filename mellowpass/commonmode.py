@@ -8,7 +8,7 @@ import numpy as np
 from mellowpass import measure
 from mellowpass.loopgain import tian
 from mellowpass.measure import MeasureError
-from mellowpass.spicedata import read_wrdata
+from mellowpass.spicedata import mode_scale, read_wrdata
 
 # cells whose CMFB loops act on each integrating node
 LOOPS = {"v1": (1, 2, 4), "v2": (3,)}
@@ -19,6 +19,7 @@ FINAL_SPAN_S  = 20e-6
 SETTLE_BAND_V = 10e-3
 VOCM_MIN_V    = 0.85
 VOCM_MAX_V    = 0.95
+# at 200 kHz; the 50 kHz mode reads the gain a quarter as high
 GAIN_AT_HZ    = 1e3
 
 CMFB_NODES = {
@@ -123,12 +124,13 @@ def settle_time(time, values, final, band):
 # ---- benches -----------------------------------------------------------------
 
 def cmfb(folder):
+    gain_at = GAIN_AT_HZ * mode_scale(folder)
     margins, gains, crossovers = {}, {}, {}
     for node, cells in LOOPS.items():
         frequency, loop_gain = probe_loop_gain(
             folder / f"cmfb_{node}_voltage.txt", folder / f"cmfb_{node}_current.txt", cells)
         margins[node] = margin(frequency, loop_gain)
-        gains[node] = measure.loop_gain_db(frequency, loop_gain, GAIN_AT_HZ)
+        gains[node] = measure.loop_gain_db(frequency, loop_gain, gain_at)
         crossovers[node] = measure.crossover(frequency, loop_gain) / 1e3
 
     names = [name for pair in CMFB_NODES.values() for name in pair]
@@ -142,9 +144,9 @@ def cmfb(folder):
         "pm_deg":           [margins["v1"], margins["v2"]],
         "pm_v1_deg":        margins["v1"],
         "pm_v2_deg":        margins["v2"],
-        "gain_1k_db":       [gains["v1"], gains["v2"]],
-        "gain_1k_v1_db":    gains["v1"],
-        "gain_1k_v2_db":    gains["v2"],
+        "gain_db":       [gains["v1"], gains["v2"]],
+        "gain_v1_db":    gains["v1"],
+        "gain_v2_db":    gains["v2"],
         "crossover_khz":    [crossovers["v1"], crossovers["v2"]],
         "crossover_v1_khz": crossovers["v1"],
         "crossover_v2_khz": crossovers["v2"],
@@ -162,7 +164,7 @@ def cell_cmfb(folder):
     level = common_mode(data, ("v(outp)", "v(outn)"))
     return {
         "pm_deg":     margin(frequency, loop_gain),
-        "gain_1k_db": measure.loop_gain_db(frequency, loop_gain, GAIN_AT_HZ),
+        "gain_db": measure.loop_gain_db(frequency, loop_gain, GAIN_AT_HZ * mode_scale(folder)),
         "ugf_khz":    measure.crossover(frequency, loop_gain) / 1e3,
         "vocm_v":     operating_level(data["time"], level, "the outputs"),
     }

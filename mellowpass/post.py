@@ -11,10 +11,11 @@ import sys
 from pathlib import Path
 
 from mellowpass import commonmode, measure
-from mellowpass.spicedata import read_wrdata
+from mellowpass.spicedata import mode_scale, read_wrdata
 
 CODES = 32
 PINS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+REFERENCE_HZ = measure.REFERENCE_HZ
 
 
 def run_folder():
@@ -57,11 +58,12 @@ def response(path):
 
 
 def codes(folder):
+    reference = REFERENCE_HZ * mode_scale(folder)
     cutoffs, shapes, qualities = [], [], {}
     for code in range(CODES):
         frequency, gain = response(folder / f"code_{code}")
-        cutoffs.append(measure.cutoff(frequency, gain))
-        shapes.append(measure.shape_error_db(frequency, gain))
+        cutoffs.append(measure.cutoff(frequency, gain, reference))
+        shapes.append(measure.shape_error_db(frequency, gain, reference))
         if code in (0, CODES - 1):
             qualities[f"q_code{code}"], _ = measure.quality_factor(frequency, gain, 2 * cutoffs[-1])
     return qualities | {

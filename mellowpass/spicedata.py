@@ -163,3 +163,17 @@ def read_figures(text, names):
             raise SpiceDataError(f"figure {name} printed with different values")
         figures[name] = values[0]
     return figures
+
+
+# ---- bandwidth mode -----------------------------------------------------------
+
+def mode_scale(folder):
+    """Frequency scale of a deck run's bandwidth mode, 1 at 200 kHz and 1/4 at
+    50 kHz, from the bw50 that the deck printed in its log (run.log)."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SpiceDataError(f"{log}: no such file")
+    bw50 = read_figures(log.read_text(), ["bw50"])["bw50"]
+    if bw50 not in (0, 1):
+        raise SpiceDataError(f"{log}: bw50 is {bw50:g}, expected 0 or 1")
+    return 1 - 0.75 * bw50

@@ -110,8 +110,8 @@ def test_cmfb_gain_and_crossover(cmfb_folder):
     v1_gain = 20 * math.log10(200.0 / math.sqrt(1 + (1e3 / 5e3) ** 2) / math.sqrt(1 + (1e3 / 5e6) ** 2))
     v2_gain = 20 * math.log10(150.0 / math.sqrt(2) / math.sqrt(1 + (1e3 / 2e6) ** 2))
 
-    assert figures["gain_1k_db"] == pytest.approx([v1_gain, v2_gain], abs=0.01)
-    assert figures["gain_1k_v1_db"] > figures["gain_1k_v2_db"]
+    assert figures["gain_db"] == pytest.approx([v1_gain, v2_gain], abs=0.01)
+    assert figures["gain_v1_db"] > figures["gain_v2_db"]
     assert figures["crossover_khz"] == pytest.approx(
         [unity_frequency(200.0, 5e3, 5e6) / 1e3, unity_frequency(150.0, 1e3, 2e6) / 1e3], rel=5e-3)
     assert figures["crossover_v1_khz"] > figures["crossover_v2_khz"]
@@ -124,7 +124,7 @@ def test_cmfb_gain_figures_follow_each_node(tmp_path):
     write_levels(tmp_path)
     figures = commonmode.cmfb(tmp_path)
 
-    assert figures["gain_1k_v1_db"] < figures["gain_1k_v2_db"]
+    assert figures["gain_v1_db"] < figures["gain_v2_db"]
     assert figures["crossover_v1_khz"] < figures["crossover_v2_khz"]
 
 
@@ -147,7 +147,7 @@ def test_cell_cmfb_figures(tmp_path):
     figures = commonmode.cell_cmfb(tmp_path)
 
     assert figures["pm_deg"] == pytest.approx(measure.phase_margin(FREQUENCY, V2_LOOP), abs=1e-6)
-    assert figures["gain_1k_db"] == pytest.approx(
+    assert figures["gain_db"] == pytest.approx(
         20 * math.log10(150.0 / math.sqrt(2) / math.sqrt(1 + (1e3 / 2e6) ** 2)), abs=0.01)
     assert figures["ugf_khz"] == pytest.approx(unity_frequency(150.0, 1e3, 2e6) / 1e3, rel=5e-3)
     assert figures["vocm_v"] == pytest.approx(0.896, abs=1e-6)

@@ -8,21 +8,25 @@ mellowpass function bench
 .param vdd=1.8
 
 * ---- two tones -------------------------------------------------------------
-* 10 kHz in band and 2 MHz in the alias band, 100 mVpp differential each
-VP1   SP  SP2 DC 0 AC 0.5 SIN(0 25m 10k)
-VP2   SP2 0   DC 0.9 SIN(0.9 25m 2meg)
-VN1   SN  SN2 DC 0 AC -0.5 SIN(0 -25m 10k)
-VN2   SN2 0   DC 0.9 SIN(0.9 -25m 2meg)
+* 10 kHz in band and 2 MHz in the alias band, 100 mVpp differential each, both
+* a quarter as high in the 50 kHz mode
+VP1   SP  SP2 DC 0 AC 0.5 SIN(0 25m {10e3*fscale})
+VP2   SP2 0   DC 0.9 SIN(0.9 25m {2e6*fscale})
+VN1   SN  SN2 DC 0 AC -0.5 SIN(0 -25m {10e3*fscale})
+VN2   SN2 0   DC 0.9 SIN(0.9 -25m {2e6*fscale})
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
+print bw50
 
 * ---- code trimmed at 27 C ----------------------------------------------------
 .include nearest_code.sp
 
 * ---- transient at that code --------------------------------------------------
-tran 20n 160u 0 20n
+let tstep = 20e-9 / fscale
+let tstop = 160e-6 / fscale
+tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(inp) v(inn) v(outp) v(outn)

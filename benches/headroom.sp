@@ -12,13 +12,20 @@ VSN   SN VCMS 0
 
 .control
 set num_threads=1
+print bw50
 op
 
 * ---- vds - vdsat of every MOS ------------------------------------------------
 * Device probes need the schematic's instance names, so this bench runs with
-* the schematic of gm_cell only.
+* the schematic of gm_cell only. The mode switches work in triode and are left
+* out. In the 50 kHz mode XT2 to XT4 carry no current, and XL1 and XL3 are the
+* source halves of the series loads, whose saturation is that of XL2 and XL4.
+set devices = ( xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xt1.msky130_fd_pr__nfet_01v8 xota.xl2.msky130_fd_pr__pfet_01v8_lvt xota.xl4.msky130_fd_pr__pfet_01v8_lvt xcm.xa1.msky130_fd_pr__nfet_01v8_lvt xcm.xa2.msky130_fd_pr__nfet_01v8_lvt xcm.xb1.msky130_fd_pr__nfet_01v8_lvt xcm.xb2.msky130_fd_pr__nfet_01v8_lvt xcm.xta.msky130_fd_pr__nfet_01v8 xcm.xtb.msky130_fd_pr__nfet_01v8 xcm.xdc.msky130_fd_pr__pfet_01v8_lvt xcm.xdx.msky130_fd_pr__pfet_01v8_lvt xd.msky130_fd_pr__nfet_01v8 )
+if bw50 < 0.5
+set devices = ( $devices xota.xt2.msky130_fd_pr__nfet_01v8 xota.xt3.msky130_fd_pr__nfet_01v8 xota.xt4.msky130_fd_pr__nfet_01v8 xota.xl1.msky130_fd_pr__pfet_01v8_lvt xota.xl3.msky130_fd_pr__pfet_01v8_lvt )
+end
 foreach cell xg1 xg2 xg3 xg4
-foreach device xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xt1.msky130_fd_pr__nfet_01v8 xota.xt2.msky130_fd_pr__nfet_01v8 xota.xt3.msky130_fd_pr__nfet_01v8 xota.xt4.msky130_fd_pr__nfet_01v8 xota.xl1.msky130_fd_pr__pfet_01v8_lvt xota.xl2.msky130_fd_pr__pfet_01v8_lvt xota.xl3.msky130_fd_pr__pfet_01v8_lvt xota.xl4.msky130_fd_pr__pfet_01v8_lvt xcm.xa1.msky130_fd_pr__nfet_01v8_lvt xcm.xa2.msky130_fd_pr__nfet_01v8_lvt xcm.xb1.msky130_fd_pr__nfet_01v8_lvt xcm.xb2.msky130_fd_pr__nfet_01v8_lvt xcm.xta.msky130_fd_pr__nfet_01v8 xcm.xtb.msky130_fd_pr__nfet_01v8 xcm.xdc.msky130_fd_pr__pfet_01v8_lvt xcm.xdx.msky130_fd_pr__pfet_01v8_lvt xd.msky130_fd_pr__nfet_01v8
+foreach device $devices
 set path = "m.xdut.xcore.{$cell}.{$device}"
 let margin_mv = 1000 * (abs(@{$path}[vds]) - abs(@{$path}[vdsat]))
 echo "device $path"

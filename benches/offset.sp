@@ -13,9 +13,13 @@ VN    SN VCM 0
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 100n 60u
+* The 50 kHz mode settles four times slower, so its record is four times longer.
+let tstep = 100e-9 / fscale
+let tstop = 60e-6 / fscale
+let tfrom = 50e-6 / fscale
+tran $&tstep $&tstop
 let vout = v(outp) - v(outn)
-meas tran offset avg vout from=50u to=60u
+meas tran offset avg vout from=$&tfrom to=$&tstop
 let vos_mv = offset * 1000
 print vos_mv
 .endc

@@ -13,9 +13,13 @@ VN    SN VCM 0
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 100n 60u
-meas tran current avg i(vdd) from=50u to=60u
-meas tran level avg v(vdd) from=50u to=60u
+* The 50 kHz mode settles four times slower, so its record is four times longer.
+let tstep = 100e-9 / fscale
+let tstop = 60e-6 / fscale
+let tfrom = 50e-6 / fscale
+tran $&tstep $&tstop
+meas tran current avg i(vdd) from=$&tfrom to=$&tstop
+meas tran level avg v(vdd) from=$&tfrom to=$&tstop
 * The IREF source hangs from VDD, so its current is in i(vdd) too.
 let supply_mw = -current * level * 1000
 print supply_mw

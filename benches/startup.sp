@@ -19,13 +19,15 @@ set wr_vecnames
 save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)
 
 * ---- power-up ramps ----------------------------------------------------------
-* The fixture holds the supply, reference and bias current at DC. Each becomes a
-* 10 us ramp from zero, and the run starts from zero (uic), so the initial
-* state is the unpowered circuit.
+* The fixture holds the supply, reference, bias current and mode pin at DC.
+* Each becomes a 10 us ramp from zero, and the run starts from zero (uic), so
+* the initial state is the unpowered circuit.
 let supply = @vdd[dc]
 let reference = @vref[dc]
 let bias = @iref[dc]
+let mode = @vbw[dc]
 alter @vdd[pwl] = [ 0 0 10e-6 $&supply ]
+alter @vbw[pwl] = [ 0 0 10e-6 $&mode ]
 alter @vref[pwl] = [ 0 0 10e-6 $&reference ]
 alter @iref[pwl] = [ 0 0 10e-6 $&bias ]
 

@@ -49,8 +49,9 @@ RT3   TS3 TRIM3 1k
 RT4   TS4 TRIM4 1k
 
 * ---- bandwidth pin -----------------------------------------------------------
-* Written with the trim code, from the same register file.
-VBW   BWS 0 DC {vdd*bw50} PWL(0 0 12u 0 12.05u {vdd*bw50})
+* Held from power-up, so a transient starts from the operating point of the
+* mode. The startup bench ramps it with the supply, the mode bench steps it.
+VBW   BWS 0 DC {vdd*bw50}
 RBW   BWS BW50 1k
 
 * ---- converter input ---------------------------------------------------------

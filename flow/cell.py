@@ -81,7 +81,10 @@ def devices(design):
     50 kHz mode. XE1 stays on, so the four units see the same drain path.
     Side n of the loads is XL1 (source at VDD) and XL2 (drain at OUTN), side p
     XL3 and XL4. At 200 kHz XS and XU put each pair in parallel, at 50 kHz XK
-    joins them in series.
+    joins them in series. XL2 and XL4 sit in wells of their own, tied to their
+    sources, because with the well at VDD the body effect at the joint makes
+    the series pair mirror 4% less than half the diode current, and the
+    common-mode loop then holds the outputs about 7 mV low.
     """
     if design.tail_count != TAIL_UNITS:
         raise CellError(f"the ota has {TAIL_UNITS} tail units, not {design.tail_count}")
@@ -99,7 +102,7 @@ def devices(design):
         top, bottom = f"A{output[-1]}", f"B{output[-1]}"
         found += [(first, (top, "VCMFB", "VDD", "VDD"), LOAD_MODEL,
                    design.load_w, design.load_l, design.load_nf, "load"),
-                  (second, (output, "VCMFB", bottom, "VDD"), LOAD_MODEL,
+                  (second, (output, "VCMFB", bottom, bottom), LOAD_MODEL,
                    design.load_w, design.load_l, design.load_nf, "load"),
                   _switch(f"XS{side}", (output, "BW50", top, "VDD"), "output"),
                   _switch(f"XU{side}", (bottom, "BW50", "VDD", "VDD"), "supply"),
@@ -171,7 +174,9 @@ def text(design, decimals=2):
                   "* w/l the VCMFB pole and the headroom of the CMFB sensing pair",
                   "* Parallel at 200 kHz, in series at 50 kHz, where they mirror a quarter",
                   "* of the diode current with the same gate area. The output switches XS are",
-                  "* LVT and wide because they pass the load current at 0.9 V with body effect."]),
+                  "* LVT and wide because they pass the load current at 0.9 V with body effect.",
+                  "* XL2 and XL4 have their own wells on their sources, so the series pair",
+                  "* mirrors half the diode current and the output common mode stays at VCM."]),
         "switch": ("mode switches",
                    ["* XW short the added degeneration at 200 kHz from the tail side, where",
                     "* only common mode lies. 10/0.15 keeps them near 0.4% of a half."]),

@@ -8,7 +8,7 @@ import numpy as np
 from mellowpass import measure
 from mellowpass.loopgain import tian
 from mellowpass.measure import MeasureError
-from mellowpass.spicedata import mode_scale, read_wrdata
+from mellowpass.spicedata import mode_scale, read_figures, read_wrdata
 
 # cells whose CMFB loops act on each integrating node
 LOOPS = {"v1": (1, 2, 4), "v2": (3,)}
@@ -21,6 +21,10 @@ VOCM_MIN_V    = 0.85
 VOCM_MAX_V    = 0.95
 # at 200 kHz; the 50 kHz mode reads the gain a quarter as high
 GAIN_AT_HZ    = 1e3
+# mode change: differential output and common mode bands
+MODE_DIFFERENTIAL_V = 1e-3
+MODE_COMMON_V       = 5e-3
+MODE_COMMON_REF_V   = 0.9
 
 CMFB_NODES = {
     "v1": ("v(xdut.v1p)", "v(xdut.v1n)"),
@@ -197,3 +201,44 @@ def startup(folder):
         latest = max(latest, moment)
 
     return {"settle_us": latest * 1e6}
+
+
+def mode(folder):
+    """Settling of the differential output and the output common mode after
+    BW50 rises and after it falls, each with the host's code for the new mode.
+
+    The differential output settles to the mean of the last FINAL_SPAN_S before
+    the next change (or the end), the common mode to 0.9 V."""
+    edges = read_figures((folder / "run.log").read_text(), ["rise_s", "fall_s"])
+    data = read_wrdata(folder / "mode.txt", ["v(outp)", "v(outn)"])
+    time = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    level = common_mode(data, ("v(outp)", "v(outn)"))
+    moments = [edges["rise_s"], edges["fall_s"], time[-1]]
+    if not time[0] < moments[0] < moments[1] < moments[2]:
+        raise MeasureError(f"mode changes at {moments[:2]} do not lie in order inside the record")
+
+    settled = {}
+    for name, start, stop in (("rise", moments[0], moments[1]), ("fall", moments[1], np.inf)):
+        inside = (time >= start) & (time < stop)
+        segment = time[inside] - start
+        final = window_mean(segment, differential[inside], FINAL_SPAN_S)
+        moments_in = []
+        for values, target, band in ((differential[inside], final, MODE_DIFFERENTIAL_V),
+                                     (level[inside], MODE_COMMON_REF_V, MODE_COMMON_V)):
+            moment = settle_time(segment, values, target, band)
+            if moment > segment[-1] - FINAL_SPAN_S:
+                raise MeasureError(
+                    f"the output leaves its band within the last {FINAL_SPAN_S * 1e6:.3g} us "
+                    f"before the next change after BW50 {name}s, never settles")
+            moments_in.append(moment)
+        settled[name] = max(moments_in)
+        settled[f"{name}_final"] = final
+
+    return {
+        "settle_us":       [settled["rise"] * 1e6, settled["fall"] * 1e6],
+        "settle_rise_us":  settled["rise"] * 1e6,
+        "settle_fall_us":  settled["fall"] * 1e6,
+        "vout_50k_mv":     settled["rise_final"] * 1e3,
+        "vout_200k_mv":    settled["fall_final"] * 1e3,
+    }

@@ -117,6 +117,38 @@ def gain_db(t, vin, vout, frequency, periods=PERIODS):
     return 20.0 * math.log10(abs(ratio))
 
 
+def tone_residual(t, x, frequencies, span):
+    """RMS of what is left of a record over its last `span` seconds once its
+    mean and a sine and cosine at each of the given frequencies are fitted out
+    by least squares on the simulator's own time points.
+
+    A linear filter driven by those tones leaves only its distortion and any
+    unsettled transient, so a large residual means the output is no copy of
+    its input (a latched or clipped output).
+    """
+    t = _increasing("time", t)
+    x = _matching("signal", x, t.size)
+    if not span > 0:
+        raise MeasureError(f"span must be positive, got {span}")
+    if not frequencies or not all(f > 0 for f in frequencies):
+        raise MeasureError(f"tone frequencies must be positive, got {frequencies}")
+    start = t[-1] - span
+    if start < t[0] - 1e-9 * span:
+        raise MeasureError(f"record of {t[-1] - t[0]:.6g} s is shorter than {span:.6g} s")
+    inside = t >= start
+    if np.count_nonzero(inside) < 4 * len(frequencies) + 2:
+        raise MeasureError("too few points in the span for the tone fit")
+    time, values = t[inside], x[inside]
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    left = values - basis @ coefficients
+    return float(np.sqrt(np.trapezoid(left ** 2, time) / (time[-1] - time[0])))
+
+
 # ---- cutoff search ----------------------------------------------------------
 
 def _interpolate_db(frequency, level_db, at):

@@ -10,12 +10,17 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from mellowpass import commonmode, measure
 from mellowpass.spicedata import mode_scale, read_wrdata
 
 CODES = 32
 PINS = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 REFERENCE_HZ = measure.REFERENCE_HZ
+PASSBAND_HZ = 10e3
+STOPBAND_HZ = 2e6
+INPUT_RESIDUAL = 0.01
 
 
 def run_folder():
@@ -39,16 +44,30 @@ def pins(path):
 # ---- benches -------------------------------------------------------------------
 
 def function(folder):
+    scale = mode_scale(folder)
+    passband_hz, stopband_hz = PASSBAND_HZ * scale, STOPBAND_HZ * scale
     time, vin, vout = pins(folder / "function.txt")
 
-    # The last 100 us hold whole periods of both tones.
-    passband = measure.signed_gain(time, vin, vout, 10e3, periods=1)
-    stopband = measure.signed_gain(time, vin, vout, 2e6, periods=200)
+    # The last whole period of the in-band tone holds whole periods of both.
+    span = 1 / passband_hz
+    if measure.tone_residual(time, vin, (passband_hz, stopband_hz), span) > INPUT_RESIDUAL * np.std(vin):
+        raise measure.MeasureError(
+            f"the input is not two tones at {passband_hz:.6g} and {stopband_hz:.6g} Hz")
+    passband = measure.signed_gain(time, vin, vout, passband_hz, periods=1)
+    stopband = measure.signed_gain(time, vin, vout, stopband_hz, periods=round(stopband_hz * span))
     if stopband == 0:
-        raise measure.MeasureError("no 2 MHz tone at the output")
+        raise measure.MeasureError(f"no {stopband_hz:.6g} Hz tone at the output")
+
+    # Whatever the two tones do not explain counts against the rejection as
+    # one more unwanted tone of the same power, referred to the input tone. A
+    # latched output's square wave would otherwise score as a filtered tone.
+    amplitude = abs(measure.tone(time, vin, passband_hz, periods=1))
+    residual = measure.tone_residual(time, vout, (passband_hz, stopband_hz), span)
+    unwanted = max(abs(stopband), math.sqrt(2) * residual / amplitude)
     return {
-        "gain_10k": passband,
-        "rejection_db": 20 * math.log10(abs(passband) / abs(stopband)),
+        "passband_gain": passband,
+        "residual_pct": 100 * residual / (abs(passband) * amplitude / math.sqrt(2)),
+        "rejection_db": 20 * math.log10(abs(passband) / unwanted),
     }
 
 
@@ -94,6 +113,7 @@ BENCHES = {
     "cmfb":     commonmode.cmfb,
     "startup":  commonmode.startup,
     "cell_cmfb": commonmode.cell_cmfb,
+    "mode":     commonmode.mode,
 }
 
 

@@ -37,6 +37,11 @@ def write_wrdata(path, scale_name, scale, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_mode(folder, bw50=0, extra=""):
+    """The deck's log, which names its bandwidth mode."""
+    (folder / "run.log").write_text(f"bw50 = {bw50:.6e}\n{extra}")
+
+
 def log_grid(start, stop, per_decade):
     exponents = np.arange(round(start * per_decade), round(stop * per_decade) + 1)
     return 10.0 ** (exponents / per_decade)
@@ -81,6 +86,7 @@ V2_LOOP = two_pole(FREQUENCY, 150.0, 1e3, 2e6)
 
 @pytest.fixture
 def cmfb_folder(tmp_path):
+    write_mode(tmp_path)
     write_probe(tmp_path, "v1", V1_CELLS, V1_LOOP)
     write_probe(tmp_path, "v2", V2_CELLS, V2_LOOP)
     write_levels(tmp_path)
@@ -119,6 +125,7 @@ def test_cmfb_gain_and_crossover(cmfb_folder):
 
 def test_cmfb_gain_figures_follow_each_node(tmp_path):
     # the nodes swapped, so a mix-up of v1 and v2 shows
+    write_mode(tmp_path)
     write_probe(tmp_path, "v1", V1_CELLS, V2_LOOP)
     write_probe(tmp_path, "v2", V2_CELLS, V1_LOOP)
     write_levels(tmp_path)
@@ -128,9 +135,34 @@ def test_cmfb_gain_figures_follow_each_node(tmp_path):
     assert figures["crossover_v1_khz"] < figures["crossover_v2_khz"]
 
 
+def test_cmfb_50k_mode_reads_the_gain_at_250_hz(tmp_path):
+    frequency = log_grid(2, 9, 50)
+    write_mode(tmp_path, bw50=1)
+    write_probe(tmp_path, "v1", V1_CELLS, two_pole(frequency, 200.0, 200.0, 5e6), frequency)
+    write_probe(tmp_path, "v2", V2_CELLS, two_pole(frequency, 150.0, 100.0, 2e6), frequency)
+    write_levels(tmp_path)
+    figures = commonmode.cmfb(tmp_path)
+
+    v1_gain = 20 * math.log10(200.0 / math.sqrt(1 + (250 / 200.0) ** 2) / math.sqrt(1 + (250 / 5e6) ** 2))
+    assert figures["gain_v1_db"] == pytest.approx(v1_gain, abs=0.01)
+
+
+def test_cmfb_without_the_mode_fails(cmfb_folder):
+    (cmfb_folder / "run.log").unlink()
+    with pytest.raises(SpiceDataError):
+        commonmode.cmfb(cmfb_folder)
+
+
+def test_cmfb_with_an_unknown_mode_fails(cmfb_folder):
+    write_mode(cmfb_folder, bw50=0.5)
+    with pytest.raises(SpiceDataError):
+        commonmode.cmfb(cmfb_folder)
+
+
 # ---- cell_cmfb bench -----------------------------------------------------------
 
 def write_cell(folder, loop_gain, start=None):
+    write_mode(folder)
     write_probe(folder, "v1", (1,), loop_gain)
     for run in ("voltage", "current"):
         (folder / f"cmfb_v1_{run}.txt").rename(folder / f"cell_cmfb_{run}.txt")
@@ -281,3 +313,64 @@ def test_window_mean_uneven_steps():
     assert commonmode.window_mean(time, values, 4.0) == pytest.approx(16.0)
     with pytest.raises(MeasureError, match="shorter"):
         commonmode.window_mean(time, values, 20.0)
+
+
+# ---- mode bench ----------------------------------------------------------------
+
+RISE_S, FALL_S, STOP_S = 300e-6, 700e-6, 1100e-6
+
+
+def write_mode_change(folder, tau_differential, tau_common, final_50k=0.097, final_200k=0.098,
+                      common_step=0.05, wobble=0.0):
+    """Output after BW50 rises and falls, each step an exponential approach."""
+    write_mode(folder, extra=f"rise_s = {RISE_S:.6e}\nfall_s = {FALL_S:.6e}\n")
+    time = np.arange(0.0, STOP_S + 1e-9, 100e-9)
+    differential = np.full(time.size, final_200k)
+    common = np.full(time.size, 0.9)
+    for start, stop, before, after in ((RISE_S, FALL_S, final_200k, final_50k),
+                                       (FALL_S, STOP_S + 1, final_50k, final_200k)):
+        inside = (time >= start) & (time < stop)
+        elapsed = time[inside] - start
+        differential[inside] = after + (before - after + 0.02) * np.exp(-elapsed / tau_differential)
+        common[inside] = 0.9 + common_step * np.exp(-elapsed / tau_common)
+    differential += wobble * np.sin(2 * np.pi * 50e3 * time)
+    write_wrdata(folder / "mode.txt", "time", time,
+                 {"v(outp)": common + differential / 2, "v(outn)": common - differential / 2})
+
+
+def test_mode_settling_takes_the_slower_of_output_and_common_mode(tmp_path):
+    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=20e-6)
+    figures = commonmode.mode(tmp_path)
+    rise_differential = 10e-6 * math.log((0.098 - 0.097 + 0.02) / 1e-3)
+    common = 20e-6 * math.log(0.05 / 5e-3)
+    assert figures["settle_rise_us"] == pytest.approx(max(rise_differential, common) * 1e6, rel=0.01)
+    assert figures["settle_us"] == pytest.approx([figures["settle_rise_us"], figures["settle_fall_us"]])
+    assert figures["vout_50k_mv"] == pytest.approx(97.0, abs=0.01)
+    assert figures["vout_200k_mv"] == pytest.approx(98.0, abs=0.01)
+
+
+def test_mode_settling_in_both_orders(tmp_path):
+    write_mode_change(tmp_path, tau_differential=40e-6, tau_common=5e-6)
+    slow = commonmode.mode(tmp_path)["settle_rise_us"]
+    write_mode_change(tmp_path, tau_differential=5e-6, tau_common=40e-6)
+    assert commonmode.mode(tmp_path)["settle_rise_us"] == pytest.approx(slow * math.log(10) /
+                                                                        math.log(21), rel=0.02)
+
+
+def test_mode_output_that_never_settles_fails(tmp_path):
+    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=10e-6, wobble=5e-3)
+    with pytest.raises(MeasureError, match="never settles"):
+        commonmode.mode(tmp_path)
+
+
+def test_mode_common_mode_off_its_level_fails(tmp_path):
+    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=1e9, common_step=0.02)
+    with pytest.raises(MeasureError):
+        commonmode.mode(tmp_path)
+
+
+def test_mode_without_its_edges_fails(tmp_path):
+    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=10e-6)
+    write_mode(tmp_path)
+    with pytest.raises(SpiceDataError):
+        commonmode.mode(tmp_path)

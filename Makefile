@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield
+.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -43,10 +43,11 @@ test: unit signoff
 # ---- design flows ------------------------------------------------------------------
 # The 0.05 uS go budget cannot hold in this topology (see doc/failures.rst).
 # With LVT loads the 1.5 mV offset budget cannot hold together with the VCMFB
-# pole floor and the headroom at ss (ota sizing report, section 11). The flow
-# writes cells/ota.spice.
+# pole floor and the headroom at ss (ota sizing report, section 11). The 50 kHz
+# offset bound keeps that mode's output sigma inside 4 mV (same report, section
+# 10). The flow writes cells/ota.spice.
 size:
-	$(PYTHON) -m flow.size --workers $(WORKERS) --go-max 0.4 --offset-max 1.95
+	$(PYTHON) -m flow.size --workers $(WORKERS) --go-max 0.4 --offset-max 1.95 --offset-max-50 2.05
 
 clean:
 	rm -rf build
@@ -58,6 +59,13 @@ headroom:
 
 crossings: build
 	signoff run offline/crossings.toml -v
+
+# The trim mismatch samples and the 200 yield draws of the 50 kHz mode, with
+# every miss of the draws. Their results are recorded in the datasheet.
+mismatch50k: build layout
+	status=0; signoff run offline/mismatch50k.toml -v || status=$$?; \
+	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mismatch50k/spec/yield || status=1; \
+	exit $$status
 
 # The 200 draws of the trim yield row, on their own.
 yield: build layout

@@ -4,9 +4,9 @@
 # -----------------------------------------------------------------------------
 """The four gm_cell instances, fed by the bias block as in the filter, and the
 ten capacitor cells with their switches, each simulated on its own at one
-supply and temperature. Every deck includes the sign-off header and netlist of
-the run, so the cells are the extracted gm_cell and the corner's models, and a
-mismatch sample draws its own devices."""
+supply, temperature and bandwidth mode. Every deck includes the sign-off header
+and netlist of the run, so the cells are the extracted gm_cell and the corner's
+models, and a mismatch sample draws its own devices."""
 
 import math
 import os
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mellowpass.model import CODES, Cell, Filter, NoiseDensity
+from mellowpass.model import CODES, Cell, Filter, ModelError, NoiseDensity, mode_scale
 from mellowpass.spicedata import SimulationError, SpiceDataError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +24,7 @@ SURROUNDINGS = ROOT / "benches" / "surroundings.sp"
 
 CELLS = 4
 BITS = 5
+# Y parameters and capacitance are read at the mode's own cutoff
 FREQUENCY = 200e3
 # The cubic is fitted over the full-scale peak of a 300 mVpp differential tone,
 # where the fifth-order term does not yet count. A fit over twice that span
@@ -52,6 +53,14 @@ class BlockError(RuntimeError):
     pass
 
 
+def frequency(bw50):
+    """The frequency of the AC points in one bandwidth mode (200 kHz or 50 kHz)."""
+    try:
+        return FREQUENCY * mode_scale(bw50)
+    except ModelError as error:
+        raise BlockError(str(error)) from None
+
+
 # ---- deck ----------------------------------------------------------------------
 
 def tag(vdd):
@@ -62,30 +71,38 @@ def _header(temp):
     return [f".temp {temp:g}", "VDD  VDD 0 {vdd}"]
 
 
-def _control(supplies, saved, body):
+def _control(supplies, saved, body, bw50=None):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for vdd in supplies:
-        control += [f"* ---- {vdd:g} V", f"save {saved}", f"alter VDD dc = {vdd:g}"] + body(vdd, tag(vdd))
+        control += [f"* ---- {vdd:g} V", f"save {saved}", f"alter VDD dc = {vdd:g}"]
+        if bw50 is not None:
+            control.append(f"alter VBW dc = {vdd * bw50:g}")
+        control += body(vdd, tag(vdd))
     return control + [".endc"]
 
 
-def cell_deck(supplies, temp, full):
+def cell_deck(supplies, temp, full, bw50=0):
     """Four gm_cell instances fed by the bias block, inputs driven differentially
     about 0.9 V and outputs held at 0.9 V, every current read from its source.
-    Supply and AC drives change with alter, never with reset, so the netlist is
-    read once and a mismatch sample keeps its draw. Without full, the sweep
-    gives the offset alone and no noise is run."""
+    The BW50 pin of the bias block is driven through 1 kOhm as in the filter's
+    surroundings, and its inverter makes BW200 for the cells. Supply, mode pin
+    and AC drives change with alter, never with reset, so the netlist is read
+    once and a mismatch sample keeps its draw. Without full, the sweep gives the
+    offset alone and no noise is run."""
+    point = frequency(bw50)
     lines = _header(temp) + [
         "VCM  VCM 0 0.9",
         "IREF VDD IREF 10u",
         "RIREF VDD IREF 50meg",
-        "XBIAS IREF IB1 IB2 IB3 IB4 VDD 0 bias",
+        f"VBW  BWS 0 DC {{vdd*{bw50}}}",
+        "RBW  BWS BW50 1k",
+        "XBIAS IREF IB1 IB2 IB3 IB4 BW50 BW200 VDD 0 bias",
         "VID  VID 0 DC 0 AC 1"]
     for cell in range(1, CELLS + 1):
         lines += [
             f"EP{cell} IP{cell} VCM VID 0 0.5",
             f"EN{cell} IN{cell} VCM VID 0 -0.5",
-            f"XG{cell} IP{cell} IN{cell} OP{cell} ON{cell} VCM IB{cell} CM{cell} CM{cell} VDD 0 gm_cell",
+            f"XG{cell} IP{cell} IN{cell} OP{cell} ON{cell} VCM IB{cell} CM{cell} CM{cell} BW50 BW200 VDD 0 gm_cell",
             f"VOP{cell} OP{cell} 0 DC 0.9 AC 0",
             f"VON{cell} ON{cell} 0 DC 0.9 AC 0 180",
             f"HP{cell} NP{cell} 0 VOP{cell} 0.5",
@@ -100,7 +117,7 @@ def cell_deck(supplies, temp, full):
 
     currents = " ".join(f"i(VOP{cell}) i(VON{cell}) i(EP{cell}) i(EN{cell})" for cell in range(1, CELLS + 1))
     outputs = " ".join(f"i(VOP{cell}) i(VON{cell})" for cell in range(1, CELLS + 1))
-    single = f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
+    single = f"ac lin 1 {point:g} {point:g}"
 
     def body(vdd, name):
         steps = drive(True) + [single, f"wrdata in_{name} {currents}"]
@@ -118,12 +135,13 @@ def cell_deck(supplies, temp, full):
         return steps
 
     probes = " ".join(f"v(NO{cell})" for cell in range(1, CELLS + 1))
-    return "\n".join(lines + _control(supplies, f"{currents} {probes}", body))
+    return "\n".join(lines + _control(supplies, f"{currents} {probes}", body, bw50))
 
 
-def capacitor_deck(supplies, temp):
+def capacitor_deck(supplies, temp, bw50=0):
     """The ten capacitor cells, each top plate driven from its own source and
     the trim pins through 1 kOhm, as the filter's surroundings drive them."""
+    point = frequency(bw50)
     lines = _header(temp)
     for bit in range(BITS):
         lines += [f"VT{bit} TS{bit} 0 0", f"RT{bit} TS{bit} TRIM{bit} 1k"]
@@ -138,7 +156,7 @@ def capacitor_deck(supplies, temp):
         steps = []
         for code in range(CODES):
             steps += [f"alter VT{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(BITS)]
-            steps += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata caps_{name}_{code} {plates}"]
+            steps += [f"ac lin 1 {point:g} {point:g}", f"wrdata caps_{name}_{code} {plates}"]
         return steps
 
     return "\n".join(lines + _control(supplies, plates, body))
@@ -159,11 +177,16 @@ def simulate(folder, name, body):
 
 # ---- readers -------------------------------------------------------------------
 
-def _single_point(path, names):
+def _single_point(path, names, at):
+    """One AC point of each vector, which must have been taken at the given
+    frequency, so a file of the other mode is refused."""
     try:
         data = read_wrdata(path, names)
     except SpiceDataError as error:
         raise BlockError(str(error)) from None
+    scale = np.atleast_1d(data.get("frequency", np.array([])))
+    if scale.size != 1 or not math.isclose(scale[0], at, rel_tol=1e-6):
+        raise BlockError(f"{path}: taken at {scale} Hz, expected one point at {at:g} Hz")
     values = {}
     for name in names:
         column = np.atleast_1d(data[name])
@@ -173,7 +196,7 @@ def _single_point(path, names):
     return values
 
 
-def read_cells(folder, supply, full):
+def read_cells(folder, supply, full, bw50=0):
     """Cell parameters from the files of the cell deck.
 
     Currents are ngspice branch currents, which flow from a source's positive
@@ -184,13 +207,14 @@ def read_cells(folder, supply, full):
     and gm is the current out of OUTP (and into OUTN) per volt of differential
     input, which is -Y21 / 2 because v(INP) is half the differential input."""
     folder = Path(folder)
-    omega = 2 * math.pi * FREQUENCY
+    point = frequency(bw50)
+    omega = 2 * math.pi * point
     cells = []
     name = tag(supply)
     sweep = _sweep(folder / f"dc_{name}", full)
     names = [f"i({source}{cell})" for cell in range(1, CELLS + 1) for source in ("VOP", "VON", "EP", "EN")]
-    drive_in = _single_point(folder / f"in_{name}", names)
-    drive_out = _single_point(folder / f"out_{name}", names)
+    drive_in = _single_point(folder / f"in_{name}", names, point)
+    drive_out = _single_point(folder / f"out_{name}", names, point)
     for cell in range(1, CELLS + 1):
         vop, von, eip, ein = (f"i({source}{cell})" for source in ("VOP", "VON", "EP", "EN"))
         into_outp = (-drive_in[vop] + drive_in[von]) / 2
@@ -248,15 +272,16 @@ def _noise(path):
     return NoiseDensity.fit(data["frequency"], data["inoise_spectrum"] ** 2)
 
 
-def read_capacitors(folder, supply):
+def read_capacitors(folder, supply, bw50=0):
     """Capacitance of every node, per side, at every code: Im(Y) / w of the
     capacitor cells on that node, the p and n sides averaged."""
     folder = Path(folder)
-    omega = 2 * math.pi * FREQUENCY
+    point = frequency(bw50)
+    omega = 2 * math.pi * point
     names = [f"i(VC{name})" for name in CAPACITORS]
     c1, c2 = [], []
     for code in range(CODES):
-        values = _single_point(folder / f"caps_{tag(supply)}_{code}", names)
+        values = _single_point(folder / f"caps_{tag(supply)}_{code}", names, point)
         per_node = dict.fromkeys(NODES, 0.0)
         for name, (node, _) in CAPACITORS.items():
             # current into the top plate is -i(VC)
@@ -294,19 +319,20 @@ def converter_load():
 
 # ---- one temperature -----------------------------------------------------------
 
-def characterise(folder, name, supplies, temp, full=True, process=""):
-    """Simulates every block at one temperature and each supply, and returns
-    the filter's parameters there, keyed by supply. process holds .param lines
-    that follow the sign-off header, for a drawn process point."""
+def characterise(folder, name, supplies, temp, bw50, full=True, process=""):
+    """Simulates every block at one temperature, in one bandwidth mode and at
+    each supply, and returns the filter's parameters there, keyed by supply.
+    process holds .param lines that follow the sign-off header, for a drawn
+    process point."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    simulate(folder, "cells", process + cell_deck(supplies, temp, full))
-    simulate(folder, "capacitors", process + capacitor_deck(supplies, temp))
+    simulate(folder, "cells", process + cell_deck(supplies, temp, full, bw50))
+    simulate(folder, "capacitors", process + capacitor_deck(supplies, temp, bw50))
     wire1, wire2 = wire_loads()
     load = converter_load()
     filters = {}
     for supply in supplies:
-        c1, c2 = read_capacitors(folder, supply)
-        filters[supply] = Filter(cells=tuple(read_cells(folder, supply, full)),
-                                 c1=c1 + wire1, c2=c2 + wire2 + load)
+        c1, c2 = read_capacitors(folder, supply, bw50)
+        filters[supply] = Filter(cells=tuple(read_cells(folder, supply, full, bw50)),
+                                 c1=c1 + wire1, c2=c2 + wire2 + load, bw50=bw50)
     return filters

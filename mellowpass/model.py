@@ -31,6 +31,10 @@ TARGET_HZ = 200e3
 REFERENCE_HZ = 10e3
 DROP_DB = 3.01
 
+# ---- bandwidth modes -----------------------------------------------------------
+# Every frequency of the filter's own scales with the mode, keyed by the BW50 pin.
+MODE_SCALE = {0: 1.0, 1: 0.25}
+
 # ---- wiring --------------------------------------------------------------------
 # (input node, input sign, output node, output sign) of gm1 to gm4, as in the
 # biquad: gm1 integrates the input onto v1, gm2 feeds v2 back to v1, gm3
@@ -46,6 +50,13 @@ WIRING = (
 
 class ModelError(ValueError):
     pass
+
+
+def mode_scale(bw50):
+    """Frequency scale of a bandwidth mode, 1 at 200 kHz (BW50 low) and 1/4 at 50 kHz."""
+    if isinstance(bw50, bool) or bw50 not in MODE_SCALE:
+        raise ModelError(f"bw50 is {bw50!r}, expected 0 or 1")
+    return MODE_SCALE[bw50]
 
 
 # ---- parameters ----------------------------------------------------------------
@@ -94,10 +105,13 @@ class Filter:
     c1: np.ndarray                # F per side on v1, every code (MIMs, switches, wires)
     c2: np.ndarray                # F per side on v2, every code (MIMs, switches, wires, load)
     wiring: tuple = field(default=WIRING)
+    bw50: int = 0                 # bandwidth mode the cells were simulated in
 
     def __post_init__(self):
         if len(self.cells) != 4 or len(self.wiring) != 4:
             raise ModelError(f"{len(self.cells)} cells given, the biquad has four")
+        mode_scale(self.bw50)
+        object.__setattr__(self, "bw50", int(self.bw50))
         for name in ("c1", "c2"):
             values = np.asarray(getattr(self, name), dtype=float)
             if values.shape != (CODES,):
@@ -108,6 +122,14 @@ class Filter:
         for number, cell in enumerate(self.cells, start=1):
             if not cell.gm > 0:
                 raise ModelError(f"gm{number} is {cell.gm:.4g} S, expected positive")
+
+    @property
+    def target_hz(self):
+        return TARGET_HZ * mode_scale(self.bw50)
+
+    @property
+    def reference_hz(self):
+        return REFERENCE_HZ * mode_scale(self.bw50)
 
 
 # ---- nodal equations -----------------------------------------------------------
@@ -168,15 +190,17 @@ def _gain_db(model, code, frequency):
 
 
 def cutoff(model, code):
-    """Frequency where the gain falls 3.01 dB below its 10 kHz value."""
+    """Frequency where the gain falls 3.01 dB below its value at the mode's
+    reference (10 kHz, or 2.5 kHz in the 50 kHz mode)."""
     if not stable(model, code):
         raise ModelError(f"the biquad is unstable at code {code}")
-    threshold = _gain_db(model, code, REFERENCE_HZ)[0] - DROP_DB
+    reference = model.reference_hz
+    threshold = _gain_db(model, code, reference)[0] - DROP_DB
 
     def excess(log_f):
         return _gain_db(model, code, 10.0 ** log_f)[0] - threshold
 
-    low, high = math.log10(REFERENCE_HZ), math.log10(REFERENCE_HZ)
+    low, high = math.log10(reference), math.log10(reference)
     while excess(high) > 0:
         low, high = high, high + 0.25
         if high > 9:
@@ -189,8 +213,9 @@ def cutoffs(model):
 
 
 def edge_gain_db(model, code):
-    """Gain at 200 kHz over the gain at 10 kHz, the quantity the tester reads."""
-    levels = _gain_db(model, code, [REFERENCE_HZ, TARGET_HZ])
+    """Gain at the mode's target over the gain at its reference, the quantity
+    the tester reads."""
+    levels = _gain_db(model, code, [model.reference_hz, model.target_hz])
     return levels[1] - levels[0]
 
 

@@ -3,10 +3,11 @@
 # Model bench: trimmed model cutoff against the transistors
 # -----------------------------------------------------------------------------
 """Run by the sign-off configuration as a command bench, once for each corner,
-supply and temperature. The blocks are simulated at 1.8 V and 27 C, where the
-production trim runs, and at the run's own supply and temperature. The tester's
-search picks the code on the model, and the model's cutoff at that code is
-compared with an AC run of the transistor filter at the same code."""
+supply, temperature and bandwidth mode. The blocks are simulated in the run's
+mode at 1.8 V and 27 C, where the production trim runs, and at the run's own
+supply and temperature. The tester's search picks the code on the model, and
+the model's cutoff at that code is compared with an AC run of the transistor
+filter at the same code."""
 
 import os
 import sys
@@ -27,17 +28,19 @@ def environment():
 
 def main():
     folder, vdd, temp = environment()
+    bw50 = tester.bandwidth_mode()
 
-    trimming = blocks.characterise(folder, "trim", [tester.TRIM_SUPPLY], 27.0, full=False)
+    trimming = blocks.characterise(folder, "trim", [tester.TRIM_SUPPLY], 27.0, bw50, full=False)
     code, log = model.trim(trimming[tester.TRIM_SUPPLY])
     for trial, gain in log:
         print(f"search code {trial:2d}: {gain:+.3f} dB")
 
-    running = blocks.characterise(folder, "run", [vdd], temp)[vdd]
+    running = blocks.characterise(folder, "run", [vdd], temp, bw50)[vdd]
     predicted = model.cutoff(running, code)
-    simulated = tester.ac_cutoff(folder, code)
+    simulated = tester.ac_cutoff(folder, code, bw50)
     every = model.cutoffs(running)
 
+    print(f"bw50 = {bw50}")
     print(f"code = {code}")
     print(f"fc_khz = {predicted / 1e3:.6g}")
     print(f"fc_transistor_khz = {simulated / 1e3:.6g}")

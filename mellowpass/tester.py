@@ -3,16 +3,18 @@
 # Production trim routine run on the transistor netlist
 # -----------------------------------------------------------------------------
 """The trim bench of the sign-off configuration runs this module as a command.
-It searches the trim code as the production tester does, at 1.8 V and 27 C, on
-transient tones, and then measures the cutoff at that code by AC at the run's
-own supply."""
+It searches the trim code of the run's bandwidth mode as the production tester
+does, at 1.8 V and 27 C, on transient tones, and then measures the cutoff at
+that code by AC at the run's own supply."""
 
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
 from mellowpass import measure
+from mellowpass.model import ModelError, mode_scale
 from mellowpass.post import pins, response
 from mellowpass.spicedata import SimulationError, run_deck
 
@@ -26,10 +28,13 @@ REFERENCE_HZ = 10e3
 
 # ---- tones ---------------------------------------------------------------------
 # Both tones fit whole periods into the last 100 us, after 60 us of settling.
+# The 50 kHz mode stretches every time by four and divides every frequency.
 TONE_AMPLITUDE = 0.025
 SETTLE = 60e-6
 WINDOW = 100e-6
 STEP = 50e-9
+AC_START = 5e3
+AC_STOP = 2e6
 
 
 # ---- mismatch probes -----------------------------------------------------------
@@ -42,6 +47,30 @@ PROBE = "MELLOWPASS_PROBE"
 
 class TesterError(RuntimeError):
     pass
+
+
+def bandwidth_mode():
+    """The run's bandwidth mode from SIGNOFF_BW50, 0 (200 kHz) where it is unset.
+
+    signoff writes a parameter given on its command line as a float, so "1.0"
+    is read as 1. Any value other than 0 or 1 fails."""
+    value = os.environ.get("SIGNOFF_BW50")
+    if value is None:
+        return 0
+    try:
+        number = float(value)
+    except ValueError:
+        number = math.nan
+    if number not in (0.0, 1.0):
+        raise TesterError(f"SIGNOFF_BW50 is {value!r}, expected 0 or 1")
+    return int(number)
+
+
+def scale(bw50):
+    try:
+        return mode_scale(bw50)
+    except ModelError as error:
+        raise TesterError(str(error)) from None
 
 
 def top_level():
@@ -74,46 +103,53 @@ def probed(output, probe):
     return found[0]
 
 
-def tone_gain_db(folder, code):
-    """Gain at 200 kHz over the gain at 10 kHz, from two tones applied at once."""
+def tone_gain_db(folder, code, bw50):
+    """Gain at the mode's target over the gain at its reference, from two tones
+    applied at once (200 kHz and 10 kHz, or 50 kHz and 2.5 kHz)."""
+    factor = scale(bw50)
+    reference, target = REFERENCE_HZ * factor, TARGET_HZ * factor
+    settle, window, step = SETTLE / factor, WINDOW / factor, STEP / factor
     name = f"tones_{code}"
-    stop = SETTLE + WINDOW
     simulate(folder, name, f"""
 .param vdd={TRIM_SUPPLY}
 .param code={code}
-VP1 SP  SP2 SIN(0 {TONE_AMPLITUDE} {REFERENCE_HZ:g})
-VP2 SP2 0   SIN(0.9 {TONE_AMPLITUDE} {TARGET_HZ:g})
-VN1 SN  SN2 SIN(0 {-TONE_AMPLITUDE} {REFERENCE_HZ:g})
-VN2 SN2 0   SIN(0.9 {-TONE_AMPLITUDE} {TARGET_HZ:g})
+.param bw50={bw50}
+VP1 SP  SP2 SIN(0 {TONE_AMPLITUDE} {reference:g})
+VP2 SP2 0   SIN(0.9 {TONE_AMPLITUDE} {target:g})
+VN1 SN  SN2 SIN(0 {-TONE_AMPLITUDE} {reference:g})
+VN2 SN2 0   SIN(0.9 {-TONE_AMPLITUDE} {target:g})
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
-tran {STEP:g} {stop:g} 0 {STEP:g}
+tran {step:g} {settle + window:g} 0 {step:g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(inp) v(inn) v(outp) v(outn)
 .endc""")
     time, vin, vout = pins(folder / f"{name}.txt")
-    passband = measure.gain_db(time, vin, vout, REFERENCE_HZ, periods=round(WINDOW * REFERENCE_HZ))
-    edge = measure.gain_db(time, vin, vout, TARGET_HZ, periods=round(WINDOW * TARGET_HZ))
+    passband = measure.gain_db(time, vin, vout, reference, periods=round(window * reference))
+    edge = measure.gain_db(time, vin, vout, target, periods=round(window * target))
     return edge - passband
 
 
-def ac_cutoff(folder, code):
+def ac_cutoff(folder, code, bw50):
+    """Cutoff at one code by AC at the run's supply, against the mode's reference."""
+    factor = scale(bw50)
     name = f"ac_{code}"
     simulate(folder, name, f"""
 .param code={code}
+.param bw50={bw50}
 VP SP 0 DC 0.9 AC 0.5
 VN SN 0 DC 0.9 AC -0.5
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
-ac dec 50 5k 2meg
+ac dec 50 {AC_START * factor:g} {AC_STOP * factor:g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(inp) v(inn) v(outp) v(outn)
 .endc""")
-    return measure.cutoff(*response(folder / f"{name}.txt"))
+    return measure.cutoff(*response(folder / f"{name}.txt"), REFERENCE_HZ * factor)
 
 
 def main():
@@ -121,14 +157,16 @@ def main():
         if not os.environ.get(name):
             raise SystemExit(f"{name} is not set: the tester runs as a sign-off command bench")
     folder = Path(os.environ["SIGNOFF_DIR"])
+    bw50 = bandwidth_mode()
 
-    code, log = measure.bracket_search(lambda trial: tone_gain_db(folder, trial))
+    code, log = measure.bracket_search(lambda trial: tone_gain_db(folder, trial, bw50))
     for trial, gain in log:
         print(f"search code {trial:2d}: {gain:+.3f} dB")
-    cutoff = ac_cutoff(folder, code)
+    cutoff = ac_cutoff(folder, code, bw50)
+    print(f"bw50 = {bw50}")
     print(f"code = {code}")
     print(f"fc_khz = {cutoff / 1e3:.6g}")
-    print(f"fc_error_pct = {(cutoff / TARGET_HZ - 1) * 100:.6g}")
+    print(f"fc_error_pct = {(cutoff / (TARGET_HZ * scale(bw50)) - 1) * 100:.6g}")
 
 
 if __name__ == "__main__":

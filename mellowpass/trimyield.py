@@ -7,10 +7,12 @@ sample at the typical corner. The sample's seed also draws a process point for
 the transistors, the resistors and the MIM capacitors, anywhere between the
 slow and the fast corner files of the kit, and the first eight samples sit at
 the eight combinations of the ends. The blocks are simulated at that point with
-the sample's mismatch, the tester's search trims the model at 1.8 V and 27 C,
-and the trimmed cutoff is checked at both supply ends.
+the sample's mismatch in the run's bandwidth mode, the tester's search trims the
+model at 1.8 V and 27 C, and the trimmed cutoff is checked against the mode's
+target at both supply ends.
 
-With --report FOLDER it prints the yield and every miss of a finished run."""
+With --report FOLDER it prints the yield and every miss of a finished run, for
+each mode that its samples ran in."""
 
 import argparse
 import os
@@ -95,12 +97,12 @@ def process_lines(folder, position):
     return "\n".join(lines) + "\n"
 
 
-def trim_sample(folder, header, seed):
+def trim_sample(folder, header, seed, bw50):
     position = draw(seed)
-    filters = blocks.characterise(folder, "draw", SUPPLIES, TRIM_TEMP, full=False,
+    filters = blocks.characterise(folder, "draw", SUPPLIES, TRIM_TEMP, bw50, full=False,
                                   process=process_lines(kit_folder(header), position))
     code, _ = model.trim(filters[tester.TRIM_SUPPLY])
-    errors = {supply: (model.cutoff(filters[supply], code) / model.TARGET_HZ - 1) * 100
+    errors = {supply: (model.cutoff(filters[supply], code) / filters[supply].target_hz - 1) * 100
               for supply in SUPPLIES}
     return position, code, errors, filters[tester.TRIM_SUPPLY]
 
@@ -110,9 +112,12 @@ def main():
         if not os.environ.get(name):
             raise SystemExit(f"{name} is not set: the yield bench runs as a sign-off command bench")
     seed = int(os.environ["SIGNOFF_SEED"])
-    position, code, errors, trimmed = trim_sample(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], seed)
+    bw50 = tester.bandwidth_mode()
+    position, code, errors, trimmed = trim_sample(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                                                  seed, bw50)
 
     worst = max(errors.values(), key=abs)
+    print(f"bw50 = {bw50}")
     for family, where in position.items():
         print(f"{family}_position = {where:.4f}")
     for number, cell in enumerate(trimmed.cells, start=1):
@@ -128,31 +133,47 @@ def main():
 
 # ---- report ----------------------------------------------------------------------
 
+MODE_NAMES = {0: "200 kHz", 1: "50 kHz"}
+
+
 def report(folder):
     """Yield and every miss of the finished samples under folder, one
-    command.log a sample. A sample without its figures fails the report."""
+    command.log a sample, for each bandwidth mode in turn. Returns
+    (trimmed, samples) keyed by bw50. A sample without its figures fails the
+    report."""
     logs = sorted(Path(folder).glob("*sample_*/command.log"),
                   key=lambda path: int(re.search(r"sample_(\d+)", str(path)).group(1)))
     if not logs:
         raise YieldError(f"no yield samples under {folder}")
     drawn = [f"{family}_position" for family in FAMILIES]
-    misses = []
+    samples, misses = {}, {}
     for log in logs:
         text = log.read_text()
         try:
-            trimmed = read_figures(text, ["trimmed"])["trimmed"]
+            found = read_figures(text, ["bw50", "trimmed"])
+            bw50, trimmed = found["bw50"], found["trimmed"]
+            if bw50 not in MODE_NAMES:
+                raise YieldError(f"{log}: bw50 is {bw50:g}, expected 0 or 1")
             if trimmed not in (0, 1):
                 raise YieldError(f"{log}: trimmed is {trimmed}, expected 0 or 1")
+            samples[int(bw50)] = samples.get(int(bw50), 0) + 1
             if trimmed == 0:
-                misses.append((log.parent.name, read_figures(text, drawn + ["code", "fc_error_pct"])))
+                misses.setdefault(int(bw50), []).append(
+                    (log.parent.name, read_figures(text, drawn + ["code", "fc_error_pct"])))
         except SpiceDataError as error:
             raise YieldError(f"{log}: {error}") from None
-    trimmed = len(logs) - len(misses)
-    print(f"trim yield on the model: {trimmed} of {len(logs)} samples ({100 * trimmed / len(logs):.1f}%)")
-    for sample, figures in misses:
-        where = ", ".join(f"{name.removesuffix('_position')} {figures[name]:g}" for name in drawn)
-        print(f"  miss {sample}: {where}, code {figures['code']:g}, error {figures['fc_error_pct']:g} %")
-    return trimmed, len(logs)
+
+    result = {}
+    for bw50 in sorted(samples):
+        missed = misses.get(bw50, [])
+        trimmed = samples[bw50] - len(missed)
+        print(f"trim yield on the model, {MODE_NAMES[bw50]} mode: {trimmed} of {samples[bw50]} samples "
+              f"({100 * trimmed / samples[bw50]:.1f}%)")
+        for sample, figures in missed:
+            where = ", ".join(f"{name.removesuffix('_position')} {figures[name]:g}" for name in drawn)
+            print(f"  miss {sample}: {where}, code {figures['code']:g}, error {figures['fc_error_pct']:g} %")
+        result[bw50] = (trimmed, samples[bw50])
+    return result
 
 
 if __name__ == "__main__":
@@ -164,5 +185,5 @@ if __name__ == "__main__":
             report(arguments.report)
         else:
             main()
-    except (YieldError, blocks.BlockError, model.ModelError, ValueError) as error:
+    except (YieldError, blocks.BlockError, model.ModelError, tester.TesterError, ValueError) as error:
         sys.exit(f"yield failed: {error}")

@@ -11,15 +11,21 @@ import pytest
 
 from mellowpass import blocks
 
-OMEGA = 2 * math.pi * blocks.FREQUENCY
+MODE_HZ = {0: 200e3, 1: 50e3}
+
+
+def ports(cell):
+    """The ports of a subcircuit as its netlist declares them."""
+    text = (blocks.ROOT / "cells" / f"{cell}.spice").read_text()
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text).group(1).split()
 
 
 # ---- synthetic simulator output --------------------------------------------------
 
-def write_complex(path, values):
+def write_complex(path, values, frequency=200e3):
     """A one-point wrdata file of complex vectors, as ngspice writes an AC run."""
     header = ["frequency"] + [name for name in values for _ in range(2)]
-    row = [f"{blocks.FREQUENCY:.8e}"]
+    row = [f"{frequency:.8e}"]
     for value in values.values():
         row += [f"{value.real:.8e}", f"{value.imag:.8e}"]
     path.write_text(" ".join(header) + "\n" + " ".join(row) + "\n")
@@ -36,20 +42,22 @@ def write_sweep(path, points, gm, g3, offset):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_cells(folder, supply, gm=14e-6, go=0.5e-6, cin=0.4e-12, cout=0.3e-12, g3=-6e-6, points=3):
+def write_cells(folder, supply, gm=14e-6, go=0.5e-6, cin=0.4e-12, cout=0.3e-12, g3=-6e-6, points=3,
+                frequency=200e3):
     name = blocks.tag(supply)
+    omega = 2 * math.pi * frequency
     # inputs driven: i(OUTP) = Y21 v(INP) with v(INP) = 0.5, i(INP) = Y11 v(INP)
     # and ngspice's branch current is minus the current into the pin
     drive_in, drive_out = {}, {}
     for cell in range(1, 5):
-        y21, y11 = -2 * gm, 1j * OMEGA * cin
-        y22, y12 = go + 1j * OMEGA * cout, 0j
+        y21, y11 = -2 * gm, 1j * omega * cin
+        y22, y12 = go + 1j * omega * cout, 0j
         drive_in |= {f"i(VOP{cell})": -y21 * 0.5, f"i(VON{cell})": y21 * 0.5,
                      f"i(EP{cell})": -y11 * 0.5, f"i(EN{cell})": y11 * 0.5}
         drive_out |= {f"i(VOP{cell})": -y22 * 0.5, f"i(VON{cell})": y22 * 0.5,
                       f"i(EP{cell})": -y12 * 0.5, f"i(EN{cell})": y12 * 0.5}
-    write_complex(folder / f"in_{name}", drive_in)
-    write_complex(folder / f"out_{name}", drive_out)
+    write_complex(folder / f"in_{name}", drive_in, frequency)
+    write_complex(folder / f"out_{name}", drive_out, frequency)
     write_sweep(folder / f"dc_{name}", points, gm, g3, 1e-3)
 
 
@@ -58,10 +66,44 @@ def write_cells(folder, supply, gm=14e-6, go=0.5e-6, cin=0.4e-12, cout=0.3e-12, 
 def test_cell_deck_drives_four_cells_from_the_bias_block():
     deck = blocks.cell_deck([1.8, 1.62], 27, full=True)
     assert len(re.findall(r"(?m)^XG\d .* gm_cell$", deck)) == 4
-    assert re.search(r"(?m)^XBIAS IREF IB1 IB2 IB3 IB4 VDD 0 bias$", deck)
+    assert re.search(r"(?m)^XBIAS IREF IB1 IB2 IB3 IB4 BW50 BW200 VDD 0 bias$", deck)
     assert deck.count("alter VDD dc = ") == 2
     assert deck.count("noise v(NO") == 8
     assert "reset" not in deck
+
+
+def test_cell_deck_instances_match_the_cells_ports():
+    deck = blocks.cell_deck([1.8], 27, full=False)
+    for cell in ("gm_cell", "bias"):
+        instances = re.findall(rf"(?m)^X\w+ (.*) {cell}$", deck)
+        assert instances
+        for nodes in instances:
+            named = dict(zip(ports(cell), nodes.split()))
+            assert len(nodes.split()) == len(ports(cell))
+            assert (named["BW50"], named["BW200"], named["VDD"]) == ("BW50", "BW200", "VDD")
+
+
+@pytest.mark.parametrize("bw50", [0, 1])
+def test_cell_deck_sets_the_mode_pin_and_its_frequency(bw50):
+    deck = blocks.cell_deck([1.8, 1.62], 27, full=True, bw50=bw50)
+    assert re.search(r"(?m)^RBW\s+BWS BW50 1k$", deck)
+    assert f"alter VBW dc = {1.8 * bw50:g}\n" in deck
+    assert f"alter VBW dc = {1.62 * bw50:g}\n" in deck
+    points = set(re.findall(r"ac lin 1 (\S+) (\S+)", deck))
+    assert points == {(f"{MODE_HZ[bw50]:g}", f"{MODE_HZ[bw50]:g}")}
+    # the noise band is the specification's in both modes
+    assert deck.count("dec 10 1000 1e+06") == 8
+
+
+def test_capacitor_deck_follows_the_mode():
+    deck = blocks.capacitor_deck([1.8], 27, bw50=1)
+    assert deck.count("ac lin 1 50000 50000") == blocks.CODES
+
+
+@pytest.mark.parametrize("bw50", [2, 0.5, -1, "1", None])
+def test_unknown_mode_is_refused(bw50):
+    with pytest.raises(blocks.BlockError):
+        blocks.cell_deck([1.8], 27, full=False, bw50=bw50)
 
 
 def test_short_cell_deck_runs_no_noise():
@@ -109,6 +151,22 @@ def test_cubic_term_is_fitted_from_the_full_sweep(tmp_path):
     assert offset == pytest.approx(1e-3, rel=1e-6)
 
 
+def test_cell_parameters_are_read_at_the_50khz_point(tmp_path):
+    write_cells(tmp_path, 1.8, gm=3.5e-6, frequency=50e3)
+    cell = blocks.read_cells(tmp_path, 1.8, full=False, bw50=1)[0]
+    assert cell.gm == pytest.approx(3.5e-6, rel=1e-6)
+    assert cell.cin == pytest.approx(0.4e-12, rel=1e-6)
+    assert cell.cout == pytest.approx(0.3e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, bw50", [(200e3, 1), (50e3, 0), (100e3, 1), (100e3, 0)])
+def test_file_of_another_frequency_is_refused(tmp_path, frequency, bw50):
+    # read at the wrong point, every capacitance would be off by the ratio
+    write_cells(tmp_path, 1.8, frequency=frequency)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_cells(tmp_path, 1.8, full=False, bw50=bw50)
+
+
 def test_swapped_output_sign_is_refused(tmp_path):
     write_cells(tmp_path, 1.8, gm=-14e-6)
     with pytest.raises(blocks.BlockError):
@@ -141,28 +199,36 @@ def test_two_points_where_one_is_expected_are_refused(tmp_path):
     path = tmp_path / "in_1p80"
     lines = path.read_text().splitlines()
     row = lines[1].split()
-    row[0] = f"{2 * blocks.FREQUENCY:.8e}"
+    row[0] = f"{2 * 200e3:.8e}"
     path.write_text("\n".join(lines + [" ".join(row)]) + "\n")
     with pytest.raises(blocks.BlockError):
         blocks.read_cells(tmp_path, 1.8, full=False)
 
 
-def write_capacitors(folder, supply, skip=None):
+def write_capacitors(folder, supply, skip=None, frequency=200e3):
+    omega = 2 * math.pi * frequency
     for code in range(blocks.CODES):
         if code == skip:
             continue
         values = {}
         for name, (node, kind) in blocks.CAPACITORS.items():
             capacitance = 5e-12 if kind != "trimcap" else 0.25e-12 * (1 + code)
-            values[f"i(VC{name})"] = -1j * OMEGA * capacitance
-        write_complex(folder / f"caps_{blocks.tag(supply)}_{code}", values)
+            values[f"i(VC{name})"] = -1j * omega * capacitance
+        write_complex(folder / f"caps_{blocks.tag(supply)}_{code}", values, frequency)
 
 
-def test_node_capacitance_is_summed_per_side(tmp_path):
-    write_capacitors(tmp_path, 1.98)
-    c1, c2 = blocks.read_capacitors(tmp_path, 1.98)
+@pytest.mark.parametrize("bw50", [0, 1])
+def test_node_capacitance_is_summed_per_side(tmp_path, bw50):
+    write_capacitors(tmp_path, 1.98, frequency=MODE_HZ[bw50])
+    c1, c2 = blocks.read_capacitors(tmp_path, 1.98, bw50)
     assert c1[0] == pytest.approx(5.25e-12, rel=1e-6)
     assert c2[31] == pytest.approx(5e-12 + 2 * 8e-12, rel=1e-6)
+
+
+def test_capacitors_of_the_other_mode_are_refused(tmp_path):
+    write_capacitors(tmp_path, 1.98, frequency=200e3)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_capacitors(tmp_path, 1.98, bw50=1)
 
 
 def test_skipped_code_file_is_refused(tmp_path):

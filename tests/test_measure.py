@@ -290,6 +290,17 @@ def test_deck_search_picks_the_code_at_27c_and_runs_at_its_own_temperature(tmp_p
     assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85), rel=5e-3)
 
 
+def test_deck_search_in_the_50k_mode_scales_target_and_sweep(tmp_path):
+    # the same filter four times slower, so the same code, a quarter the cutoff
+    done, figures = nearest_code_deck(tmp_path, "rc50")
+
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["codes_measured"] == 32
+    assert figures["code"] == 12
+    assert figures["fc27_khz"] == pytest.approx(rc_cutoff_khz(12, 27) / 4, rel=5e-3)
+    assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85) / 4, rel=5e-3)
+
+
 @pytest.mark.parametrize("variant, found", [("flat", 0), ("partial", 29)])
 def test_deck_search_stops_when_a_code_has_no_cutoff(tmp_path, variant, found):
     done, figures = nearest_code_deck(tmp_path, variant)

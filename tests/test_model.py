@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -17,10 +18,10 @@ KT = model.BOLTZMANN * (273.15 + 27)
 XI = 2.0
 
 
-def butterworth(gm=GM, c1=C1, ratio=2.0, **cell):
+def butterworth(gm=GM, c1=C1, ratio=2.0, bw50=0, **cell):
     density = NoiseDensity(white=4 * KT * XI / gm)
     cells = tuple(Cell(gm=gm, noise=density, **cell) for _ in range(4))
-    return Filter(cells=cells, c1=c1, c2=ratio * c1)
+    return Filter(cells=cells, c1=c1, c2=ratio * c1, bw50=bw50)
 
 
 def textbook_cutoff(code):
@@ -125,6 +126,63 @@ def test_trim_picks_the_code_whose_edge_gain_is_nearest_the_threshold():
 def test_trim_of_a_slow_filter_ends_at_code_zero():
     code, _ = model.trim(butterworth(gm=GM / 2))
     assert code == 0
+
+
+# ---- 50 kHz mode -----------------------------------------------------------------
+
+def test_modes_scale_the_target_and_the_reference():
+    assert (butterworth().target_hz, butterworth().reference_hz) == (200e3, 10e3)
+    assert (butterworth(bw50=1).target_hz, butterworth(bw50=1).reference_hz) == (50e3, 2.5e3)
+
+
+@pytest.mark.parametrize("bw50", [2, 0.5, -1, "1", None, True])
+def test_unknown_mode_is_refused(bw50):
+    with pytest.raises(ModelError):
+        butterworth(bw50=bw50)
+
+
+@pytest.mark.parametrize("code", [0, 17, 31])
+def test_ideal_butterworth_at_50khz_gives_a_quarter_of_the_cutoff(code):
+    quarter = butterworth(gm=GM / 4, bw50=1)
+    assert model.cutoff(quarter, code) == pytest.approx(textbook_cutoff(code) / 4, rel=1e-4)
+    # the same filter at a quarter of every frequency, reference included
+    assert model.cutoff(quarter, code) == pytest.approx(model.cutoff(butterworth(), code) / 4, rel=1e-7)
+    assert model.edge_gain_db(quarter, code) == pytest.approx(model.edge_gain_db(butterworth(), code), abs=1e-9)
+
+
+def test_reference_follows_the_mode():
+    # With go, the 50 kHz filter's gain falls 0.085 dB from 2.5 kHz to 10 kHz,
+    # so a reference left at 10 kHz reads the cutoff about 1.2% high.
+    lossy = butterworth(gm=GM / 4, go=0.3e-6, bw50=1)
+    gain = model.response(lossy, 12, [2.5e3, 10e3])
+    assert 20 * math.log10(abs(gain[1]) / abs(gain[0])) == pytest.approx(-0.085, abs=0.005)
+    assert model.cutoff(lossy, 12) / model.cutoff(replace(lossy, bw50=0), 12) == pytest.approx(0.988, abs=0.001)
+
+
+def test_50khz_trim_lands_within_half_a_step_of_50khz():
+    # 50 kHz falls between codes 12 and 13
+    scale = textbook_cutoff(12) / (4 * 50.25e3)
+    quarter = butterworth(gm=GM / 4, c1=C1 * scale, bw50=1)
+    code, log = model.trim(quarter)
+    assert code in (12, 13)
+    assert abs(model.cutoff(quarter, code) / 50e3 - 1) < 0.013
+    assert abs(dict(log)[code] + 3.01) < 0.2
+
+
+def test_200khz_filter_trimmed_as_a_50khz_one_misses():
+    scale = textbook_cutoff(12) / 201e3
+    fast = butterworth(c1=C1 * scale, bw50=1)
+    code, _ = model.trim(fast)
+    assert code == model.CODES - 1
+    assert abs(model.cutoff(fast, code) / fast.target_hz - 1) > 0.03
+
+
+@pytest.mark.parametrize("gm", [GM / 2, GM / 8])
+def test_factor_of_two_in_the_50khz_filter_misses_after_trim(gm):
+    scale = textbook_cutoff(12) / 201e3
+    off = butterworth(gm=gm, c1=C1 * scale, bw50=1)
+    code, _ = model.trim(off)
+    assert abs(model.cutoff(off, code) / 50e3 - 1) > 0.03
 
 
 # ---- offset and noise fit --------------------------------------------------------

@@ -4,10 +4,14 @@
 # -----------------------------------------------------------------------------
 
 import itertools
+import math
 
+import numpy as np
 import pytest
 
-from mellowpass import modelbench, trimyield
+from mellowpass import blocks, model, modelbench, tester, trimyield
+from mellowpass.model import Cell, Filter, NoiseDensity
+from mellowpass.spicedata import read_figures
 
 CORNER_FILES = {
     "parameters_fet_ss.spice": ".param sw_vth0_demo = {0.0+corner_factor*0.02}\n"
@@ -93,11 +97,11 @@ def test_kit_folder_is_taken_from_the_header(tmp_path):
 
 # ---- report ------------------------------------------------------------------------
 
-def write_sample(folder, number, trimmed, error):
-    sample = folder / f"tt_sample_{number}"
+def write_sample(folder, number, trimmed, error, bw50=0, prefix="tt"):
+    sample = folder / f"{prefix}_sample_{number}"
     sample.mkdir()
     (sample / "command.log").write_text(
-        f"fet_position = 0.5\nres_position = -1.0000\ncap_position = 0.1\ncode = 7\n"
+        f"bw50 = {bw50}\nfet_position = 0.5\nres_position = -1.0000\ncap_position = 0.1\ncode = 7\n"
         f"fc_error_pct = {error}\ntrimmed = {trimmed}\n")
 
 
@@ -106,11 +110,36 @@ def test_report_counts_the_yield_and_lists_every_miss(tmp_path, capsys):
     write_sample(tmp_path, 2, 0, -3.4)
     write_sample(tmp_path, 10, 1, 1.2)
     write_sample(tmp_path, 11, 0, 3.1)
-    assert trimyield.report(tmp_path) == (2, 4)
+    assert trimyield.report(tmp_path) == {0: (2, 4)}
     printed = capsys.readouterr().out
-    assert "2 of 4 samples (50.0%)" in printed
+    assert "200 kHz mode: 2 of 4 samples (50.0%)" in printed
+    assert "50 kHz" not in printed
     assert "miss tt_sample_2" in printed and "error -3.4 %" in printed
     assert "miss tt_sample_11" in printed and "miss tt_sample_10" not in printed
+
+
+def test_report_gives_each_mode_its_own_yield(tmp_path, capsys):
+    write_sample(tmp_path, 1, 1, 0.4)
+    write_sample(tmp_path, 2, 1, -1.4)
+    write_sample(tmp_path, 1, 0, 3.6, bw50=1, prefix="tt_bw50_1.0")
+    write_sample(tmp_path, 2, 1, 0.2, bw50=1, prefix="tt_bw50_1.0")
+    write_sample(tmp_path, 3, 1, 0.9, bw50=1, prefix="tt_bw50_1.0")
+    assert trimyield.report(tmp_path) == {0: (2, 2), 1: (2, 3)}
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].endswith("200 kHz mode: 2 of 2 samples (100.0%)")
+    assert printed[1].endswith("50 kHz mode: 2 of 3 samples (66.7%)")
+    assert printed[2].startswith("  miss tt_bw50_1.0_sample_1:") and printed[2].endswith("error 3.6 %")
+    assert len(printed) == 3
+
+
+@pytest.mark.parametrize("line", ["", "bw50 = 2\n", "bw50 = 0.5\n", "bw50 = fifty\n"])
+def test_sample_without_its_mode_fails_the_report(tmp_path, line):
+    write_sample(tmp_path, 1, 1, 0.4)
+    sample = tmp_path / "tt_sample_2"
+    sample.mkdir()
+    (sample / "command.log").write_text(line + "code = 3\nfc_error_pct = 0.1\ntrimmed = 1\n")
+    with pytest.raises(trimyield.YieldError):
+        trimyield.report(tmp_path)
 
 
 def test_report_of_no_samples_fails(tmp_path):
@@ -123,7 +152,7 @@ def test_sample_without_its_figure_fails_the_report(tmp_path, line):
     write_sample(tmp_path, 1, 1, 0.4)
     sample = tmp_path / "tt_sample_2"
     sample.mkdir()
-    (sample / "command.log").write_text("code = 3\n" + line)
+    (sample / "command.log").write_text("bw50 = 0\ncode = 3\n" + line)
     with pytest.raises(trimyield.YieldError):
         trimyield.report(tmp_path)
 
@@ -140,3 +169,97 @@ def test_model_bench_refuses_to_run_outside_sign_off(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         modelbench.main()
+
+
+# ---- both benches on model filters in place of the block runs -------------------
+
+GM = 14e-6
+C1 = 12e-12 + np.arange(model.CODES) * 0.3e-12
+# places the 200 kHz cutoff between codes 12 and 13
+SCALE = math.sqrt(2) * GM / (2 * math.pi * C1[12]) / 201e3
+
+
+def butterworth(bw50, scale_50k=0.25, gm_change=1.0):
+    gm = GM * gm_change * (scale_50k if bw50 else 1.0)
+    noise = NoiseDensity(white=1e-15, corner=2e3)
+    cells = tuple(Cell(gm=gm, go=gm / 280, g3=-6e-6, noise=noise, offset=1e-3) for _ in range(4))
+    return Filter(cells=cells, c1=C1 * SCALE, c2=2 * C1 * SCALE, bw50=bw50)
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch, kit):
+    """Sign-off environment of one run whose block runs return ideal filters.
+    Every call of the block runs is logged with its mode."""
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {kit}/parameters_fet_tt.spice\n")
+    for name, value in (("DIR", tmp_path), ("HEADER", header), ("NETLIST", tmp_path / "cells.spice"),
+                        ("SEED", "3"), ("VDD", "1.8"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    calls = []
+
+    def start(bw50, **circuit):
+        if bw50 is None:
+            monkeypatch.delenv("SIGNOFF_BW50", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_BW50", bw50)
+
+        def characterise(folder, name, supplies, temp, bw50, full=True, process=""):
+            calls.append(("blocks", bw50))
+            return {supply: butterworth(bw50, **circuit) for supply in supplies}
+
+        def ac_cutoff(folder, code, bw50):
+            calls.append(("ac", bw50))
+            return model.cutoff(butterworth(bw50, **circuit), code) * 1.01
+
+        monkeypatch.setattr(blocks, "characterise", characterise)
+        monkeypatch.setattr(tester, "ac_cutoff", ac_cutoff)
+        return calls
+
+    return start
+
+
+@pytest.mark.parametrize("bw50, target", [(None, 200e3), ("0", 200e3), ("1", 50e3), ("1.0", 50e3)])
+def test_yield_sample_trims_to_the_modes_target(runs, capsys, bw50, target):
+    calls = runs(bw50)
+    trimyield.main()
+    found = read_figures(capsys.readouterr().out, ["bw50", "code", "fc_error_pct", "trimmed"])
+    mode = int(target == 50e3)
+    assert calls == [("blocks", mode)]
+    assert found["bw50"] == mode
+    assert found["code"] in (12, 13)
+    assert abs(found["fc_error_pct"]) < 1.3
+    assert found["trimmed"] == 1
+
+
+@pytest.mark.parametrize("circuit", [{"scale_50k": 1.0}, {"gm_change": 2.0}, {"gm_change": 0.5}])
+def test_yield_sample_off_the_50khz_mode_misses(runs, capsys, circuit):
+    # scale_50k 1 is a 200 kHz filter trimmed as a 50 kHz one
+    runs("1", **circuit)
+    trimyield.main()
+    found = read_figures(capsys.readouterr().out, ["fc_error_pct", "trimmed"])
+    assert abs(found["fc_error_pct"]) > 3
+    assert found["trimmed"] == 0
+
+
+@pytest.mark.parametrize("bench", [trimyield.main, modelbench.main])
+def test_bad_mode_fails_both_benches_before_any_block_run(runs, bench):
+    calls = runs("2")
+    with pytest.raises(tester.TesterError):
+        bench()
+    assert calls == []
+
+
+@pytest.mark.parametrize("bw50, target", [(None, 200e3), ("1", 50e3)])
+def test_model_bench_compares_in_the_runs_mode(runs, capsys, bw50, target):
+    calls = runs(bw50)
+    modelbench.main()
+    found = read_figures(capsys.readouterr().out,
+                         ["bw50", "code", "fc_khz", "fc_transistor_khz", "fc_agreement_pct", "max_step_pct"])
+    mode = int(target == 50e3)
+    assert calls == [("blocks", mode), ("blocks", mode), ("ac", mode)]
+    assert found["bw50"] == mode
+    assert found["code"] in (12, 13)
+    assert found["fc_khz"] * 1e3 == pytest.approx(target, rel=0.013)
+    # the stand-in transistors read 1% above the model
+    assert found["fc_agreement_pct"] == pytest.approx(100 / 1.01 - 100, abs=1e-3)
+    assert 2.0 < found["max_step_pct"] < 2.5

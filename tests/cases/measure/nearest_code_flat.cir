@@ -5,6 +5,7 @@ nearest-code search on an RC low-pass with its cutoff above the sweep
 * -----------------------------------------------------------------------------
 .temp 85
 .param cunit=1p
+.param fscale=1
 .include rc_filter.inc
 .control
 set num_threads=1

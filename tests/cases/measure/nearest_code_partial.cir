@@ -5,6 +5,7 @@ nearest-code search on an RC low-pass with codes 0 to 2 above the sweep
 * -----------------------------------------------------------------------------
 .temp 85
 .param cunit=7.58p
+.param fscale=1
 .include rc_filter.inc
 .control
 set num_threads=1

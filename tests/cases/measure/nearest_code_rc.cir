@@ -5,6 +5,7 @@ nearest-code search on an RC low-pass at 85 C
 * -----------------------------------------------------------------------------
 .temp 85
 .param cunit=61.93p
+.param fscale=1
 .include rc_filter.inc
 .control
 set num_threads=1

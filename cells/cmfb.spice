@@ -20,7 +20,7 @@ XTB   SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.96 l=2.83 ad=1.15 as=1.15 pd=8.
 
 * ---- diode loads -------------------------------------------------------------
 * one LVT load unit each, so the ota loads mirror 2.5 uA up to 5 uA
-XDC   VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.38 ad=0.96 as=0.96 pd=7.22 ps=7.22
-XDX   X     X     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.38 ad=0.96 as=0.96 pd=7.22 ps=7.22
+XDC   VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.36 ad=0.96 as=0.96 pd=7.22 ps=7.22
+XDX   X     X     VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.32 l=7.36 ad=0.96 as=0.96 pd=7.22 ps=7.22
 
 .ends cmfb

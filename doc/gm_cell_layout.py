@@ -30,7 +30,7 @@ LAYERS = [
 ]
 
 # ---- blocks, bottom to top, as layout/gm_cell.py places them -----------------
-BLOCKS = ["tails,\nCMFB pairs", "degeneration", "input pair", "loads"]
+BLOCKS = ["mode switches, tails,\nCMFB pairs", "degeneration", "input pair", "loads,\nload switches"]
 
 
 def main():

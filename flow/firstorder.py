@@ -32,6 +32,9 @@ class DesignError(RuntimeError):
 class Targets:
     gm: float = 14e-6
     gm_band: float = 0.01
+    gm_50: float = 3.55e-6
+    gm_50_band: float = 0.02
+    mode_scale: float = 0.25
     go: float = 0.05e-6
     hd3_dbc: float = -50.0
     peak: float = 0.15
@@ -191,7 +194,8 @@ def load_row(tables, base, length, pair, targets, coefficients, reference, steps
         gm = gm_id * current
         pole = gm / (point["cgg_w"] * width) / reference
         candidate = dataclasses.replace(base, load_w=width, load_l=length, load_nf=1)
-        offset = bench.offset_sigma(candidate, targets.gm, gm, pair["res_half"], coefficients)
+        offset = bench.offset_sigma(candidate, targets.gm, bench.parallel_terms(candidate, gm),
+                                     pair["res_half"], coefficients)
         if slow["vgs"] > targets.vsg_max or pole < 1:
             continue
         row = {"length": length, "width": width, "gm_id": gm_id, "area": width * length,

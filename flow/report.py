@@ -16,6 +16,19 @@ FIGURE_NAMES = {"gm": ("Gm", "uS", 1e6), "go": ("go", "uS", 1e6),
                 "vsg_ss": ("Load VSG at ss", "V", 1),
                 "pole": ("VCMFB pole", "MHz", 1e-6)}
 
+# ---- sign-off figures of the 200 kHz mode --------------------------------
+# Untrimmed cutoffs and the output offset sigma at ss, from the sign-off run on
+# the extracted gm_cell, and the flow's offset estimate of that same cell. The
+# 50 kHz mode keeps the capacitors, so its cutoffs follow these by Gm50 / Gm200,
+# and the offset ratio carries a cell estimate to the filter's output.
+REACH = {"code 0 at ss": (206.7e3, ">=", 50e3), "code 31 at ff": (190.3e3, "<=", 50e3)}
+OUTPUT_OFFSET = 3.69e-3
+CELL_OFFSET = 1.925e-3
+OFFSET_GAIN = OUTPUT_OFFSET / CELL_OFFSET
+OUTPUT_OFFSET_LIMIT = 4e-3
+
+EXEMPT = {"switch": "switch", "off": "off", "stack": "stack, triode"}
+
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |",
@@ -32,17 +45,61 @@ def met(value, sense, bound):
     return value >= bound if sense == ">=" else value <= bound
 
 
-def render(*, targets, go_max, offset_max, coefficients, first, reference, reference_slow, centre_run,
-           coded, samples, kept, validation, checked, fits, out_of_sample, errors,
-           constraints, solution, lower, upper, chosen, typical, slow, seed, tolerance,
-           command):
+def mode_name(mode):
+    return bench.MODE_NAMES[mode]
+
+
+def figure_targets(targets, bounds, noise_limits):
+    """Sense and bound of each fitted figure in each mode; Gm has a band."""
+    found = {}
+    for mode in bench.MODES:
+        bound = bounds[mode]
+        found[mode] = {"gm": ("band", bound["gm"]), "go": ("<=", bound["go"]),
+                       "g3_g1": ("<=", targets.g3_g1), "noise": ("<=", noise_limits[mode]),
+                       "offset": ("<=", bound["offset"]), "pole": (">=", bound["pole"]),
+                       "vsg_ss": ("<=", targets.vsg_max) if bound["vsg_ss"] is not None
+                       else (None, None)}
+    return found
+
+
+def holds(value, sense, bound):
+    if sense is None:
+        return True
+    if sense == "band":
+        return bound[0] <= value <= bound[1]
+    return met(value, sense, bound)
+
+
+def target_text(sense, bound, scale):
+    if sense is None:
+        return "none"
+    if sense == "band":
+        return f"{number(bound[0] * scale)} to {number(bound[1] * scale)}"
+    return f"{sense} {number(bound * scale)}"
+
+
+def margin_text(entry):
+    if entry["exempt"]:
+        return f"{entry['margin']:.3f} ({EXEMPT[entry['exempt']]})"
+    return f"{entry['margin']:.3f}"
+
+
+def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, first,
+           reference, reference_slow, centre_run, coded, samples, kept, validation, checked,
+           fits, out_of_sample, errors, constraints, solution, lower, upper, chosen, typical,
+           slow, study, seed, tolerance, command):
     lines = []
     add = lines.append
     temperature = bench.CONDITIONS["tt"]["temp"]
+    slow_temp = bench.CONDITIONS["ss_high"]["temp"]
     slow_vdd = bench.CONDITIONS["ss_high"]["vdd"]
-    noise_limit = bench.noise_bound(typical["gm"], temperature, targets.excess)
+    noise_limits = {mode: bench.noise_bound(typical[mode]["gm"], temperature, targets.excess)
+                    for mode in bench.MODES}
+    goals = figure_targets(targets, bounds, noise_limits)
     hd3_limit = targets.hd3_dbc
     unit_current = chosen.load_current
+    wide, narrow = bench.MODES
+    ratio = typical[narrow]["gm"] / typical[wide]["gm"]
 
     # ---- heading and design ------------------------------------------------
     add("# ota sizing report")
@@ -62,24 +119,45 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
         "is rounded to the layout grid, written to cells/ota.spice and that file is "
         "simulated again.")
     add("")
+    add("The ota has two modes, selected by the pins BW50 and BW200 (its complement). "
+        "At 200 kHz (BW50 low) every tail unit conducts, each degeneration half is "
+        f"{cell.RES_SEGMENTS} segments long with the switch XW shorting the "
+        f"{cell.ADDED_SEGMENTS} added ones, and the two load units of each side are in "
+        "parallel. At 50 kHz (BW50 high) the enable switches XE2 to XE4 drop three tail "
+        f"units, each half is {cell.RES_SEGMENTS + cell.ADDED_SEGMENTS} segments long "
+        "and the load units of each side are in series. Every sample, check point and "
+        "chosen point is simulated in both modes, and one cell is sized for both. The "
+        "program minimises the tail current of the 200 kHz mode, Itail, which is four "
+        "times that of the 50 kHz mode.")
+    add("")
     add("Every sample is a netlist of the ota from the same writer as cells/ota.spice, "
         "so it has the product's devices: the pair as one multi-finger device a side, "
         f"{cell.TAIL_UNITS} tail units, {cell.LOAD_UNITS} separate "
-        "sky130_fd_pr__pfet_01v8_lvt load units a side and the same junction areas. "
-        "The bench runs at tt, 27 C and 1.8 V with both input and output common "
-        "modes at 0.9 V. The outputs are held by voltage sources that measure the "
-        "output current. VCMFB comes from one load unit connected as a diode on "
-        "Itail/4, as the CMFB's diode unit XDC is, and the tail units are mirrored "
-        "from one tail unit on Itail/4. Gm is the current of one side, "
-        "(i(OUTP) - i(OUTN)) / 2, over vid, so that an integrator with C per side "
-        "has its unity gain at 2 * Gm / C. Each sample also has an operating point "
-        f"at ss with high resistance, {bench.CONDITIONS['ss_high']['temp']:g} C and "
-        f"{slow_vdd:g} V, for the load's source-gate voltage there.")
+        "sky130_fd_pr__pfet_01v8_lvt load units a side, the mode switches and the same "
+        "junction areas. The bench runs at tt, 27 C and 1.8 V with both input and "
+        "output common modes at 0.9 V. The outputs are held by voltage sources that "
+        "measure the output current. VCMFB comes from one load unit connected as a "
+        "diode on Itail/4, as the CMFB's diode unit XDC is, and the tail units are "
+        "mirrored from one tail unit on Itail/4. Both diodes run at the same current "
+        "in both modes, as the CMFB and the bias block do. Gm is the current of one "
+        "side, (i(OUTP) - i(OUTN)) / 2, over vid, so that an integrator with C per "
+        "side has its unity gain at 2 * Gm / C. Each sample also has an operating "
+        f"point at ss with high resistance, {slow_temp:g} C and {slow_vdd:g} V, in "
+        "both modes.")
+    add("")
+    add("Each deck starts in the 200 kHz mode (BW50 at 0 V, BW200 at VDD), and the two "
+        "pin sources are altered to the 50 kHz levels before the same analyses run "
+        "again, so the models load once a deck. A run fails when the pair current of "
+        "a mode is more than "
+        f"{bench.MODE_TOLERANCE:.0%} away from Itail/2 at 200 kHz or Itail/8 at "
+        "50 kHz, or when a unit that the mode turns off carries over 1% of a load "
+        "unit's current.")
     add("")
     add("The VCMFB pole is measured by an AC current of 1 A into VCMFB at "
         f"{bench.POLE_FREQUENCY * 1e-6:g} MHz, as f * Re(Y) / Im(Y) of the node's "
         "admittance Y. The node carries the four load units and the diode unit, all "
-        "at Itail/4, so the figure follows the unit's gm over its gate capacitance.")
+        "at Itail/4 at 200 kHz, so the figure follows the unit's gm over its gate "
+        "capacitance.")
     add("")
 
     # ---- chosen sizes ------------------------------------------------------
@@ -88,13 +166,14 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
     add("The sizes below are on the 0.01 um grid and are those of cells/ota.spice, "
         "which sections 3 and 4 simulate.")
     add("")
+    segments = cell.RES_SEGMENTS + cell.ADDED_SEGMENTS
     rows = [
         ["Input pair", "XM1, XM2", cell.PAIR_MODEL,
          f"{chosen.pair_w / chosen.pair_nf:.2f}", chosen.pair_nf, f"{chosen.pair_w:.2f}",
          f"{chosen.pair_l:.2f}", 2],
-        ["Degeneration segment", "XR1A to XR2D", cell.RES_MODEL,
+        ["Degeneration segment", "XR1A to XR2P", cell.RES_MODEL,
          f"{cell.RES_WIDTH:.2f}", "", "", f"{chosen.res_l / cell.RES_SEGMENTS:.2f}",
-         2 * cell.RES_SEGMENTS],
+         2 * segments],
         ["Tail unit", f"XT1 to XT{chosen.tail_count}", cell.TAIL_MODEL,
          f"{chosen.tail_w / chosen.tail_nf:.2f}", chosen.tail_nf, f"{chosen.tail_w:.2f}",
          f"{chosen.tail_l:.2f}", chosen.tail_count],
@@ -105,173 +184,236 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
     lines += table(["Device", "Instances", "Model", "w per finger (um)", "nf",
                     "w total (um)", "l (um)", "Count"], rows)
     add("")
-    add(f"The tail current is {chosen.itail * 1e6:.2f} uA, so each tail unit and each "
-        f"load unit carry {unit_current * 1e6:.4g} uA. The CMFB's diode units XDC and "
-        f"XDX mirror into the loads and must be load units, {cell.LOAD_MODEL} with "
-        f"w = {chosen.load_w:.2f} um and l = {chosen.load_l:.2f} um. Each degeneration "
-        "half measures "
-        f"{(typical['v_source'] - typical['v_tail']) / typical['devices']['xm1']['id'] / 1e3:.2f}"
-        " kOhm at the operating point.")
+    add(f"The tail current is {chosen.itail * 1e6:.2f} uA at 200 kHz and "
+        f"{chosen.itail / 4 * 1e6:.2f} uA at 50 kHz, so each tail unit carries "
+        f"{unit_current * 1e6:.4g} uA and each load unit {unit_current * 1e6:.4g} uA "
+        f"at 200 kHz and {unit_current / 2 * 1e6:.4g} uA at 50 kHz. The CMFB's diode "
+        f"units XDC and XDX mirror into the loads and must be load units, "
+        f"{cell.LOAD_MODEL} with w = {chosen.load_w:.2f} um and l = {chosen.load_l:.2f} um. "
+        "Each degeneration half measures "
+        + " and ".join(
+            f"{(typical[mode]['v_source'] - typical[mode]['v_tail']) / typical[mode]['devices']['xm1']['id'] / 1e3:.2f}"
+            f" kOhm at {mode_name(mode)}" for mode in bench.MODES)
+        + " at the operating point, the first with its switch XW.")
+    add("")
+    add("The mode switches are not sized by the flow. They are listed in the "
+        "following table.")
+    add("")
+    groups = {}
+    for name, nets, model, width, length, _, role in cell.devices(chosen):
+        if role == "switch":
+            groups.setdefault((name[:2], nets[1], model, width, length), []).append(name)
+    rows = [[", ".join(names), model, f"{width:.2f}", f"{length:.2f}", gate]
+            for (_, gate, model, width, length), names in groups.items()]
+    lines += table(["Instances", "Model", "w (um)", "l (um)", "Gate"], rows)
     add("")
 
     # ---- performance -------------------------------------------------------
     add("## 3 Performance")
     add("")
     add("The re-simulated figures of the chosen point are compared with their fits "
-        "and targets in the following table. The fit error is (fit - simulation) / "
-        "simulation. The load VSG is that of the diode unit at ss, "
-        f"{bench.CONDITIONS['ss_high']['temp']:g} C and {slow_vdd:g} V, and the "
-        "VCMFB pole target is that of the reference load (section 6).")
+        "and targets in the following table, the two modes side by side. The fit "
+        "error is (fit - simulation) / simulation. The load VSG is that of the diode "
+        f"unit at ss, {slow_temp:g} C and {slow_vdd:g} V, and the VCMFB pole target of "
+        "the 200 kHz mode is that of the reference load (section 6). Section 10 "
+        "gives the reason for each 50 kHz target.")
     add("")
     x = chosen.vector()
-    bounds = {"gm": (">=", targets.gm), "go": ("<=", targets.go),
-              "g3_g1": ("<=", targets.g3_g1), "noise": ("<=", noise_limit),
-              "offset": ("<=", targets.offset), "vsg_ss": ("<=", targets.vsg_max),
-              "pole": (">=", reference["pole"])}
-    gm_high = targets.gm * (1 + targets.gm_band)
     rows = []
-    for figure, fit in fits.items():
+    for figure in fits[wide]:
         name, unit, scale = FIGURE_NAMES[figure]
-        predicted = float(fit.monomial(x))
-        simulated = typical[figure]
-        sense, bound = bounds[figure]
-        target = f"{sense} {number(bound * scale)}"
-        holds = met(simulated, sense, bound)
-        if figure == "gm":
-            target = f"{number(bound * scale)} to {number(gm_high * scale)}"
-            holds = holds and simulated <= gm_high
-        rows.append([f"{name} ({unit})", target, number(predicted * scale),
-                     number(simulated * scale), f"{(predicted - simulated) / simulated:+.2%}",
-                     "yes" if holds else "no"])
-    vcmfb_slow = slow["v_vcmfb"]
-    rows.append([f"VCMFB at ss, {slow_vdd:g} V (V)", f">= {targets.vcmfb_min:g}", "",
-                 f"{vcmfb_slow:.3f}", "", "yes" if vcmfb_slow >= targets.vcmfb_min else "no"])
-    hd3 = typical["hd3_dbc"]
-    rows.append(["HD3 at 150 mV peak (dBc)", f"<= {hd3_limit:g}", "",
-                 f"{hd3:.2f}", "", "yes" if hd3 <= hd3_limit else "no"])
-    rows.append(["Excess noise factor xi", f"<= {targets.excess:g}", "",
-                 f"{typical['excess']:.3f}", "", "yes" if typical["excess"] <= targets.excess
-                 else "no"])
-    lines += table(["Figure", "Target", "Fit", "Simulation", "Fit error", "Met"], rows)
+        row = [f"{name} ({unit})"]
+        for mode in bench.MODES:
+            predicted = float(fits[mode][figure].monomial(x))
+            simulated = typical[mode][figure]
+            sense, bound = goals[mode][figure]
+            verdict = "yes" if holds(simulated, sense, bound) else "no"
+            row += [target_text(sense, bound, scale), number(predicted * scale),
+                    number(simulated * scale), f"{(predicted - simulated) / simulated:+.2%}",
+                    verdict if sense else ""]
+        rows.append(row)
+    vcmfb = {mode: slow[mode]["v_vcmfb"] for mode in bench.MODES}
+    row = [f"VCMFB at ss, {slow_vdd:g} V (V)"]
+    for mode in bench.MODES:
+        row += [f">= {targets.vcmfb_min:g}", "", f"{vcmfb[mode]:.3f}", "",
+                "yes" if vcmfb[mode] >= targets.vcmfb_min else "no"]
+    rows.append(row)
+    row = ["HD3 at 150 mV peak (dBc)"]
+    for mode in bench.MODES:
+        hd3 = typical[mode]["hd3_dbc"]
+        row += [f"<= {hd3_limit:g}", "", f"{hd3:.2f}", "", "yes" if hd3 <= hd3_limit else "no"]
+    rows.append(row)
+    row = ["Excess noise factor xi"]
+    for mode in bench.MODES:
+        excess = typical[mode]["excess"]
+        row += [f"<= {targets.excess:g}", "", f"{excess:.3f}", "",
+                "yes" if excess <= targets.excess else "no"]
+    rows.append(row)
+    header = ["Figure"]
+    for mode in bench.MODES:
+        header += [f"Target {mode_name(mode)}", "Fit", "Simulation", "Fit error", "Met"]
+    lines += table(header, rows)
     add("")
-    pair = typical["devices"]["xm1"]
-    load = typical["devices"]["xl1"]
     add("Further figures of the chosen point are listed in the following table.")
     add("")
-    rows = [["Cubic fit g1 (uS)", number(typical["g1"] * 1e6)],
-            ["Cubic fit g3 (uA/V^3)", number(typical["g3"] * 1e6)],
-            ["Input noise density at 1 kHz (nV/rtHz)", number(typical["noise_1k"] * 1e9)],
-            ["Noise bound sqrt(5 * 4kT / Gm) (nV/rtHz)", number(noise_limit * 1e9)],
-            ["Pair gm/ID (1/V)", number(pair["gm"] / pair["id"])],
-            ["Pair drain current (uA)", number(pair["id"] * 1e6)],
-            ["2/gm of the pair (kOhm)", number(2 / pair["gm"] / 1e3)],
-            ["Load gm/ID (1/V)", number(load["gm"] / load["id"])],
-            ["Load unit gm / cgg (MHz)", number(load["gm"] / load["cgg"] / (2 * math.pi) * 1e-6)],
-            ["Load VSG at tt (V)", f"{typical['vsg']:.3f}"],
-            ["Pair gate area, both devices (um^2)", number(2 * chosen.pair_w * chosen.pair_l)],
-            ["Load gate area, one side (um^2)",
-             number(cell.LOAD_UNITS * chosen.load_w * chosen.load_l)]]
-    lines += table(["Figure", "Value"], rows)
+    rows = [["Cubic fit g1 (uS)"], ["Cubic fit g3 (uA/V^3)"],
+            ["Input noise density at 1 kHz (nV/rtHz)"],
+            ["Noise bound sqrt(5 * 4kT / Gm) (nV/rtHz)"], ["go / Gm"],
+            ["Pair gm/ID (1/V)"], ["Pair drain current (uA)"], ["2/gm of the pair (kOhm)"],
+            ["Load gm/ID, output unit (1/V)"], ["Load VSG at tt (V)"]]
+    for mode in bench.MODES:
+        result = typical[mode]
+        pair = result["devices"]["xm1"]
+        load = result["devices"]["xl2"]
+        values = [number(result["g1"] * 1e6), number(result["g3"] * 1e6),
+                  number(result["noise_1k"] * 1e9), number(noise_limits[mode] * 1e9),
+                  number(result["go"] / result["gm"]),
+                  number(pair["gm"] / pair["id"]), number(pair["id"] * 1e6),
+                  number(2 / pair["gm"] / 1e3), number(load["gm"] / load["id"]),
+                  f"{result['vsg']:.3f}"]
+        for row, value in zip(rows, values):
+            row.append(value)
+    lines += table(["Figure", mode_name(wide), mode_name(narrow)], rows)
     add("")
-    add("The noise density is averaged in power over 50 kHz to 200 kHz from the "
-        ".noise analysis, referred to vid. The flicker figure at 1 kHz is reported "
-        "only and carries no bound in the program.")
+    scaled = " and ".join(f"{name} near {value * ratio * 1e-3:.1f} kHz"
+                          for name, (value, _, _) in REACH.items())
+    add(f"The ratio Gm50 / Gm200 of the chosen point is {ratio:.4f}, which puts the "
+        f"untrimmed 50 kHz cutoffs at {scaled}, scaled from the 200 kHz mode's sign-off "
+        "figures (section 10). The pair gate area "
+        f"is {number(2 * chosen.pair_w * chosen.pair_l)} um^2 for both devices and the "
+        f"load gate area {number(cell.LOAD_UNITS * chosen.load_w * chosen.load_l)} um^2 "
+        "a side, the same in both modes. The noise density is averaged in power over "
+        "50 kHz to 200 kHz from the .noise analysis, referred to vid, in both modes. "
+        "The flicker figure at 1 kHz is reported only and carries no bound in the "
+        "program.")
     add("")
 
     # ---- headroom ----------------------------------------------------------
     add("## 4 Operating point and headroom")
     add("")
-    add("Drain-source voltage against vdsat of every device is listed in the "
-        "following table, at tt (27 C, 1.8 V) and at ss with high resistance "
-        f"({bench.CONDITIONS['ss_high']['temp']:g} C, {slow_vdd:g} V). A sample counts "
-        f"as saturated when every margin at tt is at least "
-        f"{bench.SATURATION_MARGIN * 1e3:.0f} mV.")
+    add("A sample counts as saturated when every device keeps at least "
+        f"{bench.SATURATION_MARGIN * 1e3:.0f} mV of vds - vdsat at tt in both modes, "
+        "except the devices marked in the tables below, whose vds is listed all the "
+        "same. Switches sit in triode. In the 50 kHz mode the tail units XT2 to XT4 "
+        "are off, and the supply-end load units XL1 and XL3 are the source halves of "
+        "the series stacks, which act as one device of twice the length. Such a half "
+        "sits in triode whatever its size, and the stack stays saturated while its "
+        "output-end unit (XL2, XL4) keeps its margin.")
     add("")
-    rows = []
-    for instance, entry in typical["devices"].items():
-        other = slow["devices"][instance]
-        rows.append([instance.upper(), entry["role"],
-                     f"{entry['vds']:.3f}", f"{entry['vdsat']:.3f}", f"{entry['margin']:.3f}",
-                     f"{other['vds']:.3f}", f"{other['vdsat']:.3f}", f"{other['margin']:.3f}"])
-    lines += table(["Instance", "Role", "vds tt (V)", "vdsat tt (V)", "margin tt (V)",
-                    "vds ss (V)", "vdsat ss (V)", "margin ss (V)"], rows)
-    add("")
-    tail_tt = typical["devices"]["xt1"]
-    tail_ss = slow["devices"]["xt1"]
+    for corner, results, title in (("tt", typical, "at tt (27 C, 1.8 V)"),
+                                   ("ss_high", slow,
+                                    f"at ss with high resistance ({slow_temp:g} C, "
+                                    f"{slow_vdd:g} V)")):
+        add(f"Drain-source voltage against vdsat of every device {title} is listed in "
+            "the following table.")
+        add("")
+        rows = []
+        for instance, entry in results[wide]["devices"].items():
+            other = results[narrow]["devices"][instance]
+            rows.append([instance.upper(), entry["role"],
+                         f"{entry['vds']:.3f}", f"{entry['vdsat']:.3f}", margin_text(entry),
+                         f"{other['vds']:.3f}", f"{other['vdsat']:.3f}", margin_text(other)])
+        header = ["Instance", "Role"]
+        for mode in bench.MODES:
+            header += [f"vds {mode_name(mode)} (V)", "vdsat (V)", "margin (V)"]
+        lines += table(header, rows)
+        add("")
     add("The node voltages that set the headroom are listed in the following table.")
     add("")
-    rows = [["Tail node (V)", f"{typical['v_tail']:.3f}", f"{slow['v_tail']:.3f}"],
-            ["Tail margin vds - vdsat (V)", f"{tail_tt['margin']:.3f}",
-             f"{tail_ss['margin']:.3f}"],
-            ["Pair source (V)", f"{typical['v_source']:.3f}", f"{slow['v_source']:.3f}"],
-            ["VCMFB (V)", f"{typical['v_vcmfb']:.3f}", f"{slow['v_vcmfb']:.3f}"],
-            ["Load VSG (V)", f"{typical['vsg']:.3f}", f"{slow['vsg']:.3f}"],
-            ["VBN (V)", f"{typical['v_vbn']:.3f}", f"{slow['v_vbn']:.3f}"]]
-    lines += table(["Node", "tt, 27 C, 1.8 V",
-                    f"ss, {bench.CONDITIONS['ss_high']['temp']:g} C, {slow_vdd:g} V"], rows)
+    corners = [(typical, "tt"), (slow, "ss")]
+    rows = []
+    for label, key in (("Tail node (V)", "v_tail"), ("Pair source (V)", "v_source"),
+                       ("VCMFB (V)", "v_vcmfb"), ("Load VSG (V)", "vsg"), ("VBN (V)", "v_vbn")):
+        rows.append([label] + [f"{results[mode][key]:.3f}"
+                               for results, _ in corners for mode in bench.MODES])
+    rows.insert(1, ["Tail margin vds - vdsat (V)"]
+                + [f"{results[mode]['devices']['xt1']['margin']:.3f}"
+                   for results, _ in corners for mode in bench.MODES])
+    lines += table(["Node"] + [f"{corner} {mode_name(mode)}"
+                               for _, corner in corners for mode in bench.MODES], rows)
     add("")
-    tt_ok = tail_tt["margin"] >= targets.tail_margin
-    ss_ok = slow["saturated"]
-    add(f"At tt the tail node is {tail_tt['margin'] * 1e3:.0f} mV above the tail's "
-        f"vdsat against the required {targets.tail_margin * 1e3:.0f} mV "
-        f"({'met' if tt_ok else 'not met'}). At ss, -20 C and 1.62 V the smallest "
-        f"margin of any device is {slow['saturation_margin'] * 1e3:.0f} mV, so every "
-        f"device {'stays' if ss_ok else 'does not stay'} saturated, and VCMFB is "
-        f"{vcmfb_slow:.3f} V against the {targets.vcmfb_min:g} V floor that keeps "
-        "the CMFB's VCM-side sensing devices out of triode.")
+    tail_tt = min(typical[mode]["devices"]["xt1"]["margin"] for mode in bench.MODES)
+    tt_ok = tail_tt >= targets.tail_margin
+    slow_margin = min(slow[mode]["saturation_margin"] for mode in bench.MODES)
+    ss_ok = all(slow[mode]["saturated"] for mode in bench.MODES)
+    add(f"At tt the tail node is at least {tail_tt * 1e3:.0f} mV above the tail's vdsat "
+        f"in either mode against the required {targets.tail_margin * 1e3:.0f} mV "
+        f"({'met' if tt_ok else 'not met'}). At ss, {slow_temp:g} C and {slow_vdd:g} V "
+        f"the smallest margin of any checked device in either mode is "
+        f"{slow_margin * 1e3:.0f} mV, so every such device "
+        f"{'stays' if ss_ok else 'does not stay'} saturated, and VCMFB is "
+        f"{vcmfb[wide]:.3f} V in both modes against the {targets.vcmfb_min:g} V floor "
+        "that keeps the CMFB's VCM-side sensing devices out of triode.")
     add("")
 
     # ---- offset ------------------------------------------------------------
-    parts = typical["offset_parts"]
     add("## 5 Offset estimate")
     add("")
     add("The Pelgrom estimate of the input offset sigma uses the mismatch "
         "coefficients of the kit's models (sw_mm_vth0 of each device and the "
-        "sheet mismatch of res_high_po) with the simulated gm of the chosen point. "
-        "Each load unit draws its own threshold, and a side's step reaches the "
-        "input as gm_load / (2 * Gm). Tail mismatch is common mode and is left out, "
-        "as are current-factor terms, which the kit does not model. The parts are "
-        "listed in the following table.")
+        "sheet mismatch of res_high_po) with the simulated operating point of the "
+        "chosen point. A side's load network (its two load units and its switches XS, "
+        "XU and XK) is solved with the small-signal parameters of each device, which "
+        "gives the current that one volt of threshold shift of each device sends "
+        "into the held output. Each device draws its own threshold, so the loads' "
+        "share is the root sum of these terms over 2 * Gm. In parallel each load "
+        "unit's term is its own gm. In series the output-end unit carries most of "
+        "the stack's gm, so the stack's share is a few percent above that of two "
+        "parallel units of the same gm. The resistor share counts the segments of "
+        "the mode. Tail mismatch is common mode and is left out, as are "
+        "current-factor terms, which the kit does not model. The parts are listed "
+        "in the following table.")
     add("")
-    rows = [["Input pair", f"{parts['pair'] * 1e3:.3f}"],
-            ["Loads", f"{parts['load'] * 1e3:.3f}"],
-            ["Degeneration halves", f"{parts['res'] * 1e3:.3f}"],
-            ["Total", f"{parts['total'] * 1e3:.3f}"]]
-    lines += table(["Source", "Input offset sigma (mV)"], rows)
+    rows = []
+    for label, key in (("Input pair", "pair"), ("Loads and their switches", "load"),
+                       ("Degeneration halves", "res"), ("Total", "total")):
+        rows.append([label] + [f"{typical[mode]['offset_parts'][key] * 1e3:.3f}"
+                               for mode in bench.MODES])
+    lines += table(["Source", f"Input offset sigma {mode_name(wide)} (mV)",
+                    f"Input offset sigma {mode_name(narrow)} (mV)"], rows)
     add("")
 
     # ---- reference ---------------------------------------------------------
-    ref_parts = reference["offset_parts"]
-    ref_unit = reference["devices"]["xld"]
     add("## 6 Reference load")
     add("")
     add("The reference is the cell as it was sized with pfet_01v8 loads (pair "
         "429.44/0.35 um, R half l = 104.59 um, Itail = 10.2 uA, load units "
         "w = 7.34 um, l = 5.66 um) with LVT loads of the same size. It is simulated "
-        "on the same bench, and its VCMFB pole is the floor of the program. Its "
-        "figures are compared with the chosen point's in the following table.")
+        "on the same bench, and its VCMFB pole at 200 kHz is the floor of the "
+        "program. Its figures are compared with the chosen point's in the following "
+        "table.")
     add("")
-    chosen_unit = typical["devices"]["xld"]
-    rows = [["VCMFB pole (MHz)", number(reference["pole"] * 1e-6),
-             number(typical["pole"] * 1e-6)],
-            ["Load unit gm / cgg (MHz)",
-             number(ref_unit["gm"] / ref_unit["cgg"] / (2 * math.pi) * 1e-6),
-             number(chosen_unit["gm"] / chosen_unit["cgg"] / (2 * math.pi) * 1e-6)],
-            ["Load gm/ID (1/V)", number(ref_unit["gm"] / ref_unit["id"]),
-             number(chosen_unit["gm"] / chosen_unit["id"])],
-            [f"Load VSG at ss, {slow_vdd:g} V (V)", f"{reference_slow['vsg']:.3f}",
-             f"{slow['vsg']:.3f}"],
-            [f"VCMFB at ss, {slow_vdd:g} V (V)", f"{reference_slow['v_vcmfb']:.3f}",
-             f"{slow['v_vcmfb']:.3f}"],
-            ["Offset sigma, loads (mV)", f"{ref_parts['load'] * 1e3:.3f}",
-             f"{parts['load'] * 1e3:.3f}"],
-            ["Offset sigma, total (mV)", f"{ref_parts['total'] * 1e3:.3f}",
-             f"{parts['total'] * 1e3:.3f}"]]
+    ref_unit = reference[wide]["devices"]["xld"]
+    chosen_unit = typical[wide]["devices"]["xld"]
+    rows = []
+    for mode in bench.MODES:
+        rows.append([f"VCMFB pole, {mode_name(mode)} (MHz)",
+                     number(reference[mode]["pole"] * 1e-6), number(typical[mode]["pole"] * 1e-6)])
+    rows += [["Load unit gm / cgg (MHz)",
+              number(ref_unit["gm"] / ref_unit["cgg"] / (2 * math.pi) * 1e-6),
+              number(chosen_unit["gm"] / chosen_unit["cgg"] / (2 * math.pi) * 1e-6)],
+             ["Load gm/ID (1/V)", number(ref_unit["gm"] / ref_unit["id"]),
+              number(chosen_unit["gm"] / chosen_unit["id"])],
+             [f"Load VSG at ss, {slow_vdd:g} V (V)", f"{reference_slow[wide]['vsg']:.3f}",
+              f"{slow[wide]['vsg']:.3f}"],
+             [f"VCMFB at ss, {slow_vdd:g} V (V)", f"{reference_slow[wide]['v_vcmfb']:.3f}",
+              f"{slow[wide]['v_vcmfb']:.3f}"]]
+    for mode in bench.MODES:
+        rows += [[f"Offset sigma, loads, {mode_name(mode)} (mV)",
+                  f"{reference[mode]['offset_parts']['load'] * 1e3:.3f}",
+                  f"{typical[mode]['offset_parts']['load'] * 1e3:.3f}"],
+                 [f"Offset sigma, total, {mode_name(mode)} (mV)",
+                  f"{reference[mode]['offset_parts']['total'] * 1e3:.3f}",
+                  f"{typical[mode]['offset_parts']['total'] * 1e3:.3f}"]]
     lines += table(["Figure", "Reference", "Chosen point"], rows)
     add("")
 
     # ---- first-order -------------------------------------------------------
     add("## 7 First-order design")
+    add("")
+    add("The first-order point is set for the 200 kHz mode alone. The 50 kHz mode "
+        "keeps every signal-path device at its current density, so the experiment "
+        "box around this point serves both modes.")
     add("")
     add("The gm/ID tables sweep VGS of one device at 27 C. The LVT pair's table is "
         "10 um wide at VDS = 0.4 V and VSB = 0.5 V, and the nfet_01v8 table 10 um "
@@ -322,10 +464,11 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
                     "Meets offset", ""], rows)
     add("")
     centre = first.design
-    centre_pair = centre_run["devices"]["xm1"]
-    centre_r_total = 2 * (centre_run["v_source"] - centre_run["v_tail"]) / centre_pair["id"]
+    centre_wide = centre_run["modes"][wide]
+    centre_pair = centre_wide["devices"]["xm1"]
+    centre_r_total = 2 * (centre_wide["v_source"] - centre_wide["v_tail"]) / centre_pair["id"]
     add("The first-order point is listed in the following table, with the table's "
-        "figures and the simulated values of the experiment's centre run.")
+        "figures and the simulated values of the experiment's centre run at 200 kHz.")
     add("")
     rows = [["Pair gm/ID (1/V)", f"{first.table_gm_id:.2f}",
              f"{centre_pair['gm'] / centre_pair['id']:.2f}"],
@@ -333,17 +476,17 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
              f"{2 / centre_pair['gm'] / 1e3:.2f}"],
             ["R total (kOhm)", f"{first.pair['r_total'] / 1e3:.2f}",
              f"{centre_r_total / 1e3:.2f}"],
-            ["Gm (uS)", f"{first.pair['g1'] * 1e6:.3f}", f"{centre_run['gm'] * 1e6:.3f}"],
-            ["abs(g3/g1) (1/V^2)", f"{first.pair['g3_g1']:.4f}", f"{centre_run['g3_g1']:.4f}"],
-            ["Tail node (V)", f"{first.pair['v_tail']:.3f}", f"{centre_run['v_tail']:.3f}"],
+            ["Gm (uS)", f"{first.pair['g1'] * 1e6:.3f}", f"{centre_wide['gm'] * 1e6:.3f}"],
+            ["abs(g3/g1) (1/V^2)", f"{first.pair['g3_g1']:.4f}", f"{centre_wide['g3_g1']:.4f}"],
+            ["Tail node (V)", f"{first.pair['v_tail']:.3f}", f"{centre_wide['v_tail']:.3f}"],
             ["Tail vdsat (V)", f"{first.tail['vdsat']:.3f}",
-             f"{centre_run['devices']['xt1']['vdsat']:.3f}"],
+             f"{centre_wide['devices']['xt1']['vdsat']:.3f}"],
             ["Load gm/ID (1/V)", f"{first.load['gm_id']:.2f}",
-             f"{centre_run['devices']['xl1']['gm'] / centre_run['devices']['xl1']['id']:.2f}"],
+             f"{centre_wide['devices']['xl1']['gm'] / centre_wide['devices']['xl1']['id']:.2f}"],
             ["Load VSG at ss (V)", f"{first.load['vsg_slow']:.3f}",
-             f"{centre_run['vsg_ss']:.3f}"],
+             f"{centre_wide['vsg_ss']:.3f}"],
             ["Offset sigma (mV)", f"{first.offset['total'] * 1e3:.3f}",
-             f"{centre_run['offset'] * 1e3:.3f}"]]
+             f"{centre_wide['offset'] * 1e3:.3f}"]]
     lines += table(["Quantity", "Tables", "Centre run"], rows)
     add("")
     add(f"The centre point has pair w = {centre.pair_w:.2f} um (nf = {centre.pair_nf}), "
@@ -357,7 +500,6 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
     # ---- experiment --------------------------------------------------------
     corners = 2 ** (len(bench.VARIABLES) - 1)
     interior = len(samples) - corners - 1
-    discarded = [index for index, sample in enumerate(samples) if not sample["saturated"]]
     add("## 8 Experiment")
     add("")
     add(f"The experiment holds {len(samples)} runs in six variables: the "
@@ -367,66 +509,149 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
         f"inside the box drawn with seed {seed}. A further {len(validation)} Latin "
         "hypercube points inside the box, from a second stream of the same seed, "
         "are simulated alike and never enter a fit. They give the out-of-sample "
-        "errors. The tail unit size stays fixed, so its current density follows "
-        "Itail. The box is listed in the following table.")
+        "errors. Every run holds both modes. The tail unit size stays fixed, so its "
+        "current density follows Itail. The box is listed in the following table.")
     add("")
     rows = [[LABELS[name], number(value * SCALES[name]), number(low * SCALES[name]),
              number(high * SCALES[name])]
             for name, value, low, high in zip(bench.VARIABLES, centre.vector(), lower, upper)]
     lines += table(["Variable", "Centre", "Lower", "Upper"], rows)
     add("")
+    discarded = [index for index, sample in enumerate(samples) if not sample["saturated"]]
     if discarded:
         names = ", ".join(f"sample{index:02d}" for index in discarded)
-        add(f"{len(discarded)} of {len(samples)} runs were discarded because a device "
-            f"came within {bench.SATURATION_MARGIN * 1e3:.0f} mV of vdsat ({names}). "
-            f"{len(kept)} runs were kept.")
+        add(f"{len(discarded)} of {len(samples)} runs were discarded because a checked "
+            f"device came within {bench.SATURATION_MARGIN * 1e3:.0f} mV of vdsat in one "
+            f"mode or both ({names}). {len(kept)} runs were kept.")
     else:
-        add(f"No run was discarded: every device of all {len(samples)} runs kept at "
-            f"least {bench.SATURATION_MARGIN * 1e3:.0f} mV above vdsat. The smallest "
-            f"margin in the experiment was "
+        add(f"No run was discarded: every checked device of all {len(samples)} runs "
+            f"kept at least {bench.SATURATION_MARGIN * 1e3:.0f} mV above vdsat in both "
+            "modes. The smallest margin in the experiment was "
             f"{min(sample['saturation_margin'] for sample in samples) * 1e3:.0f} mV.")
     add("")
+    add("The runs out of saturation in each mode are counted in the following table.")
+    add("")
+    rows = []
+    for mode in bench.MODES:
+        rows.append([mode_name(mode),
+                     sum(not sample["modes"][mode]["saturated"] for sample in samples),
+                     sum(not check["modes"][mode]["saturated"] for check in validation),
+                     f"{min(sample['modes'][mode]['saturation_margin'] for sample in samples) * 1e3:.0f}"])
+    lines += table(["Mode", "Experiment runs out", "Check points out",
+                    "Least margin in the experiment (mV)"], rows)
+    add("")
     dropped = len(validation) - len(checked)
-    add(f"Of the {len(validation)} check points, {len(checked)} kept every device "
-        f"saturated and were used{f', {dropped} were left out' if dropped else ''}.")
+    add(f"Of the {len(validation)} check points, {len(checked)} kept every checked "
+        "device saturated in both modes and were used"
+        f"{f', {dropped} were left out' if dropped else ''}.")
     add("")
 
     # ---- fits --------------------------------------------------------------
     add("## 9 Monomial fits")
     add("")
-    add("Each figure is fitted as y = c * prod(x_i^a_i) by least squares on log y "
-        f"over the {len(kept)} kept runs. Lengths and widths are in um and every "
-        "other quantity in SI units (A, S, V/rtHz, V, Hz). The exponents and the "
+    add("Each figure of each mode is fitted as y = c * prod(x_i^a_i) by least squares "
+        f"on log y over the {len(kept)} kept runs. Lengths and widths are in um and "
+        "every other quantity in SI units (A, S, V/rtHz, V, Hz). The exponents and the "
         "relative errors, in sample on the kept runs and out of sample on the "
-        f"{len(checked)} check points, are listed in the following table.")
+        f"{len(checked)} check points, are listed in the following table. The load "
+        "VSG at ss is that of the CMFB diode unit, which does not switch, so its "
+        "two fits are the same.")
     add("")
     rows = []
-    for figure, fit in fits.items():
-        name, unit, _ = FIGURE_NAMES[figure]
-        rows.append([name, f"{fit.monomial.coefficient:.4g}"]
-                    + [f"{exponent:+.3f}" for exponent in fit.monomial.exponents]
-                    + [f"{fit.mean_error:.2%}", f"{fit.max_error:.2%}",
-                       f"{out_of_sample[figure][0]:.2%}", f"{out_of_sample[figure][1]:.2%}"])
-    lines += table(["Figure", "c"] + [LABELS[name].split(" (")[0] for name in bench.VARIABLES]
+    for figure in fits[wide]:
+        for mode in bench.MODES:
+            fit = fits[mode][figure]
+            name, _, _ = FIGURE_NAMES[figure]
+            rows.append([name, mode_name(mode), f"{fit.monomial.coefficient:.4g}"]
+                        + [f"{exponent:+.3f}" for exponent in fit.monomial.exponents]
+                        + [f"{fit.mean_error:.2%}", f"{fit.max_error:.2%}",
+                           f"{out_of_sample[mode][figure][0]:.2%}",
+                           f"{out_of_sample[mode][figure][1]:.2%}"])
+    lines += table(["Figure", "Mode", "c"]
+                   + [LABELS[name].split(" (")[0] for name in bench.VARIABLES]
                    + ["Mean error", "Max error", "Out-of-sample mean", "Out-of-sample max"],
                    rows)
     add("")
 
     # ---- program -----------------------------------------------------------
+    gm_low, gm_high = bounds[narrow]["gm"]
+    ratios = [sample["modes"][narrow]["offset"] / sample["modes"][wide]["offset"]
+              for sample in kept]
+    offset_ratio = (min(ratios), max(ratios))
+    failing = [entry["bound"] for entry in study if entry["itail"] is None]
+    study_text = (f" Bounds up to {max(failing) * 1e3:.4g} mV cannot hold in the box "
+                  "together with the other constraints (table below)." if failing else "")
     add("## 10 Geometric program")
     add("")
-    add("The program minimises Itail inside the box subject to the constraints in "
-        "the following table. The noise bound sqrt(5 * 4kT / Gm) is carried as "
+    add("The program minimises Itail inside the box subject to the constraints of "
+        "both modes. The noise bound sqrt(5 * 4kT / Gm) is carried as "
         "noise * sqrt(Gm) <= sqrt(5 * 4kT), so that it stays a monomial. Each bound "
         "is the target tightened by the larger of its fit's in-sample and "
-        "out-of-sample maximum errors (for the noise product, that of the noise fit "
-        "plus half that of Gm). Gm is held between its target and "
-        f"{targets.gm_band:.0%} above it, because the filter's capacitors are sized "
-        "for that Gm, and a higher Gm would otherwise be spent on a lower "
-        "input-referred offset. Among the points whose Itail lies within "
-        f"{tolerance:.1%} of the least, the one nearest the centre is taken, "
-        "because the fits are most accurate there and cannot tell smaller "
-        "differences apart.")
+        "out-of-sample maximum errors in that mode (for the noise product, that of "
+        "the noise fit plus half that of Gm). Gm is held in a narrow band in each "
+        "mode, because the filter's capacitors are sized for it, and a higher Gm "
+        "would otherwise be spent on a lower input-referred offset. Among the points "
+        f"whose Itail lies within {tolerance:.1%} of the least, the one nearest the "
+        "centre is taken, because the fits are most accurate there and cannot tell "
+        "smaller differences apart.")
+    add("")
+    add("The 50 kHz constraints are set as follows.")
+    add("")
+    reach = "; ".join(
+        f"{name} {value * 1e-3:.1f} kHz scales to {value * gm / targets.gm * 1e-3:.1f} kHz "
+        f"({sense} {limit * 1e-3:g} kHz)"
+        for name, (value, sense, limit) in REACH.items()
+        for gm in ((gm_low,) if sense == ">=" else (gm_high,)))
+    notes_50 = [
+        f"Gm is held between {gm_low * 1e6:.3f} and {gm_high * 1e6:.3f} uS, "
+        f"{targets.gm_50 * 1e6:g} uS within {targets.gm_50_band:.0%} at tt and 27 C. "
+        "The capacitors and the trim array serve both modes, so each untrimmed "
+        "cutoff of the 50 kHz mode is that of the 200 kHz mode times Gm50 / Gm200. "
+        "Scaled from the untrimmed cutoffs of the 200 kHz mode's sign-off run "
+        f"(extracted gm_cell) with Gm200 at its {targets.gm * 1e6:g} uS target, the band "
+        f"edges give: {reach}. The lower edge is what the reach at ss needs.",
+        f"The offset sigma bound is {offset_max_50 * 1e3:g} mV, against "
+        f"{offset_max * 1e3:g} mV at 200 kHz.{study_text} The filter's output offset is the "
+        "cells' input offsets times DC gains set by go / Gm, which the two modes "
+        "share within a few percent, so the output sigma follows the cell estimate "
+        "in both modes. In the sign-off run of the 200 kHz mode the output sigma at "
+        f"ss was {OUTPUT_OFFSET * 1e3:.2f} mV for a cell estimated at "
+        f"{CELL_OFFSET * 1e3:.3f} mV, a ratio of {OFFSET_GAIN:.3f}. At that ratio the "
+        f"bound gives {offset_max_50 * OFFSET_GAIN * 1e3:.2f} mV at the output against "
+        f"the specification's {OUTPUT_OFFSET_LIMIT * 1e3:g} mV, which keeps room for "
+        "what the ratio does not carry (the slow corner's share of the load "
+        "mismatch, the DC gains of the 50 kHz mode). Over the kept runs the 50 kHz "
+        f"estimate is {offset_ratio[0]:.3f} to {offset_ratio[1]:.3f} times the "
+        "200 kHz one, because the output-end unit of a stack carries most of its gm.",
+        f"go is held below {bounds[narrow]['go'] * 1e6:.4g} uS, the 200 kHz bound "
+        "times Gm50 / Gm200 at the targets, so the damping of the filter, which "
+        "follows go / Gm, does not move against the capacitor ratio.",
+        "abs(g3/g1) and the excess noise factor keep the 200 kHz bounds. HD3 at "
+        "150 mV peak belongs to the cell and not to the filter frequency, and the "
+        "output noise of both modes is set by kT / C times that factor.",
+        f"The VCMFB pole is held above {bounds[narrow]['pole'] * 1e-6:.4g} MHz, a "
+        "quarter of the 200 kHz floor, because the loads' gm and with it each "
+        "common-mode loop's crossover fall by four at 50 kHz.",
+        "The load VSG at ss carries no 50 kHz constraint. It is the VSG of the CMFB "
+        "diode unit, which runs at the same current in both modes, so VCMFB and the "
+        "headroom of the CMFB sensing devices do not change with the mode. The "
+        "headroom of the stacked loads is held by the saturation rule of section 4.",
+    ]
+    for note in notes_50:
+        add(f"- {note}")
+    add("")
+    add("The least Itail of the same program at other 50 kHz offset bounds, from "
+        "the same fits, is listed in the following table. The output sigma is the "
+        f"bound times {OFFSET_GAIN:.3f}.")
+    add("")
+    rows = [[f"{entry['bound'] * 1e3:.3f}", f"{entry['output'] * 1e3:.2f}",
+             "infeasible" if entry["itail"] is None else f"{entry['itail'] * 1e6:.4f}",
+             "used" if math.isclose(entry["bound"], offset_max_50) else ""]
+            for entry in study]
+    lines += table(["Offset bound at 50 kHz (mV)", "Output sigma at ss (mV)",
+                    "Least Itail (uA)", ""], rows)
+    add("")
+    add("The constraints are listed in the following table.")
     add("")
     rows = []
     for constraint in constraints:
@@ -460,11 +685,11 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
     # ---- departures --------------------------------------------------------
     notes = []
     if go_max > targets.go:
-        low, _ = monomial.box_range(fits["go"].monomial, lower, upper)
+        low, _ = monomial.box_range(fits[wide]["go"].monomial, lower, upper)
         shortest = min(first.pair_rows, key=lambda row: row["length"])
         longest = max(first.pair_rows, key=lambda row: row["length"])
         notes.append(
-            f"The program ran with go <= {go_max * 1e6:g} uS instead of the "
+            f"The program ran with go <= {go_max * 1e6:g} uS at 200 kHz instead of the "
             f"{targets.go * 1e6:g} uS target, because the fitted go stays at or above "
             f"{low * 1e6:.3f} uS everywhere in the box, so the target makes the "
             "program infeasible. In this topology the pair's drain conductance reaches "
@@ -473,10 +698,11 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
             f"{shortest['go_pair'] * 1e6:.3f} uS for l = {shortest['length']:.2f} um "
             f"and still {longest['go_pair'] * 1e6:.3f} uS for "
             f"l = {longest['length']:.2f} um (section 7), before the loads add theirs.")
-    if offset_max > targets.offset:
+    if max(offset_max, offset_max_50) > targets.offset:
         notes.append(
-            f"The program ran with an offset sigma bound of {offset_max * 1e3:g} mV "
-            f"instead of the {targets.offset * 1e3:g} mV target, because no point of "
+            f"The program ran with offset sigma bounds of {offset_max * 1e3:g} mV at "
+            f"200 kHz and {offset_max_50 * 1e3:g} mV at 50 kHz instead of the "
+            f"{targets.offset * 1e3:g} mV target, because no point of "
             "the box holds the target together with the VCMFB pole and the headroom "
             "at ss. The pfet_01v8_lvt threshold coefficient is "
             f"{coefficients['pfet_01v8_lvt'] * 1e3:.2f} mV um against "
@@ -487,23 +713,27 @@ def render(*, targets, go_max, offset_max, coefficients, first, reference, refer
             "sweep of section 7 finds no load unit below "
             f"{min(row['offset']['total'] for row in first.load_rows if row['design']) * 1e3:.2f}"
             " mV with the pole and headroom held.")
-    if typical["gm"] > gm_high:
-        notes.append(f"Gm is {number(typical['gm'] * 1e6)} uS in the re-simulation, above "
-                     f"the {number(gm_high * 1e6)} uS top of its band.")
-    for figure, (sense, bound) in bounds.items():
-        if met(typical[figure], sense, bound):
-            continue
-        if figure == "go" and go_max > targets.go:
-            continue
-        name, unit, scale = FIGURE_NAMES[figure]
-        notes.append(f"{name} is {number(typical[figure] * scale)} {unit} in the "
-                     f"re-simulation against {sense} {number(bound * scale)} {unit}.")
-    if hd3 > hd3_limit:
-        notes.append(f"HD3 is {hd3:.2f} dBc in the re-simulation against {hd3_limit:g} dBc.")
+    plain = {"offset": targets.offset}
+    for mode in bench.MODES:
+        for figure, (sense, bound) in goals[mode].items():
+            value = typical[mode][figure]
+            if figure == "go" and go_max > targets.go:
+                continue
+            if figure in plain:
+                sense, bound = "<=", plain[figure]
+            if holds(value, sense, bound):
+                continue
+            name, unit, scale = FIGURE_NAMES[figure]
+            notes.append(f"{name} at {mode_name(mode)} is {number(value * scale)} {unit} in "
+                         f"the re-simulation against {target_text(sense, bound, scale)} "
+                         f"{unit}.")
+        if typical[mode]["hd3_dbc"] > hd3_limit:
+            notes.append(f"HD3 at {mode_name(mode)} is {typical[mode]['hd3_dbc']:.2f} dBc in "
+                         f"the re-simulation against {hd3_limit:g} dBc.")
     if not tt_ok:
         notes.append("The tail margin at tt is below the required value.")
     if not ss_ok:
-        notes.append("A device leaves saturation at ss, -20 C and 1.62 V.")
+        notes.append("A checked device leaves saturation at ss, -20 C and 1.62 V.")
     if notes:
         add("## 11 Departures from the targets")
         add("")

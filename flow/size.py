@@ -36,15 +36,28 @@ REFERENCE = bench.Design(pair_w=429.44, pair_l=0.35, pair_nf=44, res_l=104.59,
 
 # ---- experiment ------------------------------------------------------------
 
+def both_modes(results, name):
+    missing = [bench.MODE_NAMES[mode] for mode in bench.MODES if mode not in results]
+    if missing:
+        raise spice.SimulationError(f"{name}: no run in the {' and '.join(missing)} mode")
+    return results
+
+
 def _sample_job(design, name, coefficients):
     def job(folder):
-        result = bench.simulate(design, folder, name)
-        slow = bench.simulate(design, folder, f"{name}_ss", corner="ss_high")
-        result["offset"] = bench.offset_from_run(design, result, coefficients)["total"]
-        result["vsg_ss"] = slow["vsg"]
-        result["slow_margin"] = slow["saturation_margin"]
-        result["vector"] = design.vector()
-        return result
+        typical = both_modes(bench.simulate(design, folder, name), name)
+        slow = both_modes(bench.simulate(design, folder, f"{name}_ss", corner="ss_high"), name)
+        modes = {}
+        for mode in bench.MODES:
+            result = typical[mode]
+            result["offset"] = bench.offset_from_run(design, result, coefficients)["total"]
+            result["vsg_ss"] = slow[mode]["vsg"]
+            result["slow_margin"] = slow[mode]["saturation_margin"]
+            modes[mode] = result
+        return {"vector": design.vector(), "modes": modes,
+                "saturated": all(result["saturated"] for result in modes.values()),
+                "saturation_margin": min(result["saturation_margin"]
+                                         for result in modes.values())}
     return job
 
 
@@ -68,11 +81,21 @@ def run_samples(centre, coded, checks, workers, coefficients):
 
 # ---- fits and program ------------------------------------------------------
 
+def _figure_values(points, mode, figure):
+    try:
+        return [point["modes"][mode][figure] for point in points]
+    except KeyError as missing:
+        raise monomial.FitError(f"a run has no {figure} in the "
+                                f"{bench.MODE_NAMES[mode]} mode ({missing})") from None
+
+
 def fit_figures(samples):
+    """Fits of every figure in every mode over the runs saturated in both."""
     kept = [sample for sample in samples if sample["saturated"]]
     x = np.array([sample["vector"] for sample in kept])
-    return kept, {figure: monomial.fit_monomial(x, [sample[figure] for sample in kept])
-                  for figure in FIGURES}
+    return kept, {mode: {figure: monomial.fit_monomial(x, _figure_values(kept, mode, figure))
+                         for figure in FIGURES}
+                  for mode in bench.MODES}
 
 
 def validation_errors(fits, checks):
@@ -81,47 +104,102 @@ def validation_errors(fits, checks):
     if not kept:
         raise monomial.FitError("no out-of-sample point is saturated")
     x = np.array([check["vector"] for check in kept])
-    return kept, {figure: monomial.relative_errors(fit.monomial, x,
-                                                   [check[figure] for check in kept])
-                  for figure, fit in fits.items()}
+    return kept, {mode: {figure: monomial.relative_errors(fit.monomial, x,
+                                                          _figure_values(kept, mode, figure))
+                         for figure, fit in figures.items()}
+                  for mode, figures in fits.items()}
 
 
 def tightening(fits, out_of_sample):
     """Error that tightens each bound: the larger of in-sample and out-of-sample."""
-    return {figure: max(fit.max_error, out_of_sample[figure][1])
-            for figure, fit in fits.items()}
+    return {mode: {figure: max(fit.max_error, out_of_sample[mode][figure][1])
+                   for figure, fit in figures.items()}
+            for mode, figures in fits.items()}
 
 
-def program(fits, errors, targets, go_max, offset_max, pole_min):
-    """Constraints of the program, each bound tightened by its figure's error.
+def mode_bounds(targets, go_max, offset_max, offset_max_50, pole_min):
+    """Bounds of each mode before tightening.
+
+    The 50 kHz mode keeps the go / Gm, the excess noise factor and the HD3 of
+    the 200 kHz one. Its CMFB loops cross over four times lower, so a quarter
+    of the pole floor keeps their margin. Its load VSG is that of the same
+    CMFB diode and carries no bound of its own.
+    """
+    scale = targets.gm_50 / targets.gm
+    return {"bw200": {"gm": (targets.gm, targets.gm * (1 + targets.gm_band)),
+                      "go": go_max, "offset": offset_max, "vsg_ss": targets.vsg_max,
+                      "pole": pole_min},
+            "bw50": {"gm": (targets.gm_50 * (1 - targets.gm_50_band),
+                            targets.gm_50 * (1 + targets.gm_50_band)),
+                     "go": go_max * scale, "offset": offset_max_50, "vsg_ss": None,
+                     "pole": pole_min * targets.mode_scale}}
+
+
+def constraint_name(name, mode):
+    return f"{name} ({bench.MODE_NAMES[mode]})"
+
+
+def program(fits, errors, targets, go_max, offset_max, offset_max_50, pole_min):
+    """Constraints of the program in both modes, each bound tightened by its
+    figure's error in that mode.
 
     A fit that is no worse at the solution than on the samples and the check
     points then leaves the re-simulated point on the right side of its target.
-    Gm is held within a narrow band above its target, because the filter's
+    Gm is held within a narrow band in each mode, because the filter's
     capacitors are sized for it and a higher Gm would otherwise be spent on
     a lower input-referred offset.
     """
     temperature = bench.CONDITIONS["tt"]["temp"] + 273.15
     noise_limit = math.sqrt(targets.excess * 4 * bench.BOLTZMANN * temperature)
+    bounds = mode_bounds(targets, go_max, offset_max, offset_max_50, pole_min)
 
-    def below(name, model, target, error):
-        return monomial.Constraint(name, model, "<=", target * (1 - error), target)
+    found = []
+    for mode in bench.MODES:
+        fit, error, bound = fits[mode], errors[mode], bounds[mode]
 
-    def above(name, model, target, error):
-        return monomial.Constraint(name, model, ">=", target * (1 + error), target)
+        def below(name, model, target, tightened):
+            found.append(monomial.Constraint(constraint_name(name, mode), model, "<=",
+                                             target * (1 - tightened), target))
 
-    return [
-        above("Gm", fits["gm"].monomial, targets.gm, errors["gm"]),
-        below("Gm, upper", fits["gm"].monomial, targets.gm * (1 + targets.gm_band),
-              errors["gm"]),
-        below("go", fits["go"].monomial, go_max, errors["go"]),
-        below("abs(g3/g1)", fits["g3_g1"].monomial, targets.g3_g1, errors["g3_g1"]),
-        below("noise * sqrt(Gm)", fits["noise"].monomial * fits["gm"].monomial ** 0.5,
-              noise_limit, errors["noise"] + 0.5 * errors["gm"]),
-        below("offset sigma", fits["offset"].monomial, offset_max, errors["offset"]),
-        below("load VSG at ss", fits["vsg_ss"].monomial, targets.vsg_max, errors["vsg_ss"]),
-        above("VCMFB pole", fits["pole"].monomial, pole_min, errors["pole"]),
-    ]
+        def above(name, model, target, tightened):
+            found.append(monomial.Constraint(constraint_name(name, mode), model, ">=",
+                                             target * (1 + tightened), target))
+
+        low, high = bound["gm"]
+        above("Gm", fit["gm"].monomial, low, error["gm"])
+        below("Gm, upper", fit["gm"].monomial, high, error["gm"])
+        below("go", fit["go"].monomial, bound["go"], error["go"])
+        below("abs(g3/g1)", fit["g3_g1"].monomial, targets.g3_g1, error["g3_g1"])
+        below("noise * sqrt(Gm)", fit["noise"].monomial * fit["gm"].monomial ** 0.5,
+              noise_limit, error["noise"] + 0.5 * error["gm"])
+        below("offset sigma", fit["offset"].monomial, bound["offset"], error["offset"])
+        if bound["vsg_ss"] is not None:
+            below("load VSG at ss", fit["vsg_ss"].monomial, bound["vsg_ss"], error["vsg_ss"])
+        above("VCMFB pole", fit["pole"].monomial, bound["pole"], error["pole"])
+    return found
+
+
+STUDY_STEP = 0.025e-3
+
+
+def offset_study(fits, errors, targets, go_max, offset_max, offset_max_50, pole_min,
+                 lower, upper):
+    """Least Itail of the same program at other 50 kHz offset bounds, from the
+    200 kHz bound up to the one that scales to the output limit."""
+    scaled = report.OUTPUT_OFFSET_LIMIT / report.OFFSET_GAIN
+    steps = np.arange(offset_max, scaled, STUDY_STEP)
+    objective = monomial.Monomial.variable(bench.VARIABLES.index("itail"),
+                                           len(bench.VARIABLES))
+    found = []
+    for bound in sorted({round(value, 9) for value in (*steps, offset_max_50, scaled)}):
+        constraints = program(fits, errors, targets, go_max, offset_max, bound, pole_min)
+        try:
+            least = monomial.solve(objective, constraints, lower, upper).least
+        except monomial.InfeasibleError:
+            least = None
+        found.append({"bound": bound, "output": bound * report.OFFSET_GAIN,
+                      "itail": least})
+    return found
 
 
 # ---- layout grid -----------------------------------------------------------
@@ -177,26 +255,31 @@ def parse(argv):
     parser.add_argument("--seed", type=int, default=SEED,
                         help="seed of the interior and out-of-sample points")
     parser.add_argument("--go-max", type=float, default=firstorder.Targets.go * 1e6,
-                        help="bound on the output conductance of one output in uS "
-                             "(default: the 0.05 uS target)")
+                        help="bound on the output conductance of one output at 200 kHz "
+                             "in uS, scaled with Gm at 50 kHz (default: the 0.05 uS target)")
     parser.add_argument("--offset-max", type=float,
                         default=firstorder.Targets.offset * 1e3,
-                        help="bound on the input offset sigma of one cell in mV "
+                        help="bound on the input offset sigma of one cell at 200 kHz in mV "
                              "(default: the 1.5 mV target)")
+    parser.add_argument("--offset-max-50", type=float, default=None,
+                        help="bound on the input offset sigma of one cell at 50 kHz in mV "
+                             "(default: the 200 kHz bound)")
     parser.add_argument("--report", default=str(spice.ROOT / "flow" / "size_report.md"),
                         help="report path")
     parser.add_argument("--cell", default=str(CELL),
                         help="path of the ota subcircuit that the flow writes and "
                              "simulates (default cells/ota.spice)")
     args = parser.parse_args(argv)
+    if args.offset_max_50 is None:
+        args.offset_max_50 = args.offset_max
     if not 1 <= args.workers <= 8:
         parser.error("--workers must be 1 to 8")
     if not 34 <= args.runs <= RUNS:
         parser.error(f"--runs must be 34 to {RUNS}")
     if not args.go_max > 0:
         parser.error("--go-max must be positive")
-    if not args.offset_max > 0:
-        parser.error("--offset-max must be positive")
+    if not (args.offset_max > 0 and args.offset_max_50 > 0):
+        parser.error("--offset-max and --offset-max-50 must be positive")
     return args
 
 
@@ -207,6 +290,8 @@ def command_line(args):
         words.append(f"--go-max {args.go_max:g}")
     if args.offset_max != firstorder.Targets.offset * 1e3:
         words.append(f"--offset-max {args.offset_max:g}")
+    if args.offset_max_50 != args.offset_max:
+        words.append(f"--offset-max-50 {args.offset_max_50:g}")
     if args.runs != RUNS:
         words.append(f"--runs {args.runs}")
     if args.seed != SEED:
@@ -220,23 +305,36 @@ def _pair_jobs(design, name, **options):
                                           **options)]
 
 
+def _finish(design, typical, slow, coefficients):
+    """Offset parts and the slow VSG of a point simulated in both modes."""
+    both_modes(typical, "typical run")
+    both_modes(slow, "slow run")
+    for mode in bench.MODES:
+        typical[mode]["offset_parts"] = bench.offset_from_run(design, typical[mode],
+                                                              coefficients)
+        typical[mode]["offset"] = typical[mode]["offset_parts"]["total"]
+        typical[mode]["vsg_ss"] = slow[mode]["vsg"]
+
+
 def main(argv=None):
     args = parse(argv)
     start = time.monotonic()
     targets = firstorder.Targets()
     go_max = args.go_max * 1e-6
     offset_max = args.offset_max * 1e-3
+    offset_max_50 = args.offset_max_50 * 1e-3
 
     table_set = tables.load_tables(args.workers)
     coefficients = spice.mismatch_coefficients()
     reference, reference_slow = spice.run_pool(_pair_jobs(REFERENCE, "reference"),
                                                args.workers, "worker")
-    reference["vsg_ss"] = reference_slow["vsg"]
-    reference["offset_parts"] = bench.offset_from_run(REFERENCE, reference, coefficients)
-    diode = reference["devices"]["xld"]
-    print(f"reference: VCMFB pole {reference['pole'] * 1e-6:.3f} MHz, load VSG at ss "
-          f"{reference['vsg_ss']:.3f} V, offset sigma "
-          f"{reference['offset_parts']['total'] * 1e3:.3f} mV")
+    _finish(REFERENCE, reference, reference_slow, coefficients)
+    floor = reference["bw200"]
+    diode = floor["devices"]["xld"]
+    print(f"reference: VCMFB pole {floor['pole'] * 1e-6:.3f} MHz, load VSG at ss "
+          f"{floor['vsg_ss']:.3f} V, offset sigma "
+          f"{floor['offset'] * 1e3:.3f} mV at 200 kHz, "
+          f"{reference['bw50']['offset'] * 1e3:.3f} mV at 50 kHz")
 
     first = firstorder.design(table_set, coefficients, diode["gm"] / diode["cgg"], targets)
     centre = first.design
@@ -252,14 +350,17 @@ def main(argv=None):
     errors = tightening(fits, out_of_sample)
     print(f"experiment: {len(samples)} runs, {len(samples) - len(kept)} discarded "
           f"for saturation; {len(checked)} of {len(validation)} check points kept")
-    for figure, fit in fits.items():
-        print(f"fit {figure}: mean error {fit.mean_error:.2%}, max {fit.max_error:.2%}, "
-              f"out of sample mean {out_of_sample[figure][0]:.2%}, "
-              f"max {out_of_sample[figure][1]:.2%}")
+    for mode, figures in fits.items():
+        for figure, fit in figures.items():
+            print(f"fit {figure} at {bench.MODE_NAMES[mode]}: mean error "
+                  f"{fit.mean_error:.2%}, max {fit.max_error:.2%}, out of sample mean "
+                  f"{out_of_sample[mode][figure][0]:.2%}, "
+                  f"max {out_of_sample[mode][figure][1]:.2%}")
 
     lower = centre.vector() * (1 - experiment.SPAN)
     upper = centre.vector() * (1 + experiment.SPAN)
-    constraints = program(fits, errors, targets, go_max, offset_max, reference["pole"])
+    constraints = program(fits, errors, targets, go_max, offset_max, offset_max_50,
+                          floor["pole"])
     objective = monomial.Monomial.variable(bench.VARIABLES.index("itail"),
                                            len(bench.VARIABLES))
     try:
@@ -276,25 +377,30 @@ def main(argv=None):
     cell.write(chosen, args.cell)
     typical, slow = spice.run_pool(_pair_jobs(chosen, "chosen", cell_path=args.cell),
                                    args.workers, "worker")
-    typical["offset_parts"] = bench.offset_from_run(chosen, typical, coefficients)
-    typical["offset"] = typical["offset_parts"]["total"]
-    typical["vsg_ss"] = slow["vsg"]
+    _finish(chosen, typical, slow, coefficients)
 
     centre_run = samples[int(np.flatnonzero(np.all(coded == 0, axis=1))[0])]
+    bounds = mode_bounds(targets, go_max, offset_max, offset_max_50, floor["pole"])
+    study = offset_study(fits, errors, targets, go_max, offset_max, offset_max_50,
+                         floor["pole"], lower, upper)
     text = report.render(
-        targets=targets, go_max=go_max, offset_max=offset_max,
+        targets=targets, bounds=bounds, go_max=go_max, offset_max=offset_max, offset_max_50=offset_max_50,
         coefficients=coefficients, first=first,
         reference=reference, reference_slow=reference_slow, centre_run=centre_run,
         coded=coded, samples=samples, kept=kept, validation=validation, checked=checked,
         fits=fits, out_of_sample=out_of_sample, errors=errors, constraints=constraints,
         solution=solution, lower=lower, upper=upper, chosen=chosen, typical=typical,
-        slow=slow, seed=args.seed, tolerance=TOLERANCE, command=command_line(args))
+        slow=slow, study=study, seed=args.seed, tolerance=TOLERANCE,
+        command=command_line(args))
     with open(args.report, "w") as handle:
         handle.write(text)
-    print(f"chosen point: Gm {typical['gm'] * 1e6:.3f} uS, go {typical['go'] * 1e6:.4f} uS, "
-          f"|g3/g1| {typical['g3_g1']:.4f} /V^2, noise {typical['noise'] * 1e9:.2f} nV/rtHz, "
-          f"offset {typical['offset'] * 1e3:.3f} mV, VCMFB pole "
-          f"{typical['pole'] * 1e-6:.3f} MHz, load VSG at ss {typical['vsg_ss']:.3f} V")
+    for mode in bench.MODES:
+        result = typical[mode]
+        print(f"chosen point at {bench.MODE_NAMES[mode]}: Gm {result['gm'] * 1e6:.3f} uS, "
+              f"go {result['go'] * 1e6:.4f} uS, |g3/g1| {result['g3_g1']:.4f} /V^2, "
+              f"noise {result['noise'] * 1e9:.2f} nV/rtHz, offset "
+              f"{result['offset'] * 1e3:.3f} mV, VCMFB pole {result['pole'] * 1e-6:.3f} MHz, "
+              f"load VSG at ss {result['vsg_ss']:.3f} V")
     print(f"{args.cell} and {args.report} written after {time.monotonic() - start:.0f} s")
     return 0
 

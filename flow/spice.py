@@ -60,6 +60,7 @@ def mismatch_coefficients():
     names = {"nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
              "pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
              "nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+             "pfet_01v8": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
              "res_high_po": "sw_mm_sky130_fd_pr__res_high_po"}
     found = {}
     for key, name in names.items():

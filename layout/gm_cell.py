@@ -12,16 +12,25 @@ import gdstk
 # ---- device sizes (um) -------------------------------------------------------
 # The sizes of cells/ota.spice and cells/cmfb.spice. Every island, row and
 # block below is placed from this table, so a new size needs no other edit.
-# The loads (XL1 to XL4) and the CMFB diodes (XDC, XDX) share "load", the tail
-# units, CMFB tails and bias diode share "unit".
+# w is one finger's. The loads (XL1 to XL4) and the CMFB diodes (XDC, XDX)
+# share "load", the tail units, CMFB tails and bias diode share "unit". The
+# degeneration's l is the 200 kHz half, cut into its segments, and each half
+# adds that many more segments of the same unit for 50 kHz.
 DEVICES = {
-    "pair":         {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.37, "fingers": 44},
-    "degeneration": {"model": "res_high_po",   "w": 1.41, "l": 100.88, "segments": 4},
-    "unit":         {"model": "nfet_01v8",     "w": 3.96, "l": 2.83},
-    "load":         {"model": "pfet_01v8_lvt", "w": 3.32, "l": 7.38},
-    "sense":        {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0},
+    "pair":          {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.35,   "fingers": 44},
+    "degeneration":  {"model": "res_high_po",   "w": 1.41, "l": 100.56, "segments": 4, "added": 12},
+    "unit":          {"model": "nfet_01v8",     "w": 3.96, "l": 2.83,   "fingers": 1},
+    "load":          {"model": "pfet_01v8_lvt", "w": 3.32, "l": 7.36,   "fingers": 1},
+    "sense":         {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0,    "fingers": 1},
+    "shunt_switch":  {"model": "nfet_01v8",     "w": 2.5,  "l": 0.15,   "fingers": 4},
+    "tail_switch":   {"model": "nfet_01v8",     "w": 1.0,  "l": 0.15,   "fingers": 1},
+    "output_switch": {"model": "pfet_01v8_lvt", "w": 2.5,  "l": 0.35,   "fingers": 2},
+    "supply_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.15,   "fingers": 1},
+    "series_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.15,   "fingers": 1},
 }
 PAIR, DEGEN, UNIT, LOAD, SENSE = (DEVICES[name] for name in ("pair", "degeneration", "unit", "load", "sense"))
+SHUNT, ENABLE, OUTPUT, SUPPLY, SERIES = (DEVICES[f"{name}_switch"]
+                                         for name in ("shunt", "tail", "output", "supply", "series"))
 
 # ---- GDS layers --------------------------------------------------------------
 NWELL, DIFF, TAP      = (64, 20), (65, 20), (65, 44)
@@ -39,13 +48,19 @@ CUT         = 170   # licon and mcon
 LICON_GAP   = 170
 MCON_GAP    = 190
 ISLAND      = 540   # diffusion to diffusion
+WELL_GAP    = 1630  # diffusion to diffusion across a well edge
+WELL_SPACE  = 1270  # well to well
+TIE_GAP     = 300   # diffusion to its own well's tap
+TIE         = 410
 STRIPE      = 260   # met1 over a contact column, wide enough for via1
 HEAD        = 235   # diffusion edge to the gate's poly contact
+PAD_POLY    = 80    # poly around the contact of a gate too short to hold it
 BUS         = 300   # met2 line
 BUS_PITCH   = 500
 GATE_BUS    = 900   # diffusion edge to the first gate line
 TRUNK       = 400   # met3 line
 TRUNK_PITCH = 1000
+COLUMN      = 700   # lines of the degeneration's wiring channel
 TAPW        = 290
 CLEAR       = 600   # ring to the nearest device or line
 ROW_GAP     = 300   # diffusion to the middle strap
@@ -69,6 +84,9 @@ class Drawing:
         self.shapes = []
         self.labels = []
         self.buses = []    # (net, y, x0, x1) of each met2 line a trunk may drop onto
+        self.straps = []   # y of each rail strap, bottom up
+        self.holes = []    # room that a well of its own keeps free of the block's well
+        self.polygons = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -93,15 +111,51 @@ class Drawing:
         self.box(MET2, x0, y - BUS // 2, x1, y + BUS // 2)
         self.buses.append((net, y, x0, x1))
 
+    def pad(self, net, x, y):
+        """A met1 to met2 landing that the net's trunk drops onto."""
+        self.via(VIA1, x, y)
+        self.box(MET2, x - TRUNK // 2, y - TRUNK // 2, x + TRUNK // 2, y + TRUNK // 2)
+        self.buses.append((net, y, x - TRUNK // 2, x + TRUNK // 2))
+
 
 # ---- transistor rows ---------------------------------------------------------
+# An island is (gate nets, source and drain nets, device), one diffusion, and
+# may name a fourth net: a well of its own, tied to that net.
 
-def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
+def fold(device, gate, outer, inner):
+    """One device over its fingers, with the outer net at both ends."""
+    fingers = device["fingers"]
+    return [gate] * fingers, [inner if k % 2 else outer for k in range(fingers + 1)], device
+
+
+def dummy(device, rail):
+    return [rail] * device["fingers"], [rail] * (device["fingers"] + 1), device
+
+
+def own_well(island, net):
+    return (*island, net)
+
+
+def span(islands, sd_nets):
+    """Depth of a row from its diffusion edge: the widest island, the source
+    and drain lines where a narrow device has many, or room for the ties of
+    wells of their own clear of the well under the strap."""
+    tallest = max(nm(island[2]["w"]) for island in islands)
+    depth = max(tallest, (len(sd_nets) - 1) * BUS_PITCH + 400)
+    if any(len(island) > 3 for island in islands):
+        depth = max(depth, tallest + TIE_GAP + TIE + 180 + WELL_SPACE + 180 - ROW_GAP - STRAP // 2 + TAPW // 2)
+    return depth
+
+
+def mos_row(d, x, base, up, islands, rail, sd_nets, gate_y, gap):
     """One row of islands with its diffusion edge at `base` and its gates on
-    the side that `up` names. An island is (gate nets, source and drain nets).
-    Rail stripes run to the strap on the far side and need no line. Returns
-    the y of each source and drain line."""
-    w, l = nm(device["w"]), nm(device["l"])
+    the side that `up` names. Rail stripes run to the strap on the far side
+    and need no line. Returns the y of each source and drain line."""
+    model = islands[0][2]["model"]
+    if any(island[2]["model"] != model for island in islands):
+        raise SystemExit(f"a row holds one model, not {model} and another")
+    depth = span(islands, sd_nets)
+    tallest = max(nm(island[2]["w"]) for island in islands)
     sign = 1 if up else -1
 
     def box(layer, x0, v0, x1, v1):
@@ -111,11 +165,13 @@ def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
         ends = sorted((base + sign * v0, base + sign * v1))
         d.cuts(layer, x0, ends[0], x1, ends[1], gap)
 
-    bus_v = {net: (-w // 2) // 5 * 5 + (2 * k - len(sd_nets) + 1) * BUS_PITCH // 2
+    bus_v = {net: (-depth // 2) // 5 * 5 + (2 * k - len(sd_nets) + 1) * BUS_PITCH // 2
              for k, net in enumerate(sd_nets)}
-    strap_v = -w - ROW_GAP - STRAP // 2
+    strap_v = -depth - ROW_GAP - STRAP // 2
     start = x
-    for gates, sds in islands:
+    for gates, sds, device, *well in islands:
+        w, l = nm(device["w"]), nm(device["l"])
+        island = x
         fingers, stripes = [], []
         dummy = all(net == rail for net in gates + sds)
         for i, net in enumerate(sds):
@@ -128,7 +184,7 @@ def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
             if net == rail:
                 box(MET1, centre - STRIPE // 2, strap_v, centre + STRIPE // 2, HEAD + CUT + 60 if dummy else -40)
             else:
-                box(MET1, centre - STRIPE // 2, -w + 40, centre + STRIPE // 2, -40)
+                box(MET1, centre - STRIPE // 2, -depth + 40, centre + STRIPE // 2, -40)
                 d.via(VIA1, centre, base + sign * bus_v[net])
             x += SD
             if i < len(gates):
@@ -138,7 +194,8 @@ def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
                 x += l
 
         # gate contacts, one li bar for each run of fingers on one net
-        count = max(1, (l - 160 + LICON_GAP) // (CUT + LICON_GAP))
+        short = l < CUT + 2 * PAD_POLY
+        count = 1 if short else max(1, (l - 160 + LICON_GAP) // (CUT + LICON_GAP))
         inset = (l - count * CUT - (count - 1) * LICON_GAP) // 2 // 5 * 5
         runs = []
         for finger, net in fingers:
@@ -149,8 +206,15 @@ def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
                 runs[-1][2] = last
             else:
                 runs.append([net, first, last])
+        # A short gate's contact sits on a poly pad, and the pads of one run
+        # merge into a bar because two of them would stand closer than poly
+        # spacing allows.
+        if short and len(runs) > 1:
+            raise SystemExit("fingers shorter than a contact must share one gate net in an island")
         box(NPC, runs[0][1] - 100, HEAD - 100, runs[-1][2] + 100, HEAD + CUT + 100)
         for net, x0, x1 in runs:
+            if short:
+                box(POLY, x0 - PAD_POLY, HEAD - PAD_POLY, x1 + PAD_POLY, HEAD + CUT + PAD_POLY)
             box(LI, x0 - 80, HEAD, x1 + 80, HEAD + CUT)
             cuts(MCON, x0 - 80, HEAD, x1 + 80, HEAD + CUT, MCON_GAP)
             if dummy:
@@ -161,18 +225,32 @@ def mos_row(d, x, base, up, islands, device, rail, sd_nets, gate_y):
             line = gate_y[net]
             d.box(MET1, centre - STRIPE // 2, base + sign * HEAD, centre + STRIPE // 2, line + sign * 160)
             d.via(VIA1, centre, line)
-        x += ISLAND
 
-    right = x - ISLAND
-    box(PSDM if device["model"].startswith("pfet") else NSDM, start - 125, -w - 125, right + 125, 125)
-    if device["model"].endswith("_lvt"):
-        box(LVTN, start - 180, -w - 180, right + 180, 180)
+        # well of its own, tied under the stripes of its net
+        if well:
+            near, far = -tallest - TIE_GAP, -tallest - TIE_GAP - TIE
+            box(TAP, island, far, x, near)
+            box(NSDM, island - 125, far - 125, x + 125, near + 125)
+            for centre, net in zip(stripes, sds):
+                if net == well[0]:
+                    cuts(LICON, centre - 85, far + 120, centre + 85, near - 120, LICON_GAP)
+                    box(LI, centre - 85, far + 40, centre + 85, near - 40)
+                    cuts(MCON, centre - 85, far + 100, centre + 85, near - 100, MCON_GAP)
+            box(NWELL, island - 180, far - 180, x + 180, 180)
+            ends = sorted((base + sign * (far - 180 - WELL_SPACE), base + sign * (180 + WELL_SPACE)))
+            d.holes.append((island - 180 - WELL_SPACE, ends[0], x + 180 + WELL_SPACE, ends[1]))
+        x += gap
+
+    right = x - gap
+    box(PSDM if model.startswith("pfet") else NSDM, start - 125, -tallest - 125, right + 125, 125)
+    if model.endswith("_lvt"):
+        box(LVTN, start - 180, -tallest - 180, right + 180, 180)
     return {net: base + sign * v for net, v in bus_v.items()}
 
 
-def row_width(islands, device):
-    l = nm(device["l"])
-    return sum(len(sds) * SD + len(gates) * l for gates, sds in islands) + ISLAND * (len(islands) - 1)
+def row_width(islands, gap=ISLAND):
+    return (sum(len(island[1]) * SD + len(island[0]) * nm(island[2]["l"]) for island in islands)
+            + gap * (len(islands) - 1))
 
 
 def gate_lines(nets, edge, sign):
@@ -234,23 +312,101 @@ def resistor(d, x0, y, length):
                 d.box(MCON, along, y + offset, along + outward * 170, y + offset + 170)
 
 
-def degeneration(d, x0, y0, x1):
-    """Interdigitated halves in an ABBA ABBA order with a dummy at each end,
-    bottom to top. Returns the top of the block and the head columns."""
-    segments = DEGEN["segments"]
-    length = snapped(DEGEN["l"] / segments)
-    if nm(DEGEN["w"]) != 1410 or segments % 2:
-        raise SystemExit("the heads are drawn for w = 1.41 and an even count of segments")
-    # A4 B4 B3 A3 A2 B2 B1 A1 for four segments, first segment at the top
-    order = ["A", "B", "B", "A"] * (segments // 2)
-    names = ["dummy"] + [f"{half}{segments - order[:i + 1].count(half) + 1}"
-                         for i, half in enumerate(order)] + ["dummy"]
-    pitch = 1890
-    left = x0 + TAPW + 1000 + 2080
+def degeneration_plan():
+    """Segments of both halves in pairs of rows, bottom to top, and the wiring
+    channel at their left ends.
+
+    Each half is a chain of pairs of adjacent rows: a pair's two segments meet
+    at the right end, and a pair's left ends lead to the chain's neighbours.
+    The pairs of the two halves alternate ABBA, the 200 kHz pairs in the middle
+    and the added ones mirrored about them, so both halves and both parts of
+    each share one centroid. Returns the row names, the pairs and the channel
+    lines as (net, lowest row, highest row, column)."""
+    fixed, added = DEGEN["segments"], DEGEN["added"]
+    if nm(DEGEN["w"]) != 1410 or fixed % 4 or added % 4:
+        raise SystemExit("the heads are drawn for w = 1.41, the pairs want multiples of four segments")
+    outer = ("ABBA" * added)[:added // 2]
+    slots = outer + ("ABBA" * fixed)[:fixed] + outer[::-1]
+    middle = range(len(outer), len(outer) + fixed)
+    above = range(len(outer) + fixed, len(slots))
+    below = range(len(outer) - 1, -1, -1)
+
+    names = ["dummy"] * (2 * len(slots) + 2)
+    pairs, lines, first, last = [], [], {}, {}
+    for half, source in (("A", "SP"), ("B", "SN")):
+        # the 200 kHz pairs upward, then the added ones above, then below
+        chain = [slot for part in (middle, above, below) for slot in part if slots[slot] == half]
+        exit_row = None
+        for k, slot in enumerate(chain):
+            entry, other = 2 * slot + 1, 2 * slot + 2
+            if exit_row is not None and exit_row > other:
+                entry, other = other, entry
+            names[entry], names[other] = f"{half}{2 * k + 1}", f"{half}{2 * k + 2}"
+            pairs.append((min(entry, other), max(entry, other)))
+            if exit_row is None:
+                first[half] = entry
+            else:
+                lines.append((f"{source}{2 * k}", min(exit_row, entry), max(exit_row, entry)))
+            exit_row = other
+        last[half] = exit_row
+
+    # ends: the first segments to the pair's sources, the last ones to the tail
+    stacks = [("SP", first["A"]), ("SN", first["B"]),
+              ("TAIL", last["A"]), ("TAIL", last["B"])]
+    lines += [(net, row, row) for net, row in stacks]
+
+    # Nets that leave the block run on met3 from their column, SP and SN up
+    # to the pair, the others down to the tail block. A column holds met2 and
+    # met3 pieces that must not overlap.
+    leaving = {"SP": 1, "SN": 1, f"SP{fixed}": -1, f"SN{fixed}": -1, "TAIL": -1}
+    columns, placed = [], []
+
+    def place(net, pieces, rising):
+        for index, (met2, met3) in enumerate(columns):
+            if not any(a <= d and c <= b for a, b in pieces for c, d in met2) and \
+               not any(a <= d and c <= b for a, b in rising for c, d in met3):
+                break
+        else:
+            index = len(columns)
+            columns.append(([], []))
+        columns[index][0].extend(pieces)
+        columns[index][1].extend(rising)
+        placed.extend((net, low, high, index) for low, high in pieces)
+
+    for net, direction in leaving.items():
+        pieces = [(low, high) for name, low, high in lines if name == net]
+        reach = (min(low for low, _ in pieces), len(names)) if direction > 0 else (-1, max(high for _, high in pieces))
+        place(net, pieces, [reach])
+    for name, low, high in sorted(lines, key=lambda line: line[1]):
+        if name not in leaving:
+            place(name, [(low, high)], [])
+    return names, pairs, placed, len(columns), leaving
+
+
+def channel(x0, count):
+    """x of each channel column and of the resistors' outer left edge."""
+    columns = [x0 + TAPW + CLEAR + TRUNK // 2 + k * COLUMN for k in range(count)]
+    return columns, columns[-1] + 600
+
+
+def degeneration_width(plan):
+    """Width of the block inside its ring's clearance, to set against the rows."""
+    _, outer_left = channel(0, plan[3])
+    return outer_left + 2050 + snapped(DEGEN["l"] / DEGEN["segments"]) + 2280 + CLEAR + TAPW - 2 * INNER
+
+
+def degeneration(d, plan, x0, y0, x1):
+    """Draws the planned block from y0 up. Returns its top and the column of
+    each net that leaves it."""
+    names, pairs, placed, count, leaving = plan
+    length = snapped(DEGEN["l"] / DEGEN["segments"])
+    column_x, outer_left = channel(x0, count)
+    left = outer_left + 2050
     right = left + length
+    outer_right = right + 2050
+    pitch = 1890
     bottom = y0 + TAPW + 1000 + 705
     rows_y = [bottom + k * pitch for k in range(len(names))]
-    rows = dict(zip(names, rows_y))
     top = rows_y[-1] + 705 + 1000 + TAPW
     for y in rows_y:
         resistor(d, left, y, length)
@@ -259,61 +415,47 @@ def degeneration(d, x0, y0, x1):
     ring(d, x0, y0, x1, top, False)
 
     # dummies to the ring
-    outer_left, outer_right = left - 2050, right + 2050
     for y, edge in ((rows_y[0], y0 + TAPW), (rows_y[-1], top - TAPW)):
         for a, b in ((outer_left, outer_left + 600), (outer_right - 600, outer_right)):
             d.box(MET1, a, y, b, edge)
 
-    # series links: segment k to k + 1 of each half, on alternate ends
-    columns = {"a": outer_left + 500, "b": outer_left + 1550, "mid": outer_left + 1025}
-    for half in "AB":
-        for k in range(1, segments):
-            upper, lower = rows[f"{half}{k}"], rows[f"{half}{k + 1}"]
-            at_right = k % 2 == 1
-            if abs(upper - lower) == pitch:
-                a, b = (outer_right - 600, outer_right) if at_right else (outer_left, outer_left + 600)
-                d.box(MET1, a, lower, b, upper)
-            else:
-                column = outer_right - 1025 if at_right else columns["mid"]
-                for y in (upper, lower):
-                    d.via(VIA1, column, y)
-                d.box(MET2, column - 250, min(upper, lower) - 160, column + 250, max(upper, lower) + 160)
+    # the two segments of a pair meet at the right
+    for lower, upper in pairs:
+        d.box(MET1, outer_right - 600, rows_y[lower], outer_right, rows_y[upper])
 
-    # ends: the first segments to the pair's sources, the last ones to the tail
-    ends = {"SP": rows["A1"], "SN": rows["B1"]}
-    last = sorted([rows[f"A{segments}"], rows[f"B{segments}"]])
-    if last[1] - last[0] != pitch:
-        raise SystemExit("the two last segments must lie side by side")
-    d.box(MET1, outer_left, last[0], outer_left + 600, last[1])
-    stacks = {"SP": (columns["a"], ends["SP"]), "SN": (columns["b"], ends["SN"]),
-              "TAIL": (columns["a"], last[0])}
-    for net, (x, y) in stacks.items():
-        d.via(VIA1, x, y)
-        d.box(MET2, x - 200, y - 200, x + 200, y + 200)
-        d.buses.append((net, y, x - 200, x + 200))
-    return top, {net: x for net, (x, _) in stacks.items()}
+    # channel: a met1 finger from each left end to its column, met2 along it
+    for net, low, high, index in placed:
+        x = column_x[index]
+        for row in {low, high}:
+            y = rows_y[row]
+            d.box(MET1, x - 200, y - 200, outer_left + 100, y + 200)
+            d.via(VIA1, x, y)
+        d.box(MET2, x - TRUNK // 2, rows_y[low] - TRUNK // 2, x + TRUNK // 2, rows_y[high] + TRUNK // 2)
+        if net in leaving:
+            d.buses.append((net, rows_y[low], x - TRUNK // 2, x + TRUNK // 2))
+    return top, {net: column_x[index] for net, _, _, index in placed if net in leaving}
 
 
 # ---- the cell ----------------------------------------------------------------
 
-def two_rows(d, y, lower, upper, rail, lower_gates, upper_gates):
+def two_rows(d, y, lower, upper, rail, lower_gates, upper_gates, gap=ISLAND):
     """A block of two rows whose gates face outward from a rail strap between
-    them. lower and upper are (islands, source and drain nets, device).
-    Returns the block's top, without its ring, and both sets of gate lines."""
-    w_lower, w_upper = nm(lower[2]["w"]), nm(upper[2]["w"])
+    them. lower and upper are (islands, source and drain nets). Returns the
+    block's top, without its ring, and both sets of gate lines."""
     lower_edge = y + zone(lower_gates)
-    strap = lower_edge + w_lower + ROW_GAP + STRAP // 2
-    upper_edge = strap + STRAP // 2 + ROW_GAP + w_upper
+    strap = lower_edge + span(*lower) + ROW_GAP + STRAP // 2
+    upper_edge = strap + STRAP // 2 + ROW_GAP + span(*upper)
     lower_lines = gate_lines(lower_gates, lower_edge, -1)
     upper_lines = gate_lines(upper_gates, upper_edge, 1)
-    for edge, up, (islands, nets, device), lines in ((lower_edge, False, lower, lower_lines),
-                                                     (upper_edge, True, upper, upper_lines)):
-        for net, line in mos_row(d, INNER, edge, up, islands, device, rail, nets, lines).items():
+    for edge, up, (islands, nets), lines in ((lower_edge, False, lower, lower_lines),
+                                             (upper_edge, True, upper, upper_lines)):
+        for net, line in mos_row(d, INNER, edge, up, islands, rail, nets, lines, gap).items():
             d.bus(net, line, LINE_X0, d.width - LINE_X0)
     for net, line in [*lower_lines.items(), *upper_lines.items()]:
         d.bus(net, line, LINE_X0, d.width - LINE_X0)
     d.box(MET1, 0, strap - STRAP // 2, d.width, strap + STRAP // 2)
     tap_strip(d, TAPW, d.width - TAPW, strap, rail == "VDD")
+    d.straps.append(strap)
     return upper_edge + zone(upper_gates), lower_lines, upper_lines
 
 
@@ -324,49 +466,72 @@ def pair_islands(row):
     if PAIR["fingers"] % 4 or units % 2 == 0:
         raise SystemExit("the checkerboard wants an odd count of units a row")
     first = "A" if row in (0, 3) else "B"
-    islands = [(["VSS"] * 2, ["VSS"] * 3)]
+    islands = [(["VSS"] * 2, ["VSS"] * 3, PAIR)]
     for column in range(units):
         device = first if column % 2 == 0 else "AB".replace(first, "")
         gate, source, drain = ("INP", "SP", "OUTN") if device == "A" else ("INN", "SN", "OUTP")
-        islands.append(([gate] * 2, [source, drain, source]))
-    return islands + [(["VSS"] * 2, ["VSS"] * 3)]
+        islands.append(([gate] * 2, [source, drain, source], PAIR))
+    return islands + [(["VSS"] * 2, ["VSS"] * 3, PAIR)]
 
 
 # ---- islands -----------------------------------------------------------------
-# tail units with the bias diode in the middle, CMFB tails beside it
-TAILS = [("VSS", "VSS"), ("IBIAS", "TAIL"), ("IBIAS", "SA"), ("IBIAS", "TAIL"), ("IBIAS", "IBIAS"),
-         ("IBIAS", "TAIL"), ("IBIAS", "SB"), ("IBIAS", "TAIL"), ("VSS", "VSS")]
-TAIL_ROW = [([gate], ["VSS", drain]) for gate, drain in TAILS]
+if SENSE["fingers"] != 1:
+    raise SystemExit("each sensing pair shares one source island, so its devices have one finger")
+SWITCHED = f"SP{DEGEN['segments']}", f"SN{DEGEN['segments']}"
+
+# degeneration shunts under the enable switches of the tail units
+SHUNT_ROW = [dummy(SHUNT, "VSS"), fold(SHUNT, "BW200", SWITCHED[0], "TAIL"),
+             fold(SHUNT, "BW200", SWITCHED[1], "TAIL"), dummy(SHUNT, "VSS")]
+ENABLE_ROW = [dummy(ENABLE, "VSS"), fold(ENABLE, "VDD", "T1", "TAIL"),
+              *(fold(ENABLE, "BW200", f"T{unit}", "TAIL") for unit in (2, 3, 4)), dummy(ENABLE, "VSS")]
+# tail units with the bias diode in the middle, XT1 (on in both modes) beside
+# it, CMFB tails between
+TAIL_ROW = ([dummy(UNIT, "VSS")]
+            + [fold(UNIT, "IBIAS", "VSS", drain) for drain in ("T2", "SA", "T1", "IBIAS", "T3", "SB", "T4")]
+            + [dummy(UNIT, "VSS")])
 # each sensing pair shares its source island
-SENSE_ROW = [(["VSS"], ["VSS", "VSS"]), (["OUTP", "VCM"], ["X", "SA", "VCMFB"]),
-             (["VCM", "OUTN"], ["VCMFB", "SB", "X"]), (["VSS"], ["VSS", "VSS"])]
-# loads cross-coupled over two rows, CMFB diodes in the middle column
-LOAD_UPPER = [(["VDD"], ["VDD", "VDD"]), (["VLG"], ["VDD", "OUTN"]), (["VCMFB"], ["VDD", "VCMFB"]),
-              (["VLG"], ["VDD", "OUTP"]), (["VDD"], ["VDD", "VDD"])]
-LOAD_LOWER = [(["VDD"], ["VDD", "VDD"]), (["VLG"], ["VDD", "OUTP"]), (["X"], ["VDD", "X"]),
-              (["VLG"], ["VDD", "OUTN"]), (["VDD"], ["VDD", "VDD"])]
+SENSE_ROW = [dummy(SENSE, "VSS"), (["OUTP", "VCM"], ["X", "SA", "VCMFB"], SENSE),
+             (["VCM", "OUTN"], ["VCMFB", "SB", "X"], SENSE), dummy(SENSE, "VSS")]
+# loads cross-coupled over two rows, each side's pair on a diagonal, CMFB
+# diodes in the middle column. XL2 and XL4 sit in wells of their own on their
+# sources, and both rows keep the wider spacing that those wells need, so the
+# columns line up.
+LOAD_UPPER = [dummy(LOAD, "VDD"), fold(LOAD, "VLG", "VDD", "AN"), fold(LOAD, "VCMFB", "VDD", "VCMFB"),
+              fold(LOAD, "VLG", "VDD", "AP"), dummy(LOAD, "VDD")]
+LOAD_LOWER = [dummy(LOAD, "VDD"), own_well(fold(LOAD, "VLG", "BP", "OUTP"), "BP"), fold(LOAD, "X", "VDD", "X"),
+              own_well(fold(LOAD, "VLG", "BN", "OUTN"), "BN"), dummy(LOAD, "VDD")]
+# load switches: output switches under the supply and series switches
+OUTPUT_ROW = [dummy(OUTPUT, "VDD"), fold(OUTPUT, "BW50", "AN", "OUTN"),
+              fold(OUTPUT, "BW50", "AP", "OUTP"), dummy(OUTPUT, "VDD")]
+MODE_ROW = [dummy(SUPPLY, "VDD"), fold(SUPPLY, "BW50", "VDD", "BN"), fold(SERIES, "BW200", "AN", "BN"),
+            fold(SERIES, "BW200", "AP", "BP"), fold(SUPPLY, "BW50", "VDD", "BP"), dummy(SUPPLY, "VDD")]
+ROWS = [SHUNT_ROW, ENABLE_ROW, TAIL_ROW, SENSE_ROW, LOAD_UPPER, LOAD_LOWER, OUTPUT_ROW, MODE_ROW]
 
 INNER = TAPW + CLEAR
 LINE_X0 = TAPW + 200
-TRUNKS = ["OUTP", "OUTN", "INP", "INN", "VCMFB", "X", "VLG", "IBIAS", "VCM", "SA", "SB"]
-PORTS = {"INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VCMFB", "VLG"}
+TRUNKS = ["OUTP", "OUTN", "INP", "INN", "VCMFB", "X", "VLG", "IBIAS", "VCM", "SA", "SB",
+          "T1", "T2", "T3", "T4", "BW200", "BW50", "VDD", "AN", "AP", "BN", "BP"]
+PORTS = {"INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VCMFB", "VLG", "BW50", "BW200"}
 
 
 def draw():
     d = Drawing()
     pair_rows = [pair_islands(row) for row in range(4)]
-    widths = [row_width(pair_rows[0], PAIR), row_width(TAIL_ROW, UNIT), row_width(SENSE_ROW, SENSE),
-              row_width(LOAD_UPPER, LOAD), snapped(DEGEN["l"] / DEGEN["segments"]) + 2 * 2080 + 2000]
+    plan = degeneration_plan()
+    widths = ([row_width(row) for row in ROWS + pair_rows[:1]] + [degeneration_width(plan)]
+              + [row_width(row, WELL_GAP) for row in (LOAD_UPPER, LOAD_LOWER)])
     d.width = width = max(widths) + 2 * INNER
 
-    # ---- tail units under the CMFB sensing pairs ----
-    top, *_ = two_rows(d, INNER, (TAIL_ROW, ["TAIL", "SA", "SB", "IBIAS"], UNIT),
-                       (SENSE_ROW, ["X", "SA", "SB", "VCMFB"], SENSE), "VSS", ["IBIAS"], ["OUTP", "VCM", "OUTN"])
+    # ---- switches, tail units and CMFB sensing pairs ----
+    top, *_ = two_rows(d, INNER, (SHUNT_ROW, [SWITCHED[0], "TAIL", SWITCHED[1]]),
+                       (ENABLE_ROW, ["T1", "T2", "TAIL", "T3", "T4"]), "VSS", ["BW200"], ["BW200", "VDD"])
+    top, *_ = two_rows(d, top, (TAIL_ROW, ["T1", "T2", "T3", "T4", "SA", "SB", "IBIAS"]),
+                       (SENSE_ROW, ["X", "SA", "SB", "VCMFB"]), "VSS", ["IBIAS"], ["OUTP", "VCM", "OUTN"])
     top += CLEAR + TAPW
     ring(d, 0, 0, width, top, False)
 
     # ---- degeneration ----
-    top, columns = degeneration(d, 0, top + BLOCK_GAP, width)
+    top, columns = degeneration(d, plan, 0, top + BLOCK_GAP, width)
 
     # ---- input pair, four rows ----
     # The two middle rows face each other across one set of gate lines, and
@@ -374,11 +539,10 @@ def draw():
     bottom = top + BLOCK_GAP
     gates = ["INP", "INN"]
     nets = ["SP", "OUTN", "OUTP", "SN"]
-    top, _, shared = two_rows(d, bottom + INNER, (pair_rows[3], nets, PAIR), (pair_rows[2], nets, PAIR),
-                              "VSS", gates, gates)
+    top, _, shared = two_rows(d, bottom + INNER, (pair_rows[3], nets), (pair_rows[2], nets), "VSS", gates, gates)
     across = 2 * GATE_BUS + 2 * BUS_PITCH * (len(gates) - 1)
-    top, facing, _ = two_rows(d, top - zone(gates) + across - zone(gates), (pair_rows[1], nets, PAIR),
-                              (pair_rows[0], nets, PAIR), "VSS", gates[::-1], gates)
+    top, facing, _ = two_rows(d, top - zone(gates) + across - zone(gates), (pair_rows[1], nets),
+                              (pair_rows[0], nets), "VSS", gates[::-1], gates)
     if facing != shared:
         raise SystemExit("the middle gate lines of the pair do not line up")
     top += CLEAR + TAPW
@@ -387,13 +551,18 @@ def draw():
         d.box(MET1, x, 0, x + TAPW, top)
     d.labels.append(("VSS", MET1, TAPW // 2, TAPW // 2))
 
-    # ---- loads and CMFB diodes in an n-well ----
+    # ---- loads, CMFB diodes and load switches in an n-well ----
     bottom = top + BLOCK_GAP + 2000
-    top, *_ = two_rows(d, bottom + INNER, (LOAD_LOWER, ["OUTP", "X", "OUTN"], LOAD),
-                       (LOAD_UPPER, ["OUTN", "VCMFB", "OUTP"], LOAD), "VDD", ["VLG", "X"], ["VLG", "VCMFB"])
+    top, *_ = two_rows(d, bottom + INNER, (LOAD_LOWER, ["OUTP", "X", "OUTN", "BP", "BN"]),
+                       (LOAD_UPPER, ["AN", "VCMFB", "AP"]), "VDD", ["VLG", "X"], ["VLG", "VCMFB"], WELL_GAP)
+    supply = d.straps[-1]
+    top, *_ = two_rows(d, top, (OUTPUT_ROW, ["AN", "OUTN", "OUTP", "AP"]), (MODE_ROW, ["BN", "AN", "AP", "BP"]),
+                       "VDD", ["BW50"], ["BW50", "BW200"])
     top += CLEAR + TAPW
     ring(d, 0, bottom, width, top, True)
-    d.box(NWELL, -180, bottom - 180, width + 180, top + 180)
+    holes = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in d.holes]
+    d.polygons += gdstk.boolean(gdstk.rectangle((-180, bottom - 180), (width + 180, top + 180)), holes, "not",
+                                layer=NWELL[0], datatype=NWELL[1])
     d.labels.append(("VDD", MET1, TAPW // 2, top - TAPW // 2))
 
     # ---- trunks: one met3 line a net, dropping onto every line of its net ----
@@ -401,6 +570,10 @@ def draw():
     for net in TRUNKS:
         columns[net] = x
         x += TRUNK_PITCH
+    if x - TRUNK_PITCH + TRUNK // 2 > width - INNER:
+        raise SystemExit("the trunks do not fit across the cell")
+    # XE1's gate reaches VDD at the load block's strap
+    d.pad("VDD", columns["VDD"], supply)
     for net, column in columns.items():
         drops = sorted(line for name, line, x0, x1 in d.buses if name == net and x0 <= column <= x1)
         if len(drops) < 2 and net not in PORTS:
@@ -420,6 +593,8 @@ def write(path):
     for layer, x0, y0, x1, y1 in d.shapes:
         cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
                                  layer=layer[0], datatype=layer[1]))
+    for polygon in d.polygons:
+        cell.add(polygon.scale(1e-3))
     for text, layer, x, y in d.labels:
         cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -216,39 +216,124 @@ def test_output_parsing_fails_loudly(tmp_path):
         spice.read_columns(tmp_path / "absent.txt", 1)
 
 
+# ---- offset estimate -------------------------------------------------------------
+
+OFFSET_DESIGN = bench.Design(pair_w=400, pair_l=0.35, pair_nf=40, res_l=100, itail=10e-6,
+                             load_w=7.5, load_l=5.66, load_nf=1, tail_w=4, tail_l=2.83,
+                             tail_nf=1, tail_count=4)
+OFFSET_COEFFICIENTS = {"nfet_01v8_lvt": 5e-3, "pfet_01v8_lvt": 6e-3, "pfet_01v8": 4e-3,
+                       "res_high_po": 0.02}
+
+
 def test_offset_estimate():
-    design = bench.Design(pair_w=400, pair_l=0.35, pair_nf=40, res_l=100, itail=10e-6,
-                          load_w=7.5, load_l=5.66, load_nf=1, tail_w=4, tail_l=2.83,
-                          tail_nf=1, tail_count=4)
-    coefficients = {"nfet_01v8_lvt": 5e-3, "pfet_01v8_lvt": 6e-3, "res_high_po": 0.02}
-    parts = bench.offset_sigma(design, 14e-6, 20e-6, 25e3, coefficients)
+    terms = bench.parallel_terms(OFFSET_DESIGN, 20e-6)
+    parts = bench.offset_sigma(OFFSET_DESIGN, 14e-6, terms, 25e3, OFFSET_COEFFICIENTS)
     assert parts["pair"] == pytest.approx(math.sqrt(2) * 5e-3 / math.sqrt(140))
-    assert parts["load"] == pytest.approx(40 / 28 * math.sqrt(2) * 6e-3 / math.sqrt(84.9))
+    assert parts["load"] == pytest.approx(20 / 14 * 6e-3 / math.sqrt(42.45))
+    assert parts["res"] == pytest.approx(5e-6 * 25e3 * math.sqrt(2) * 0.02 / math.sqrt(141))
     assert parts["total"] == pytest.approx(math.sqrt(parts["pair"] ** 2 + parts["load"] ** 2
                                                      + parts["res"] ** 2))
+
+    # At 50 kHz a side carries Itail/8 through a half of four times the area.
+    slow = bench.offset_sigma(OFFSET_DESIGN, 3.5e-6, terms, 100e3, OFFSET_COEFFICIENTS,
+                              mode="bw50")
+    assert slow["res"] == pytest.approx(1.25e-6 * 100e3 * math.sqrt(2) * 0.02 / math.sqrt(564))
+    assert slow["load"] == pytest.approx(4 * parts["load"])
+    assert slow["pair"] == pytest.approx(parts["pair"])
+
+
+def network_entries(design, mode, units, switch_on=1e3, switch_off=1e-12):
+    """Small-signal entries of the load networks: given units, ideal switches."""
+    entries = {}
+    for name, nets, model, *_, role in cell.devices(design):
+        if role == "switch":
+            opened = bench._switch_open(nets, model, mode)
+            entries[name.lower()] = {"gm": 0.0, "gds": switch_off if opened else switch_on,
+                                     "gmbs": 0.0}
+    for name, values in units.items():
+        entries[name] = dict(values)
+    return entries
+
+
+def test_parallel_loads_weigh_their_own_gm():
+    units = {"xl1": {"gm": 12e-6, "gds": 0.0, "gmbs": 0.0},
+             "xl2": {"gm": 10e-6, "gds": 0.0, "gmbs": 0.0}}
+    entries = network_entries(FAKE_CENTRE, "bw200", units)
+    weights = bench.load_weights(FAKE_CENTRE, entries, "OUTN")
+    assert weights["xl1"] == pytest.approx(12e-6, rel=1e-6)
+    assert weights["xl2"] == pytest.approx(10e-6, rel=1e-6)
+    assert sorted(weights) == ["xk1", "xl1", "xl2", "xs1", "xu1"]
+
+    # A supply switch of conductance G degenerates the unit by 1 / (1 + gm / G).
+    entries["xu1"]["gds"] = 1e-3
+    weights = bench.load_weights(FAKE_CENTRE, entries, "OUTN")
+    assert weights["xl2"] == pytest.approx(10e-6 / 1.01, rel=1e-6)
+    assert weights["xl1"] == pytest.approx(12e-6, rel=1e-6)
+
+
+def test_series_stack_weighs_its_output_unit_most():
+    # Square law, Vgt = 1: the supply-end unit is in triode with its drain at
+    # 1 - 1/sqrt(2), and the stack acts as one device of gm beta / 2.
+    beta, a = 20e-6, 1 / math.sqrt(2)
+    units = {"xl1": {"gm": beta * (1 - a), "gds": beta * a, "gmbs": 0.0},
+             "xl2": {"gm": beta * a, "gds": 0.0, "gmbs": 0.0}}
+    entries = network_entries(FAKE_CENTRE, "bw50", units)
+    weights = bench.load_weights(FAKE_CENTRE, entries, "OUTN")
+    assert weights["xl2"] == pytest.approx(beta / 2 * a, rel=1e-6)
+    assert weights["xl1"] == pytest.approx(beta / 2 * (1 - a), rel=1e-6)
+    assert weights["xs1"] == 0 and weights["xu1"] == 0
+
+    # The same units in parallel would be weighed wrongly as series.
+    parallel = bench.load_weights(FAKE_CENTRE, network_entries(FAKE_CENTRE, "bw200", units),
+                                  "OUTN")
+    assert parallel["xl1"] == pytest.approx(beta * (1 - a), rel=1e-6)
+
+
+def test_singular_load_network_fails():
+    units = {"xl1": {"gm": 0.0, "gds": 0.0, "gmbs": 0.0},
+             "xl2": {"gm": 1e-5, "gds": 0.0, "gmbs": 0.0}}
+    entries = network_entries(FAKE_CENTRE, "bw50", units, switch_on=0.0, switch_off=0.0)
+    with pytest.raises(spice.SimulationError):
+        bench.load_weights(FAKE_CENTRE, entries, "OUTN")
+
+
+def test_modes_exempt_switches_idle_units_and_stack_halves():
+    wide = bench.exemptions(FAKE_CENTRE, "bw200")
+    narrow = bench.exemptions(FAKE_CENTRE, "bw50")
+    switches = {name.lower() for name, *_, role in cell.devices(FAKE_CENTRE) if role == "switch"}
+    assert set(wide) == switches and set(wide.values()) == {"switch"}
+    assert {name for name, why in narrow.items() if why == "off"} == {"xt2", "xt3", "xt4"}
+    assert {name for name, why in narrow.items() if why == "stack"} == {"xl1", "xl3"}
+    assert {name for name, why in narrow.items() if why == "switch"} == switches
 
 
 # ---- fake simulator ----------------------------------------------------------
 # Figures follow known monomials of the sizes with a small deterministic ripple,
 # so that the fits have errors to tighten by. Samples in one corner of the box
-# come back unsaturated with spoiled figures.
+# come back unsaturated at 200 kHz, and in another at 50 kHz, with spoiled
+# figures.
 
 FAKE_CENTRE = bench.Design(pair_w=429.38, pair_l=0.35, pair_nf=44, res_l=106.89,
                            itail=9.909e-6, load_w=3.69, load_l=7.0, load_nf=1,
                            tail_w=3.96, tail_l=2.83, tail_nf=1, tail_count=4)
-FAKE_COEFFICIENTS = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 7e-3,
+FAKE_COEFFICIENTS = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 7e-3, "pfet_01v8": 5.856e-3,
                      "nfet_01v8": 3.356e-3, "res_high_po": 0.0102}
-LAWS = {"gm": (14.2e-6, (0.008, 0.0, -0.79, 0.2, 0.0, 0.0)),
-        "go": (0.33e-6, (0.0, -0.3, -0.6, 0.3, 0.08, 0.2)),
-        "g3_g1": (0.55, (0.0, -0.03, -2.4, -2.4, 0.0, 0.0)),
-        "noise": (55e-9, (0.0, 0.0, 0.6, 0.0, 0.1, -0.15)),
-        "pole": (2.9e6, (0.0, 0.0, 0.0, 0.5, -0.5, -1.5)),
+LAWS = {"bw200": {"gm": (14.2e-6, (0.008, 0.0, -0.79, 0.2, 0.0, 0.0)),
+                  "go": (0.33e-6, (0.0, -0.3, -0.6, 0.3, 0.08, 0.2)),
+                  "g3_g1": (0.55, (0.0, -0.03, -2.4, -2.4, 0.0, 0.0)),
+                  "noise": (55e-9, (0.0, 0.0, 0.6, 0.0, 0.1, -0.15)),
+                  "pole": (2.9e6, (0.0, 0.0, 0.0, 0.5, -0.5, -1.5))},
+        "bw50": {"gm": (3.59e-6, (0.01, 0.0, -0.77, 0.22, 0.0, 0.0)),
+                 "go": (0.075e-6, (0.0, -0.3, -0.5, 0.25, 0.1, 0.3)),
+                 "g3_g1": (0.545, (0.0, -0.04, -2.3, -2.5, 0.0, 0.0)),
+                 "noise": (105e-9, (0.0, 0.0, 0.55, -0.1, 0.1, -0.15)),
+                 "pole": (3.0e6, (0.0, 0.0, 0.0, 0.45, -0.5, -1.4))},
         "vsg": (1.03, (0.0, 0.0, 0.0, 0.08, -0.07, 0.07)),
         "load_gm": (13e-6, (0.0, 0.0, 0.0, 0.6, 0.3, -0.4))}
 
 
-def law(figure, design):
-    coefficient, exponents = LAWS[figure]
+def law(design, figure, mode=None):
+    coefficient, exponents = (LAWS[mode] if mode else LAWS)[figure]
     ratio = design.vector() / FAKE_CENTRE.vector()
     ripple = math.exp(0.002 * math.sin(float(np.sum(ratio * (3, 5, 7, 11, 13, 17))) * 40))
     return coefficient * float(np.prod(ratio ** np.asarray(exponents))) * ripple
@@ -256,40 +341,80 @@ def law(figure, design):
 
 def fake_unsaturated(design):
     ratio = design.vector() / FAKE_CENTRE.vector()
-    return ratio[1] < 0.97 and ratio[5] > 1.03
+    return {"bw200": ratio[1] < 0.97 and ratio[5] > 1.03,
+            "bw50": ratio[0] > 1.03 and ratio[4] < 0.97}
 
 
-def fake_result(design, corner="tt", spoiled=False):
+def fake_devices(design, mode, scale):
+    """Operating point of every device: square-law loads, ideal switches."""
+    exempt = bench.exemptions(design, mode)
+    share = bench.TAIL_SHARE[mode]
+    unit = law(design, "load_gm") * scale
+    beta = unit / 2 if mode == "bw50" else 0.0
+    nets = {name.lower(): terminals for name, terminals, *_ in cell.devices(design)}
+    found = {}
+    for path, model, role in bench.devices(design):
+        name = path.split(".")[-1]
+        current = design.itail * share / 2 if role == "pair" else design.load_current
+        entry = {"vds": 0.4, "vdsat": 0.1, "id": current, "gm": 28 * current, "gds": 1e-8,
+                 "gmbs": 0.0, "cgg": 1e-13, "margin": 0.3, "role": role,
+                 "exempt": exempt.get(name)}
+        if "load" in role:
+            entry.update(gm=unit, cgg=unit / (2 * math.pi * 13e6))
+        if role == "switch":
+            opened = bench._switch_open(nets[name], model, mode)
+            entry.update(gm=0.0, gds=1e-12 if opened else 1e-3, id=0.0, margin=-0.2)
+        if exempt.get(name) == "off":
+            entry.update(id=0.0, gm=0.0, margin=-0.1)
+        if exempt.get(name) == "stack":
+            entry.update(gm=beta * (1 - 1 / math.sqrt(2)), gds=beta / math.sqrt(2),
+                         margin=-0.25)
+        elif role == "load" and mode == "bw50":
+            entry.update(gm=beta / math.sqrt(2), id=design.load_current / 2)
+        found[name] = entry
+    return found
+
+
+def fake_mode(design, corner, mode, spoiled):
     scale = 2.5 if spoiled else 1.0
     vdd = bench.CONDITIONS[corner]["vdd"]
-    vsg = law("vsg", design) * (1.0 if corner == "ss_high" else 0.89) * scale
+    vsg = law(design, "vsg") * (1.0 if corner == "ss_high" else 0.89)
     res_half = 24.4e3 * design.res_l / FAKE_CENTRE.res_l
-    devices = {}
-    for path, _, role in bench.devices(design):
-        current = design.itail / 2 if role == "pair" else design.load_current
-        gm = law("load_gm", design) * scale if "load" in role else 28 * current
-        devices[path.split(".")[-1]] = {
-            "vds": 0.4, "vdsat": 0.1, "id": current, "gm": gm, "gds": 1e-8,
-            "cgg": gm / (2 * math.pi * 13e6), "margin": 0.3, "role": role}
+    if mode == "bw50":
+        res_half *= 4
+    devices = fake_devices(design, mode, scale)
     if spoiled:
-        devices["xl1"]["margin"] = 0.02
-    result = {"corner": corner, "v_tail": 0.35, "v_source": 0.35 + design.itail / 2 * res_half,
-              "v_vcmfb": vdd - vsg, "v_vbn": 0.66, "vsg": vsg, "devices": devices,
-              "saturation_margin": min(entry["margin"] for entry in devices.values())}
+        devices["xm1"]["margin"] = 0.02
+    current = devices["xm1"]["id"]
+    result = {"corner": corner, "mode": mode, "v_tail": 0.35,
+              "v_source": 0.35 + current * res_half, "v_vcmfb": vdd - vsg, "v_vbn": 0.66,
+              "vsg": vsg, "devices": devices,
+              "saturation_margin": min(entry["margin"] for entry in devices.values()
+                                       if not entry["exempt"])}
     result["saturated"] = result["saturation_margin"] >= bench.SATURATION_MARGIN
     if corner != "tt":
         return result
     for figure in ("gm", "go", "g3_g1", "noise", "pole"):
-        result[figure] = law(figure, design) * scale
+        result[figure] = law(design, figure, mode) * scale
     result.update(g1=result["gm"], g3=-8e-6, hd3_dbc=20 * math.log10(result["g3_g1"] * 0.15 ** 2 / 4),
                   noise_1k=120e-9, noise_bound=bench.noise_bound(result["gm"]),
                   excess=2.6)
     return result
 
 
+def fake_result(design, corner="tt", spoiled=None):
+    spoiled = spoiled or {}
+    return {mode: fake_mode(design, corner, mode, spoiled.get(mode, False))
+            for mode in bench.MODES}
+
+
 class FakeSimulator:
-    def __init__(self):
+    """Stands in for bench.simulate. A fault drops the 50 kHz mode, swaps the
+    two modes or returns the 200 kHz run for both, as a broken bench would."""
+
+    def __init__(self, fault=None):
         self.calls = []
+        self.fault = fault
 
     def __call__(self, design, folder, name, corner="tt", cell_path=None):
         if cell_path is not None:
@@ -299,9 +424,16 @@ class FakeSimulator:
         if name.startswith("reference"):
             result = fake_result(design, corner)
             if corner == "tt":
-                result["pole"] = 2.6e6
-            return result
-        return fake_result(design, corner, spoiled=fake_unsaturated(design))
+                result["bw200"]["pole"] = 2.6e6
+        else:
+            result = fake_result(design, corner, spoiled=fake_unsaturated(design))
+        if self.fault == "one mode":
+            del result["bw50"]
+        elif self.fault == "swapped":
+            result = {"bw200": result["bw50"], "bw50": result["bw200"]}
+        elif self.fault == "same":
+            result["bw50"] = result["bw200"]
+        return result
 
     def vectors(self, prefix):
         found = {call["name"]: call["vector"] for call in self.calls
@@ -340,12 +472,13 @@ def fake_flow(tmp_path, monkeypatch):
     monkeypatch.setattr(firstorder, "design", lambda *args, **options: fake_first_order())
     monkeypatch.setattr(report, "render", render)
 
-    def run(*words):
-        simulator = FakeSimulator()
+    def run(*words, fault=None):
+        simulator = FakeSimulator(fault)
         monkeypatch.setattr(bench, "simulate", simulator)
         cell_path = tmp_path / "ota.spice"
         report_path = tmp_path / "report.md"
-        status = size.main(["--workers", "2", "--go-max", "0.4", "--cell", str(cell_path),
+        status = size.main(["--workers", "2", "--go-max", "0.4", "--offset-max", "1.95",
+                            "--offset-max-50", "2.0", "--cell", str(cell_path),
                             "--report", str(report_path), *words])
         return status, simulator, dict(captured), cell_path, report_path
     return run
@@ -378,23 +511,33 @@ def test_check_points_are_fresh_and_inside_the_box(fake_flow):
     assert np.all(checks > captured["lower"]) and np.all(checks < captured["upper"])
 
 
-def test_flow_discards_unsaturated_samples(fake_flow):
+def test_flow_discards_runs_unsaturated_in_either_mode(fake_flow):
     status, simulator, captured, _, report_path = fake_flow("--seed", "11")
     assert status == 0
     samples = captured["samples"]
-    spoiled = [sample for sample in samples if not sample["saturated"]]
-    assert 0 < len(spoiled) < len(samples) - 20
-    assert len(captured["kept"]) == len(samples) - len(spoiled)
+    spoiled = {mode: [sample for sample in samples if not sample["modes"][mode]["saturated"]]
+               for mode in bench.MODES}
+    assert all(spoiled.values())
+    dropped = [sample for sample in samples if not sample["saturated"]]
+    assert len(dropped) < len(samples) - 20
+    assert len(dropped) > max(len(runs) for runs in spoiled.values())
+    assert len(captured["kept"]) == len(samples) - len(dropped)
     assert all(sample["saturated"] for sample in captured["kept"])
     assert len(captured["checked"]) == sum(check["saturated"]
                                            for check in captured["validation"])
 
-    # A spoiled sample in the fit would pull these exponents far off.
-    for figure in ("gm", "go", "g3_g1", "noise", "pole"):
-        fit = captured["fits"][figure]
-        assert np.allclose(fit.monomial.exponents, LAWS[figure][1], atol=0.05), figure
-        assert fit.max_error < 0.01
-    assert f"{len(spoiled)} of {len(samples)} runs were discarded" in report_path.read_text()
+    # A spoiled sample of either mode in the fits of either would pull these
+    # exponents far off.
+    for mode in bench.MODES:
+        for figure in ("gm", "go", "g3_g1", "noise", "pole"):
+            fit = captured["fits"][mode][figure]
+            assert np.allclose(fit.monomial.exponents, LAWS[mode][figure][1], atol=0.05), \
+                (mode, figure)
+            assert fit.monomial.coefficient * np.prod(FAKE_CENTRE.vector()
+                                                      ** np.asarray(fit.monomial.exponents)) \
+                == pytest.approx(LAWS[mode][figure][0], rel=0.01), (mode, figure)
+            assert fit.max_error < 0.01
+    assert f"{len(dropped)} of {len(samples)} runs were discarded" in report_path.read_text()
 
 
 def test_flow_tightens_every_bound_by_its_error(fake_flow):
@@ -402,14 +545,20 @@ def test_flow_tightens_every_bound_by_its_error(fake_flow):
     assert status == 0
     fits, out_of_sample, errors = (captured["fits"], captured["out_of_sample"],
                                    captured["errors"])
-    for figure, fit in fits.items():
-        assert errors[figure] == max(fit.max_error, out_of_sample[figure][1])
-        assert errors[figure] > 0
-    expected = {"Gm": errors["gm"], "Gm, upper": errors["gm"], "go": errors["go"],
-                "abs(g3/g1)": errors["g3_g1"],
-                "noise * sqrt(Gm)": errors["noise"] + 0.5 * errors["gm"],
-                "offset sigma": errors["offset"], "load VSG at ss": errors["vsg_ss"],
-                "VCMFB pole": errors["pole"]}
+    expected = {}
+    for mode in bench.MODES:
+        for figure, fit in fits[mode].items():
+            assert errors[mode][figure] == max(fit.max_error, out_of_sample[mode][figure][1])
+            assert errors[mode][figure] > 0
+        error = errors[mode]
+        names = {"Gm": error["gm"], "Gm, upper": error["gm"], "go": error["go"],
+                 "abs(g3/g1)": error["g3_g1"],
+                 "noise * sqrt(Gm)": error["noise"] + 0.5 * error["gm"],
+                 "offset sigma": error["offset"], "VCMFB pole": error["pole"]}
+        if mode == "bw200":
+            names["load VSG at ss"] = error["vsg_ss"]
+        expected.update({size.constraint_name(name, mode): value
+                         for name, value in names.items()})
     constraints = captured["constraints"]
     assert sorted(constraint.name for constraint in constraints) == sorted(expected)
     x = captured["solution"].x
@@ -418,6 +567,46 @@ def test_flow_tightens_every_bound_by_its_error(fake_flow):
         assert constraint.bound == pytest.approx(
             constraint.target * (1 + sign * expected[constraint.name]), rel=1e-12)
         assert sign * (constraint.monomial(x) - constraint.bound) >= -1e-9 * constraint.bound
+
+
+def test_flow_holds_each_mode_to_its_own_targets(fake_flow):
+    status, _, captured, _, report_path = fake_flow("--seed", "11")
+    assert status == 0
+    targets = {constraint.name: constraint.target for constraint in captured["constraints"]}
+    assert targets["Gm (200 kHz)"] == pytest.approx(14e-6)
+    assert targets["Gm (50 kHz)"] == pytest.approx(3.55e-6 * 0.98)
+    assert targets["Gm, upper (50 kHz)"] == pytest.approx(3.55e-6 * 1.02)
+    assert targets["offset sigma (200 kHz)"] == pytest.approx(1.95e-3)
+    assert targets["offset sigma (50 kHz)"] == pytest.approx(2.0e-3)
+    assert targets["go (50 kHz)"] == pytest.approx(0.4e-6 * 3.55 / 14)
+    assert targets["VCMFB pole (50 kHz)"] == pytest.approx(2.6e6 / 4)
+    assert targets["VCMFB pole (200 kHz)"] == pytest.approx(2.6e6)
+
+    # Each mode's fits are its own: the 50 kHz Gm is near a quarter of the other.
+    x = captured["solution"].x
+    fits = captured["fits"]
+    ratio = fits["bw50"]["gm"].monomial(x) / fits["bw200"]["gm"].monomial(x)
+    assert 0.24 < ratio < 0.27
+    typical = captured["typical"]
+    assert typical["bw50"]["gm"] == pytest.approx(law(captured["chosen"], "gm", "bw50"))
+    text = report_path.read_text()
+    assert "Target 50 kHz" in text and "Target 200 kHz" in text
+    assert "Gm (50 kHz)" in text and "offset sigma (50 kHz)" in text
+
+
+@pytest.mark.parametrize("fault, message", [("swapped", "Gm, upper (50 kHz)"),
+                                            ("same", "Gm, upper (50 kHz)")])
+def test_flow_fails_when_the_modes_are_mixed_up(fake_flow, capsys, fault, message):
+    status, _, _, cell_path, report_path = fake_flow("--seed", "11", fault=fault)
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "infeasible" in error and message in error
+    assert not cell_path.exists() and not report_path.exists()
+
+
+def test_flow_fails_when_a_mode_is_not_simulated(fake_flow):
+    with pytest.raises(spice.SimulationError, match="50 kHz"):
+        fake_flow("--seed", "11", fault="one mode")
 
 
 def test_flow_writes_and_simulates_the_product_cell(fake_flow):
@@ -430,6 +619,7 @@ def test_flow_writes_and_simulates_the_product_cell(fake_flow):
     assert all(call["cell_path"] == str(cell_path) for call in final)
     assert all(call["cell_path"] is None for call in simulator.calls
                if call["name"].startswith(("sample", "check")))
+    assert set(captured["typical"]) == set(captured["slow"]) == set(bench.MODES)
     text = report_path.read_text()
     for heading in ("## 3 Performance", "## 9 Monomial fits", "Out-of-sample max"):
         assert heading in text
@@ -438,8 +628,15 @@ def test_flow_writes_and_simulates_the_product_cell(fake_flow):
 def test_flow_fails_when_offset_cannot_hold(fake_flow, capsys):
     status, _, _, cell_path, report_path = fake_flow("--seed", "11", "--offset-max", "0.5")
     assert status == 1
-    assert "offset sigma" in capsys.readouterr().err
+    assert "offset sigma (200 kHz)" in capsys.readouterr().err
     assert not cell_path.exists() and not report_path.exists()
+
+
+def test_flow_fails_when_the_50_khz_offset_cannot_hold(fake_flow, capsys):
+    status, _, _, cell_path, _ = fake_flow("--seed", "11", "--offset-max-50", "0.5")
+    assert status == 1
+    assert "offset sigma (50 kHz)" in capsys.readouterr().err
+    assert not cell_path.exists()
 
 
 # ---- pieces of the flow ----------------------------------------------------------
@@ -449,55 +646,86 @@ def fit_of(error):
 
 
 def test_tightening_takes_the_larger_error():
-    fits = {"gm": fit_of(0.004), "go": fit_of(0.001)}
-    out_of_sample = {"gm": (0.001, 0.002), "go": (0.002, 0.006)}
+    fits = {"bw200": {"gm": fit_of(0.004), "go": fit_of(0.001)},
+            "bw50": {"gm": fit_of(0.001), "go": fit_of(0.003)}}
+    out_of_sample = {"bw200": {"gm": (0.001, 0.002), "go": (0.002, 0.006)},
+                     "bw50": {"gm": (0.001, 0.005), "go": (0.001, 0.002)}}
     errors = size.tightening(fits, out_of_sample)
-    assert errors == {"gm": 0.004, "go": 0.006}
+    assert errors == {"bw200": {"gm": 0.004, "go": 0.006}, "bw50": {"gm": 0.005, "go": 0.003}}
 
 
 def test_program_bounds_are_tightened():
-    fits = {figure: fit_of(0.01 * (index + 1)) for index, figure in enumerate(size.FIGURES)}
-    errors = {figure: 0.02 * (index + 1) for index, figure in enumerate(size.FIGURES)}
+    fits = {mode: {figure: fit_of(0.01 * (index + 1))
+                   for index, figure in enumerate(size.FIGURES)} for mode in bench.MODES}
+    errors = {"bw200": {figure: 0.02 * (index + 1) for index, figure in enumerate(size.FIGURES)},
+              "bw50": {figure: 0.01 * (index + 2) for index, figure in enumerate(size.FIGURES)}}
     targets = firstorder.Targets()
     constraints = {constraint.name: constraint
-                   for constraint in size.program(fits, errors, targets, 0.4e-6, 1.9e-3, 2.7e6)}
-    assert constraints["Gm"].bound == pytest.approx(targets.gm * (1 + errors["gm"]))
-    assert constraints["Gm, upper"].bound == pytest.approx(
-        targets.gm * (1 + targets.gm_band) * (1 - errors["gm"]))
-    assert constraints["go"].bound == pytest.approx(0.4e-6 * (1 - errors["go"]))
-    assert constraints["offset sigma"].bound == pytest.approx(1.9e-3 * (1 - errors["offset"]))
-    assert constraints["offset sigma"].target == 1.9e-3
-    assert constraints["load VSG at ss"].bound == pytest.approx(
-        (1.62 - 0.55) * (1 - errors["vsg_ss"]))
-    assert constraints["VCMFB pole"].bound == pytest.approx(2.7e6 * (1 + errors["pole"]))
-    assert constraints["VCMFB pole"].sense == ">="
+                   for constraint in size.program(fits, errors, targets, 0.4e-6, 1.9e-3,
+                                                  2.05e-3, 2.7e6)}
+    wide, narrow = errors["bw200"], errors["bw50"]
+    assert constraints["Gm (200 kHz)"].bound == pytest.approx(targets.gm * (1 + wide["gm"]))
+    assert constraints["Gm, upper (200 kHz)"].bound == pytest.approx(
+        targets.gm * (1 + targets.gm_band) * (1 - wide["gm"]))
+    assert constraints["go (200 kHz)"].bound == pytest.approx(0.4e-6 * (1 - wide["go"]))
+    assert constraints["offset sigma (200 kHz)"].bound == pytest.approx(
+        1.9e-3 * (1 - wide["offset"]))
+    assert constraints["offset sigma (200 kHz)"].target == 1.9e-3
+    assert constraints["load VSG at ss (200 kHz)"].bound == pytest.approx(
+        (1.62 - 0.55) * (1 - wide["vsg_ss"]))
+    assert constraints["VCMFB pole (200 kHz)"].bound == pytest.approx(2.7e6 * (1 + wide["pole"]))
+    assert constraints["VCMFB pole (200 kHz)"].sense == ">="
+
+    assert constraints["Gm (50 kHz)"].bound == pytest.approx(3.55e-6 * 0.98 * (1 + narrow["gm"]))
+    assert constraints["Gm, upper (50 kHz)"].bound == pytest.approx(
+        3.55e-6 * 1.02 * (1 - narrow["gm"]))
+    assert constraints["go (50 kHz)"].bound == pytest.approx(
+        0.4e-6 * 3.55 / 14 * (1 - narrow["go"]))
+    assert constraints["offset sigma (50 kHz)"].bound == pytest.approx(
+        2.05e-3 * (1 - narrow["offset"]))
+    assert constraints["abs(g3/g1) (50 kHz)"].bound == pytest.approx(
+        targets.g3_g1 * (1 - narrow["g3_g1"]))
+    assert constraints["VCMFB pole (50 kHz)"].bound == pytest.approx(
+        2.7e6 / 4 * (1 + narrow["pole"]))
+    assert "load VSG at ss (50 kHz)" not in constraints
+    assert len(constraints) == 15
 
 
-def sample(vector, value, saturated):
+def sample(vector, value, saturated, narrow=None):
+    narrow = value if narrow is None else narrow
     return {"vector": np.asarray(vector, dtype=float), "saturated": saturated,
-            **{figure: value for figure in size.FIGURES}}
+            "modes": {"bw200": {figure: value for figure in size.FIGURES},
+                      "bw50": {figure: narrow for figure in size.FIGURES}}}
 
 
 def test_fit_figures_discards_unsaturated_samples():
     x, y = synthetic(2e-5, (0.1, -0.2, -0.8, 0.3, 0.05, -0.4))
-    samples = [sample(row, value, True) for row, value in zip(x, y)]
+    samples = [sample(row, value, True, value / 4) for row, value in zip(x, y)]
     samples[5] = sample(x[5], y[5] * 3, False)
     samples[40] = sample(x[40], y[40] / 3, False)
     kept, fits = size.fit_figures(samples)
     assert len(kept) == 62
-    assert fits["gm"].max_error < 1e-9
+    assert fits["bw200"]["gm"].max_error < 1e-9
+    assert fits["bw50"]["gm"].max_error < 1e-9
+    assert fits["bw50"]["gm"].monomial.coefficient == pytest.approx(
+        fits["bw200"]["gm"].monomial.coefficient / 4)
+
+    del samples[7]["modes"]["bw50"]
+    with pytest.raises(monomial.FitError, match="50 kHz"):
+        size.fit_figures(samples)
 
 
 def test_validation_errors_use_saturated_points_only():
     x, y = synthetic(2e-5, (0.1, -0.2, -0.8, 0.3, 0.05, -0.4), runs=40)
     fit = monomial.fit_monomial(x, y)
-    fits = {figure: fit for figure in size.FIGURES}
-    checks = [sample(x[index], y[index] * 1.02, True) for index in range(3)]
+    fits = {mode: {figure: fit for figure in size.FIGURES} for mode in bench.MODES}
+    checks = [sample(x[index], y[index] * 1.02, True, y[index] * 1.05) for index in range(3)]
     checks.append(sample(x[3], y[3] * 5, False))
     kept, errors = size.validation_errors(fits, checks)
     assert len(kept) == 3
-    assert errors["gm"][0] == pytest.approx(0.02 / 1.02, rel=1e-6)
-    assert errors["gm"][1] == pytest.approx(0.02 / 1.02, rel=1e-6)
+    assert errors["bw200"]["gm"][0] == pytest.approx(0.02 / 1.02, rel=1e-6)
+    assert errors["bw200"]["gm"][1] == pytest.approx(0.02 / 1.02, rel=1e-6)
+    assert errors["bw50"]["gm"][1] == pytest.approx(0.05 / 1.05, rel=1e-6)
     with pytest.raises(monomial.FitError):
         size.validation_errors(fits, [checks[3]])
 
@@ -525,58 +753,151 @@ def test_infeasible_program_names_the_best_reach():
 
 # ---- bench -----------------------------------------------------------------------
 
-def fake_run_deck(design, margins, decks):
-    """ngspice stand-in that prints the bench's figures and writes its files."""
+def fake_run_deck(design, margins, decks, swapped=False, currents=None):
+    """ngspice stand-in that prints the bench's figures in both modes and writes
+    their files. Margins and currents are keyed by (mode, device). A swapped
+    deck gives each mode the currents of the other."""
+    currents = currents or {}
     def run_deck(text, folder, name):
         decks.append(text)
-        _, names = bench._operating_point_lines(design)
-        values = {name: 1e-6 for name in names}
-        values.update(v_tail=0.35, v_source=0.47, v_vcmfb=0.9, v_vbn=0.66)
-        for path, _, _ in bench.devices(design):
-            key = bench._name(path)
-            values[f"{key}_vds"] = 0.5
-            values[f"{key}_vdsat"] = 0.5 - margins.get(path.split(".")[-1], 0.3)
-        values.update(gm_ac=14e-6, go_ac=0.3e-6, pole_ac=2.8e6)
-        vid = np.linspace(-bench.SWEEP_PEAK, bench.SWEEP_PEAK, 61)
-        np.savetxt(Path(folder) / f"{name}_transfer.txt",
-                   np.column_stack([vid, 14e-6 * vid - 8e-6 * vid ** 3]))
-        frequency = np.logspace(2, 6, 41)
-        np.savetxt(Path(folder) / f"{name}_noise.txt",
-                   np.column_stack([frequency, 55e-9 * np.ones(41)]))
-        return "\n".join(f"{key} = {value:.6e}" for key, value in values.items())
+        lines = []
+        for mode in bench.MODES:
+            source = bench.MODES[1 - bench.MODES.index(mode)] if swapped else mode
+            exempt = bench.exemptions(design, source)
+            _, names = bench._operating_point_lines(design, mode)
+            values = {name: 1e-6 for name in names}
+            values.update({f"{key}_{mode}": value for key, value in
+                           (("v_tail", 0.35), ("v_source", 0.47), ("v_vcmfb", 0.9),
+                            ("v_vbn", 0.66), ("v_bw50", 0.0), ("v_bw200", 1.8))})
+            for path, _, _ in bench.devices(design):
+                key = bench._name(path)
+                device = path.split(".")[-1]
+                values[f"{key}_vds_{mode}"] = 0.5
+                values[f"{key}_vdsat_{mode}"] = 0.5 - margins.get((mode, device), 0.3)
+                if exempt.get(device) == "off":
+                    values[f"{key}_id_{mode}"] = 0.0
+                if (mode, device) in currents:
+                    values[f"{key}_id_{mode}"] = currents[(mode, device)]
+            values[f"xota_xm1_id_{mode}"] = design.itail * bench.TAIL_SHARE[source] / 2
+            values.update({f"gm_ac_{mode}": 14e-6, f"go_ac_{mode}": 0.3e-6,
+                           f"pole_ac_{mode}": 2.8e6})
+            lines += [f"{key} = {value:.6e}" for key, value in values.items()]
+            vid = np.linspace(-bench.SWEEP_PEAK, bench.SWEEP_PEAK, 61)
+            np.savetxt(Path(folder) / f"{name}_{mode}_transfer.txt",
+                       np.column_stack([vid, 14e-6 * vid - 8e-6 * vid ** 3]))
+            frequency = np.logspace(2, 6, 41)
+            np.savetxt(Path(folder) / f"{name}_{mode}_noise.txt",
+                       np.column_stack([frequency, 55e-9 * np.ones(41)]))
+        return "\n".join(lines)
     return run_deck
 
 
-@pytest.mark.parametrize("margin, saturated", [(0.3, True), (0.051, True),
-                                               (0.049, False), (-0.1, False)])
-def test_simulate_flags_a_device_out_of_saturation(tmp_path, monkeypatch, margin, saturated):
-    decks = []
+@pytest.fixture
+def fake_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "model_lines", lambda corner="tt": ["* models"])
-    monkeypatch.setattr(spice, "run_deck", fake_run_deck(FAKE_CENTRE, {"xl3": margin}, decks))
-    result = bench.simulate(FAKE_CENTRE, tmp_path, "sample")
+
+    def run(margins=None, swapped=False, currents=None, name="sample", design=FAKE_CENTRE,
+            **options):
+        decks = []
+        monkeypatch.setattr(spice, "run_deck",
+                            fake_run_deck(design, margins or {}, decks, swapped, currents))
+        return bench.simulate(design, tmp_path, name, **options), decks
+    return run
+
+
+@pytest.mark.parametrize("mode, device, margin, saturated", [
+    ("bw200", "xl3", 0.3, True), ("bw200", "xl3", 0.051, True),
+    ("bw200", "xl3", 0.049, False), ("bw200", "xl3", -0.1, False),
+    ("bw50", "xl4", 0.049, False), ("bw50", "xm2", -0.1, False),
+    ("bw50", "xt1", 0.049, False), ("bw200", "xt4", 0.049, False),
+    ("bw50", "xl3", -0.2, True), ("bw50", "xt4", -0.1, True), ("bw200", "xw1", -0.3, True)])
+def test_simulate_flags_a_device_out_of_saturation(fake_bench, mode, device, margin, saturated):
+    results, _ = fake_bench({(mode, device): margin})
+    result = results[mode]
+    other = results[bench.MODES[1 - bench.MODES.index(mode)]]
     assert result["saturated"] is saturated
-    assert result["saturation_margin"] == pytest.approx(min(margin, 0.3))
-    assert result["devices"]["xl3"]["margin"] == pytest.approx(margin)
+    assert other["saturated"] is True
+    assert result["devices"][device]["margin"] == pytest.approx(margin)
+    checked = not result["devices"][device]["exempt"]
+    assert result["saturation_margin"] == pytest.approx(min(margin, 0.3) if checked else 0.3)
 
 
-def test_simulate_runs_the_written_cell(tmp_path, monkeypatch):
-    decks = []
-    monkeypatch.setattr(spice, "model_lines", lambda corner="tt": ["* models"])
-    monkeypatch.setattr(spice, "run_deck", fake_run_deck(FAKE_CENTRE, {}, decks))
-    result = bench.simulate(FAKE_CENTRE, tmp_path, "sample")
+def test_simulate_runs_the_written_cell(fake_bench, tmp_path):
+    results, decks = fake_bench()
     own = tmp_path / "sample_ota.spice"
     assert f".include {own.resolve()}" in decks[0]
-    assert "XOTA inp inn outp outn vcmfb vbn vdd 0 ota" in decks[0]
+    assert "XOTA inp inn outp outn vcmfb vbn bw50 bw200 vdd 0 ota" in decks[0]
     assert not any(line.startswith(("XM", "XR", "XL1", "XT1")) for line in decks[0].splitlines())
-    assert result["pole"] == pytest.approx(2.8e6)
+    assert set(results) == set(bench.MODES)
+    assert results["bw200"]["pole"] == pytest.approx(2.8e6)
+    assert results["bw50"]["mode"] == "bw50"
 
     product = tmp_path / "product" / "ota.spice"
     cell.write(FAKE_CENTRE, product)
-    bench.simulate(FAKE_CENTRE, tmp_path, "chosen", cell_path=product)
-    assert f".include {product.resolve()}" in decks[1]
+    _, decks = fake_bench(name="chosen", cell_path=product)
+    assert f".include {product.resolve()}" in decks[0]
     stale = FAKE_CENTRE.with_vector(FAKE_CENTRE.vector() * 1.01)
     with pytest.raises(spice.SimulationError):
-        bench.simulate(stale, tmp_path, "chosen", cell_path=product)
+        fake_bench(name="chosen", cell_path=product, design=stale)
+
+
+def pin_levels_at_each_analysis(text):
+    """BW50 and BW200 in force at each op of a deck, from its sources and alters."""
+    levels = {}
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("VBW50", "VBW200"):
+            levels[words[0]] = float(words[3])
+        match = re.fullmatch(r"alter @(VBW50|VBW200)\[dc\]=(\S+)", line)
+        if match:
+            levels[match.group(1)] = float(match.group(2))
+        if line == "op":
+            found.append((levels["VBW50"], levels["VBW200"]))
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_high"])
+def test_deck_drives_each_mode_with_its_pins(corner):
+    text = bench.deck(FAKE_CENTRE, corner, "sample", "ota.spice")
+    vdd = bench.CONDITIONS[corner]["vdd"]
+    assert pin_levels_at_each_analysis(text) == [(0.0, vdd), (vdd, 0.0)]
+    assert [mode for mode in bench.MODES] == ["bw200", "bw50"]
+    body = text.split(".control")[1]
+    first, second = body.split("alter @VBW50")
+    assert "v_tail_bw200" in first and "v_tail_bw50" not in first
+    assert "v_tail_bw50" in second and "v_tail_bw200" not in second
+    if corner == "tt":
+        for mode, part in (("bw200", first), ("bw50", second)):
+            assert f"print gm_ac_{mode}" in part
+            assert f"wrdata sample_{mode}_transfer.txt" in part
+            assert f"wrdata sample_{mode}_noise.txt" in part
+    else:
+        assert "gm_ac" not in body
+
+
+def test_simulate_fails_when_the_pins_are_swapped(fake_bench):
+    with pytest.raises(spice.SimulationError, match="pair current"):
+        fake_bench(swapped=True)
+
+
+@pytest.mark.parametrize("current, fails", [(0.0, False), (0.009, False), (0.011, True),
+                                             (1.0, True)])
+def test_simulate_fails_when_an_idle_unit_conducts(fake_bench, current, fails):
+    unit = FAKE_CENTRE.load_current
+    if not fails:
+        results, _ = fake_bench(currents={("bw50", "xt3"): current * unit})
+        assert results["bw50"]["devices"]["xt3"]["exempt"] == "off"
+        return
+    with pytest.raises(spice.SimulationError, match="XT3"):
+        fake_bench(currents={("bw50", "xt3"): current * unit})
+
+
+def test_sample_run_needs_both_modes(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", FakeSimulator("one mode"))
+    job = size._sample_job(FAKE_CENTRE, "sample00", FAKE_COEFFICIENTS)
+    with pytest.raises(spice.SimulationError, match="50 kHz"):
+        job(tmp_path)
 
 
 # ---- cell writer -------------------------------------------------------------------
@@ -590,16 +911,20 @@ def parameters(words):
     return dict(word.split("=") for word in words if "=" in word)
 
 
+SEGMENT_LETTERS = "ABCDEFGHIJKLMNOP"
+
+
 def test_writer_has_the_product_structure():
     text = cell.text(FAKE_CENTRE)
     found = instance_lines(text)
-    segments = [f"XR{half}{letter}" for half in (1, 2) for letter in "ABCD"]
+    segments = [f"XR{half}{letter}" for half in (1, 2) for letter in SEGMENT_LETTERS]
     devices = ["XM1", "XM2"] + segments + [f"XT{unit}" for unit in range(1, 5)] \
-        + [f"XL{unit}" for unit in range(1, 5)]
+        + [f"XE{unit}" for unit in range(1, 5)] + [f"XL{unit}" for unit in range(1, 5)] \
+        + [f"{kind}{side}" for kind in ("XS", "XU", "XK", "XW") for side in (1, 2)]
     assert sorted(found) == sorted(devices)
-    assert ".subckt ota INP INN OUTP OUTN VCMFB VBN VDD VSS" in text
+    assert ".subckt ota INP INN OUTP OUTN VCMFB VBN BW50 BW200 VDD VSS" in text
     assert [found[name][1] for name in ("XL1", "XL2", "XL3", "XL4")] == \
-        ["OUTN", "OUTN", "OUTP", "OUTP"]
+        ["AN", "OUTN", "AP", "OUTP"]
     for name in devices:
         if name.startswith("XR"):
             continue
@@ -609,16 +934,35 @@ def test_writer_has_the_product_structure():
     assert cell.GENERATED in text
 
 
+def test_mode_switches_take_their_pins():
+    found = instance_lines(cell.text(FAKE_CENTRE))
+    gates = {name: words[2] for name, words in found.items() if name[:2] in
+             ("XE", "XS", "XU", "XK", "XW")}
+    assert gates == {"XE1": "VDD", "XE2": "BW200", "XE3": "BW200", "XE4": "BW200",
+                     "XS1": "BW50", "XS2": "BW50", "XU1": "BW50", "XU2": "BW50",
+                     "XK1": "BW200", "XK2": "BW200", "XW1": "BW200", "XW2": "BW200"}
+    assert [found[f"XT{unit}"][1] for unit in range(1, 5)] == ["T1", "T2", "T3", "T4"]
+    assert all(found[f"XE{unit}"][1] == "TAIL" and found[f"XE{unit}"][3] == f"T{unit}"
+               for unit in range(1, 5))
+    assert (found["XK1"][1], found["XK1"][3]) == ("BN", "AN")
+    assert (found["XS1"][1], found["XS1"][3]) == ("OUTN", "AN")
+    assert (found["XU1"][1], found["XU1"][3]) == ("BN", "VDD")
+
+
 def test_degeneration_halves_are_series_segments():
     found = instance_lines(cell.text(FAKE_CENTRE))
     for half, top in ((1, "SP"), (2, "SN")):
-        chain = [found[f"XR{half}{letter}"] for letter in "ABCD"]
+        chain = [found[f"XR{half}{letter}"] for letter in SEGMENT_LETTERS]
         assert chain[0][1] == top and chain[-1][2] == "TAIL"
         for first, second in zip(chain, chain[1:]):
             assert first[2] == second[1]
         lengths = [float(parameters(words)["l"]) for words in chain]
-        assert sum(lengths) == pytest.approx(FAKE_CENTRE.res_l, abs=0.02)
+        assert sum(lengths[:cell.RES_SEGMENTS]) == pytest.approx(FAKE_CENTRE.res_l, abs=0.02)
         assert len(set(lengths)) == 1
+
+        # The switch shorts the added segments from the end of the first four.
+        switch = found[f"XW{half}"]
+        assert (switch[1], switch[3]) == (chain[cell.RES_SEGMENTS - 1][2], "TAIL")
 
 
 def test_junction_areas_of_fingered_and_single_devices():

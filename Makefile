@@ -75,6 +75,9 @@ yield: build layout
 # ---- datasheet curves -----------------------------------------------------------
 # Every plot run is one signoff sim with one ngspice, so PLOT_JOBS bounds the
 # simulators running at once. The mismatch rows are left out (--samples 0).
+# The 50 kHz rows bring their bw50 = 1 point into each run, so the codes, noise,
+# cmfb and model runs hold both modes. None is given --at bw50=1, because that
+# judges the 200 kHz rows in the 50 kHz mode and the run exits 1.
 PLOT_JOBS = 3
 PLOT_RUNS = build/plots
 THD_VPP   = 0.1 0.2 0.3 0.4 0.5 0.6
@@ -89,8 +92,10 @@ plots: layout
 	$(MAKE) -j $(PLOT_JOBS) --output-sync=target plot-runs
 	$(PYTHON) doc/plots.py
 
-plot-runs: $(THD_VPP:%=plot-thd-%) plot-codes-tt plot-codes-ss plot-codes-ff plot-noise plot-cmfb \
+plot-runs: $(THD_VPP:%=plot-thd-%) plot-codes-tt plot-codes-ss plot-codes-ff plot-noise plot-cmfb plot-mode \
 	$(TEMPS:%=plot-temperature-%)
+
+.PHONY: plot-mode
 
 plot-thd-%:
 	$(PLOT_SIM) thd_amplitude --corner tt --at vdd=$(VDD_tt) --at vpp=$* --out $(PLOT_RUNS)/thd_$*
@@ -100,6 +105,9 @@ plot-codes-%:
 
 plot-noise plot-cmfb: plot-%:
 	$(PLOT_SIM) $* --corner tt --at vdd=$(VDD_tt) --out $(PLOT_RUNS)/$*
+
+plot-mode:
+	$(PLOT_SIM) mode --corner tt --at vdd=$(VDD_tt) --out $(PLOT_RUNS)/mode
 
 # The model bench trims at 27 C and then runs at its own temperature.
 plot-temperature-%:

@@ -303,3 +303,91 @@ schematic capacitor cells and bias block, without mismatch unless stated.
 The reviewer did not run the cross combinations (ff at -20 C, ss at 85 C) or
 the full 200-draw yield. Those points are covered by the model_agreement row at
 every corner and both temperature ends and by the trim_yield row in CI.
+
+5 Review of the two-mode cell
+=============================
+
+5.1 Choice of topology
+----------------------
+
+The 50 kHz mode divides the cell's Gm by four. The cell does it itself, so
+that every signal-path device keeps its current density and its gate area in
+both modes. Each degeneration half grows from 4 to 16 segments of one unit,
+and the NMOS switches XW1 and XW2 short the 12 added segments at 200 kHz from
+the tail side, where only common mode lies. Three of the four tail units are
+switched off at 50 kHz, and the two load units of each side go from parallel
+to series, so each load unit carries the tail's current share of its mode at
+the same gate area. The CMFB and the bias block run unchanged in both modes.
+
+The alternative that the plan weighed first, dividing the bias current by
+four, raises the loads' gm/ID by 1.5 to 1.8 times, and with it their share of
+the cell's offset, so the 50 kHz output offset would reach 4.6 to 6.3 mV
+against 4 mV (finding M1 below). The chosen topology holds the 50 kHz offset
+sigma near the 200 kHz one (sizing report, both modes side by side).
+
+Three details follow from it. The always-on enable XE1, gate on VDD, gives
+the first tail unit the same drain path as the three switched ones, so the
+four units match at 200 kHz. The lower load units XL2 and XL4 sit in their
+own wells on their sources, because a body at VDD made the series pair mirror
+0.481 of the CMFB diode's current instead of 0.5 (design notes, 1.10). The
+output switches XS1 and XS2 are LVT and 5 um wide, because they pass the load
+current near 0.9 V with body effect.
+
+5.2 Independent review
+----------------------
+
+The two-mode cell was reviewed by a reviewer who had no part in it and got the
+specification, the architecture's section on the second bandwidth, the cell's
+netlists, the layout script and the sizing report. Every figure comes from the
+reviewer's own ngspice decks on the schematic netlists, without mismatch. The
+cases worked are listed in the following table, and none showed a fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Case
+     - Worst figure in the review
+     - Covered by
+   * - Segments shared by both modes, and the layout's centroid
+     - The four segments of each half carry the signal in both modes with the
+       same resistance (24.27 kOhm at tt). The added rows are placed ABBA
+       about the same centre, and all four groups have their centroid on
+       row 16.5.
+     - LVS of the drawn cell; codes bench in both modes
+   * - On-resistance of XW at 200 kHz, with body effect
+     - 143.9 Ohm at ff, 1.62 V, 85 C (0.66% of a half), which lowers Gm by
+       0.54%, far below one 2.4% trim step
+     - codes and trim rows of both modes
+   * - Off-state leakage of XW at 50 kHz, ff, 85 C
+     - 4.9 pA of drain junction leakage, 4e-6 of the half current
+     - none needed
+   * - Headroom with 300 mVpp at 10 kHz, ss, 1.62 V, -20 C, both modes
+     - 157 mV on the CMFB tail at 50 kHz; the switches that are on drop at most
+       10 mV with at least 239 mV of overdrive
+     - ``make headroom`` (doc/crossings.rst)
+   * - Series loads at 50 kHz, own wells, output common mode of a free cell
+     - 3.6 mV from 0.9 V at ff, 1.98 V, 85 C; with the wells at VDD it would
+       be 7.1 mV
+     - cmfb_vocm_50k
+   * - Floating nodes and charge at a mode change, tt and ss
+     - No node floats in either mode. The common mode peaks 7.3 mV away and is
+       back within 1 mV in 6.2 us. XW's gate charge lands as common mode.
+     - mode_change row at every corner and both supply and temperature ends
+   * - Inverter of BW50 in the bias block at 1.62 V
+     - No static current above 47 nA (ff, 85 C, XPI off); threshold 0.75 to
+       0.84 V
+     - power_50k
+   * - One half's switch gate on the wrong phase
+     - Cell Gm 6.26 uS against 13.99 uS at 200 kHz, filter output offset
+       -1378 mV, cutoff at code 16 56.6 kHz against 188.2 kHz
+     - offset, codes and trim rows; the planted fault of the damping cell's
+       mode lines (design notes, section 4)
+
+Two remarks came without a fault. The off output switch XS1 leaks 17.7 nA at
+50 kHz, ff and 85 C, which raises the cell's output conductance by 4% there and
+by less than 0.02% at tt and ss. The XW drain junction leaks 4.9 pA, more than
+the plan's 1 pA for the channel alone. The reviewer did not simulate the
+extracted cell, draw mismatch (so the differential part of the switch charge
+is not measured), run the fs and sf corners, or run the mode change at ff.
+The extracted cell's mode change at every corner is the mode_change row.

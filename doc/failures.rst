@@ -121,6 +121,39 @@ has 1.92 mV (its report, section 11). ``make size`` passes
 specification's 4 mV at the typical, slow and fast corners (the README's
 results, rows offset and offset_extremes).
 
+1.10 Output common mode of the series loads
+-------------------------------------------
+
+In the 50 kHz mode each side's two load units run in series, and the pair must
+mirror half the CMFB diode's current so that the tail's quarter current leaves
+the output at VCM. With both units in the VDD well the upper unit's body sat
+above its source, its threshold rose, and the series pair mirrored 0.481 of
+the diode current instead of 0.5. The CMFB then moved VCMFB to make up the
+difference, and the 50 kHz output common mode fell to 0.8932 V at tt, 1.8 V and
+27 C (schematic), inside the 50 mV row but 7 mV off VCM against 1 mV in the
+200 kHz mode. The lower units XL2 and XL4 now have their own wells tied to
+their sources, so both units of a pair see no body effect, and the common mode
+reads 0.9030 V at 200 kHz and 0.8979 V at 50 kHz at the same point. The drawn
+cell gives each of the two units its own n-well.
+
+1.11 Mode pin read at time zero
+-------------------------------
+
+The first fixture drove BW50 with the trim code's PWL source, which holds 0 V
+until the register file loads at 12 us. A transient then starts from the
+200 kHz operating point, and the CMFB level check of the 50 kHz rows read the
+common mode before the 50 kHz mode had settled. The mode pin is now a plain DC
+source held from power-up, the startup bench ramps it with the supply, and the
+mode bench steps it itself.
+
+1.12 Trim pins of the mode bench
+--------------------------------
+
+The mode bench first wrote each trim pin's PWL with ``alter @vt$&bit[pwl]`` in
+a loop over the five bits. ngspice does not expand a variable inside the
+device name of an ``@device[parameter]`` reference, so the alter did not reach
+the trim sources. The bench now writes the five pins one by one.
+
 2 Checks of the kit
 ===================
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from mellowpass import commonmode, measure, post
 from mellowpass.post import response
-from mellowpass.spicedata import read_figures, read_wrdata
+from mellowpass.spicedata import mode_scale, read_figures, read_wrdata
 
 RUNS = ROOT / "build" / "plots"
 OUT = ROOT / "doc"
@@ -27,17 +27,22 @@ SOURCE = "extracted gm_cell, signoff sim"
 TYPICAL = "tt, 1.8 V, 27 C"
 SUPPLIES = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 
+# bandwidth modes by BW50 level, with the point name that a run gives each
+MODES  = {0: "200 kHz", 1: "50 kHz"}
+POINTS = {0: "",        1: "_bw50_1"}
+STYLES = {0: "-",       1: "--"}
 
-def run_folder(run, bench, corner="tt", extra=""):
-    point = f"{corner}_temp_27.0_vdd_{SUPPLIES[corner]}{extra}"
+
+def run_folder(run, bench, corner="tt", bw50=0, extra=""):
+    point = f"{corner}{POINTS[bw50]}_temp_27.0_vdd_{SUPPLIES[corner]}{extra}"
     folder = RUNS / run / "spec" / bench / point
     if not folder.is_dir():
         raise SystemExit(f"{folder} is missing: run make plots")
     return folder
 
 
-def figure(rows=1):
-    plot, axes = plt.subplots(rows, 1, sharex=True, figsize=(5.5, 3.6), dpi=100)
+def figure(rows=1, height=3.6):
+    plot, axes = plt.subplots(rows, 1, sharex=True, figsize=(5.5, height), dpi=100)
     for one in np.atleast_1d(axes):
         one.grid(True, which="both", alpha=0.3)
     return plot, axes
@@ -53,17 +58,39 @@ def save(plot, name):
     plt.close(plot)
 
 
-# ---- response at every fifth code ----------------------------------------------
+def printed_code(folder):
+    return int(read_figures((folder / "run.log").read_text(), ["code"])["code"])
+
+
+def code_cutoffs(folder):
+    """Cutoff of every code of a codes bench run, with the mode's reference."""
+    reference = measure.REFERENCE_HZ * mode_scale(folder)
+    return [measure.cutoff(*response(folder / f"code_{code}"), reference) for code in range(measure.CODES)]
+
+
+# ---- response of both modes -----------------------------------------------------
 
 def codes():
-    folder = run_folder("codes_tt", "codes")
     plot, axes = figure()
-    for code in range(0, 32, 5):
-        frequency, gain = response(folder / f"code_{code}")
-        axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), linewidth=0.8, label=f"code {code}")
-    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-50, 3))
-    title(axes, "Response at every fifth code", "codes")
-    axes.legend(fontsize=6, ncol=2)
+    for bw50 in MODES:
+        folder = run_folder("codes_tt", "codes", bw50=bw50)
+        cutoffs = code_cutoffs(folder)
+        nearest = measure.nearest_code(cutoffs, measure.TARGET_HZ * mode_scale(folder))
+        levels = {}
+        for code in (0, measure.CODES - 1, nearest):
+            frequency, gain = response(folder / f"code_{code}")
+            levels[code] = 20 * np.log10(np.abs(gain))
+        color = f"C{bw50}"
+        axes.fill_between(frequency, levels[0], levels[measure.CODES - 1], color=color, alpha=0.2, linewidth=0,
+                          label=f"{MODES[bw50]} mode, codes 0 to {measure.CODES - 1}")
+        axes.semilogx(frequency, levels[nearest], color=color, linewidth=1.2,
+                      label=f"{MODES[bw50]} mode, code {nearest}, cutoff {cutoffs[nearest] / 1e3:.1f} kHz")
+        print(f"response, {MODES[bw50]} mode: code {nearest} nearest the target, "
+              f"cutoff {cutoffs[nearest] / 1e3:.2f} kHz")
+    axes.axhline(-3.01, color="k", linewidth=0.5, linestyle=":")
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-50, 3), xlim=(1e3, 2e6))
+    title(axes, "Response of both modes at the code nearest the target", "codes")
+    axes.legend(fontsize=6, loc="lower left")
     save(plot, "response.png")
 
 
@@ -71,37 +98,52 @@ def codes():
 
 def cutoff_code():
     cutoffs = {}
-    for corner in SUPPLIES:
-        folder = run_folder(f"codes_{corner}", "codes", corner)
-        cutoffs[corner] = [measure.cutoff(*response(folder / f"code_{code}")) / 1e3 for code in range(32)]
+    for bw50 in MODES:
+        for corner in SUPPLIES:
+            folder = run_folder(f"codes_{corner}", "codes", corner, bw50)
+            cutoffs[bw50, corner] = [value / 1e3 for value in code_cutoffs(folder)]
 
-    plot, axes = figure()
-    for corner, values in cutoffs.items():
-        axes.plot(range(32), values, "o-", markersize=3, label=f"{corner}, {SUPPLIES[corner]} V")
-    axes.axhline(200, color="k", linewidth=0.6)
-    axes.set(xlabel="trim code", ylabel="cutoff (kHz)")
-    title(axes, "Cutoff against code at the corners", "codes", "27 C")
-    axes.legend(fontsize=6)
+    plot, axes = figure(rows=2, height=4.4)
+    for bw50, one in zip(MODES, axes):
+        for corner in SUPPLIES:
+            one.plot(range(measure.CODES), cutoffs[bw50, corner], linewidth=0.9,
+                     label=f"{corner}, {SUPPLIES[corner]} V")
+        one.axhline(measure.TARGET_HZ / 1e3 * (1 - 0.75 * bw50), color="k", linewidth=0.6)
+        one.set(ylabel="cutoff (kHz)")
+        one.text(0.98, 0.88, f"{MODES[bw50]} mode", transform=one.transAxes, fontsize=7, ha="right")
+    axes[0].legend(fontsize=6, loc="lower left")
+    axes[-1].set(xlabel="trim code")
+    title(axes[0], "Cutoff against code at the corners", "codes", "27 C")
     save(plot, "cutoff_code.png")
 
     lines = [
-        "# Cutoff against trim code in kHz, codes bench at 27 C on the extracted gm_cell",
-        "# (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V). Generated by doc/plots.py.",
-        "code," + ",".join(f"{corner}_khz" for corner in cutoffs),
+        "# Cutoff against trim code in kHz, generated by doc/plots.py from codes bench runs at 27 C",
+        "# on the extracted gm_cell (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V). Mode 200k is BW50 low,",
+        "# mode 50k is BW50 high.",
+        "mode,code," + ",".join(f"{corner}_khz" for corner in SUPPLIES),
     ]
-    for code in range(32):
-        lines.append(f"{code}," + ",".join(f"{values[code]:.3f}" for values in cutoffs.values()))
+    for bw50 in MODES:
+        mode = MODES[bw50].replace(" kHz", "k")
+        for code in range(measure.CODES):
+            values = ",".join(f"{cutoffs[bw50, corner][code]:.3f}" for corner in SUPPLIES)
+            lines.append(f"{mode},{code},{values}")
     (OUT / "cutoff_code.csv").write_text("\n".join(lines) + "\n")
 
 
 # ---- noise ---------------------------------------------------------------------
 
 def noise():
-    folder = run_folder("noise", "noise")
-    data = read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     plot, axes = figure()
-    axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9)
+    for bw50 in MODES:
+        folder = run_folder("noise", "noise", bw50=bw50)
+        data = read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+        code = printed_code(folder)
+        total = measure.integrated_noise(data["frequency"], data["onoise_spectrum"], 1e3, 1e6)
+        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, STYLES[bw50], linewidth=0.9,
+                    label=f"{MODES[bw50]} mode, code {code}, {total * 1e6:.0f} uVrms 1 kHz to 1 MHz")
+        print(f"noise, {MODES[bw50]} mode: code {code}, {total * 1e6:.1f} uVrms from 1 kHz to 1 MHz")
     axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)")
+    axes.legend(fontsize=6, loc="lower left")
     title(axes, "Differential output noise at the code trimmed at 27 C", "noise")
     save(plot, "noise.png")
 
@@ -118,7 +160,7 @@ def thd_amplitude():
         folder = run_folder(run.name, "thd_amplitude", extra=f"_vpp_{amplitude}")
         amplitudes.append(float(amplitude) * 1e3)
         levels.append(post.thd(folder)["thd_dbc"])
-        codes.add(int(read_figures((folder / "run.log").read_text(), ["code"])["code"]))
+        codes.add(printed_code(folder))
         print(f"THD at {amplitudes[-1]:.0f} mVpp: {levels[-1]:.2f} dBc")
     if len(codes) != 1:
         raise SystemExit(f"the amplitude runs trimmed to different codes: {sorted(codes)}")
@@ -132,52 +174,125 @@ def thd_amplitude():
 
 # ---- cutoff against temperature at the trimmed code ----------------------------
 
-def cutoff_temperature():
+def temperature_runs(bw50):
+    """Temperatures and printed figures of the model bench runs of one mode."""
     runs = sorted(RUNS.glob("temperature_*"), key=lambda run: float(run.name.split("_")[1]))
     if len(runs) < 2:
         raise SystemExit(f"fewer than two temperature runs in {RUNS}: run make plots")
-    names = ["code", "fc_khz", "fc_transistor_khz"]
     temps, rows = [], []
     for run in runs:
-        logs = list((run / "spec" / "model").glob("tt_temp_*/command.log"))
+        logs = list((run / "spec" / "model").glob(f"tt{POINTS[bw50]}_temp_*/command.log"))
         if len(logs) != 1:
             raise SystemExit(f"{run}: expected one model run, found {len(logs)}")
         temps.append(float(run.name.split("_")[1]))
-        rows.append(read_figures(logs[0].read_text(), names))
+        rows.append(read_figures(logs[0].read_text(), ["code", "fc_khz", "fc_transistor_khz"]))
     codes = {int(row["code"]) for row in rows}
     if len(codes) != 1:
-        raise SystemExit(f"the temperature runs trimmed to different codes: {sorted(codes)}")
+        raise SystemExit(f"the {MODES[bw50]} temperature runs trimmed to different codes: {sorted(codes)}")
+    return temps, rows, codes.pop()
 
-    plot, axes = figure()
-    axes.plot(temps, [row["fc_transistor_khz"] for row in rows], "o-", markersize=3, label="transistors (AC)")
-    axes.plot(temps, [row["fc_khz"] for row in rows], "x--", markersize=4, label="model")
-    axes.axhline(200, color="k", linewidth=0.6)
-    axes.set(xlabel="temperature (C)", ylabel="cutoff (kHz)")
-    axes.legend(fontsize=6)
-    title(axes, f"Cutoff against temperature at code {codes.pop()}, trimmed at 27 C", "model",
-          "tt, 1.8 V")
+
+def cutoff_temperature():
+    plot, axes = figure(rows=2, height=4.6)
+    for bw50, one in zip(MODES, axes):
+        temps, rows, code = temperature_runs(bw50)
+        one.plot(temps, [row["fc_transistor_khz"] for row in rows], "o-", markersize=3, label="transistors (AC)")
+        one.plot(temps, [row["fc_khz"] for row in rows], "x--", markersize=4, label="model")
+        one.axhline(measure.TARGET_HZ / 1e3 * (1 - 0.75 * bw50), color="k", linewidth=0.6)
+        one.set(ylabel="cutoff (kHz)")
+        one.text(0.98, 0.9, f"{MODES[bw50]} mode, code {code}", transform=one.transAxes, fontsize=7,
+                 ha="right")
+        one.legend(fontsize=6, loc="lower left")
+        for temp, row in zip(temps, rows):
+            print(f"cutoff at {temp:g} C, {MODES[bw50]} mode: {row['fc_transistor_khz']:.2f} kHz transistors, "
+                  f"{row['fc_khz']:.2f} kHz model")
+    axes[-1].set(xlabel="temperature (C)")
+    title(axes[0], "Cutoff against temperature at the code trimmed at 27 C", "model", "tt, 1.8 V")
     save(plot, "cutoff_temperature.png")
-    for temp, row in zip(temps, rows):
-        print(f"cutoff at {temp:g} C: {row['fc_transistor_khz']:.2f} kHz transistors, {row['fc_khz']:.2f} kHz model")
 
 
 # ---- common-mode loops ---------------------------------------------------------
 
 def cmfb_loop():
-    folder = run_folder("cmfb", "cmfb")
     plot, (level, phase) = figure(rows=2)
-    for node, cells in commonmode.LOOPS.items():
-        frequency, loop_gain = commonmode.probe_loop_gain(
-            folder / f"cmfb_{node}_voltage.txt", folder / f"cmfb_{node}_current.txt", cells)
-        level.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), linewidth=0.8, label=f"node {node}")
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))), linewidth=0.8)
+    for bw50 in MODES:
+        folder = run_folder("cmfb", "cmfb", bw50=bw50)
+        for (node, cells), color in zip(commonmode.LOOPS.items(), ("C0", "C1")):
+            frequency, loop_gain = commonmode.probe_loop_gain(
+                folder / f"cmfb_{node}_voltage.txt", folder / f"cmfb_{node}_current.txt", cells)
+            style = dict(color=color, linestyle=STYLES[bw50], linewidth=0.8)
+            level.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=f"node {node}, {MODES[bw50]} mode",
+                           **style)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))), **style)
+            print(f"CMFB loop of node {node}, {MODES[bw50]} mode: crossover "
+                  f"{measure.crossover(frequency, loop_gain) / 1e3:.1f} kHz, phase margin "
+                  f"{commonmode.margin(frequency, loop_gain):.1f} deg")
     level.axhline(0, color="k", linewidth=0.6)
     phase.axhline(-180, color="k", linewidth=0.6)
+
+    # Four curves over six decades: the minor grid is left out to keep the file small.
+    for one in (level, phase):
+        one.grid(False, which="minor")
     level.set(ylabel="gain (dB)")
-    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", xlim=(1e2, 1e8), ylim=(-380, 20))
     level.legend(fontsize=6)
     title(level, "Common-mode loop gain of each integrating node, code 0", "cmfb")
     save(plot, "cmfb_loop.png")
+
+
+# ---- mode change ---------------------------------------------------------------
+
+def mode_change():
+    folder = run_folder("mode", "mode")
+    figures = commonmode.mode(folder)
+    printed = read_figures((folder / "run.log").read_text(), ["rise_s", "fall_s", "code_200k", "code_50k"])
+    data = read_wrdata(folder / "mode.txt", ["v(outp)", "v(outn)"])
+    time = data["time"] * 1e6
+    differential = (data["v(outp)"] - data["v(outn)"]) * 1e3
+    common = commonmode.common_mode(data, ("v(outp)", "v(outn)")) * 1e3
+    rise, fall = printed["rise_s"] * 1e6, printed["fall_s"] * 1e6
+
+    # The record opens with the power-up code load, which is no part of a mode change.
+    start = rise - 0.5 * (fall - rise)
+    shown = time >= start
+
+    plot, (upper, lower) = figure(rows=2, height=4.6)
+    upper.plot(time[shown], differential[shown], linewidth=0.8)
+    lower.plot(time[shown], common[shown], linewidth=0.8)
+
+    # settle bands
+    band = commonmode.MODE_DIFFERENTIAL_V * 1e3
+    for edge, stop, final in ((rise, fall, figures["vout_50k_mv"]), (fall, time[-1], figures["vout_200k_mv"])):
+        upper.fill_between([edge, stop], final - band, final + band, color="C2", alpha=0.25, linewidth=0)
+    reference = commonmode.MODE_COMMON_REF_V * 1e3
+    common_band = commonmode.MODE_COMMON_V * 1e3
+    lower.axhspan(reference - common_band, reference + common_band, color="C2", alpha=0.25, linewidth=0,
+                  label="settle band")
+
+    # edges and settling instants
+    for edge, name in ((rise, "rise"), (fall, "fall")):
+        for one in (upper, lower):
+            one.axvline(edge, color="k", linewidth=0.6, label="BW50 edge" if name == "rise" else None)
+            one.axvline(edge + figures[f"settle_{name}_us"], color="C3", linewidth=0.8, linestyle="--",
+                        label="settled" if name == "rise" else None)
+
+    # mode of each span
+    spans = ((start, rise, 0, printed["code_200k"]), (rise, fall, 1, printed["code_50k"]),
+             (fall, time[-1], 0, printed["code_200k"]))
+    for left, right, bw50, code in spans:
+        upper.text(0.5 * (left + right), 0.9, f"{MODES[bw50]}, code {code:.0f}", ha="center", fontsize=6,
+                   transform=upper.get_xaxis_transform())
+
+    upper.set(ylabel="differential (mV)")
+    lower.set(xlabel="time (us)", ylabel="common mode (mV)", xlim=(start, time[-1]))
+    lower.legend(fontsize=6, loc="lower right")
+    title(upper, f"Mode change at 100 mV input, settled {figures['settle_rise_us']:.1f} us after BW50 rises "
+          f"and {figures['settle_fall_us']:.1f} us after it falls", "mode")
+    save(plot, "mode_change.png")
+    print(f"mode change: codes {printed['code_200k']:.0f} (200 kHz) and {printed['code_50k']:.0f} (50 kHz), "
+          f"settled {figures['settle_rise_us']:.2f} us after BW50 rises and "
+          f"{figures['settle_fall_us']:.2f} us after it falls; output {figures['vout_50k_mv']:.2f} mV "
+          f"and {figures['vout_200k_mv']:.2f} mV")
 
 
 if __name__ == "__main__":
@@ -187,3 +302,4 @@ if __name__ == "__main__":
     thd_amplitude()
     cutoff_temperature()
     cmfb_loop()
+    mode_change()

@@ -175,6 +175,58 @@ The findings are listed in the following table.
      - trim bench (trim_cutoff, trim_cutoff_mismatch); unit test that counts
        the measurements across crossings in both orders and checks the
        choice against the earlier search
+   * - M1
+     - With the bias divided by four for the 50 kHz mode, the loads' gm/ID
+       rises 1.5 to 1.8 times, and with it their share of the cell's offset,
+       so the filter's output offset sigma would reach 4.6 to 6.3 mV against
+       4 mV.
+     - high
+     - The cell divides its own tail by switching off three of its four tail
+       units and puts its two load units a side in series, so every
+       signal-path device keeps its current density and gate area in both
+       modes (section 5). The sizing flow fits the offset in both modes and
+       holds the 50 kHz estimate at 2.05 mV (sizing report: 1.918 mV at
+       200 kHz, 2.03 mV at 50 kHz).
+     - rows offset_50k (tt) and offset_extremes_50k (ss at -20 C and 1.62 V,
+       ff at 85 C and 1.98 V), 50 fixed-seed samples each; the flow's offset
+       fits in both modes with in-sample and out-of-sample errors (sizing
+       report)
+   * - M2
+     - An extracted top cell has the CMFB joins as inner nets and no biquad,
+       so the cmfb bench, which opens each join of biquad's ports, could not
+       run on a drawn core.
+     - high
+     - Later work, on the macro drawn whole: biquad is drawn as its own cell
+       with the eight joins as pins, and the top cell adds only the joins.
+       Until then the cmfb rows run on the schematic biquad with the
+       extracted gm_cell.
+     - not built yet: the issue on the macro drawn whole; the cmfb rows of
+       both modes on the extracted gm_cell meanwhile
+   * - M3
+     - Every row, the model and the yield again in a second mode would about
+       double CI's time, and a trim bench at 2.5 kHz with the 200 kHz time
+       step would cost four times more.
+     - medium
+     - The tester's and the function bench's time steps and windows scale
+       with the mode. The mode bench steps BW50 both ways in one deck. The
+       other benches take the mode as a parameter and run once a mode,
+       because the sign-off command runs each point of a row as a deck of
+       its own. The 50 kHz trim mismatch samples and yield run as
+       ``make mismatch50k`` with their results in the datasheet.
+     - doc/ci.rst (wall time of the two-mode run)
+   * - E1
+     - With gm4's inputs uncrossed the filter latches and its output switches
+       between about +1.4 V and -1.4 V, yet the function bench read 82.4 dB
+       of rejection, because a tone fit on a square wave still finds a large
+       10 kHz component and no 2 MHz one.
+     - medium
+     - The function figure fits both tones and counts what they leave
+       unexplained (the residual's rms) as a stopband component, so a
+       rejection is high only when the output is a linear copy of the two
+       tones. The bench also fails when its input is not the two tones.
+     - planted fault uncrossed_damping, caught by function_typical; unit
+       tests on a square wave, a clipped sine and clean two-tone signals with
+       a known ratio in both orders
 
 3 Review of the LVT-loaded CMFB
 ===============================

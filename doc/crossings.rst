@@ -125,25 +125,34 @@ typical corner alone.
 3 Headroom
 ==========
 
-The headroom bench (benches/headroom.sp) prints vds - vdsat of each of the 19
-devices of every one of the four cells, with the inputs at VCM. Device probes
-need the schematic's instance names, so the bench runs on the schematic of
-gm_cell in its own configuration, by ``make headroom``
-(``signoff run offline/headroom.toml``). Every device must keep at least 50 mV.
+The headroom bench (benches/headroom.sp) prints vds - vdsat of every device of
+each of the four cells, with the inputs at VCM: 19 devices a cell in the
+200 kHz mode and 14 in the 50 kHz mode, where the three switched-off tail units
+carry no current and the upper halves of the series loads share the
+saturation of the lower ones. The mode switches work in triode and are left
+out. Device probes need the schematic's instance names, so the bench runs on
+the schematic of gm_cell in its own configuration, by ``make headroom``
+(``signoff run offline/headroom.toml``). Every device must keep at least
+50 mV.
 
-The least margin over the 76 devices is listed in the following table, from
-one run of ``make headroom`` on 2026-12-25, which ended SIGNOFF PASS.
+The least margin over the four cells at each point is listed in the following
+table, from one run of ``make headroom`` on 2026-12-25, which ended SIGNOFF
+PASS (schematic).
 
-================== ========== ========== ========== ==========
-Corner             -20 C      -20 C      85 C       85 C
-                   1.62 V     1.98 V     1.62 V     1.98 V
-================== ========== ========== ========== ==========
-tt                 185.9 mV   185.7 mV   193.6 mV   193.4 mV
-ss                 165.6 mV   165.4 mV   172.8 mV   172.6 mV
-ff                 206.1 mV   205.9 mV   214.4 mV   214.2 mV
-================== ========== ========== ========== ==========
+================== ====== ========== ========== ========== ==========
+Corner             Mode   -20 C      -20 C      85 C       85 C
+                          1.62 V     1.98 V     1.62 V     1.98 V
+================== ====== ========== ========== ========== ==========
+tt                 200k   185.4 mV   185.2 mV   193.1 mV   193.0 mV
+ss                 200k   164.9 mV   164.9 mV   172.2 mV   172.1 mV
+ff                 200k   205.7 mV   205.5 mV   214.0 mV   213.9 mV
+tt                 50k    187.3 mV   187.1 mV   195.2 mV   195.0 mV
+ss                 50k    167.1 mV   167.0 mV   174.6 mV   174.4 mV
+ff                 50k    207.3 mV   207.1 mV   216.0 mV   215.9 mV
+================== ====== ========== ========== ========== ==========
 
-At the crossings the least margins are 165.4 mV (ss_low_passives),
-214.5 mV (ff_high_passives), 214.4 mV (ff_low_supply) and 172.6 mV
-(ss_high_passives). The least margin belongs to the CMFB tail units (XTA, XTB)
-at every point.
+At the crossings the least margins in the 200 kHz mode are 164.8 mV
+(ss_low_passives), 214.1 mV (ff_high_passives), 214.0 mV (ff_low_supply) and
+172.1 mV (ss_high_passives), and in the 50 kHz mode 167.0 mV, 216.2 mV,
+216.0 mV and 174.4 mV. The least margin belongs to the CMFB tail units (XTA,
+XTB) at every point, in both modes.

@@ -8,8 +8,12 @@ mellowpass mode bench
 .param vdd=1.8
 
 * ---- 100 mV differential DC input --------------------------------------------
-VP    SP 0 DC 0.95 AC 0.5
-VN    SN 0 DC 0.85 AC -0.5
+* The code search runs at zero input, as the trim does, and the transient at
+* 100 mV. Searched under the DC input, the pair's lower gm at 100 mV moves
+* the cutoff, and at tt the search kept code 11 where the trim keeps 12.
+.param vdiff=0.1
+VP    SP 0 DC {0.9 + vdiff / 2} AC 0.5
+VN    SN 0 DC {0.9 - vdiff / 2} AC -0.5
 
 .control
 set num_threads=1
@@ -20,9 +24,17 @@ print bw50
 
 * ---- host codes of both modes ------------------------------------------------
 * The host keeps the code that the trim found at 27 C for each mode. Both are
-* searched here as nearest_code.sp does, with the mode's own target.
+* searched here as nearest_code.sp does, with the mode's own target. The mode,
+* the code and the input are set on the sources' DC values, because each
+* alterparam and reset of this deck holds about 30 MB more, and 64 of them
+* took an ngspice run to 3.2 GB (design notes, 1.14). The input is at zero
+* for the search, as in the trim.
 let code_200k = -1
 let code_50k = -1
+let supply = @vdd[dc]
+alter vp dc = 0.9
+alter vn dc = 0.9
+option temp=27
 let mode = 0
 while mode < 2
 let scale = 1 - 0.75 * mode
@@ -34,11 +46,13 @@ let best = 0
 let bestdist = 1e30
 let measured = 0
 let step = 0
-alterparam bw50 = $&mode
+alter vbw dc = supply * mode
 while step < 32
-alterparam code = $&step
-reset
-option temp=27
+alter vt0 dc = supply * (floor(step / 1) - 2 * floor(step / 2))
+alter vt1 dc = supply * (floor(step / 2) - 2 * floor(step / 4))
+alter vt2 dc = supply * (floor(step / 4) - 2 * floor(step / 8))
+alter vt3 dc = supply * (floor(step / 8) - 2 * floor(step / 16))
+alter vt4 dc = supply * (floor(step / 16) - 2 * floor(step / 32))
 ac dec 50 $&fstart $&fstop
 let gain = db(v(outp) - v(outn))
 let fc = -1

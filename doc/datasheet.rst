@@ -7,9 +7,12 @@ mellowpass datasheet
 
 mellowpass is a fully differential second-order gm-C Butterworth low-pass
 filter on SKY130, a hard macro for the anti-alias slot ahead of a sigma-delta
-converter. Its cutoff is trimmed in production to 200 kHz by a 5-bit binary
-capacitor array whose code is held on five pins. The filter runs from 1.62 V to
-1.98 V and from -20 C to 85 C and draws about 0.15 mW.
+converter. It has two bandwidths, selected by the BW50 pin: 200 kHz with BW50
+low and 50 kHz with BW50 high. In each mode the cutoff is trimmed in
+production by a 5-bit binary capacitor array whose code is held on five pins,
+and each mode has its own code. The filter runs from 1.62 V to 1.98 V and from
+-20 C to 85 C and draws about 0.15 mW in the 200 kHz mode and 0.09 mW in the
+50 kHz mode.
 
 Four copies of one transconductor cell (gm_cell) and two integrating nodes form
 a two-integrator loop. gm1 integrates the input onto node v1, gm3 integrates v1
@@ -17,8 +20,12 @@ onto the output node v2, gm2 feeds v2 back to v1 and gm4 damps v1. Each cell is
 a degenerated LVT NMOS pair with LVT PMOS loads and its own continuous-time
 common-mode feedback. Q rests on the capacitor ratio and on four copies of one
 cell, so it holds over process, and the cutoff follows Gm / C and is trimmed by
-capacitance alone. The block diagram is shown below, where every arrow is a
-differential pair of nets.
+capacitance alone. The 50 kHz mode divides the Gm of every cell by four and
+leaves the capacitors alone: inside each cell the degeneration grows to four
+times its resistance, three of the four tail units switch off and the two
+load units of each side go from parallel to series, so every signal-path
+device keeps its current density and gate area in both modes. The block
+diagram is shown below, where every arrow is a differential pair of nets.
 
 ::
 
@@ -30,6 +37,7 @@ differential pair of nets.
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
+ BW50 --> bias (inverter) --> BW50, BW200 --> mode switches of each cell
  VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
 
 Every transistor-level figure in this datasheet comes from ngspice with the
@@ -52,7 +60,13 @@ VCM        input     0.9 V from the converter's reference, gates only
 IREF       input     10 uA into the pin
 TRIM0..4   input     CMOS levels at VDD, static after trim, code 31 adds most
                      capacitance
+BW50       input     CMOS level at VDD, low selects 200 kHz, high selects
+                     50 kHz; the host writes the trim code of the selected mode
 ========== ========= ========================================================
+
+The host keeps two trim codes, one found by the trim of each mode, and writes
+the code of the new mode at the same instant as it changes BW50. A mode change
+settles within the time given in section 4.
 
 3 Operating conditions
 ======================
@@ -71,6 +85,7 @@ Load, each output                 1 pF to VSS             every bench
 Reference current IREF            10 uA, 50 MOhm          every bench
 VCM                               0.9 V through 1 kOhm    every bench
 Trim code                         0 to 31, held at VDD    every bench
+Mode                              BW50 low and high       every bench
 ================================= ======================= =====================
 
 4 Electrical characteristics

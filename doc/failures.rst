@@ -154,6 +154,55 @@ a loop over the five bits. ngspice does not expand a variable inside the
 device name of an ``@device[parameter]`` reference, so the alter did not reach
 the trim sources. The bench now writes the five pins one by one.
 
+1.13 Host codes searched under the mode bench's input
+-----------------------------------------------------
+
+The mode bench searches the host's code of each mode as the nearest-code
+search does, but it first ran that search with its 100 mV differential DC
+input applied. The input pair's gm is a little lower at that point, the
+cutoff moved with it, and at tt, 1.8 V and 27 C the search kept code 11 for
+the 200 kHz mode, where the search at zero input, as the trim runs, keeps
+code 12. The bench now searches with the input at zero and applies the
+100 mV for the transient only, and it keeps code 12 in both modes
+(``signoff sim signoff/mellowpass.toml mode --corner tt --at vdd=1.8
+--at temp=27``, extracted gm_cell; settled 0 us after BW50 rises and 0.35 us
+after it falls, against 0 us and 0.30 us with code 11).
+
+1.14 Common mode of the 50 kHz mode above the mode row's band
+-------------------------------------------------------------
+
+The first whole sign-off run of both modes (``signoff run
+signoff/mellowpass.toml``, 2026-12-25, extracted gm_cell) met every row but
+the mode row, whose run at ff, 85 C and 1.98 V never settled: after BW50 rose
+the output common mode sat at 905.7 mV, outside 5 mV of 0.9 V. The static
+common mode of the 50 kHz mode lay 1.9 to 5.3 mV above VCM at the twelve
+corner points (row cmfb_vocm_50k, 0.90189 to 0.90531 V), against 1.1 to
+2.8 mV below it in the 200 kHz mode. The lower series unit, in its own well
+since 1.10, has no body effect, so the series pair mirrored a little more than
+half the diode current, most at the high supply. A single cell with its loop
+closed (schematic) put the excess at 1.9 to 3.8 mV of common mode, and a
+resistance between the series units moved it by about -0.45 mV per kOhm at
+every corner. The series switches XK1 and XK2 now have l = 0.8 in place of
+0.15, about 8 kOhm when on, which moves the 50 kHz common mode by about
+-4 mV and leaves the 200 kHz mode alone (XK is off there). At ff, 85 C and
+1.98 V the 50 kHz common mode now reads 0.90285 V and the mode row 0.37 us
+(``signoff sim`` of the cmfb and mode benches, extracted gm_cell). The
+common-mode loop gain of the 50 kHz mode at 250 Hz falls by about 0.8 dB with
+it, to 40.37 dB at ff, 85 C and 1.62 V against 40 dB. The sizing report's
+figures come from the flow's run with l = 0.15; the switch sits outside the
+program's variables, and cells/ota.spice was written again by the flow's
+writer from the same sizes.
+
+The same run lost two runs of the mode bench: its code search set the code
+and the mode with alterparam and reset 64 times, each reset held about 30 MB
+more, and one run reached 3.2 GB, so eight at once ran the machine out of
+memory and the kernel ended one. The search now sets the trim pins, BW50 and
+the input on the sources' DC values and resets once, before the transient,
+and the run stays near 0.5 GB. It keeps the same codes (12 and 12 at tt,
+1.8 V, 27 C; 1 and 2 at ss, -20 C, 1.62 V). Two function runs of the same
+run were ended the same way while a crossings run shared the machine; each
+function run holds about 1.8 GB, so the runs outside CI start only after CI.
+
 2 Checks of the kit
 ===================
 

@@ -29,7 +29,9 @@ SWITCHES = {
     "tail":         (SWITCH_MODEL, 1.0, 0.15),
     "output":       (OUTPUT_SWITCH_MODEL, 5.0, 0.35),
     "supply":       (LOAD_SWITCH_MODEL, 2.0, 0.15),
-    "series":       (LOAD_SWITCH_MODEL, 2.0, 0.15),
+    # l = 0.8 puts about 8 kOhm between the series units, which takes the
+    # series pair's excess over half the diode current (design notes, 1.14)
+    "series":       (LOAD_SWITCH_MODEL, 2.0, 0.8),
 }
 
 NAME = "ota"
@@ -176,7 +178,9 @@ def text(design, decimals=2):
                   "* of the diode current with the same gate area. The output switches XS are",
                   "* LVT and wide because they pass the load current at 0.9 V with body effect.",
                   "* XL2 and XL4 have their own wells on their sources, so the series pair",
-                  "* mirrors half the diode current and the output common mode stays at VCM."]),
+                  "* mirrors close to half the diode current. XK is long (l = 0.8, about",
+                  "* 8 kOhm on) to take the pair's remaining excess over half, which held",
+                  "* the 50 kHz output common mode 2 to 5 mV above VCM."]),
         "switch": ("mode switches",
                    ["* XW short the added degeneration at 200 kHz from the tail side, where",
                     "* only common mode lies. 10/0.15 keeps them near 0.4% of a half."]),

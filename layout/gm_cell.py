@@ -26,7 +26,7 @@ DEVICES = {
     "tail_switch":   {"model": "nfet_01v8",     "w": 1.0,  "l": 0.15,   "fingers": 1},
     "output_switch": {"model": "pfet_01v8_lvt", "w": 2.5,  "l": 0.35,   "fingers": 2},
     "supply_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.15,   "fingers": 1},
-    "series_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.15,   "fingers": 1},
+    "series_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.8,    "fingers": 1},
 }
 PAIR, DEGEN, UNIT, LOAD, SENSE = (DEVICES[name] for name in ("pair", "degeneration", "unit", "load", "sense"))
 SHUNT, ENABLE, OUTPUT, SUPPLY, SERIES = (DEVICES[f"{name}_switch"]

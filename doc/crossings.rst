@@ -15,112 +15,214 @@ and the cell_cmfb bench simulates one extracted gm_cell on its share of C1.
 
 The crossings are listed in the following table.
 
-================== ======= ============= ====== =====
-Name               Process Passives      Supply Temp
-================== ======= ============= ====== =====
-ss_low_passives    ss      low R, low C  1.62 V -20 C
+================== ======= ============== ====== =====
+Name               Process Passives       Supply Temp
+================== ======= ============== ====== =====
+ss_low_passives    ss      low R, low C   1.62 V -20 C
 ff_high_passives   ff      high R, high C 1.62 V 85 C
-ff_low_supply      ff      low R, low C  1.62 V 85 C
+ff_low_supply      ff      low R, low C   1.62 V 85 C
 ss_high_passives   ss      high R, high C 1.98 V 85 C
-================== ======= ============= ====== =====
+================== ======= ============== ====== =====
 
 2 Results at the crossings
 ==========================
 
-The figures below come from one run of ``make crossings`` on 2026-12-25, which
-ended SIGNOFF PASS. The limits are the specification's, and the common-mode
-gain and crossover limits are the project rows of the filter's configuration.
-Where a bench prints one value for each node or code, the value nearest the
-limit is given. The codes are searched at 27 C at each crossing's process and
-supply, as a trimmed part keeps its code.
+The figures below come from one run of ``make crossings`` on 2026-12-25, after
+the CI run recorded in doc/ci.rst and with the same netlists and benches,
+which ended SIGNOFF PASS. Each figure is given for both modes, the 50 kHz mode with BW50 high and
+the filter's own frequencies divided by four. The limits are the
+specification's, and the common-mode gain and crossover limits are the
+project rows of the filter's configuration (for the 50 kHz mode, 40 dB at
+250 Hz and 25 kHz). Where a bench prints one value for each node or code, the
+value nearest the limit is given. The codes are searched at 27 C at each
+crossing's process and supply, as a trimmed part keeps its code.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
+     - Mode
      - ss_low_passives
      - ff_high_passives
      - ff_low_supply
      - ss_high_passives
-   * - Rejection, 10 kHz over 2 MHz (dB)
+   * - Rejection, two tones (dB)
      - >= 30
-     - 39.15
-     - 41.17
-     - 41.07
-     - 41.41
-   * - Signed 10 kHz gain
+     - 200 kHz
+     - 39.30
+     - 41.34
+     - 41.00
+     - 41.56
+   * - Rejection, two tones (dB)
+     - >= 30
+     - 50 kHz
+     - 39.22
+     - 41.01
+     - 40.89
+     - 41.27
+   * - Signed passband gain
      - 0.95 to 1.05
+     - 200 kHz
      - 0.977
      - 0.969
-     - 0.970
+     - 0.969
+     - 0.976
+   * - Signed passband gain
+     - 0.95 to 1.05
+     - 50 kHz
+     - 0.978
+     - 0.964
+     - 0.966
      - 0.976
    * - Largest code step (%)
      - <= 2.5
-     - 2.33
+     - 200 kHz
+     - 2.28
+     - 2.42
+     - 2.34
+     - 2.35
+   * - Largest code step (%)
+     - <= 2.5
+     - 50 kHz
+     - 2.32
      - 2.40
      - 2.34
-     - 2.34
+     - 2.35
    * - Passband shape error, worst code (dB)
      - -0.2 to 0.2
-     - 0.109
-     - -0.082
-     - -0.060
-     - 0.062
+     - 200 kHz
+     - +0.125
+     - -0.078
+     - +0.061
+     - +0.074
+   * - Passband shape error, worst code (dB)
+     - -0.2 to 0.2
+     - 50 kHz
+     - +0.112
+     - -0.109
+     - -0.085
+     - +0.056
    * - Output noise, 1 kHz to 1 MHz (uVrms)
      - <= 120
-     - 39.9
-     - 54.5
-     - 46.6
-     - 55.1
+     - 200 kHz
+     - 39.8
+     - 54.3
+     - 46.8
+     - 54.9
+   * - Output noise, 1 kHz to 1 MHz (uVrms)
+     - <= 120
+     - 50 kHz
+     - 38.4
+     - 52.4
+     - 45.0
+     - 52.7
    * - THD, 10 kHz, 300 mVpp (dBc)
      - <= -40
-     - -58.3
+     - 200 kHz
+     - -58.4
      - -63.7
-     - -58.7
+     - -58.8
      - -65.2
+   * - THD, 10 kHz, 300 mVpp (dBc)
+     - <= -40
+     - 50 kHz
+     - -47.3
+     - -54.2
+     - -48.7
+     - -54.6
    * - CMFB phase margin, worst node (deg)
      - >= 55
-     - 61.0
-     - 64.0
-     - 59.3
-     - 64.9
+     - 200 kHz
+     - 61.7
+     - 64.4
+     - 59.7
+     - 65.2
+   * - CMFB phase margin, worst node (deg)
+     - >= 55
+     - 50 kHz
+     - 80.9
+     - 82.0
+     - 79.9
+     - 82.1
    * - Common mode, worst node (V)
      - 0.85 to 0.95
-     - 0.899
-     - 0.899
-     - 0.899
-     - 0.900
-   * - Common-mode loop gain at 1 kHz, worst node (dB)
+     - 200 kHz
+     - 0.8973
+     - 0.8979
+     - 0.8975
+     - 0.8983
+   * - Common mode, worst node (V)
+     - 0.85 to 0.95
+     - 50 kHz
+     - 0.8979
+     - 0.9002
+     - 0.8998
+     - 0.9005
+   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
      - >= 40
-     - 44.3
-     - 42.1
-     - 42.4
-     - 45.4
+     - 200 kHz
+     - 44.1
+     - 41.9
+     - 42.2
+     - 45.2
+   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
+     - >= 40
+     - 50 kHz
+     - 45.8
+     - 40.2
+     - 40.4
+     - 46.2
    * - Common-mode crossover, worst node (kHz)
-     - >= 100
-     - 311
-     - 212
-     - 268
-     - 213
+     - >= 100, >= 25
+     - 200 kHz
+     - 304
+     - 209
+     - 264
+     - 209
+   * - Common-mode crossover, worst node (kHz)
+     - >= 100, >= 25
+     - 50 kHz
+     - 75
+     - 50
+     - 63
+     - 53
    * - Start-up settling (us)
      - <= 200
-     - 14.9
+     - 200 kHz
+     - 15.0
+     - 16.2
+     - 15.0
      - 16.0
-     - 14.9
-     - 15.9
+   * - Start-up settling (us)
+     - <= 200
+     - 50 kHz
+     - 35.7
+     - 42.5
+     - 35.4
+     - 40.1
    * - CMFB margin of one cell on C1 / 3 (deg)
      - >= 55
-     - 59.1
-     - 62.7
-     - 57.6
-     - 63.5
+     - 200 kHz
+     - 59.7
+     - 63.0
+     - 57.9
+     - 63.8
+   * - CMFB margin of one cell on C1 / 3 (deg)
+     - >= 55
+     - 50 kHz
+     - 79.9
+     - 81.3
+     - 79.0
+     - 81.4
 
-No figure misses its limit at a crossing. The least margins are the one-cell
-CMFB margin at ff_low_supply (2.6 deg) and the largest code step at
-ff_high_passives (0.10%). The offset and power benches were not run at the
-crossings, because offset is a mismatch figure and power is specified at the
-typical corner alone.
+No figure misses its limit at a crossing. The least margins are the 50 kHz
+common-mode loop gain at ff_high_passives (40.21 dB against 40 dB) and
+ff_low_supply (40.36 dB), a figure that fell by about 0.8 dB with the longer
+series switches (design notes, 1.14), and the 50 kHz signed passband gain at
+ff_high_passives (0.964 against 0.95). The offset and power benches were not
+run at the crossings, because offset is a mismatch figure and power is
+specified at the typical corner alone.
 
 3 Headroom
 ==========
@@ -136,8 +238,8 @@ the schematic of gm_cell in its own configuration, by ``make headroom``
 50 mV.
 
 The least margin over the four cells at each point is listed in the following
-table, from one run of ``make headroom`` on 2026-12-25, which ended SIGNOFF
-PASS (schematic).
+table, from one run of ``make headroom`` on 2026-12-25, after the CI run
+recorded in doc/ci.rst, which ended SIGNOFF PASS (schematic).
 
 ================== ====== ========== ========== ========== ==========
 Corner             Mode   -20 C      -20 C      85 C       85 C
@@ -145,14 +247,17 @@ Corner             Mode   -20 C      -20 C      85 C       85 C
 ================== ====== ========== ========== ========== ==========
 tt                 200k   185.4 mV   185.2 mV   193.1 mV   193.0 mV
 ss                 200k   164.9 mV   164.9 mV   172.2 mV   172.1 mV
-ff                 200k   205.7 mV   205.5 mV   214.0 mV   213.9 mV
-tt                 50k    187.3 mV   187.1 mV   195.2 mV   195.0 mV
-ss                 50k    167.1 mV   167.0 mV   174.6 mV   174.4 mV
-ff                 50k    207.3 mV   207.1 mV   216.0 mV   215.9 mV
+ff                 200k   205.7 mV   205.5 mV   213.9 mV   213.7 mV
+tt                 50k    185.4 mV   186.0 mV   193.1 mV   193.7 mV
+ss                 50k    165.1 mV   165.9 mV   172.4 mV   173.1 mV
+ff                 50k    205.6 mV   206.1 mV   214.2 mV   214.7 mV
 ================== ====== ========== ========== ========== ==========
 
 At the crossings the least margins in the 200 kHz mode are 164.8 mV
-(ss_low_passives), 214.1 mV (ff_high_passives), 214.0 mV (ff_low_supply) and
-172.1 mV (ss_high_passives), and in the 50 kHz mode 167.0 mV, 216.2 mV,
-216.0 mV and 174.4 mV. The least margin belongs to the CMFB tail units (XTA,
-XTB) at every point, in both modes.
+(ss_low_passives), 214.0 mV (ff_high_passives), 213.9 mV (ff_low_supply) and
+172.1 mV (ss_high_passives), and in the 50 kHz mode 165.0 mV, 214.3 mV,
+214.2 mV and 173.1 mV. The least margin belongs to the CMFB tail units (XTA,
+XTB) at every point, in both modes. An earlier run, before the series
+switches XK were lengthened (design notes, 1.14), gave the same 200 kHz
+figures within 0.2 mV and 50 kHz figures 0.4 to 2.0 mV higher, in line with
+the lower 50 kHz common mode, which the CMFB tails' drains follow.

@@ -92,148 +92,210 @@ Mode                              BW50 low and high       every bench
 ============================
 
 The cutoff is the frequency at which the gain falls 3.01 dB below the gain at
-10 kHz at the same code. The tester, the AC benches and the model all use this
-definition.
+10 kHz (2.5 kHz in the 50 kHz mode) at the same code. The tester, the AC
+benches and the model all use this definition.
 
-The characteristics are listed in the following table. Every figure comes from
-the CI run recorded in doc/ci.rst (``signoff run signoff/mellowpass.toml``,
-clean clone). The typical column is the tt corner at its own points, the worst
-column the figure nearest the limit over every corner, supply end and
-temperature end that the row names, and the mismatch column the sigma or the
-worst of the fixed-seed mismatch samples. The source is ext for the extracted
+The characteristics of both modes are listed side by side in the following
+table. Every figure comes from the CI run recorded in doc/ci.rst (``signoff
+run signoff/mellowpass.toml``, clean clone), except the 50 kHz mismatch
+samples of the trim, which come from the run of ``make mismatch50k`` of
+section 5. A limit that follows the filter's own frequency is given for each
+mode (200 kHz mode first); every other limit holds in both. The typical
+columns are the tt corner at its own points, the worst columns the figure
+nearest the limit over every corner, supply end and temperature end that the
+row names, and the mismatch column the worst of the fixed-seed mismatch
+samples at tt, 27 C and both supply ends. The source is ext for the extracted
 gm_cell with the schematic bias block and capacitor cells, and model for the
 model of section 6.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 12 12 20 8
+   :widths: 24 11 9 9 9 9 21 8
 
    * - Parameter (conditions)
      - Limit
-     - Typical
-     - Worst
+     - 200 kHz typical
+     - 200 kHz worst
+     - 50 kHz typical
+     - 50 kHz worst
      - Mismatch
      - Source
-   * - Cutoff after trim, error from 200 kHz (27 C, 1.62 V and 1.98 V)
+   * - Cutoff after trim, error from the mode's target (27 C, 1.62 V and 1.98 V)
      - -3 to 3 %
-     - 0.56 %
-     - -1.44 %
-     - worst of 20: -1.28 %
+     - -1.14 %
+     - +1.40 %
+     - +1.17 %
+     - +1.27 %
+     - 200 kHz worst of 20: -1.45 %; 50 kHz worst of 20: +1.38 %
      - ext
    * - Untrimmed cutoff, code 0 (27 C)
-     - >= 200 kHz
-     - 256.2 kHz
-     - 206.7 kHz
+     - >= 200 kHz, >= 50 kHz
+     - 254.3 kHz
+     - 205.3 kHz
+     - 64.5 kHz
+     - 52.0 kHz
      -
      - ext
    * - Untrimmed cutoff, code 31 (27 C)
-     - <= 200 kHz
-     - 148.5 kHz
-     - 190.3 kHz
+     - <= 200 kHz, <= 50 kHz
+     - 147.9 kHz
+     - 189.4 kHz
+     - 37.4 kHz
+     - 47.9 kHz
      -
      - ext
    * - Largest cutoff step between adjacent codes
      - <= 2.5 %
+     - 2.36 %
+     - 2.37 %
+     - 2.37 %
      - 2.39 %
-     - 2.40 %
-     - worst of 20: 2.39 %
+     - 200 kHz worst of 20: 2.38 %
      - ext
-   * - Passband gain, signed, 10 kHz
+   * - Passband gain, signed, 10 kHz and 2.5 kHz
      - 0.95 to 1.05
      - 0.971
-     - 0.970
+     - 0.969
+     - 0.971
+     - 0.966
      -
      - ext
    * - Passband shape, gain at half the cutoff less Butterworth's, every code
      - -0.2 to 0.2 dB
-     - 0.097 dB
-     - 0.108 dB
-     - worst of 20: 0.110 dB
+     - +0.112 dB
+     - +0.125 dB
+     - +0.096 dB
+     - +0.106 dB
+     - 200 kHz worst of 20: +0.136 dB
      - ext
-   * - Rejection, 10 kHz gain over 2 MHz gain, two tones at once
+   * - Rejection, two tones at once: 10 kHz over 2 MHz, 2.5 kHz over 500 kHz
      - >= 30 dB
-     - 40.2 dB
+     - 39.3 dB
+     - 39.1 dB
+     - 39.3 dB
      - 39.1 dB
      -
      - ext
    * - Output noise, differential, 1 kHz to 1 MHz (stretch 80 uVrms)
      - <= 120 uVrms
-     - 51.5 uVrms
-     - 55.1 uVrms
+     - 51.3 uVrms
+     - 54.9 uVrms
+     - 48.9 uVrms
+     - 52.7 uVrms
      -
      - ext
    * - THD, 10 kHz, 300 mVpp differential (stretch -46 dBc)
      - <= -40 dBc
-     - -61.7 dBc
-     - -58.7 dBc
+     - -61.8 dBc
+     - -58.8 dBc
+     - -51.1 dBc
+     - -47.9 dBc
      -
      - ext
    * - CMFB phase margin, every node's loop
      - >= 55 deg
-     - 62.0 deg
-     - 58.6 deg
-     - worst of 20: 61.8 deg
+     - 62.3 deg
+     - 59.0 deg
+     - 80.9 deg
+     - 79.2 deg
+     - 200 kHz worst of 20: 62.3 deg
      - ext
    * - Output common mode, every integrating node, VCM 0.9 V
      - 0.85 to 0.95 V
-     - 0.899 V
-     - 0.899 V
-     - worst of 20: 0.909 V
+     - 0.8973 V
+     - 0.8972 V
+     - 0.8977 V
+     - 0.9028 V
+     - 200 kHz worst of 20: 0.8928 V
      - ext
-   * - Common-mode loop gain at 1 kHz
+   * - Common-mode loop gain at 1 kHz and 250 Hz
      - >= 40 dB
-     - 42.4 dB
      - 42.2 dB
+     - 42.0 dB
+     - 43.3 dB
+     - 40.4 dB
      -
      - ext
    * - Common-mode loop crossover
-     - >= 100 kHz
-     - 234 kHz
-     - 205 kHz
+     - >= 100 kHz, >= 25 kHz
+     - 230.1 kHz
+     - 201.4 kHz
+     - 56.1 kHz
+     - 49.5 kHz
      -
      - ext
    * - Settling of every common mode after a 10 us supply ramp
      - <= 200 us
-     - 15.5 us
-     - 16.4 us
+     - 15.6 us
+     - 16.7 us
+     - 39.2 us
+     - 43.1 us
      -
-     - ext
-   * - Output offset, inputs shorted, code 16, before trim
-     - sigma <= 4 mV
-     -
-     -
-     - sigma of 50: 3.21 mV (tt), 3.69 mV (ss)
      - ext
    * - Supply power, idle (tt)
      - <= 0.5 mW
-     - 0.145 mW
-     - 0.145 mW
+     - 0.1449 mW
+     - 0.1449 mW
+     - 0.0926 mW
+     - 0.0926 mW
      -
      - ext
    * - Model cutoff against transistors at the model's trimmed code
      - -3 to 3 %
-     - +0.086 %
-     - +0.092 %
+     - +0.103 %
+     - +0.103 %
+     - +0.088 %
+     - +0.090 %
      -
      - model, ext
-   * - Trim yield, 200 draws of process and mismatch (section 5)
+   * - Trim yield, 200 draws of process and mismatch each (section 5)
      - >= 99 %
      -
      -
-     - 100 %, worst error -1.74 %
+     -
+     -
+     - 200 kHz: 200 of 200; 50 kHz: 200 of 200
      - model
+
+The output offset, inputs shorted at code 16 before trim, is a sigma of 50
+fixed-seed mismatch samples at each point, with a limit of 4 mV. It is given
+in the following table.
+
+============ ======================= ============== =============
+Corner       Points                  200 kHz mode   50 kHz mode
+============ ======================= ============== =============
+tt           -20 C, 1.62 V           2.95 mV        3.05 mV
+tt           -20 C, 1.98 V           3.00 mV        3.19 mV
+tt           85 C, 1.62 V            2.72 mV        2.79 mV
+tt           85 C, 1.98 V            2.76 mV        2.89 mV
+ss           -20 C, 1.62 V           3.42 mV        3.55 mV
+ff           85 C, 1.98 V            2.40 mV        2.70 mV
+============ ======================= ============== =============
+
+A mode change, with a 100 mV differential input and the host's code for the
+new mode written at the same instant as BW50 changes, leaves the differential
+output within 1 mV of its final value and the output common mode within 5 mV
+of 0.9 V within 0.34 us at tt and 0.51 us at worst (ss, -20 C, 1.62 V, after
+BW50 rises), against 200 us, at every corner at both supply and temperature
+ends (ext). At most points the output never leaves those bands, because both
+modes have the same passband gain and the same common mode within a few mV.
 
 5 Trim procedure and yield
 ==========================
 
-The production trim runs at 27 C and 1.8 V. Two tones of 10 kHz and 200 kHz
-are applied together, and the gain at 200 kHz over the gain at 10 kHz is
-compared with -3.01 dB. A binary search sets the five bits from TRIM4 down and
-keeps a bit while the gain is still above -3.01 dB. Of the two codes that
-bracket the threshold, whose gains the search has already measured, the one
-whose gain is nearer -3.01 dB is kept, so the search error is at most half a
-step. The routine is mellowpass/tester.py, and the trim bench runs it on the
-transistor filter at every corner and on 20 mismatch samples.
+Each mode is trimmed on its own, at 27 C and 1.8 V, and the host keeps both
+codes. In the 200 kHz mode two tones of 10 kHz and 200 kHz are applied
+together, and the gain at 200 kHz over the gain at 10 kHz is compared with
+-3.01 dB. In the 50 kHz mode, with BW50 high, every frequency of the search is
+divided by four (tones of 2.5 kHz and 50 kHz), and so are the transient's time
+step and window. A binary search sets the five bits from TRIM4 down and keeps
+a bit while the gain is still above -3.01 dB. Of the two codes that bracket
+the threshold, whose gains the search has already measured, the one whose gain
+is nearer -3.01 dB is kept, so the search error is at most half a step. The
+routine is mellowpass/tester.py, and the trim bench runs it on the transistor
+filter at every corner in both modes, and on 20 mismatch samples in the
+200 kHz mode. The 20 mismatch samples of the 50 kHz mode run outside CI, by
+``make mismatch50k``.
 
 The trim yield is taken on the model, which runs the same search
 (measure.bracket_search) on the model's gain. Each of 200 fixed-seed samples at
@@ -244,20 +306,33 @@ resistors and the MIM capacitors, each anywhere between the kit's slow and fast
 corner files (uniform), and samples 1 to 8 sit at the eight combinations of the
 ends. The block runs at 1.8 V, 1.62 V and 1.98 V and 27 C give the model of
 the sample, the search trims it at 1.8 V, and the sample passes when the
-cutoff at both supply ends (and at 1.8 V) is within 3% of 200 kHz. The draws
-at the ends reproduce the kit's ss and ff corners (doc/failures.rst 3.3).
+cutoff at both supply ends (and at 1.8 V) is within 3% of the mode's target.
+The draws at the ends reproduce the kit's ss and ff corners (doc/failures.rst
+3.3). The 200 kHz yield runs in CI, and the 200 draws of the 50 kHz yield
+run in ``make mismatch50k``.
 
-The yield of the CI run is given in the following table.
+The yields are given in the following table, the 200 kHz mode from the CI run
+recorded in doc/ci.rst and the 50 kHz mode from one run of ``make
+mismatch50k`` on 2026-12-25 with the same netlists, which ended SIGNOFF PASS.
+The error of a sample is its cutoff's error at the supply end (or 1.8 V)
+farthest from the target.
 
-============================== =======================================
-Figure                         Value
-============================== =======================================
-Samples trimmed within 3 %     200 of 200
-Worst error                    -1.74 % (sample 150, 1.62 V, code 5)
-Largest positive error         +1.50 % (sample 179, 1.98 V, code 2)
-Sigma of the worst error       1.04 %
-Misses                         none
-============================== =======================================
+============================== ============================= =============================
+Figure                         200 kHz mode                  50 kHz mode
+============================== ============================= =============================
+Samples trimmed within 3 %     200 of 200                    200 of 200
+Most negative error            -1.72 % (sample 42, 1.62 V,   -1.64 % (sample 28, 1.62 V,
+                               code 9)                       code 5)
+Most positive error            +1.47 % (sample 89, 1.98 V,   +1.37 % (sample 174, 1.98 V,
+                               code 5)                       code 3)
+Sigma of the samples' errors   1.12 %                        0.92 %
+Misses                         none                          none
+============================== ============================= =============================
+
+The 20 trim mismatch samples of the 50 kHz mode (10 at tt and 27 C at each
+supply end, the transistor filter trimmed by the tester) from the same run of
+``make mismatch50k`` all trimmed within 3%, the worst at +1.38% (1.98 V,
+sample 10), against -1.45% in the 200 kHz mode (CI run).
 
 6 Model
 =======
@@ -295,249 +370,305 @@ solved with A at that frequency.
 6.2 Parameters
 --------------
 
-The parameters come from two ngspice decks at the run's corner, supply and
-temperature (mellowpass/blocks.py). The first holds the four gm_cell instances
-fed by the bias block, inputs driven about 0.9 V and outputs held at 0.9 V. Two
-AC runs at 200 kHz give the four Y parameters, a DC sweep over the full-scale
-+-0.15 V gives gm, the cubic and the offset, and one .noise run a cell gives the
-input noise. The second deck holds the ten capacitor cells of the biquad, each
-driven from its own source, and an AC run at every code gives the node
-capacitance per side. The parameters at tt, 1.8 V and 27 C, as the model bench
-printed them in the CI run (row model_trim_step at tt), are given in the
-following table. Without mismatch the four cells are equal. C1 and C2 hold the
-capacitor cells and the wire load, and C2 the 1 pF load as well.
+The parameters come from two ngspice decks at the run's corner, supply,
+temperature and mode (mellowpass/blocks.py). The first holds the four gm_cell
+instances fed by the bias block, with BW50 set for the mode, inputs driven
+about 0.9 V and outputs held at 0.9 V. Two AC runs at the mode's cutoff give
+the four Y parameters, a DC sweep over the full-scale +-0.15 V gives gm, the
+cubic and the offset, and one .noise run a cell gives the input noise. The
+second deck holds the ten capacitor cells of the biquad, each driven from its
+own source, and an AC run at every code gives the node capacitance per side.
+The parameters at tt, 1.8 V and 27 C, as the model bench printed them in the
+CI run (rows model_trim_step and model_trim_step_50k at tt), are given in the
+following table. Without mismatch the four cells are equal. C1 and C2 hold
+the capacitor cells and the wire load, and C2 the 1 pF load as well; they do
+not change with the mode.
 
-========================================= ===================
-Parameter                                 Value
-========================================= ===================
-gm, each cell                             13.98 uS
-go, per side                              0.564 uS
-cin, per side                             464.8 fF
-cout, per side                            351.1 fF
-cf, OUTP to INP                           131.4 fF
-cx, INP to OUTP                           52.0 fF
-g3, cubic of the output current           -8.42 uA/V^3
-Input noise, white                        46.98 nV/rtHz
-Input noise, flicker corner               1.28 kHz
-C1 per side, code 0 and code 31           12.07 pF, 20.73 pF
-C2 per side, code 0 and code 31           22.25 pF, 39.57 pF
-========================================= ===================
+========================================= =================== ===================
+Parameter                                 200 kHz mode        50 kHz mode
+========================================= =================== ===================
+gm, each cell                             13.97 uS            3.53 uS
+go, per side                              0.573 uS            0.141 uS
+cin, per side                             455.7 fF            442.0 fF
+cout, per side                            426.9 fF            377.2 fF
+cf, OUTP to INP                           130.7 fF            130.0 fF
+cx, INP to OUTP                           40.5 fF             0.5 fF
+g3, cubic of the output current           -8.41 uA/V^3        -2.14 uA/V^3
+Input noise, white                        46.89 nV/rtHz       89.95 nV/rtHz
+Input noise, flicker corner               1.25 kHz            0.32 kHz
+C1 per side, code 0 and code 31           12.07 pF, 20.73 pF  same
+C2 per side, code 0 and code 31           22.25 pF, 39.57 pF  same
+========================================= =================== ===================
 
 6.3 Agreement with the transistors
 ----------------------------------
 
-The model bench trims the model at 1.8 V and 27 C with the tester's search and
-compares the model's cutoff at that code with an AC run of the transistor
-filter at the same code, at the run's corner, supply and temperature. The
-results of the CI run are given in the following table.
+The model bench trims the model at 1.8 V and 27 C with the tester's search in
+the run's mode and compares the model's cutoff at that code with an AC run of
+the transistor filter at the same code, at the run's corner, supply and
+temperature. The results of the CI run are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Supply, temperature
-     - Code
+     - 200 kHz code
+     - Model (kHz)
+     - Transistors (kHz)
+     - Agreement
+     - 50 kHz code
      - Model (kHz)
      - Transistors (kHz)
      - Agreement
    * - tt
      - 1.62 V, -20 C
      - 12
-     - 209.00
-     - 208.96
-     - +0.018 %
+     - 207.94
+     - 207.82
+     - +0.059 %
+     - 12
+     - 52.717
+     - 52.687
+     - +0.056 %
    * - tt
      - 1.98 V, -20 C
      - 12
-     - 210.96
-     - 210.89
+     - 210.16
+     - 210.08
+     - +0.037 %
+     - 12
+     - 53.147
+     - 53.128
      - +0.037 %
    * - tt
      - 1.62 V, 85 C
      - 12
-     - 186.32
-     - 186.16
-     - +0.086 %
+     - 184.99
+     - 184.80
+     - +0.103 %
+     - 12
+     - 46.826
+     - 46.785
+     - +0.088 %
    * - tt
      - 1.98 V, 85 C
      - 12
-     - 188.77
-     - 188.68
-     - +0.049 %
+     - 187.78
+     - 187.64
+     - +0.074 %
+     - 12
+     - 47.358
+     - 47.349
+     - +0.019 %
    * - ss
      - 1.62 V, -20 C
+     - 1
+     - 210.27
+     - 210.17
+     - +0.048 %
      - 2
-     - 206.49
-     - 206.39
-     - +0.049 %
+     - 52.043
+     - 52.024
+     - +0.036 %
    * - ss
      - 1.98 V, -20 C
+     - 1
+     - 212.39
+     - 212.27
+     - +0.055 %
      - 2
-     - 208.30
-     - 208.27
-     - +0.011 %
+     - 52.434
+     - 52.439
+     - -0.008 %
    * - ss
      - 1.62 V, 85 C
+     - 1
+     - 188.19
+     - 188.01
+     - +0.095 %
      - 2
-     - 185.20
-     - 185.06
-     - +0.075 %
+     - 46.577
+     - 46.535
+     - +0.090 %
    * - ss
      - 1.98 V, 85 C
+     - 1
+     - 190.85
+     - 190.79
+     - +0.028 %
      - 2
-     - 187.47
-     - 187.37
-     - +0.057 %
+     - 47.059
+     - 47.041
+     - +0.038 %
    * - ff
      - 1.62 V, -20 C
      - 27
-     - 209.70
-     - 209.63
-     - +0.034 %
+     - 208.67
+     - 208.57
+     - +0.049 %
+     - 28
+     - 52.191
+     - 52.171
+     - +0.039 %
    * - ff
      - 1.98 V, -20 C
      - 27
-     - 211.85
-     - 211.74
-     - +0.052 %
+     - 211.08
+     - 210.97
+     - +0.054 %
+     - 28
+     - 52.664
+     - 52.652
+     - +0.024 %
    * - ff
      - 1.62 V, 85 C
      - 27
-     - 185.52
-     - 185.35
-     - +0.092 %
+     - 184.20
+     - 184.02
+     - +0.100 %
+     - 28
+     - 45.705
+     - 45.695
+     - +0.021 %
    * - ff
      - 1.98 V, 85 C
      - 27
-     - 188.17
-     - 188.05
-     - +0.062 %
+     - 187.21
+     - 187.05
+     - +0.082 %
+     - 28
+     - 46.309
+     - 46.298
+     - +0.023 %
 
-Every point agrees within 0.1%, against the row's 3%. The model's largest step
-between adjacent codes (project row model_trim_step, at each corner's own
-supply and temperature) is 2.34% at tt, 2.36% at ss and 2.31% at ff.
+Every point agrees within 0.10% in the 200 kHz mode and 0.09% in the 50 kHz mode, against the rows' 3%. The model's largest step between adjacent codes (project rows model_trim_step and model_trim_step_50k, at each corner's own supply and temperature) is 2.33%, 2.35% and 2.30% at tt, ss and ff in the 200 kHz mode and 2.33%, 2.35% and 2.30% in the 50 kHz mode.
 
 The model's noise and THD, for reference beside the transistor benches, are
 given in the following table. The transistor benches take the code nearest
-200 kHz at 27 C and the model its own trimmed code. At ss and 1.62 V the
-transistor benches take code 1 and the model code 2, which explains the 1% of
-noise there. The
-model's THD comes from the cubic alone and reads 0.1 to 0.7 dB below the
-transistors.
+the target at 27 C and the model its own trimmed code, and the model's THD
+comes from the cubic alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Supply, temperature
-     - Noise, model (uVrms)
-     - Noise, noise bench (uVrms)
-     - THD, model (dBc)
-     - THD, thd bench (dBc)
+     - Noise 200 kHz, model / bench (uVrms)
+     - Noise 50 kHz, model / bench (uVrms)
+     - THD 200 kHz, model / bench (dBc)
+     - THD 50 kHz, model / bench (dBc)
    * - tt
      - 1.62 V, -20 C
-     - 43.31
-     - 43.34
-     - -62.39
-     - -62.05
+     - 43.11 / 43.59
+     - 41.60 / 41.72
+     - -62.36 / -62.18
+     - -51.30 / -51.15
    * - tt
      - 1.98 V, -20 C
-     - 43.83
-     - 43.82
-     - -63.30
-     - -63.06
+     - 43.64 / 43.68
+     - 42.08 / 41.71
+     - -63.26 / -63.03
+     - -52.15 / -51.92
    * - tt
      - 1.62 V, 85 C
-     - 50.68
-     - 50.74
-     - -62.41
-     - -61.72
+     - 50.48 / 51.06
+     - 48.73 / 48.83
+     - -62.38 / -61.82
+     - -51.80 / -51.63
    * - tt
      - 1.98 V, 85 C
-     - 51.44
-     - 51.45
-     - -63.15
-     - -62.79
+     - 51.24 / 51.30
+     - 49.33 / 48.89
+     - -63.11 / -62.75
+     - -52.36 / -52.11
    * - ss
      - 1.62 V, -20 C
-     - 46.46
-     - 47.00
-     - -64.90
-     - -64.79
+     - 46.74 / 46.83
+     - 44.53 / 44.67
+     - -65.05 / -64.80
+     - -53.80 / -53.67
    * - ss
      - 1.98 V, -20 C
-     - 47.05
-     - 47.01
-     - -65.82
-     - -65.64
+     - 47.36 / 46.86
+     - 45.10 / 45.12
+     - -65.96 / -65.64
+     - -54.66 / -54.58
    * - ss
      - 1.62 V, 85 C
-     - 54.26
-     - 54.93
-     - -64.84
-     - -64.27
+     - 54.63 / 54.74
+     - 52.04 / 52.18
+     - -64.98 / -64.26
+     - -54.18 / -54.00
    * - ss
      - 1.98 V, 85 C
-     - 55.08
-     - 55.08
-     - -65.58
-     - -65.25
+     - 55.48 / 54.91
+     - 52.70 / 52.75
+     - -65.72 / -65.22
+     - -54.76 / -54.60
    * - ff
      - 1.62 V, -20 C
-     - 39.61
-     - 39.66
-     - -59.21
-     - -58.75
+     - 39.45 / 39.82
+     - 37.91 / 38.29
+     - -59.18 / -58.85
+     - -48.04 / -47.92
    * - ff
      - 1.98 V, -20 C
-     - 40.05
-     - 40.07
-     - -60.10
-     - -59.75
+     - 39.90 / 39.96
+     - 38.30 / 38.33
+     - -60.06 / -59.71
+     - -48.87 / -48.70
    * - ff
      - 1.62 V, 85 C
-     - 46.51
-     - 46.59
-     - -59.36
-     - -58.71
+     - 46.34 / 46.79
+     - 44.68 / 45.04
+     - -59.34 / -58.79
+     - -48.77 / -48.68
    * - ff
      - 1.98 V, 85 C
-     - 47.18
-     - 47.21
-     - -60.09
-     - -59.71
+     - 47.01 / 47.09
+     - 45.26 / 45.22
+     - -60.06 / -59.67
+     - -49.32 / -49.17
 
 7 Cutoff over temperature at a trimmed code
 ===========================================
 
 A trimmed part keeps its code, and the cutoff then moves with temperature,
 mostly through the share of 1 / Gm that the input pair holds. The following
-table gives the cutoff at tt and 1.8 V at code 12, the code trimmed at 27 C,
-from the model bench runs of ``make plots`` (transistors from an AC run of the
-filter with the extracted gm_cell, model from block runs of the same cells).
+table gives the cutoff at tt and 1.8 V at the code trimmed at 27 C in each
+mode, from the model bench runs of ``make plots`` (transistors from an AC run
+of the filter with the extracted gm_cell, model from block runs of the same
+cells).
 
-=========== ================== ===========
-Temperature Transistors (kHz)  Model (kHz)
-=========== ================== ===========
--20 C       210.15             210.21
-0 C         205.99             206.10
-27 C        200.37             200.43
-50 C        195.39             195.53
-85 C        187.86             187.98
-=========== ================== ===========
+=========== ============================= =============================
+Temperature 200 kHz mode, code 12         50 kHz mode, code 12
+            transistors / model (kHz)     transistors / model (kHz)
+=========== ============================= =============================
+-20 C       209.25 / 209.31               52.95 / 52.97
+0 C         204.99 / 205.15               51.89 / 51.90
+27 C        199.35 / 199.42               50.41 / 50.43
+50 C        194.30 / 194.47               49.14 / 49.16
+85 C        186.70 / 186.87               47.16 / 47.18
+=========== ============================= =============================
 
-The cutoff falls by about 0.21 kHz (0.11%) per degree, 11% of the nominal
-cutoff over the range, and the model tracks it within 0.08%.
+The cutoff falls by about 0.22 kHz (0.11%) per degree in the 200 kHz mode and
+55 Hz (0.11%) per degree in the 50 kHz mode, 11% of the nominal cutoff over
+the range in both, and the model tracks it within 0.09% in both modes.
 
 8 Typical curves
 ================
 
-The curves below were made by ``make plots`` from ``signoff sim`` runs of the
-extracted gm_cell, at tt, 1.8 V and 27 C unless the title says otherwise. The
-cutoff against code is shown at each process corner with its own passives and
-supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), all at 27 C, and its
-values are listed in cutoff_code.csv. The distortion curve sweeps the
-differential amplitude of the 10 kHz tone at the code trimmed at 27 C.
+The curves below were made by one run of ``make plots`` on 2026-12-25, after
+the CI run recorded in doc/ci.rst, from ``signoff sim`` runs of the extracted
+gm_cell, at tt, 1.8 V and 27 C unless the title says otherwise, and
+each shows both modes. The cutoff against code is shown at each process
+corner with its own passives and supply end (tt at 1.8 V, ss at 1.62 V, ff at
+1.98 V), all at 27 C, and its values are listed in cutoff_code.csv. The
+distortion curve sweeps the differential amplitude of the 10 kHz tone at the
+code trimmed at 27 C. The mode change shows the differential output and the
+output common mode with a 100 mV differential input while BW50 rises and
+falls, with the host's code of the new mode written at each edge.
 
 .. image:: response.png
 
@@ -550,6 +681,8 @@ differential amplitude of the 10 kHz tone at the code trimmed at 27 C.
 .. image:: thd_amplitude.png
 
 .. image:: cmfb_loop.png
+
+.. image:: mode_change.png
 
 9 Application notes
 ===================
@@ -564,24 +697,36 @@ sets every bias current, and the cutoff follows Gm, which moves with the tail
 current by about a quarter of its share. A reference that drifts between trim
 and use moves the trimmed cutoff with it.
 
-Offset is not trimmed. The output offset sigma is about 3.2 mV at the typical
-corner and 3.7 mV at the slow corner, which a converter with offset
-calibration removes.
+Each mode has its own trim code, found by its own trim, and the host writes
+the code of the selected mode together with BW50. A code of one mode used in
+the other is off by the two modes' own spread. BW50 is static in use; a mode
+change settles within the figure of section 4, and the output is not valid
+before.
+
+Offset is not trimmed. The output offset sigma is about 3.0 mV at the typical
+corner and 3.5 mV at the slow corner in either mode (section 4), which a
+converter with offset calibration removes.
 
 The trim holds at 27 C only. At the temperature ends the trimmed cutoff moves
-by about +5% at -20 C and -6% at 85 C (section 7), which the converter's
-decimation filter must allow for. The specification holds the trimmed cutoff
-at 27 C.
+by about +5% at -20 C and -6% at 85 C in both modes (section 7), which the converter's decimation filter must
+allow for. The specification holds the trimmed cutoff at 27 C.
 
 10 Layout
 =========
 
-The transconductor cell gm_cell is drawn by layout/gm_cell.py (44.1 um by
-104.8 um, 4621 um^2). The input pair is a common-centroid checkerboard of
-two-finger units, the degeneration halves are four segments each, interleaved,
-and the tail, bias and load units sit in matched arrays with dummies at their
-ends and guard rings around each block. DRC (KLayout deck and Magic) finds no
-error and LVS matches in the CI run. The bias block and the capacitor cells
-are not drawn yet.
+The transconductor cell gm_cell is drawn by layout/gm_cell.py (48.36 um by
+170.23 um, 8232.3 um^2). The input pair is a common-centroid checkerboard of
+two-finger units. Each degeneration half has 16 segments of one unit, the four
+of the 200 kHz mode and the 12 added for the 50 kHz mode, placed ABBA with the
+other half so that all four groups share one centroid. The mode switches XW
+and the tail's enable switches share a row beside the tail units, and the tail
+units, the CMFB tails and sensing pairs and the bias diode sit in matched rows
+with dummies at their ends. The load block holds the four load units and the
+two CMFB diodes, the lower two load units in n-wells of their own, with the
+output, supply and series switches in two rows beside them, and guard rings run
+around each block. DRC (KLayout deck and Magic) finds no error, LVS matches
+(63 devices, 12 ports), and the extracted wiring adds 1013 fF in the gm_cell
+run of the CI run recorded in doc/ci.rst. The bias block and the capacitor
+cells are not drawn yet.
 
 .. image:: gm_cell_layout.png

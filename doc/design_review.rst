@@ -383,7 +383,11 @@ four units match at 200 kHz. The lower load units XL2 and XL4 sit in their
 own wells on their sources, because a body at VDD made the series pair mirror
 0.481 of the CMFB diode's current instead of 0.5 (design notes, 1.10). The
 output switches XS1 and XS2 are LVT and 5 um wide, because they pass the load
-current near 0.9 V with body effect.
+current near 0.9 V with body effect. The series switches XK1 and XK2 are
+0.8 um long, about 8 kOhm when on, which takes the series pair's remaining
+excess over half the diode current; with 0.15 um the 50 kHz common mode sat up
+to 5.3 mV above VCM and missed the mode row's 5 mV band at ff, 85 C and 1.98 V
+(design notes, 1.14).
 
 5.2 Independent review
 ----------------------
@@ -442,4 +446,6 @@ by less than 0.02% at tt and ss. The XW drain junction leaks 4.9 pA, more than
 the plan's 1 pA for the channel alone. The reviewer did not simulate the
 extracted cell, draw mismatch (so the differential part of the switch charge
 is not measured), run the fs and sf corners, or run the mode change at ff.
-The extracted cell's mode change at every corner is the mode_change row.
+The extracted cell's mode change at every corner is the mode_change row. The
+review predates the longer series switches of section 5.1, and the rows
+cmfb_vocm_50k and mode_change hold the cell as it now stands.

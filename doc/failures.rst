@@ -193,6 +193,14 @@ figures come from the flow's run with l = 0.15; the switch sits outside the
 program's variables, and cells/ota.spice was written again by the flow's
 writer from the same sizes.
 
+The CI run after the change met every row (doc/ci.rst), with the 50 kHz common
+mode at 0.8977 to 0.9028 V and the mode row at 0.51 us at worst. Its offset
+sigmas moved from the first run although XK is off in the 200 kHz mode (tt,
+200 kHz: 3.00 mV against 2.49 mV; ss: 3.42 mV against 2.83 mV). XK's length is
+the only netlist change between the two runs, so the kit's mismatch draws of
+each fixed-seed sample moved with it; this was not traced further, and both
+sets of 50 samples stay within the 4 mV.
+
 The same run lost two runs of the mode bench: its code search set the code
 and the mode with alterparam and reset 64 times, each reset held about 30 MB
 more, and one run reached 3.2 GB, so eight at once ran the machine out of
@@ -342,7 +350,8 @@ capacitance of v1, which agree to every printed digit.
 Each planted fault is a patch in tests/faults/ that the sign-off command
 applies to a copy of the project, and each must turn a row that passes into
 one that fails. The faults and the figures that catch them are listed in the
-following table (signoff sim at tt on patched copies, extracted gm_cell).
+following table, from the faults stage of the CI run recorded in doc/ci.rst
+(extracted gm_cell; the clean figure is the same row of the same run).
 
 .. list-table::
    :header-rows: 1
@@ -361,27 +370,33 @@ following table (signoff sim at tt on patched copies, extracted gm_cell).
      - gm1 drives the output node in place of v1, a copy of gm3's output
        nets, so the response falls at one slope above the cutoff
      - function_typical
-     - 40.15 dB
-     - 24.98 dB
+     - 40.30 dB at tt
+     - 24.90 dB at tt
    * - fault_circuit_model
      - trim bit 3 one unit short, so code 16 steps by two units
      - model_trim_step (the model's step through the capacitor cells' block
        runs)
-     - 2.34 %
-     - 3.49 %
-   * - uncrossed_damping (listed miss)
+     - 2.35 % at ss
+     - 3.50 % at ss
+   * - uncrossed_damping
      - gm4's inputs not crossed, so the damping turns into a negative
        conductance and the filter latches
      - function_typical
-     - 40.15 dB
-     - 82.36 dB, not caught
+     - 40.30 dB at tt
+     - 10.52 dB at tt
+   * - damping_cell_mode_swapped
+     - gm4 takes BW200 on its BW50 pin and BW50 on its BW200 pin, so it runs
+       in the other mode than the rest and Q rises
+     - passband_shape
+     - +0.125 dB, worst of 384
+     - +5.42 to +5.85 dB, all 384 outside
 
-The latched filter's differential output switches between about +1.4 V and
--1.4 V with the sign of the 10 kHz tone. That square wave has nothing at 2 MHz,
-so the rejection ratio of the function rows reads high and cannot tell a
-latched filter from a working one. The fault stays in as a listed miss on
-signoff/pending. The project row passband_gain reads 8.0 to 43 at the four tt
-points under this fault against 0.95 to 1.05, so it sees the slip, but no fault
-entry points at it because that row reruns twelve function runs. The trim-bit
-fault also fails the transistor row trim_step (3.46 to 3.52% at the four tt
-points against 2.32 to 2.39% clean).
+The latched filter of uncrossed_damping switches between about +1.4 V and
+-1.4 V with the sign of the 10 kHz tone. That square wave has nothing at
+2 MHz, so a rejection ratio of the two fitted tones alone read 82.4 dB and
+could not tell a latched filter from a working one. The function figure now
+fits both tones and counts what they leave unexplained as a stopband
+component, so the latched filter reads 10.52 dB and the fault is caught
+(design review, finding E1). The trim-bit fault also fails the transistor row
+trim_step (3.46 to 3.52% at the four tt points against 2.32 to 2.39% clean, in
+a ``signoff sim`` of the patched copy on the cell before the second mode).

@@ -286,8 +286,8 @@ def mode_change():
     upper.set(ylabel="differential (mV)")
     lower.set(xlabel="time (us)", ylabel="common mode (mV)", xlim=(start, time[-1]))
     lower.legend(fontsize=6, loc="lower right")
-    title(upper, f"Mode change at 100 mV input, settled {figures['settle_rise_us']:.1f} us after BW50 rises "
-          f"and {figures['settle_fall_us']:.1f} us after it falls", "mode")
+    title(upper, f"Mode change, 100 mV input: settled {figures['settle_rise_us']:.1f} us after BW50 rises, "
+          f"{figures['settle_fall_us']:.1f} us after it falls", "mode")
     save(plot, "mode_change.png")
     print(f"mode change: codes {printed['code_200k']:.0f} (200 kHz) and {printed['code_50k']:.0f} (50 kHz), "
           f"settled {figures['settle_rise_us']:.2f} us after BW50 rises and "

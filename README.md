@@ -1,19 +1,27 @@
 # mellowpass
 
 mellowpass is a fully differential second-order gm-C Butterworth low-pass
-filter for SKY130, built as a hard macro ahead of a sigma-delta converter. Its
-cutoff is trimmed in production to 200 kHz by a 5-bit capacitor array. It runs
-from 1.62 V to 1.98 V over -20 C to 85 C and draws 0.145 mW at the typical
-corner (extracted gm_cell, the sign-off run of section 3).
+filter for SKY130, built as a hard macro ahead of a sigma-delta converter. It
+has two bandwidths, selected by the BW50 pin: 200 kHz with BW50 low and 50 kHz
+with BW50 high. In each mode the cutoff is trimmed in production by a 5-bit
+capacitor array, and the host keeps one code a mode. It runs from 1.62 V to
+1.98 V over -20 C to 85 C and draws 0.145 mW in the 200 kHz mode and
+0.093 mW in the 50 kHz mode at the typical corner (extracted gm_cell, the
+sign-off run of section 3).
 
 ## 1 Design
 
 Four identical transconductor cells and two integrating nodes form a
 two-integrator loop. Each cell is a degenerated LVT NMOS pair with LVT PMOS
-loads and its own continuous-time CMFB. Q rests on the capacitor ratio C2 / C1 and on
-four copies of one cell, so it holds over process. The cutoff follows Gm / C
-and is trimmed by capacitance alone. The signal path is shown below, where each
-arrow is a differential pair of nets.
+loads and its own continuous-time CMFB. Q rests on the capacitor ratio C2 / C1
+and on four copies of one cell, so it holds over process. The cutoff follows
+Gm / C and is trimmed by capacitance alone. The 50 kHz mode divides every
+cell's Gm by four inside the cell and leaves the capacitors alone: the
+degeneration grows to four times its resistance, three of the four tail units
+switch off and the two load units of each side go from parallel to series, so
+every signal-path device keeps its current density and gate area in both
+modes. The signal path is shown below, where each arrow is a differential
+pair of nets.
 
 ```
                  +---------------- gm2 (v2 to v1, inverting) ---------------+
@@ -24,38 +32,42 @@ arrow is a differential pair of nets.
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
+ BW50 --> bias (inverter) --> BW50, BW200 --> mode switches of each cell
  VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
 ```
 
 The transconductor is sized by the local monomial technique. A first-order
-point from gm/ID tables, a 64-run designed experiment within +-10% of it,
-monomial fits of Gm, output conductance, cubic coefficient, noise and offset,
-and a geometric program solved by scipy's linprog in log space give the sizes.
-The flow and its generated report are in flow/ (`make size`).
+point from gm/ID tables, a 64-run designed experiment within +-10% of it with
+every sample simulated in both modes, monomial fits of Gm, output conductance,
+cubic coefficient, noise and offset for each mode, and a geometric program
+solved by scipy's linprog in log space, which minimises the 200 kHz tail
+current under both modes' constraints, give the sizes. The flow and its
+generated report are in flow/ (`make size`).
 
 The blocks are listed in the following table.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.spice | LVT pair, two res_high_po halves of four segments to one tail node, four tail units, LVT PMOS loads |
-| cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, diode load driving VCMFB |
+| ota | cells/ota.spice | LVT pair; two res_high_po halves of 16 segments to one tail node, of which switches XW short 12 at 200 kHz; four tail units, three of them switched off at 50 kHz; two LVT PMOS load units a side, in parallel at 200 kHz and in series at 50 kHz |
+| cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, diode load driving VCMFB, the same in both modes |
 | gm_cell | cells/gm_cell.spice, layout/gm_cell.py | ota, cmfb and the cell's bias diode; drawn, and extracted in every bench |
 | trimcap | cells/trimcap.spice | 31 unit MIMs in binary bits, NMOS bottom-plate switches |
 | fixcap1, fixcap2 | cells/fixcap1.spice, cells/fixcap2.spice | fixed integrating capacitance of v1 and v2 from the same unit MIM |
-| bias | cells/bias.spice | reference diode on IREF and PMOS mirrors to the four cells |
+| bias | cells/bias.spice | reference diode on IREF, PMOS mirrors to the four cells, and the inverter that makes BW200 from BW50 |
 | mellowpass | cells/mellowpass.spice | the biquad core (biquad), whose CMFB outputs mellowpass joins to the load gates |
 
 The capacitor netlists are typed out by cells/capacitors.py and the ota by the
-sizing flow (flow/cell.py), each committed beside its generator. Every other
-netlist is hand-written. The layout of gm_cell is drawn by the gdstk script
-layout/gm_cell.py at build time, and no GDS is committed.
+sizing flow's writer (flow/cell.py), each committed beside its generator.
+Every other netlist is hand-written. The layout of gm_cell is drawn by the
+gdstk script layout/gm_cell.py at build time, and no GDS is committed.
 
 ## 2 Use
 
 The sign-off tool `signoff` must be installed on the machine, together with
-ngspice, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT. It judges every figure against the
-specification's limits. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure is on the list signoff/pending.
+ngspice, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT. It judges
+every figure against the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+list signoff/pending.
 
 Set-up and the full test (unit tests, the layout built from its script, then
 `signoff run` on every configuration in signoff/) are two commands:
@@ -67,108 +79,125 @@ make test
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
 the layout, and `make size` reruns the sizing flow. `make yield` runs the 200
-draws of the trim yield on their own and prints the yield and every miss, as
-`make test` does after its sign-off run. `make headroom` and `make crossings`
-run the configurations in offline/, outside CI, and their results are in
-doc/crossings.rst. CI runs .ci/run, which installs the packages and calls
+draws of the 200 kHz trim yield on their own and prints the yield and every
+miss, as `make test` does after its sign-off run. `make mismatch50k` runs the
+50 kHz mode's 20 trim mismatch samples and 200 yield draws, and `make
+headroom` and `make crossings` run the other configurations in offline/; these
+run outside CI, and their results are in the datasheet (doc/datasheet.rst)
+and doc/crossings.rst. CI runs .ci/run, which installs the packages and calls
 `make test`.
 
 The Python model of the filter (mellowpass/model.py) solves the biquad's nodal
 equations with each cell's Gm, output conductance, input and output
 capacitance, cubic term and noise, taken from block runs of the extracted
-gm_cell, the bias block and the capacitor cells at the run's corner
+gm_cell, the bias block and the capacitor cells at the run's corner and mode
 (mellowpass/blocks.py). The model bench compares its trimmed cutoff with the
-transistor filter, and the yield bench trims 200 draws of process and
-mismatch. Both are described in section 6 of the datasheet (doc/datasheet.rst).
+transistor filter in both modes, and the yield bench trims 200 draws of
+process and mismatch. Both are described in section 6 of the datasheet.
 
 ## 3 Results
 
 The figures below come from the clean-clone run of .ci/run on 2026-12-25
-recorded in doc/ci.rst (`signoff run signoff/gm_cell.toml`, SIGNOFF PASS, and
-`signoff run signoff/mellowpass.toml`, SIGNOFF OPEN, every row met and one
-planted fault a listed miss). Rows marked model come from the Python model,
-whose parameters come from block runs of the same netlists. Every filter bench simulated the extracted gm_cell
-(capacitance only) with the schematics of bias, trimcap, fixcap1 and fixcap2,
-which is why the sign-off table calls these rows "met on the schematic". Each
-figure is the one nearest the limit, first over the tt runs (both supply and
-temperature ends where the row asks for them) and then over every corner.
-Where a row draws mismatch samples, the last column gives the sigma or the
-worst sample.
+recorded in doc/ci.rst, in which `signoff run signoff/gm_cell.toml` and
+`signoff run signoff/mellowpass.toml` both ended SIGNOFF PASS, every row met
+in both modes and every planted fault caught. The 50 kHz trim mismatch samples
+and yield come from the run of `make mismatch50k` recorded in the datasheet,
+section 5.
 
-| Row | Limit | Worst at tt | Worst at any corner | Mismatch | Netlist | Status |
-|---|---|---|---|---|---|---|
-| function_typical (rejection, 10 kHz over 2 MHz) | >= 30 dB | 40.2 dB | 40.2 dB | | extracted gm_cell | met |
-| function | >= 30 dB | 39.3 dB | 39.1 dB | | extracted gm_cell | met |
-| trim_cutoff (error after trim) | -3 to 3 % | 0.56 % | -1.44 % | worst of 20: -1.28 % | extracted gm_cell | met |
-| trim_reach_top (code 0 cutoff) | >= 200 kHz | 256.2 kHz | 206.7 kHz | | extracted gm_cell | met |
-| trim_reach_bottom (code 31 cutoff) | <= 200 kHz | 148.5 kHz | 190.3 kHz | | extracted gm_cell | met |
-| trim_step | <= 2.5 % | 2.39 % | 2.40 % | worst of 20: 2.39 % | extracted gm_cell | met |
-| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.5 uVrms | 55.1 uVrms | | extracted gm_cell | met |
-| noise_stretch | <= 80 uVrms | 51.5 uVrms | 55.1 uVrms | | extracted gm_cell | met (stretch) |
-| thd (10 kHz, 300 mVpp) | <= -40 dBc | -61.7 dBc | -58.7 dBc | | extracted gm_cell | met |
-| thd_stretch | <= -46 dBc | -61.7 dBc | -58.7 dBc | | extracted gm_cell | met (stretch) |
-| cmfb_pm | >= 55 deg | 62.0 deg | 58.6 deg | worst of 20: 61.8 deg | extracted gm_cell | met |
-| cmfb_vocm | 0.85 to 0.95 V | 0.899 V | 0.899 V | worst of 20: 0.909 V | extracted gm_cell | met |
-| startup | <= 200 us | 15.5 us | 16.4 us | | extracted gm_cell | met |
-| offset (sigma of 50 samples) | <= 4 mV | 3.21 mV | 3.21 mV | sigma at tt | extracted gm_cell | met |
-| power | <= 0.5 mW | 0.145 mW | 0.145 mW | | extracted gm_cell | met |
-| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.086 % | +0.092 % | | model and extracted gm_cell | met |
-| passband_shape (project row) | -0.2 to 0.2 dB | 0.097 dB | 0.108 dB | worst of 20: 0.110 dB | extracted gm_cell | met |
-| passband_gain (project row) | 0.95 to 1.05 | 0.971 | 0.970 | | extracted gm_cell | met |
-| cmfb_gain (project row, 1 kHz) | >= 40 dB | 42.4 dB | 42.2 dB | | extracted gm_cell | met |
-| cmfb_crossover (project row) | >= 100 kHz | 234 kHz | 205 kHz | | extracted gm_cell | met |
-| offset_extremes (project row, sigma of 50 samples) | <= 4 mV | | 3.69 mV (ss) | sigma at ss and ff | extracted gm_cell | met |
-| trim_yield (project row, 200 draws) | >= 99 % | | | 100 %, worst error -1.74 % | model | met |
-| model_trim_step (project row) | <= 2.5 % | 2.34 % | 2.36 % | | model | met |
-| cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.5 deg | 57.0 deg | | extracted gm_cell | met |
+Netlist source: every filter bench simulated the drawn gm_cell, extracted with
+its capacitance, with the schematics of bias, trimcap, fixcap1 and fixcap2
+(the sign-off table calls these rows "met on the schematic" for that reason).
+The model rows come from the Python model, whose parameters come from block
+runs of the same netlists. Each figure is the one nearest the limit, first
+over the tt runs (both supply and temperature ends where the row asks for
+them) and then over every corner. The 50 kHz rows are project rows with the
+specification's limits; a limit that follows the filter's own frequency is
+given for each mode, 200 kHz first. The mismatch column gives the worst of the
+fixed-seed samples of the rows with the suffix _mismatch (10 samples at tt and
+27 C at each supply end, every sample held).
 
-The mismatch column of trim_cutoff, trim_step, cmfb_pm, cmfb_vocm and
-passband_shape comes from the project rows of the same name with the suffix
-_mismatch (10 samples at tt and 27 C at each supply end, every sample held).
-The project rows passband_shape and passband_gain hold the filter's shape and
-its signed passband gain, which no ratio of the locked rows can see, and
-cmfb_gain and cmfb_crossover hold the common-mode loops' gain and bandwidth.
+| Row | Limit | 200 kHz, tt | 200 kHz, any corner | 50 kHz, tt | 50 kHz, any corner | Mismatch, worst sample | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical (rejection at tt, 1.8 V, 27 C) | >= 30 dB | 40.3 dB | 40.3 dB | | | | met |
+| function (rejection, two tones) | >= 30 dB | 39.3 dB | 39.1 dB | 39.3 dB | 39.1 dB | | met |
+| trim_cutoff (error after trim) | -3 to 3 % | -1.14 % | +1.40 % | +1.17 % | +1.27 % | 200 kHz: -1.45 %; 50 kHz: +1.38 % (make mismatch50k) | met |
+| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.3 kHz | 205.3 kHz | 64.5 kHz | 52.0 kHz | | met |
+| trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 147.9 kHz | 189.4 kHz | 37.4 kHz | 47.9 kHz | | met |
+| trim_step | <= 2.5 % | 2.36 % | 2.37 % | 2.37 % | 2.39 % | 200 kHz: 2.38 % | met |
+| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.3 uVrms | 54.9 uVrms | 48.9 uVrms | 52.7 uVrms | | met |
+| noise_stretch | <= 80 uVrms | 51.3 uVrms | 54.9 uVrms | 48.9 uVrms | 52.7 uVrms | | met (stretch) |
+| thd (10 kHz, 300 mVpp) | <= -40 dBc | -61.8 dBc | -58.8 dBc | -51.1 dBc | -47.9 dBc | | met |
+| thd_stretch | <= -46 dBc | -61.8 dBc | -58.8 dBc | -51.1 dBc | -47.9 dBc | | met (stretch) |
+| cmfb_pm | >= 55 deg | 62.3 deg | 59.0 deg | 80.9 deg | 79.2 deg | 200 kHz: 62.3 deg | met |
+| cmfb_vocm | 0.85 to 0.95 V | 0.8973 V | 0.8972 V | 0.8977 V | 0.9028 V | 200 kHz: 0.8928 V | met |
+| startup | <= 200 us | 15.6 us | 16.7 us | 39.2 us | 43.1 us | | met |
+| offset (sigma of 50 samples, tt) | <= 4 mV | 3.00 mV | 3.00 mV | 3.19 mV | 3.19 mV | | met |
+| power (tt) | <= 0.5 mW | 0.145 mW | 0.145 mW | 0.093 mW | 0.093 mW | | met |
+| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.103 % | +0.103 % | +0.088 % | +0.090 % | | met |
+| passband_shape (project row) | -0.2 to 0.2 dB | +0.112 dB | +0.125 dB | +0.096 dB | +0.106 dB | 200 kHz: +0.136 dB | met |
+| passband_gain (project row, signed) | 0.95 to 1.05 | 0.971 | 0.969 | 0.971 | 0.966 | | met |
+| cmfb_gain (project row, 1 kHz and 250 Hz) | >= 40 dB | 42.2 dB | 42.0 dB | 43.3 dB | 40.4 dB | | met |
+| cmfb_crossover (project row) | >= 100 kHz, >= 25 kHz | 230.1 kHz | 201.4 kHz | 56.1 kHz | 49.5 kHz | | met |
+| offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 3.42 mV (ss) | | 3.55 mV (ss) | | met |
+| model_trim_step (project row, model) | <= 2.5 % | 2.33 % | 2.35 % | 2.33 % | 2.35 % | | met |
+| trim_yield (project row, 200 draws, model) | >= 99 % | | | | | 200 kHz: 100 %, worst error -1.72 %; 50 kHz: 100 %, worst error -1.64 % (make mismatch50k) | met |
+| mode_change (project row, both edges of BW50) | <= 200 us | 0.34 us | 0.51 us | | | | met |
+| cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.7 deg | 57.2 deg | 80.1 deg | 78.2 deg | | met |
+
+The rows with the least margin are the 50 kHz common-mode loop gain at ff,
+85 C and 1.62 V (40.4 dB against 40 dB, design notes 1.14) and the 200 kHz
+one-cell CMFB margin at ff (57.2 deg). The project rows passband_shape and
+passband_gain hold the filter's shape and its signed passband gain, which no
+ratio of the locked rows can see, cmfb_gain and cmfb_crossover hold the
+common-mode loops' gain and bandwidth, and mode_change holds the settling
+after a change of mode with a 100 mV differential input and the host's code
+of the new mode written at the same instant. A mode change leaves the output
+inside its bands at most points, so most of its figures are zero.
 
 The physical figures of the drawn gm_cell, from the same run of
 signoff/gm_cell.toml, are listed in the following table.
 
 | Check | Result |
 |---|---|
-| Area | 4621 um^2 (44.10 um x 104.80 um) |
+| Area | 8232.3 um^2 (48.36 um x 170.23 um) |
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS | match |
-| Extracted wiring capacitance | 627 fF |
+| LVS | match, 63 devices and 12 ports |
+| Extracted wiring capacitance | 1013 fF |
 | Planted layout fault (an open degeneration half) | caught by LVS |
 
 The planted circuit faults of the same run are listed in the following table
 (doc/failures.rst, section 4).
 
-| Fault | Slip | Row | Result |
-|---|---|---|---|
-| fault_circuit | gm1 drives the output node in place of v1 | function_typical | caught |
-| fault_circuit_model | trim bit 3 one unit short | model_trim_step | caught |
-| uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | listed miss |
+| Fault | Slip | Row | Clean | Faulted | Result |
+|---|---|---|---|---|---|
+| fault_circuit | gm1 drives the output node in place of v1 | function_typical | 40.3 dB | 24.9 dB | caught |
+| fault_circuit_model | trim bit 3 one unit short | model_trim_step | 2.35 % | 3.50 % | caught |
+| uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | 40.3 dB | 10.5 dB | caught |
+| damping_cell_mode_swapped | gm4's mode lines swapped, it runs in the other mode | passband_shape | +0.125 dB | +5.85 dB | caught |
 
 The stages of each block are listed in the following table.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Model |
 |---|---|---|---|---|---|---|
-| gm_cell (ota, cmfb) | done | done | clean | match | capacitance | block runs |
-| bias | done | not drawn | | | | block runs |
+| gm_cell (ota, cmfb), both modes | done | done | clean | match | capacitance | block runs, both modes |
+| bias (with the mode inverter) | done | not drawn | | | | block runs |
 | trimcap, fixcap1, fixcap2 | generated | not drawn | | | | block runs |
-| mellowpass | done | not drawn | | | | nodal model |
+| mellowpass | done | not drawn | | | | nodal model, both modes |
 
-The runs at the crossings of the ranges and the headroom of every device are
-recorded in doc/crossings.rst.
+The runs at the crossings of the ranges and the headroom of every device, in
+both modes, are recorded in doc/crossings.rst.
 
 ## 4 Open items
 
-The list signoff/pending holds the second, 50 kHz bandwidth, which the
-specification names as later work, and one planted fault kept as a listed miss:
-with gm4's inputs not crossed the filter latches, and the function rows'
-rejection ratio does not see it (doc/failures.rst, section 4). Design failures
-met so far, with cause and fix, are in doc/failures.rst, and the design review
-table is in doc/design_review.rst.
+Every row of the specification is met in both modes. The list
+signoff/pending holds one item of the project's own: the bias block, the
+capacitor cells and the top cell are not drawn yet, so the macro is signed off
+with the extracted gm_cell and the schematics of the rest, and the common-mode
+benches run on the schematic biquad (design review, finding M2). Drawing the
+macro whole is the next work. The filter's CI run takes about 58 minutes,
+above the 30 minutes that the issue on the second mode aimed at
+(doc/ci.rst). Design failures met so far, with cause and fix, are in
+doc/failures.rst, and the design review table is in doc/design_review.rst.
 
 ## 5 Layout of the repository
 
@@ -180,6 +209,6 @@ table is in doc/design_review.rst.
 | mellowpass/ | measurement routines, bench post-processing, the trim tester, the model, its block runs and its benches |
 | flow/ | the sizing flow and its report |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| offline/ | configurations of the runs outside CI (headroom, crossings) |
+| offline/ | configurations of the runs outside CI (headroom, crossings, the 50 kHz mismatch and yield) |
 | tests/ | unit tests, test inputs in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, curves |
+| doc/ | datasheet, design review, design notes, CI note, curves |

@@ -9,13 +9,16 @@ CI runs .ci/run, which installs the Python packages and calls ``make test``:
 the unit tests, the check that the capacitor netlists equal what their script
 writes, the layout of gm_cell built from its script,
 ``signoff run signoff/gm_cell.toml`` and ``signoff run signoff/mellowpass.toml``
-whole, in both bandwidth modes. One run of .ci/run in a fresh clone with an empty HOME, on
-an 8-core machine with nothing else running, on 2026-12-25, took 3505 s of
-wall time (58 minutes). The unit tests took 12 s (340 passed). The gm_cell
-configuration ended SIGNOFF PASS. The filter's configuration met all 46 rows
-of both modes in 3202 s, caught its four planted circuit faults in 276 s, and
-ended SIGNOFF PASS. The yield report printed 200 of 200 draws trimmed in the
-200 kHz mode and no miss.
+whole, in both bandwidth modes. Two runs of .ci/run in fresh clones with an
+empty HOME, on an 8-core machine with nothing else running, on 2026-12-25, gave the same figures in every row
+(their values.csv files are equal line for line). The first, on the commit
+that lengthened the series switches, took 3505 s of wall time; the second, on
+the commit that added the documents of both modes and changed only documents,
+curves and the pending list, took 3334 s (56 minutes). In the second, the unit
+tests took 11 s (340 passed), the gm_cell configuration ended SIGNOFF PASS,
+and the filter's configuration met all 46 rows of both modes in 2997 s,
+caught its four planted circuit faults, and ended SIGNOFF PASS. The yield
+report printed 200 of 200 draws trimmed in the 200 kHz mode and no miss.
 
 The issue on the second mode aims CI at 30 minutes on 8 cores and moves the
 50 kHz trim mismatch samples and yield out of CI if CI passes 40 minutes. Both
@@ -24,7 +27,7 @@ datasheet, section 5. The benches of the 50 kHz mode scale their time steps
 and windows with the mode, and the mode bench changes the mode both ways in
 one deck; every other bench runs once a mode, because the sign-off command
 runs each point of a row as a deck of its own. With all of that, the
-filter's configuration alone takes 58 minutes, above the aim,
+filter's configuration alone takes about 55 minutes, above the aim,
 because every row of the specification now runs at its corners in two modes.
 
 The trim bench takes the largest share, because every sample runs five

@@ -97,9 +97,10 @@ process and mismatch. Both are described in section 6 of the datasheet.
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run on 2026-12-25
-recorded in doc/ci.rst, in which `signoff run signoff/gm_cell.toml` and
-`signoff run signoff/mellowpass.toml` both ended SIGNOFF PASS, every row met
+The figures below come from the clean-clone runs of .ci/run on 2026-12-25
+recorded in doc/ci.rst, which gave the same figures. In each,
+`signoff run signoff/gm_cell.toml` and `signoff run signoff/mellowpass.toml`
+both ended SIGNOFF PASS, every row met
 in both modes and every planted fault caught. The 50 kHz trim mismatch samples
 and yield come from the run of `make mismatch50k` recorded in the datasheet,
 section 5.
@@ -194,7 +195,12 @@ signoff/pending holds one item of the project's own: the bias block, the
 capacitor cells and the top cell are not drawn yet, so the macro is signed off
 with the extracted gm_cell and the schematics of the rest, and the common-mode
 benches run on the schematic biquad (design review, finding M2). Drawing the
-macro whole is the next work. The filter's CI run takes about 58 minutes,
+macro whole is the next work. The ota sizing report (flow/size_report.md)
+comes from the flow's run with the series switches XK at l = 0.15; the flow's
+writer and cells/ota.spice now give them l = 0.8 (doc/failures.rst, 1.14),
+and the report's switch row and its 50 kHz figures are out of date until the
+next run of `make size`, which was not run after the change because it may
+move the rounded sizes and so the drawn cell. The CI run takes about 56 minutes,
 above the 30 minutes that the issue on the second mode aimed at
 (doc/ci.rst). Design failures met so far, with cause and fix, are in
 doc/failures.rst, and the design review table is in doc/design_review.rst.

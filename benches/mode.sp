@@ -90,7 +90,6 @@ let rise_s = 300e-6
 let fall_s = 700e-6
 let stop_s = 1100e-6
 let edge = 50e-9
-let supply = @vdd[dc]
 let rise_end = rise_s + edge
 let fall_end = fall_s + edge
 alterparam bw50 = 0

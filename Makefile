@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k
+.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k memory
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -71,6 +71,21 @@ mismatch50k: build layout
 yield: build layout
 	signoff sim signoff/mellowpass.toml yield --corner tt --samples 200 --out build/yield
 	$(PYTHON) -m mellowpass.trimyield --report build/yield/spec/yield
+
+# One run of each bench at tt, 1.8 V and 27 C in both modes, one after the
+# other, under GNU time. Its maximum resident size is that of the largest
+# process of the run, which is an ngspice. Recorded in doc/ci.rst.
+MEMORY_BENCHES = function thd noise codes mode offset power startup cmfb trim model yield
+
+memory: build layout
+	rm -rf build/memory && mkdir -p build/memory
+	@for bench in $(MEMORY_BENCHES); do \
+		/usr/bin/time -o build/memory/$$bench.time -f "$$bench: %M kB, %e s wall, %U s user, %S s sys" \
+			signoff sim signoff/mellowpass.toml $$bench --corner tt --at vdd=1.8 --at temp=27 \
+			--samples 1 -j 1 --out build/memory/$$bench > build/memory/$$bench.log 2>&1 \
+			|| { echo "$$bench failed, see build/memory/$$bench.log"; exit 1; }; \
+		cat build/memory/$$bench.time; \
+	done
 
 # ---- datasheet curves -----------------------------------------------------------
 # Every plot run is one signoff sim with one ngspice, so PLOT_JOBS bounds the

@@ -13,14 +13,15 @@ VN    SN VCM 0
 .control
 set num_threads=1
 save v(outp) v(outn)
-* The 50 kHz mode settles four times slower, so its record is four times longer.
-let tstep = 100e-9 / fscale
-let tstop = 60e-6 / fscale
-let tfrom = 50e-6 / fscale
-tran $&tstep $&tstop
-let vout = v(outp) - v(outn)
-meas tran offset avg vout from=$&tfrom to=$&tstop
-let vos_mv = offset * 1000
+
+* ---- offset at the operating point -------------------------------------------
+* The offset is a DC figure, so it is read from the operating point. Where
+* Newton, gmin and source stepping all fail, ngspice silently runs a short
+* transient instead, whose end need not be settled, and the post step fails
+* the run on that note in the log.
+op
+let vos_mv = (v(outp) - v(outn)) * 1000
+echo "vos_mv is read from the operating point"
 print vos_mv
 .endc
 .end

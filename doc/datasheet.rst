@@ -97,10 +97,11 @@ benches and the model all use this definition.
 
 The characteristics of both modes are listed side by side in the following
 table. Every figure comes from the CI run recorded in doc/ci.rst (``signoff
-run signoff/mellowpass.toml``, clean clone), except the 50 kHz mismatch
-samples of the trim, which come from the run of ``make mismatch50k`` of
-section 5. A limit that follows the filter's own frequency is given for each
-mode (200 kHz mode first); every other limit holds in both. The typical
+run signoff/mellowpass.toml``, clean clone), except the 50 kHz trim mismatch
+samples and the 50 kHz trim yield, which come from the run of ``make
+mismatch50k`` of section 5 and are marked so in the table. A limit that
+follows the filter's own frequency is given for each mode (200 kHz mode
+first); every other limit holds in both. The typical
 columns are the tt corner at its own points, the worst columns the figure
 nearest the limit over every corner, supply end and temperature end that the
 row names, and the mismatch column the worst of the fixed-seed mismatch
@@ -127,6 +128,7 @@ model of section 6.
      - +1.17 %
      - +1.27 %
      - 200 kHz worst of 20: -1.45 %; 50 kHz worst of 20: +1.38 %
+       (``make mismatch50k``)
      - ext
    * - Untrimmed cutoff, code 0 (27 C)
      - >= 200 kHz, >= 50 kHz
@@ -254,7 +256,7 @@ model of section 6.
      -
      -
      -
-     - 200 kHz: 200 of 200; 50 kHz: 200 of 200
+     - 200 kHz: 200 of 200; 50 kHz: 200 of 200 (``make mismatch50k``)
      - model
 
 The output offset, inputs shorted at code 16 before trim, is a sigma of 50
@@ -284,11 +286,13 @@ modes have the same passband gain and the same common mode within a few mV.
 ==========================
 
 Each mode is trimmed on its own, at 27 C and 1.8 V, and the host keeps both
-codes. In the 200 kHz mode two tones of 10 kHz and 200 kHz are applied
-together, and the gain at 200 kHz over the gain at 10 kHz is compared with
--3.01 dB. In the 50 kHz mode, with BW50 high, every frequency of the search is
-divided by four (tones of 2.5 kHz and 50 kHz), and so are the transient's time
-step and window. A binary search sets the five bits from TRIM4 down and keeps
+codes. In the 200 kHz mode the gain of a 10 kHz tone is measured once, at code
+16, and at each step of the search a 200 kHz tone is applied alone and its gain
+over the 10 kHz gain is compared with -3.01 dB. Each tone is 100 mVpp
+differential, and its gain is fitted over whole periods after 20 us of
+settling (one period at 10 kHz, four at 200 kHz). In the 50 kHz mode, with
+BW50 high, every frequency of the search is divided by four (tones of 2.5 kHz
+and 50 kHz), and every time is stretched by four. A binary search sets the five bits from TRIM4 down and keeps
 a bit while the gain is still above -3.01 dB. Of the two codes that bracket
 the threshold, whose gains the search has already measured, the one whose gain
 is nearer -3.01 dB is kept, so the search error is at most half a step. The
@@ -652,9 +656,10 @@ Temperature 200 kHz mode, code 12         50 kHz mode, code 12
 85 C        186.70 / 186.87               47.16 / 47.18
 =========== ============================= =============================
 
-The cutoff falls by about 0.22 kHz (0.11%) per degree in the 200 kHz mode and
-55 Hz (0.11%) per degree in the 50 kHz mode, 11% of the nominal cutoff over
-the range in both, and the model tracks it within 0.09% in both modes.
+In the 200 kHz mode the cutoff falls by about 0.215 kHz (0.11%) per degree,
+11.3% of the nominal cutoff over the range, and the model tracks it within
+0.09%. In the 50 kHz mode it falls by about 55 Hz (0.11%) per degree, 11.6% of
+the nominal cutoff over the range, and the model tracks it within 0.04%.
 
 8 Typical curves
 ================

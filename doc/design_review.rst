@@ -73,7 +73,7 @@ The findings are listed in the following table.
      - high
      - The model takes the cells' input and output capacitance from gm_cell
        simulations at the same corner and adds the load.
-     - model bench (model_agreement), not built yet and listed as pending
+     - model bench (model_agreement and model_agreement_50k at every corner)
    * - R6
      - At a temperature end no code reaches 200 kHz, so a search for the
        nearest code finds no crossing.
@@ -200,8 +200,8 @@ The findings are listed in the following table.
        with the eight joins as pins, and the top cell adds only the joins.
        Until then the cmfb rows run on the schematic biquad with the
        extracted gm_cell.
-     - not built yet: the issue on the macro drawn whole; the cmfb rows of
-       both modes on the extracted gm_cell meanwhile
+     - the macro drawn whole, not built yet. Until it is, the cmfb rows of
+       both modes run on the schematic biquad with the extracted gm_cell
    * - M3
      - Every row, the model and the yield again in a second mode would about
        double CI's time, and a trim bench at 2.5 kHz with the 200 kHz time
@@ -227,6 +227,65 @@ The findings are listed in the following table.
      - planted fault uncrossed_damping, caught by function_typical; unit
        tests on a square wave, a clipped sine and clean two-tone signals with
        a known ratio in both orders
+   * - F1
+     - A clean-clone CI run took 2790 s on 8 cores and about 338 core-minutes,
+       so a 2-core machine would need about three hours against CI's two-hour
+       limit. Each alterparam and reset of a 32-code search held about 30 MB
+       more, 1.8 GB a function run.
+     - high
+     - The code search (code_search.sp) sets the code on the trim sources'
+       DC values, bisects in five AC runs and measures the code and its two
+       neighbours, then one alterparam and reset set the code for the
+       transient and return the bench to its own temperature. The codes bench
+       sets every code the same way without a reset. The tester measures its
+       reference tone once a trim and the target tone alone over four
+       periods, with the code held from the operating point. The offset is
+       read from the operating point, and the run fails when ngspice fell
+       back to a transient. The mode bench's windows are the row's 200 us and
+       the 20 us of the final value. No row, corner point or sample was
+       dropped.
+     - doc/ci.rst (wall time, core-minutes, per-bench table, largest ngspice
+       run of each bench, values.csv against the run before the change);
+       unit tests of the search deck on RC filters, of the short tone records
+       on an exact Butterworth response, and of the operating-point check on
+       ngspice's own fallback output
+   * - F8
+     - The CI note, README and design review spoke of issues rather than of
+       the design and its runs.
+     - low
+     - Rewritten to speak of what is built and run.
+     - these documents
+   * - F9
+     - Single slips in the measurement code that changed a figure and passed
+       every unit test: the mode bench's fall settling timed from the rise,
+       the function residual and rejection without their factor of sqrt(2),
+       the Q fit unpacked the wrong way round, THD read from OUTP alone, the
+       tester's reference left at 10 kHz in the 50 kHz mode, the yield's
+       worst error and count taken at 1.8 V only, the monomial box range with
+       the sign of its high end dropped, and the simulator's exit code
+       ignored.
+     - medium
+     - A known-answer test for each, which fails with the slip made and
+       passes without it.
+     - test_mode_fall_settling_is_timed_from_the_fall (117.8 us after the
+       fall), test_function_counts_a_spur_as_residual_and_against_the_rejection
+       (5.10% and 25.85 dB), test_codes_fits_the_q_at_both_ends (Q 0.84),
+       test_thd_ignores_a_common_mode_harmonic,
+       test_50khz_trim_reads_the_cutoff_against_its_own_reference,
+       test_yield_sample_takes_the_worst_supply,
+       test_box_range_of_a_falling_monomial,
+       test_batch_run_with_a_failing_exit_and_no_output_fails
+   * - F10
+     - The README named the one-cell CMFB margin among the least margins
+       while the passband gain rows sit closer, the datasheet's
+       characteristics table did not mark the 50 kHz yield as coming from
+       ``make mismatch50k``, and its temperature text disagreed with its own
+       table in the 50 kHz mode.
+     - low
+     - The README lists the figures nearest their limits from its own
+       results table, the table entries name their run, and the temperature
+       text gives each mode's figures from the table.
+     - README section 3; datasheet sections 4 and 7
 
 3 Review of the LVT-loaded CMFB
 ===============================

@@ -27,14 +27,22 @@ TARGET_HZ = 200e3
 REFERENCE_HZ = 10e3
 
 # ---- tones ---------------------------------------------------------------------
-# Both tones fit whole periods into the last 100 us, after 60 us of settling.
+# The reference gain is measured once, on one period of the reference tone at
+# the search's first code. At a twentieth of the cutoff it moves by 1.3 mdB from
+# code 0 to code 31 (tt, 1.62 V), well inside the 0.2 dB that a code step moves
+# the target gain. Each search step then runs the target tone alone over a few
+# periods. The trim pins hold the code from the operating point on, so only the
+# tone's own onset has to settle, within a few time constants of the filter.
 # The 50 kHz mode stretches every time by four and divides every frequency.
-TONE_AMPLITUDE = 0.025
-SETTLE = 60e-6
-WINDOW = 100e-6
-STEP = 50e-9
-AC_START = 5e3
-AC_STOP = 2e6
+TONE_AMPLITUDE    = 0.025
+SETTLE            = 20e-6
+TARGET_PERIODS    = 4
+TARGET_STEP       = 50e-9
+REFERENCE_PERIODS = 1
+REFERENCE_STEP    = 100e-9
+REFERENCE_CODE    = 16
+AC_START          = 5e3
+AC_STOP           = 2e6
 
 
 # ---- mismatch probes -----------------------------------------------------------
@@ -103,33 +111,51 @@ def probed(output, probe):
     return found[0]
 
 
-def tone_gain_db(folder, code, bw50):
-    """Gain at the mode's target over the gain at its reference, from two tones
-    applied at once (200 kHz and 10 kHz, or 50 kHz and 2.5 kHz)."""
-    factor = scale(bw50)
-    reference, target = REFERENCE_HZ * factor, TARGET_HZ * factor
-    settle, window, step = SETTLE / factor, WINDOW / factor, STEP / factor
-    name = f"tones_{code}"
+def trim_pins(code):
+    """Control lines that hold the code on the trim pins from time zero, in
+    place of the fixture's load of the code at 12 us."""
+    lines = []
+    for bit in range(5):
+        level = TRIM_SUPPLY * (code >> bit & 1)
+        lines.append(f"alter @vt{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    return "\n".join(lines)
+
+
+def tone_db(folder, name, code, bw50, frequency, periods, step):
+    """Gain in dB of one differential tone at one code, fitted over the last
+    whole periods of a record that first lets the tone's onset settle."""
+    stop = SETTLE / scale(bw50) + periods / frequency
     simulate(folder, name, f"""
 .param vdd={TRIM_SUPPLY}
 .param code={code}
 .param bw50={bw50}
-VP1 SP  SP2 SIN(0 {TONE_AMPLITUDE} {reference:g})
-VP2 SP2 0   SIN(0.9 {TONE_AMPLITUDE} {target:g})
-VN1 SN  SN2 SIN(0 {-TONE_AMPLITUDE} {reference:g})
-VN2 SN2 0   SIN(0.9 {-TONE_AMPLITUDE} {target:g})
+VP SP 0 SIN(0.9 {TONE_AMPLITUDE} {frequency:g})
+VN SN 0 SIN(0.9 {-TONE_AMPLITUDE} {frequency:g})
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
-tran {step:g} {settle + window:g} 0 {step:g}
+{trim_pins(code)}
+tran {step:g} {stop:g} 0 {step:g}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(inp) v(inn) v(outp) v(outn)
 .endc""")
     time, vin, vout = pins(folder / f"{name}.txt")
-    passband = measure.gain_db(time, vin, vout, reference, periods=round(window * reference))
-    edge = measure.gain_db(time, vin, vout, target, periods=round(window * target))
-    return edge - passband
+    return measure.gain_db(time, vin, vout, frequency, periods=periods)
+
+
+def reference_db(folder, bw50, code=REFERENCE_CODE):
+    """Gain at the mode's reference (10 kHz, or 2.5 kHz at 50 kHz)."""
+    factor = scale(bw50)
+    return tone_db(folder, f"reference_{code}", code, bw50, REFERENCE_HZ * factor,
+                   REFERENCE_PERIODS, REFERENCE_STEP / factor)
+
+
+def target_db(folder, code, bw50):
+    """Gain at the mode's target (200 kHz, or 50 kHz at 50 kHz)."""
+    factor = scale(bw50)
+    return tone_db(folder, f"target_{code}", code, bw50, TARGET_HZ * factor,
+                   TARGET_PERIODS, TARGET_STEP / factor)
 
 
 def ac_cutoff(folder, code, bw50):
@@ -159,7 +185,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     bw50 = bandwidth_mode()
 
-    code, log = measure.bracket_search(lambda trial: tone_gain_db(folder, trial, bw50))
+    passband = reference_db(folder, bw50)
+    print(f"reference gain at code {REFERENCE_CODE}: {passband:+.4f} dB")
+    code, log = measure.bracket_search(lambda trial: target_db(folder, trial, bw50) - passband)
     for trial, gain in log:
         print(f"search code {trial:2d}: {gain:+.3f} dB")
     cutoff = ac_cutoff(folder, code, bw50)

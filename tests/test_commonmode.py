@@ -321,14 +321,14 @@ RISE_S, FALL_S, STOP_S = 300e-6, 700e-6, 1100e-6
 
 
 def write_mode_change(folder, tau_differential, tau_common, final_50k=0.097, final_200k=0.098,
-                      common_step=0.05, wobble=0.0):
+                      common_step=0.05, wobble=0.0, end=STOP_S):
     """Output after BW50 rises and falls, each step an exponential approach."""
     write_mode(folder, extra=f"rise_s = {RISE_S:.6e}\nfall_s = {FALL_S:.6e}\n")
-    time = np.arange(0.0, STOP_S + 1e-9, 100e-9)
+    time = np.arange(0.0, end + 1e-9, 100e-9)
     differential = np.full(time.size, final_200k)
     common = np.full(time.size, 0.9)
     for start, stop, before, after in ((RISE_S, FALL_S, final_200k, final_50k),
-                                       (FALL_S, STOP_S + 1, final_50k, final_200k)):
+                                       (FALL_S, end + 1, final_50k, final_200k)):
         inside = (time >= start) & (time < stop)
         elapsed = time[inside] - start
         differential[inside] = after + (before - after + 0.02) * np.exp(-elapsed / tau_differential)
@@ -355,6 +355,15 @@ def test_mode_settling_in_both_orders(tmp_path):
     write_mode_change(tmp_path, tau_differential=5e-6, tau_common=40e-6)
     assert commonmode.mode(tmp_path)["settle_rise_us"] == pytest.approx(slow * math.log(10) /
                                                                         math.log(21), rel=0.02)
+
+
+def test_mode_fall_settling_is_timed_from_the_fall(tmp_path):
+    # 800 us after the fall leaves the final value within nanovolts
+    write_mode_change(tmp_path, tau_differential=40e-6, tau_common=5e-6, end=FALL_S + 800e-6)
+    figures = commonmode.mode(tmp_path)
+    # 19 mV step to a 1 mV band, the common mode is in its band after 11.5 us
+    assert figures["settle_fall_us"] == pytest.approx(40 * math.log(19), abs=0.01)
+    assert figures["vout_200k_mv"] == pytest.approx(98.0, abs=1e-4)
 
 
 def test_mode_output_that_never_settles_fails(tmp_path):

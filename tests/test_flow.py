@@ -112,6 +112,13 @@ def test_tolerance_keeps_weak_variables_at_centre():
     assert gm(loose.x) >= gm(CENTRE) * (1 - 1e-7)
 
 
+def test_box_range_of_a_falling_monomial():
+    # 2 x^2 / y over x in [1, 3] and y in [2, 4]
+    low, high = monomial.box_range(monomial.Monomial(2.0, (2.0, -1.0)), [1.0, 2.0], [3.0, 4.0])
+    assert low == pytest.approx(0.5, rel=1e-12)
+    assert high == pytest.approx(9.0, rel=1e-12)
+
+
 def test_infeasible_problem_raises():
     lower, upper = CENTRE * 0.9, CENTRE * 1.1
     objective = monomial.Monomial.variable(3, 6)

@@ -282,12 +282,19 @@ def test_deck_search_picks_the_code_at_27c_and_runs_at_its_own_temperature(tmp_p
     done, figures = nearest_code_deck(tmp_path, "rc")
 
     assert done.returncode == 0, done.stdout + done.stderr
-    assert figures["codes_measured"] == 32
+    nearest_at_27c = min(range(32), key=lambda code: abs(rc_cutoff_khz(code, 27) - 200))
     nearest_at_85c = min(range(32), key=lambda code: abs(rc_cutoff_khz(code, 85) - 200))
-    assert nearest_at_85c == 6
+    assert (nearest_at_27c, nearest_at_85c) == (12, 6)
     assert figures["code"] == 12
     assert figures["fc27_khz"] == pytest.approx(rc_cutoff_khz(12, 27), rel=5e-3)
     assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85), rel=5e-3)
+
+
+def test_deck_search_bisects_then_measures_the_code_and_its_neighbours(tmp_path):
+    done, figures = nearest_code_deck(tmp_path, "rc")
+
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["trial_count"] == 8
 
 
 def test_deck_search_in_the_50k_mode_scales_target_and_sweep(tmp_path):
@@ -295,19 +302,27 @@ def test_deck_search_in_the_50k_mode_scales_target_and_sweep(tmp_path):
     done, figures = nearest_code_deck(tmp_path, "rc50")
 
     assert done.returncode == 0, done.stdout + done.stderr
-    assert figures["codes_measured"] == 32
     assert figures["code"] == 12
     assert figures["fc27_khz"] == pytest.approx(rc_cutoff_khz(12, 27) / 4, rel=5e-3)
     assert figures["fc_khz"] == pytest.approx(rc_cutoff_khz(12, 85) / 4, rel=5e-3)
 
 
-@pytest.mark.parametrize("variant, found", [("flat", 0), ("partial", 29)])
-def test_deck_search_stops_when_a_code_has_no_cutoff(tmp_path, variant, found):
+@pytest.mark.parametrize("variant", ["top", "partial"])
+def test_deck_search_keeps_the_end_code_where_every_code_is_above(tmp_path, variant):
+    # the partial filter's codes 0 to 2 have no cutoff in the sweep, which the
+    # search never reaches and the codes bench's rows report
     done, figures = nearest_code_deck(tmp_path, variant)
 
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["code"] == 31
+    assert figures["trial_count"] == 7
+
+
+def test_deck_search_stops_at_a_searched_code_without_cutoff(tmp_path):
+    done, figures = nearest_code_deck(tmp_path, "flat")
+
     assert done.returncode != 0
-    assert figures["codes_measured"] == found
-    assert f"found at {found} of 32 codes" in done.stdout
+    assert "no cutoff found at code 16" in done.stdout
     assert "code" not in figures and "fc_khz" not in figures
 
 

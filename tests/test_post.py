@@ -98,6 +98,16 @@ def test_function_scores_a_clipped_sine_below_the_limit(tmp_path):
     assert figures["rejection_db"] < 30
 
 
+def test_function_counts_a_spur_as_residual_and_against_the_rejection(tmp_path):
+    # a 30 kHz tone at 5% of the input tone, so 5 / 0.98 % of the output tone
+    time = np.arange(0, 300e-6, 5e-9)
+    spur = 0.05 * 0.05 * np.sin(2 * np.pi * 30e3 * time)
+    tones(tmp_path, 0.98, 0.0098, shape=lambda vout: vout + spur)
+    figures = post.function(tmp_path)
+    assert figures["residual_pct"] == pytest.approx(5.10, abs=0.005)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.98 / 0.05), abs=0.005)
+
+
 def test_function_in_the_50k_mode_reads_the_scaled_tones(tmp_path):
     tones(tmp_path, 0.98, 0.0098, scale=0.25, bw50=1)
     figures = post.function(tmp_path)
@@ -159,6 +169,13 @@ def test_codes_shape_catches_a_high_q(tmp_path):
     assert min(post.codes(tmp_path)["shape_db"]) > 0.2
 
 
+def test_codes_fits_the_q_at_both_ends(tmp_path):
+    sweeps(tmp_path, 260e3 / (1 + 0.024 * np.arange(32)), q=0.84)
+    figures = post.codes(tmp_path)
+    assert figures["q_code0"] == pytest.approx(0.84, rel=1e-3)
+    assert figures["q_code31"] == pytest.approx(0.84, rel=1e-3)
+
+
 def test_codes_missing_code_fails(tmp_path):
     sweeps(tmp_path, 260e3 / (1 + 0.024 * np.arange(32)))
     (tmp_path / "code_17").unlink()
@@ -188,6 +205,15 @@ def test_thd_reads_harmonics(tmp_path):
     phase = 2 * np.pi * 10e3 * time
     vout = 0.15 * (np.sin(phase) + 0.003 * np.sin(2 * phase) + 0.004 * np.sin(3 * phase))
     write_table(tmp_path / "thd.txt", ("time", time), {"v(outp)": 0.9 + vout / 2, "v(outn)": 0.9 - vout / 2})
+    assert post.thd(tmp_path)["thd_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+
+
+def test_thd_ignores_a_common_mode_harmonic(tmp_path):
+    time = np.arange(0, 550e-6, 20e-9)
+    phase = 2 * np.pi * 10e3 * time
+    vout = 0.15 * (np.sin(phase) + 0.003 * np.sin(2 * phase) + 0.004 * np.sin(3 * phase))
+    common = 0.9 + 0.01 * np.sin(2 * phase)
+    write_table(tmp_path / "thd.txt", ("time", time), {"v(outp)": common + vout / 2, "v(outn)": common - vout / 2})
     assert post.thd(tmp_path)["thd_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
 
 

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -193,3 +194,14 @@ def test_batch_run_returns_the_output_and_keeps_the_log(tmp_path):
 def test_batch_run_with_an_error_fails(tmp_path):
     with pytest.raises(SimulationError):
         run_deck(tmp_path, "broken", "* broken\nXBAD a b nosuchcell\n.op\n.end\n")
+
+
+def test_batch_run_with_a_failing_exit_and_no_output_fails(tmp_path, monkeypatch):
+    simulator = tmp_path / "bin" / "ngspice"
+    simulator.parent.mkdir()
+    simulator.write_text("#!/bin/sh\nexit 3\n")
+    simulator.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{simulator.parent}:{os.environ['PATH']}")
+    with pytest.raises(SimulationError):
+        run_deck(tmp_path, "silent", "* silent\n.end\n")
+    assert (tmp_path / "silent.log").read_text() == ""

@@ -241,6 +241,23 @@ def test_yield_sample_off_the_50khz_mode_misses(runs, capsys, circuit):
     assert found["trimmed"] == 0
 
 
+def test_yield_sample_takes_the_worst_supply(runs, monkeypatch, capsys):
+    runs("0")
+
+    # only the low supply runs 5% fast
+    def characterise(folder, name, supplies, temp, bw50, full=True, process=""):
+        return {supply: butterworth(bw50, gm_change=1.05 if supply == 1.62 else 1.0) for supply in supplies}
+
+    monkeypatch.setattr(blocks, "characterise", characterise)
+    trimyield.main()
+    found = read_figures(capsys.readouterr().out,
+                         ["fc_error_1p62_pct", "fc_error_1p80_pct", "fc_error_pct", "trimmed"])
+    assert found["fc_error_1p62_pct"] == pytest.approx(105 * (1 + found["fc_error_1p80_pct"] / 100) - 100, abs=1e-3)
+    assert found["fc_error_pct"] == found["fc_error_1p62_pct"]
+    assert found["fc_error_pct"] > 3
+    assert found["trimmed"] == 0
+
+
 @pytest.mark.parametrize("bench", [trimyield.main, modelbench.main])
 def test_bad_mode_fails_both_benches_before_any_block_run(runs, bench):
     calls = runs("2")

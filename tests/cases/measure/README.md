@@ -10,7 +10,9 @@ name, real part first. Vector names keep the case used in the deck.
 The `nearest_code_*.cir` decks are run by the tests themselves. Each includes
 `rc_filter.inc`, an RC low-pass of ideal elements whose cutoff falls with the
 trim code and with temperature, and the bench lines `benches/nearest_code.sp`.
-The `rc` deck runs at 85 C and has a cutoff inside the sweep at every code,
-and the `rc50` deck is the same filter four times slower, searched in the
-50 kHz mode (fscale of 1/4). The
-`flat` deck has none, and the `partial` deck misses codes 0 to 2.
+The code reaches the capacitance through trim sources named as in the benches'
+surroundings, so the search can set it on their DC values. The `rc` deck runs
+at 85 C and has a cutoff inside the sweep at every code, and the `rc50` deck is
+the same filter four times slower, searched in the 50 kHz mode (fscale of 1/4).
+The `top` deck stays above 200 kHz at every code. The `flat` deck has no cutoff
+in the sweep at any code, and the `partial` deck misses codes 0 to 2.

@@ -73,8 +73,9 @@ yield: build layout
 	$(PYTHON) -m mellowpass.trimyield --report build/yield/spec/yield
 
 # One run of each bench at tt, 1.8 V and 27 C in both modes, one after the
-# other, under GNU time. Its maximum resident size is that of the largest
-# process of the run, which is an ngspice. Recorded in doc/ci.rst.
+# other, under GNU time, with two mismatch samples (the fewest the command
+# takes), which run the same decks. Its maximum resident size is that of the
+# largest process of the run, which is an ngspice. Recorded in doc/ci.rst.
 MEMORY_BENCHES = function thd noise codes mode offset power startup cmfb trim model yield
 
 memory: build layout
@@ -82,7 +83,7 @@ memory: build layout
 	@for bench in $(MEMORY_BENCHES); do \
 		/usr/bin/time -o build/memory/$$bench.time -f "$$bench: %M kB, %e s wall, %U s user, %S s sys" \
 			signoff sim signoff/mellowpass.toml $$bench --corner tt --at vdd=1.8 --at temp=27 \
-			--samples 1 -j 1 --out build/memory/$$bench > build/memory/$$bench.log 2>&1 \
+			--samples 2 -j 1 --out build/memory/$$bench > build/memory/$$bench.log 2>&1 \
 			|| { echo "$$bench failed, see build/memory/$$bench.log"; exit 1; }; \
 		cat build/memory/$$bench.time; \
 	done

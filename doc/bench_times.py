@@ -4,26 +4,45 @@
 # -----------------------------------------------------------------------------
 """python3 doc/bench_times.py build/signoff/mellowpass
 
-Every run folder of a sign-off run (its spec runs and its fault runs) holds the
-deck or the command line that started it and the logs it left. A run's time is
-the span from its first file to its last, and because each run is one
-single-threaded ngspice or one command that runs its decks one at a time, that
-span is its core time. The doc/ci.rst table is printed from it."""
+Every process that the sign-off command starts (an ngspice deck, a post step,
+a command bench, an extraction) leaves its command line in NAME.log.cmd and
+writes NAME.log from its start to its end, in the folder of its run. A log's
+span from its birth to its last change is that process's time, and each
+process is one thread, so the spans add up to core time. The command may queue
+a run or its post step, and the queue time is left out this way. Runs are
+counted by folder and grouped by the folder above (the bench, or the cell of
+an extraction). Birth times come from GNU stat, on a file system that keeps
+them. The doc/ci.rst table is printed from it."""
 
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-STARTS = ("run.log.cmd", "command.log.cmd")
+
+def spans(paths):
+    """Seconds from birth to last change of each file."""
+    done = subprocess.run(["stat", "-c", "%.9W %.9Y", *map(str, paths)],
+                          capture_output=True, text=True, check=True)
+    result = []
+    for path, line in zip(paths, done.stdout.splitlines()):
+        born, changed = (float(field) for field in line.split())
+        if born == 0:
+            raise SystemExit(f"{path}: the file system keeps no birth time")
+        result.append(changed - born)
+    return result
 
 
 def runs(root):
-    """(bench, seconds) of every run folder below root."""
-    for start in STARTS:
-        for marker in Path(root).rglob(start):
-            folder = marker.parent
-            times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-            yield folder.parent.name, max(times) - min(times)
+    """(group, seconds) of every run folder below root."""
+    logs = defaultdict(list)
+    for command in Path(root).rglob("*.log.cmd"):
+        log = command.with_suffix("")
+        if not log.is_file():
+            raise SystemExit(f"{log}: missing, so its process never ran or never ended")
+        logs[command.parent].append(log)
+    for folder in sorted(logs):
+        yield folder.parent.name, sum(spans(logs[folder]))
 
 
 def main(arguments):

@@ -5,6 +5,7 @@ mellowpass codes bench
 * -----------------------------------------------------------------------------
 .include ../cells/mellowpass.spice
 .include fixture.sp
+.include dc_start.sp
 .param vdd=1.8
 
 VP    SP 0 DC 0.9 AC 0.5

@@ -5,6 +5,7 @@ mellowpass offset bench
 * -----------------------------------------------------------------------------
 .include ../cells/mellowpass.spice
 .include fixture.sp
+.include dc_start.sp
 .param vdd=1.8
 
 VP    SP VCM 0

@@ -107,6 +107,15 @@ def cell_deck(supplies, temp, full, bw50=0):
             f"VON{cell} ON{cell} 0 DC 0.9 AC 0 180",
             f"HP{cell} NP{cell} 0 VOP{cell} 0.5",
             f"HN{cell} NO{cell} NP{cell} VON{cell} -0.5"]
+    # Newton's method does not converge on the four cells from ngspice's own
+    # starting point, so every operating point fell back to gmin stepping. From
+    # each CMFB line a PMOS gate-source drop below VDD and each bias line near
+    # 0.70 V (benches/dc_start.sp) it converges directly, and the tolerances make
+    # it go on to the operating point that gmin stepping reaches: the currents
+    # agree within 2e-6 of their size at the three supplies of a yield draw.
+    lines += [".nodeset " + " ".join(f"v(CM{cell})={{vdd-0.94}} v(IB{cell})=0.70"
+                                     for cell in range(1, CELLS + 1)),
+              ".option reltol=1e-6 vntol=1e-9 abstol=1e-14"]
 
     def drive(inputs):
         steps = [f"alter @VID[acmag] = {int(inputs)}"]

@@ -1,7 +1,6 @@
 * -----------------------------------------------------------------------------
 * dc_start.sp
-* Starting point and tolerances of the operating point, for decks without a
-* transient
+* Operating-point start for decks without a transient
 * -----------------------------------------------------------------------------
 * Included after fixture.sp by the decks whose analyses are operating points,
 * AC and noise runs only (codes, offset, noise).

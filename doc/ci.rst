@@ -9,42 +9,352 @@ CI runs .ci/run, which installs the Python packages and calls ``make test``:
 the unit tests, the check that the capacitor netlists equal what their script
 writes, the layout of gm_cell built from its script,
 ``signoff run signoff/gm_cell.toml`` and ``signoff run signoff/mellowpass.toml``
-whole, in both bandwidth modes. Two runs of .ci/run in fresh clones with an
-empty HOME, on an 8-core machine with nothing else running, on 2026-12-25, gave the same figures in every row
-(their values.csv files are equal line for line). The first, on the commit
-that lengthened the series switches, took 3505 s of wall time; the second, on
-the commit that added the documents of both modes and changed only documents,
-curves and the pending list, took 3334 s (56 minutes). In the second, the unit
-tests took 11 s (340 passed), the gm_cell configuration ended SIGNOFF PASS,
-and the filter's configuration met all 46 rows of both modes in 2997 s,
-caught its four planted circuit faults, and ended SIGNOFF PASS. The yield
-report printed 200 of 200 draws trimmed in the 200 kHz mode and no miss.
+whole, in both bandwidth modes, and the yield report. Every row runs at every
+corner point that it names, with every mismatch sample and all 200 yield
+draws of the 200 kHz mode. The 50 kHz mode's 20 trim mismatch samples and 200
+yield draws run outside CI, by ``make mismatch50k`` (datasheet, section 5).
 
-The issue on the second mode aims CI at 30 minutes on 8 cores and moves the
-50 kHz trim mismatch samples and yield out of CI if CI passes 40 minutes. Both
-run outside CI, by ``make mismatch50k``, and their results are in the
-datasheet, section 5. The benches of the 50 kHz mode scale their time steps
-and windows with the mode, and the mode bench changes the mode both ways in
-one deck; every other bench runs once a mode, because the sign-off command
-runs each point of a row as a deck of its own. With all of that, the
-filter's configuration alone takes about 55 minutes, above the aim,
-because every row of the specification now runs at its corners in two modes.
+The run recorded here is a fresh clone of commit 6f4e694 with an empty HOME
+and CI=true, on 2026-12-26, on the 8-core machine (AMD EPYC, 8 cores, 24 GB)
+with nothing else running. .ci/run printed a wall time of 1507 s (25.1
+minutes) and, from the shell's ``times``, 173.8 minutes of user time and 10.0
+of system time for the processes it waited for, 184 core-minutes in all. The
+unit tests took 10.5 s (368 passed). The gm_cell configuration ended SIGNOFF
+PASS. The filter's configuration met all 46 rows of both modes in 1342 s,
+caught its four planted circuit faults in 140 s, and ended SIGNOFF PASS, and
+the yield report printed 200 of 200 draws trimmed in the 200 kHz mode. The
+largest process of the run held 503 952 kB, 0.52 GB (GNU time's maximum
+resident size of .ci/run).
 
-The trim bench takes the largest share, because every sample runs five
-transient searches and one AC check on the extracted cell. Its tone
-transients use a 50 ns step in the 200 kHz mode and 200 ns in the 50 kHz mode,
-with the window four times as long, so both modes take the same number of
-points. The 50 ns step moved the searched gains by at most 3 mdB against a
-25 ns step at tt and 1.62 V and chose the same code. The 200 yield draws take
-about 25 core-minutes (two block decks of about 10 s each per draw).
+The run before the changes of section 2, a fresh clone of commit 643d6a3 on
+the same machine and day with an empty HOME and nothing else running, took
+3182 s (53.0 minutes) and 389.9 core-minutes (377.4 minutes of user time and
+12.4 of system time, from GNU time of .ci/run, because that commit's .ci/run
+prints no core time). Its largest process held 1 836 612 kB, 1.88 GB. It met
+every row, ended SIGNOFF PASS in both configurations and gave the same
+values.csv, line for line, as a second clean-clone run of that commit on the
+same day.
 
-2 Memory
+The core time of each bench is listed in the following table, from ``python3
+doc/bench_times.py`` on the output folder of each run. A process's time is the
+span from the birth of its log to the log's last change, so the queue time of
+the sign-off command is left out. Each ngspice run is one thread, so the spans
+add up to core time, and their sum is within 2% of the core time that the
+shell or GNU time gave. The faults row holds the four planted-fault runs, each
+of which runs its bench on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 8 12 10 12 10 37
+
+   * - Bench
+     - Runs
+     - Before, core-s
+     - Before, s a run
+     - Now, core-s
+     - Now, s a run
+     - A run now
+   * - trim
+     - 32
+     - 4926
+     - 153.9
+     - 2198
+     - 68.7
+     - the tester: the reference tone once, five or six target tones
+       alone, one AC run
+   * - function
+     - 27
+     - 2965
+     - 109.8
+     - 2017
+     - 74.7
+     - the code search, then 160 us of two tones at a 20 ns step
+   * - offset
+     - 600
+     - 4071
+     - 6.8
+     - 1174
+     - 2.0
+     - one operating point from node sets
+   * - codes
+     - 68
+     - 3068
+     - 45.1
+     - 1065
+     - 15.7
+     - 32 AC runs from node sets
+   * - thd
+     - 24
+     - 2588
+     - 107.8
+     - 954
+     - 39.7
+     - the code search, then 550 us of the tone at a 100 ns step
+   * - yield
+     - 200
+     - 1337
+     - 6.7
+     - 890
+     - 4.5
+     - two block decks, the cells' from node sets
+   * - cmfb
+     - 44
+     - 608
+     - 13.8
+     - 694
+     - 15.8
+     - unchanged
+   * - startup
+     - 24
+     - 764
+     - 31.8
+     - 673
+     - 28.0
+     - unchanged
+   * - mode
+     - 12
+     - 1367
+     - 113.9
+     - 502
+     - 41.8
+     - two code searches, then 450 us at a 100 ns step
+   * - model
+     - 33
+     - 387
+     - 11.7
+     - 470
+     - 14.3
+     - block decks at two points, the cells' from node sets, and one AC
+       run of the filter
+   * - faults
+     - 4
+     - 493
+     - 123.3
+     - 329
+     - 82.2
+     - one bench run on a patched copy
+   * - noise
+     - 24
+     - 1147
+     - 47.8
+     - 147
+     - 6.1
+     - the code search and one noise run, from node sets
+   * - power
+     - 2
+     - 16
+     - 8.1
+     - 13
+     - 6.5
+     - unchanged
+   * - cells
+     - 5
+     - 8
+     - 1.5
+     - 8
+     - 1.5
+     - the sign-off command's cell netlists
+   * - total
+     - 1099
+     - 23745
+     -
+     - 11134
+     -
+     -
+
+The benches that did not change (cmfb, startup, power) and the model bench
+took 10 to 20% more or less a run than before, which is the spread between
+runs that share the machine with seven others. The runs took about as long in
+CI as alone (function 74.7 s a run against 73.6 s, trim 68.7 s against
+63.5 s; section 4).
+
+A 2-core machine has not run CI. The filter's configuration is a pool of
+single-threaded runs, so on 2 cores its wall time would be about its core
+time over two, 11134 core-seconds over two or about 93 minutes, and with the
+unit tests, the layout and the gm_cell configuration (under two minutes here)
+about 95 minutes, against CI's two hours. This assumes a machine as fast per
+core as this one and is an estimate, not a measurement. The run before the
+change would have taken about 3 hours 20 minutes there.
+
+2 What each bench runs
+======================
+
+- The code search (benches/code_search.sp, included by nearest_code.sp in
+  the function, thd and noise benches, and twice by the mode bench) sets the
+  trim code on the trim sources' DC values, which an AC run uses without a
+  reset. The cutoff falls with the code, so five AC runs bisect to the last
+  code at or above the target, and that code and its neighbours are
+  measured again to keep the nearest: at most eight AC runs in place of 32,
+  and no reset inside the loop. After the search, one ``alterparam code``
+  and one ``reset`` set the code for the transient, whose trim sources are
+  PWL sources built when the deck is read, and return the bench from the
+  search's 27 C to its own temperature.
+- The codes bench sets each of the 32 codes on the trim sources' DC values,
+  without alterparam or reset, and still measures every code, so a missed or
+  reversed code fails its step and reach rows.
+- The decks whose analyses are operating points, AC and noise runs only
+  (codes, offset, noise) start Newton's method from node sets on the
+  outputs, the first integrator, the CMFB lines and the bias lines, with
+  tighter tolerances (benches/dc_start.sp, and design notes, 1.16). The block
+  decks of the model and yield benches do the same for their four cells.
+  The decks with a transient keep ngspice's own starting point.
+- The production trim routine measures the reference tone's gain once a trim
+  point, on one period, and runs the target tone alone at each step, over
+  20 us of settling and four periods, with the code held from the operating
+  point (design notes, 1.15).
+- The offset bench reads the offset from the operating point and says so in
+  its output. Where the operating point fails, ngspice runs a transient in
+  its place, and the post step fails the run on that note.
+- The mode bench's windows are the row's 200 us after each edge and the
+  20 us in which the final value is taken, with the trim code of the
+  200 kHz mode held from the start.
+- The THD tone runs at a 100 ns step. Against the 50 ns step, THD moved by at
+  most 0.001 dB at the eight tt points of both modes (``signoff sim`` of the
+  thd bench at tt, 2026-12-26). The function bench keeps its 20 ns step: a
+  40 ns step moved its figure by 0.28 dB at tt (``signoff sim`` of the
+  function bench at tt, 2026-12-26), because the 2 MHz tone then has 12.5
+  points a period.
+
+3 Figures against the run before the change
+===========================================
+
+``python3 doc/compare_runs.py`` compared the chosen codes and every figure
+of spec/values.csv of the two runs of section 1.
+
+The two runs chose the same code in 357 of the 359 codes that their run logs
+print (one a run in the function, thd, noise, trim, model and yield benches,
+the trim bench with its mismatch samples and the yield bench with its 200
+draws, and two a run in the mode bench). The other two are the trim bench's
+runs at ff in the 50 kHz mode, at 27 C and 1.62 V and 1.98 V, which both trim
+at 1.8 V and kept code 27 before and code 28 now. Their searched gains at
+codes 27 and 28 were -2.959 dB and -3.082 dB before, 51 and 72 mdB from -3.01
+dB, and are -2.946 dB and -3.070 dB now, 64 and 60 mdB from it. The target
+lies within 4 mdB of the midpoint between the two codes, and the 12 to 13 mdB
+by which the two-tone records read the ratio low there (design notes, 1.15)
+decided it. By AC at 1.8 V and 27 C, code 27 gives +0.88% and code 28 -0.53%
+(``signoff sim`` of the codes bench at ff, 1.8 V and 27 C, 2026-12-26), so
+code 28 is the nearer. Their cutoff errors moved from +0.24% and +1.27% to
+-1.20% and -0.13%, and the 50 kHz mode's trimmed cutoff nearest its limit over
+the corners is now -1.20% (ff, 1.62 V) in place of +1.27%.
+
+Of the 2012 figures of spec/values.csv, 633 are equal to the last printed
+digit and none is in one run only. The rows whose figures moved are listed
+in the following table with the largest move and its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Rows
+     - Largest move
+     - Cause
+   * - trim_cutoff_50k (2 of 6 figures)
+     - +0.24% to -1.20% (ff, 1.62 V)
+     - the code of the ff trim above
+   * - mode_change (7 of 19 figures)
+     - 0.122 us to 0.413 us (ss, 85 C, 1.98 V, after BW50 falls); the
+       largest figure 0.512 us before, 0.588 us now, against 200 us
+     - the windows after each edge, 220 us in place of 400 us, and the
+       200 kHz code held from the start in place of being loaded at 12 us;
+       the settling is timed against the final value of the window's last
+       20 us
+   * - offset and offset_extremes, both modes (12 figures)
+     - 6e-6 mV on a sigma of 2.4 mV
+     - the offset read from the operating point in place of the end of a
+       transient
+   * - trim_step, trim_reach_top, passband_shape and their mismatch and
+       50 kHz rows (codes bench)
+     - 0.0022 percentage points of step, 0.032 kHz of reach (327.791 kHz to
+       327.823 kHz at ff), 0.12 mdB of shape
+     - operating points from node sets at tight tolerances (design notes,
+       1.16), now within a few nV of gmin stepping's
+   * - noise and noise_stretch, both modes
+     - 0.0019 uVrms of 51 uVrms
+     - as for the codes bench
+   * - model_agreement, both modes
+     - 0.0003 percentage points
+     - the block decks' operating points, as for the codes bench
+   * - thd and thd_stretch, both modes
+     - 0.0009 dB
+     - the 100 ns time step
+
+Every figure of function, function_typical, passband_gain, startup, power,
+every cmfb row, model_trim_step, trim_yield, trim_reach_bottom, the other ten
+trim_cutoff figures and all 20 trim_cutoff_mismatch figures, in both modes
+where the row has two, is equal to the last printed digit.
+
+4 Memory
 ========
 
-The machine has 24 GB and no swap. A function run holds about 1.8 GB and a
-thd run about the same, so the eight workers of one sign-off run stay near
-15 GB, but a second sign-off run started beside it (a crossings run) ran the
-machine out of memory and the kernel ended two function runs of each. The
-configurations outside CI therefore start only after CI, one at a time. The
-mode bench's code search once grew to 3.2 GB a run (design notes, 1.14) and
-now stays near 0.5 GB.
+``make memory`` ran each bench once at tt, 1.8 V and 27 C, in both modes and
+with two mismatch samples where the bench has them, one run after the other
+under GNU time, on 2026-12-26 at commit 6f4e694 with nothing else running.
+GNU time gives the largest resident size of any process of the run, an ngspice
+in every bench. The runs, their time each (from the logs, as in section 1)
+and their largest process are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 18 25
+
+   * - Bench
+     - Runs
+     - Time each (s)
+     - Largest process (kB)
+   * - function
+     - 4
+     - 73.6
+     - 501 972
+   * - thd
+     - 4
+     - 41.1
+     - 501 512
+   * - noise
+     - 4
+     - 5.9
+     - 501 516
+   * - codes
+     - 4
+     - 12.2
+     - 503 420
+   * - mode
+     - 3
+     - 39.7
+     - 502 456
+   * - offset
+     - 4
+     - 1.7
+     - 500 744
+   * - power
+     - 4
+     - 5.7
+     - 501 332
+   * - startup
+     - 4
+     - 24.3
+     - 501 188
+   * - cmfb
+     - 4
+     - 15.0
+     - 497 592
+   * - trim
+     - 4
+     - 63.5
+     - 501 292
+   * - model
+     - 4
+     - 10.8
+     - 500 820
+   * - yield
+     - 2
+     - 4.9
+     - 358 608
+
+GNU time's kB are 1024 bytes, so no process of any bench held more than 503
+420 kB, 0.52 GB, and the largest process of the whole CI run of section 1 held
+503 952 kB. A codes deck with its analyses taken out held 498 128 kB, so
+nearly all of it is the netlist with the kit's model cards, read once a run.
+Before the change, with 32 ``alterparam`` and ``reset`` pairs in each code
+search, a function or thd run held about 1.8 GB, and the largest process of
+the run before the change held 1 836 612 kB, 1.88 GB. Eight runs at once now
+hold about 4 GB of the machine's 24 GB.

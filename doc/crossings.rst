@@ -28,13 +28,13 @@ ss_high_passives   ss      high R, high C 1.98 V 85 C
 ==========================
 
 The figures below come from one run of ``make crossings`` on 2026-12-25, after
-the CI run recorded in doc/ci.rst and with the same netlists and benches,
-which ended SIGNOFF PASS. Each figure is given for both modes, the 50 kHz mode with BW50 high and
-the filter's own frequencies divided by four. The limits are the
-specification's, and the common-mode gain and crossover limits are the
-project rows of the filter's configuration (for the 50 kHz mode, 40 dB at
-250 Hz and 25 kHz). Where a bench prints one value for each node or code, the
-value nearest the limit is given. The codes are searched at 27 C at each
+the CI run recorded in the CI note, section 1, and with the same netlists and
+benches, which ended SIGNOFF PASS. Each figure is given for both modes, the 50
+kHz mode with BW50 high and the filter's own frequencies divided by four. The
+limits are the specification's, and the common-mode gain and crossover limits
+are the project rows of the filter's configuration (for the 50 kHz mode, 40 dB
+at 250 Hz and 25 kHz). Where a bench prints one value for each node or code,
+the value nearest the limit is given. The codes are searched at 27 C at each
 crossing's process and supply, as a trimmed part keeps its code.
 
 .. list-table::
@@ -239,7 +239,7 @@ the schematic of gm_cell in its own configuration, by ``make headroom``
 
 The least margin over the four cells at each point is listed in the following
 table, from one run of ``make headroom`` on 2026-12-25, after the CI run
-recorded in doc/ci.rst, which ended SIGNOFF PASS (schematic).
+recorded in the CI note, section 1, which ended SIGNOFF PASS (schematic).
 
 ================== ====== ========== ========== ========== ==========
 Corner             Mode   -20 C      -20 C      85 C       85 C

@@ -96,18 +96,18 @@ The cutoff is the frequency at which the gain falls 3.01 dB below the gain at
 benches and the model all use this definition.
 
 The characteristics of both modes are listed side by side in the following
-table. Every figure comes from the CI run recorded in doc/ci.rst (``signoff
-run signoff/mellowpass.toml``, clean clone), except the 50 kHz trim mismatch
-samples and the 50 kHz trim yield, which come from the run of ``make
-mismatch50k`` of section 5 and are marked so in the table. A limit that
-follows the filter's own frequency is given for each mode (200 kHz mode
-first); every other limit holds in both. The typical
-columns are the tt corner at its own points, the worst columns the figure
-nearest the limit over every corner, supply end and temperature end that the
-row names, and the mismatch column the worst of the fixed-seed mismatch
-samples at tt, 27 C and both supply ends. The source is ext for the extracted
-gm_cell with the schematic bias block and capacitor cells, and model for the
-model of section 6.
+table. Every figure comes from the clean-clone CI run of 2026-12-26 recorded
+in the CI note, section 1 (``signoff run signoff/mellowpass.toml``), except
+the 50 kHz trim mismatch samples and the 50 kHz trim yield, which come from
+the run of ``make mismatch50k`` of section 5 and are marked so in the table. A
+limit that follows the filter's own frequency is given for each mode (200 kHz
+mode first); every other limit holds in both. The typical columns are the tt
+corner at its own points, the worst columns the figure nearest the limit over
+every corner, supply end and temperature end that the row names, and the
+mismatch column the worst of the fixed-seed mismatch samples at tt, 27 C and
+both supply ends. The source is ext for the extracted gm_cell with the
+schematic bias block and capacitor cells, and model for the model of section
+6.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,13 @@ model of section 6.
      - -1.14 %
      - +1.40 %
      - +1.17 %
-     - +1.27 %
-     - 200 kHz worst of 20: -1.45 %; 50 kHz worst of 20: +1.38 %
+     - -1.20 %
+     - 200 kHz worst of 20: -1.45 %; 50 kHz worst of 20: -1.40 %
        (``make mismatch50k``)
      - ext
    * - Untrimmed cutoff, code 0 (27 C)
      - >= 200 kHz, >= 50 kHz
-     - 254.3 kHz
+     - 254.4 kHz
      - 205.3 kHz
      - 64.5 kHz
      - 52.0 kHz
@@ -277,8 +277,8 @@ ff           85 C, 1.98 V            2.40 mV        2.70 mV
 A mode change, with a 100 mV differential input and the host's code for the
 new mode written at the same instant as BW50 changes, leaves the differential
 output within 1 mV of its final value and the output common mode within 5 mV
-of 0.9 V within 0.34 us at tt and 0.51 us at worst (ss, -20 C, 1.62 V, after
-BW50 rises), against 200 us, at every corner at both supply and temperature
+of 0.9 V within 0.28 us at tt and 0.59 us at worst (ff, 85 C, 1.98 V, after
+BW50 falls), against 200 us, at every corner at both supply and temperature
 ends (ext). At most points the output never leaves those bands, because both
 modes have the same passband gain and the same common mode within a few mV.
 
@@ -311,13 +311,14 @@ corner files (uniform), and samples 1 to 8 sit at the eight combinations of the
 ends. The block runs at 1.8 V, 1.62 V and 1.98 V and 27 C give the model of
 the sample, the search trims it at 1.8 V, and the sample passes when the
 cutoff at both supply ends (and at 1.8 V) is within 3% of the mode's target.
-The draws at the ends reproduce the kit's ss and ff corners (doc/failures.rst
+The draws at the ends reproduce the kit's ss and ff corners (design notes,
 3.3). The 200 kHz yield runs in CI, and the 200 draws of the 50 kHz yield
 run in ``make mismatch50k``.
 
 The yields are given in the following table, the 200 kHz mode from the CI run
-recorded in doc/ci.rst and the 50 kHz mode from one run of ``make
-mismatch50k`` on 2026-12-25 with the same netlists, which ended SIGNOFF PASS.
+recorded in the CI note, section 1, and the 50 kHz mode from one run of ``make
+mismatch50k`` on 2026-12-26 at commit 6f4e694, with the same netlists and
+benches as that CI run, which ended SIGNOFF PASS in 273 s on 8 cores.
 The error of a sample is its cutoff's error at the supply end (or 1.8 V)
 farthest from the target.
 
@@ -335,8 +336,13 @@ Misses                         none                          none
 
 The 20 trim mismatch samples of the 50 kHz mode (10 at tt and 27 C at each
 supply end, the transistor filter trimmed by the tester) from the same run of
-``make mismatch50k`` all trimmed within 3%, the worst at +1.38% (1.98 V,
-sample 10), against -1.45% in the 200 kHz mode (CI run).
+``make mismatch50k`` all trimmed within 3%, the worst at -1.40% (1.62 V,
+sample 10), against -1.45% in the 200 kHz mode (CI run). Sample 10's gains at
+codes 12 and 13 sit 83 and 80 mdB either side of -3.01 dB, and it now keeps
+code 13. The run of 2026-12-25, with the tester's two-tone records that read
+the gain ratio low (design notes, 1.15), gave +1.38% at 1.98 V for it, one
+code step above the -0.44% that code 13 gives there, so it kept code 12; that
+run's logs were not kept.
 
 6 Model
 =======
@@ -664,16 +670,17 @@ the nominal cutoff over the range, and the model tracks it within 0.04%.
 8 Typical curves
 ================
 
-The curves below were made by one run of ``make plots`` on 2026-12-25, after
-the CI run recorded in doc/ci.rst, from ``signoff sim`` runs of the extracted
-gm_cell, at tt, 1.8 V and 27 C unless the title says otherwise, and
-each shows both modes. The cutoff against code is shown at each process
-corner with its own passives and supply end (tt at 1.8 V, ss at 1.62 V, ff at
-1.98 V), all at 27 C, and its values are listed in cutoff_code.csv. The
-distortion curve sweeps the differential amplitude of the 10 kHz tone at the
-code trimmed at 27 C. The mode change shows the differential output and the
-output common mode with a 100 mV differential input while BW50 rises and
-falls, with the host's code of the new mode written at each edge.
+The curves below were made by one run of ``make plots`` on 2026-12-25, with
+the benches as they were before the changes of the CI note, section 2 (the
+mode change then ran 400 us after each edge), from ``signoff sim`` runs of the
+extracted gm_cell, at tt, 1.8 V and 27 C unless the title says otherwise, and
+each shows both modes. The cutoff against code is shown at each process corner
+with its own passives and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98
+V), all at 27 C, and its values are listed in cutoff_code.csv. The distortion
+curve sweeps the differential amplitude of the 10 kHz tone at the code trimmed
+at 27 C. The mode change shows the differential output and the output common
+mode with a 100 mV differential input while BW50 rises and falls, with the
+host's code of the new mode written at each edge.
 
 .. image:: response.png
 
@@ -728,10 +735,10 @@ and the tail's enable switches share a row beside the tail units, and the tail
 units, the CMFB tails and sensing pairs and the bias diode sit in matched rows
 with dummies at their ends. The load block holds the four load units and the
 two CMFB diodes, the lower two load units in n-wells of their own, with the
-output, supply and series switches in two rows beside them, and guard rings run
-around each block. DRC (KLayout deck and Magic) finds no error, LVS matches
-(63 devices, 12 ports), and the extracted wiring adds 1013 fF in the gm_cell
-run of the CI run recorded in doc/ci.rst. The bias block and the capacitor
-cells are not drawn yet.
+output, supply and series switches in two rows beside them, and guard rings
+run around each block. DRC (KLayout deck and Magic) finds no error, LVS
+matches (63 devices, 12 ports), and the extracted wiring adds 1013 fF in the
+gm_cell run of the CI run recorded in the CI note, section 1. The bias block
+and the capacitor cells are not drawn yet.
 
 .. image:: gm_cell_layout.png

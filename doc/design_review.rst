@@ -116,8 +116,8 @@ The findings are listed in the following table.
        at 1 kHz and its crossover.
      - project rows cmfb_gain (40 dB) and cmfb_crossover (100 kHz) at every
        corner; headroom run at every corner and crossing (``make headroom``,
-       50 mV on every device, doc/crossings.rst); unit tests of the gain and
-       crossover routines
+       50 mV on every device, crossings and headroom note); unit tests of
+       the gain and crossover routines
    * - D2
      - When no code's cutoff could be measured, the code search kept code 0,
        and its measure waiver let the noise, thd and function benches report
@@ -213,7 +213,7 @@ The findings are listed in the following table.
        because the sign-off command runs each point of a row as a deck of
        its own. The 50 kHz trim mismatch samples and yield run as
        ``make mismatch50k`` with their results in the datasheet.
-     - doc/ci.rst (wall time of the two-mode run)
+     - CI note, section 1 (wall time of the two-mode run)
    * - E1
      - With gm4's inputs uncrossed the filter latches and its output switches
        between about +1.4 V and -1.4 V, yet the function bench read 82.4 dB
@@ -242,10 +242,15 @@ The findings are listed in the following table.
        periods, with the code held from the operating point. The offset is
        read from the operating point, and the run fails when ngspice fell
        back to a transient. The mode bench's windows are the row's 200 us and
-       the 20 us of the final value. No row, corner point or sample was
-       dropped.
-     - doc/ci.rst (wall time, core-minutes, per-bench table, largest ngspice
-       run of each bench, values.csv against the run before the change);
+       the 20 us of the final value. The decks without a transient and the
+       block decks start Newton's method from node sets, with tolerances
+       that take it to gmin stepping's solution (design notes, 1.16), and
+       the THD tone runs at a 100 ns step. No row, corner point or sample was
+       dropped. The clean-clone CI run took 1507 s and 184 core-minutes, and
+       its largest process held 0.52 GB.
+     - CI note, sections 1 to 4 (wall time, core-minutes, per-bench table,
+       largest ngspice run of each bench, codes and figures against the run
+       before the change);
        unit tests of the search deck on RC filters, of the short tone records
        on an exact Butterworth response, and of the operating-point check on
        ngspice's own fallback output
@@ -308,7 +313,7 @@ worked are listed in the following table with the figure nearest its limit.
      - margin routine, which refuses positive feedback
    * - Headroom at rest, four cells and bias, 15 corner points
      - 165 mV on the CMFB tails at ss, low passives, 1.62 V, -20 C
-     - ``make headroom`` (doc/crossings.rst)
+     - ``make headroom`` (crossings and headroom note)
    * - Headroom with 300 mVpp at 10 kHz and 200 kHz
      - 142 mV on the CMFB tails at ss, -20 C
      - not in a bench; recorded here
@@ -361,7 +366,7 @@ schematic capacitor cells and bias block, without mismatch unless stated.
        -20 C, as first committed
      - high: no value at any run. The cell deck's save list made ngspice
        drop its noise vectors, so the bench exited with an error
-     - ``save all`` before the noise runs (doc/failures.rst 3.2)
+     - ``save all`` before the noise runs (design notes, 3.2)
      - model_agreement and model_trim_step, every corner
    * - THD at tt, 1.8 V, 27 C, code 12, 150 mV peak
      - medium: model -64.66 dBc against -62.53 dBc from the thd bench. The
@@ -403,7 +408,7 @@ schematic capacitor cells and bias block, without mismatch unless stated.
      - no fault: MIM unit, res_high_po and LVT nfet currents equal to six
        digits
      - none needed
-     - doc/failures.rst 3.3
+     - design notes, 3.3
    * - Wording of gm and of the capacitor counts
      - low: gm was called a differential output current, and
        cells/capacitors.py claimed C2 = 2 * C1 with device capacitance counted
@@ -480,7 +485,7 @@ cases worked are listed in the following table, and none showed a fault.
    * - Headroom with 300 mVpp at 10 kHz, ss, 1.62 V, -20 C, both modes
      - 157 mV on the CMFB tail at 50 kHz; the switches that are on drop at most
        10 mV with at least 239 mV of overdrive
-     - ``make headroom`` (doc/crossings.rst)
+     - ``make headroom`` (crossings and headroom note)
    * - Series loads at 50 kHz, own wells, output common mode of a free cell
      - 3.6 mV from 0.9 V at ff, 1.98 V, 85 C; with the wells at VDD it would
        be 7.1 mV

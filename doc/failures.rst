@@ -75,7 +75,7 @@ and a VCMFB pole no lower than that of the old unit drawn as an LVT device. The
 headroom run (``make headroom``, schematic) gives at least 165 mV of
 vds - vdsat on every device of the four cells at every corner, supply and
 temperature end and at the crossings, and VCMFB is 0.58 V at ss, -20 C,
-1.62 V. Figures are in doc/crossings.rst.
+1.62 V. Figures are in the crossings and headroom note.
 
 1.6 Tail current above the budget
 ---------------------------------
@@ -193,13 +193,13 @@ figures come from the flow's run with l = 0.15; the switch sits outside the
 program's variables, and cells/ota.spice was written again by the flow's
 writer from the same sizes.
 
-The CI run after the change met every row (doc/ci.rst), with the 50 kHz common
-mode at 0.8977 to 0.9028 V and the mode row at 0.51 us at worst. Its offset
-sigmas moved from the first run although XK is off in the 200 kHz mode (tt,
-200 kHz: 3.00 mV against 2.49 mV; ss: 3.42 mV against 2.83 mV). XK's length is
-the only netlist change between the two runs, so the kit's mismatch draws of
-each fixed-seed sample moved with it; this was not traced further, and both
-sets of 50 samples stay within the 4 mV.
+The CI run after the change met every row (CI note, section 1), with the 50
+kHz common mode at 0.8977 to 0.9028 V and the mode row at 0.51 us at worst.
+Its offset sigmas moved from the first run although XK is off in the 200 kHz
+mode (tt, 200 kHz: 3.00 mV against 2.49 mV; ss: 3.42 mV against 2.83 mV). XK's
+length is the only netlist change between the two runs, so the kit's mismatch
+draws of each fixed-seed sample moved with it; this was not traced further,
+and both sets of 50 samples stay within the 4 mV.
 
 The same run lost two runs of the mode bench: its code search set the code
 and the mode with alterparam and reset 64 times, each reset held about 30 MB
@@ -210,6 +210,43 @@ and the run stays near 0.5 GB. It keeps the same codes (12 and 12 at tt,
 1.8 V, 27 C; 1 and 2 at ss, -20 C, 1.62 V). Two function runs of the same
 run were ended the same way while a crossings run shared the machine; each
 function run holds about 1.8 GB, so the runs outside CI start only after CI.
+
+1.15 Tester's tones read low beside each other
+----------------------------------------------
+
+The production trim routine ran the 10 kHz reference and the 200 kHz target
+together in each search record (two-tone transients of 160 us). Each tone then
+read low by the other's compression of the cell: against a record of each
+tone alone, the reference read 10.5 mdB low and the target 19 mdB low (tester
+runs at tt, 1.62 V and 27 C, extracted gm_cell), so the searched gain ratio
+sat about 8.5 mdB low, 4 to 7% of the 0.12 to 0.21 dB that a code step moves
+it near the trimmed codes. The
+tester now runs each tone alone: the reference once a trim point, the target
+at each step of the search. In the CI run of 2026-12-26 every searched gain
+rose by 6 to 13 mdB against the run before, and 30 of the 32 trim runs kept
+their codes and their cutoff errors to the last printed digit. The two runs
+of the ff corner in the 50 kHz mode, whose gains at codes 27 and 28 sit 64
+and 60 mdB either side of -3.01 dB, now keep code 28 in place of 27, which
+is also the nearer code by AC (CI note, section 3).
+
+1.16 Operating point stopped short of the solution
+--------------------------------------------------
+
+Every operating point of the whole filter fell back from Newton's method to
+gmin stepping, about 400 iterations and 0.6 s, so the 32 AC runs of a codes
+run cost more than their sweeps. Node sets on the outputs, the first
+integrator, the CMFB lines and the bias lines let Newton's method converge in
+about 20 iterations, but with ngspice's default tolerances it stopped 150 uV
+short on the bias lines at tt, 27 C and 1.62 V, and the code 0 cutoff read
+0.14% high (254.698 kHz against 254.349 kHz, ``signoff sim`` of the codes
+bench at tt, extracted gm_cell). Gmin stepping ends with Newton steps from a
+point already close, so it had met the solution within a few nV. The decks
+without a transient now take the node sets with tolerances of reltol 1e-6,
+vntol 1e-9 V and abstol 1e-14 A (benches/dc_start.sp), which cost about three
+more iterations and meet gmin stepping's solution within 25 nV at the 36
+corner points of the codes bench. The decks with a transient keep ngspice's
+own starting point and tolerances, because tighter tolerances would also
+slow every time step.
 
 2 Checks of the kit
 ===================
@@ -350,8 +387,9 @@ capacitance of v1, which agree to every printed digit.
 Each planted fault is a patch in tests/faults/ that the sign-off command
 applies to a copy of the project, and each must turn a row that passes into
 one that fails. The faults and the figures that catch them are listed in the
-following table, from the faults stage of the CI run recorded in doc/ci.rst
-(extracted gm_cell; the clean figure is the same row of the same run).
+following table, from the faults stage of the CI run recorded in the CI note,
+section 1 (extracted gm_cell; the clean figure is the same row of the same
+run).
 
 .. list-table::
    :header-rows: 1

@@ -29,10 +29,11 @@ REFERENCE_HZ = 10e3
 # ---- tones ---------------------------------------------------------------------
 # The reference gain is measured once, on one period of the reference tone at
 # the search's first code. At a twentieth of the cutoff it moves by 1.3 mdB from
-# code 0 to code 31 (tt, 1.62 V), well inside the 0.2 dB that a code step moves
-# the target gain. Each search step then runs the target tone alone over a few
-# periods. The trim pins hold the code from the operating point on, so only the
-# tone's own onset has to settle, within a few time constants of the filter.
+# code 0 to code 31 (tt, 1.62 V), well inside the 0.12 to 0.21 dB that a code
+# step moves the target gain near the trimmed codes. Each search step then runs
+# the target tone alone over a few periods. The trim pins hold the code from
+# the operating point on, so only the tone's own onset has to settle, within a
+# few time constants of the filter.
 # The 50 kHz mode stretches every time by four and divides every frequency.
 TONE_AMPLITUDE    = 0.025
 SETTLE            = 20e-6

@@ -78,14 +78,15 @@ make test
 ```
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
-the layout, and `make size` reruns the sizing flow. `make yield` runs the 200
-draws of the 200 kHz trim yield on their own and prints the yield and every
-miss, as `make test` does after its sign-off run. `make mismatch50k` runs the
-50 kHz mode's 20 trim mismatch samples and 200 yield draws, and `make
-headroom` and `make crossings` run the other configurations in offline/; these
-run outside CI, and their results are in the datasheet (doc/datasheet.rst)
-and doc/crossings.rst. CI runs .ci/run, which installs the packages and calls
-`make test`.
+the layout, `make size` reruns the sizing flow, and `make memory` runs each
+bench once at tt under GNU time for the largest simulator process (CI note,
+section 4). `make yield` runs the 200 draws of the 200 kHz trim yield on their
+own and prints the yield and every miss, as `make test` does after its
+sign-off run. `make mismatch50k` runs the 50 kHz mode's 20 trim mismatch
+samples and 200 yield draws, and `make headroom` and `make crossings` run the
+other configurations in offline/; these run outside CI, and their results are
+in the datasheet and in the crossings and headroom note. CI runs .ci/run,
+which installs the packages and calls `make test`.
 
 The Python model of the filter (mellowpass/model.py) solves the biquad's nodal
 equations with each cell's Gm, output conductance, input and output
@@ -97,8 +98,8 @@ process and mismatch. Both are described in section 6 of the datasheet.
 
 ## 3 Results
 
-The figures below come from the clean-clone runs of .ci/run on 2026-12-25
-recorded in doc/ci.rst, which gave the same figures. In each,
+The figures below come from the clean-clone run of .ci/run on 2026-12-26
+recorded in the CI note, section 1. In it,
 `signoff run signoff/gm_cell.toml` and `signoff run signoff/mellowpass.toml`
 both ended SIGNOFF PASS, every row met
 in both modes and every planted fault caught. The 50 kHz trim mismatch samples
@@ -121,8 +122,8 @@ fixed-seed samples of the rows with the suffix _mismatch (10 samples at tt and
 |---|---|---|---|---|---|---|---|
 | function_typical (rejection at tt, 1.8 V, 27 C) | >= 30 dB | 40.3 dB | 40.3 dB | | | | met |
 | function (rejection, two tones) | >= 30 dB | 39.3 dB | 39.1 dB | 39.3 dB | 39.1 dB | | met |
-| trim_cutoff (error after trim) | -3 to 3 % | -1.14 % | +1.40 % | +1.17 % | +1.27 % | 200 kHz: -1.45 %; 50 kHz: +1.38 % (make mismatch50k) | met |
-| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.3 kHz | 205.3 kHz | 64.5 kHz | 52.0 kHz | | met |
+| trim_cutoff (error after trim) | -3 to 3 % | -1.14 % | +1.40 % | +1.17 % | -1.20 % | 200 kHz: -1.45 %; 50 kHz: -1.40 % (make mismatch50k) | met |
+| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.4 kHz | 205.3 kHz | 64.5 kHz | 52.0 kHz | | met |
 | trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 147.9 kHz | 189.4 kHz | 37.4 kHz | 47.9 kHz | | met |
 | trim_step | <= 2.5 % | 2.36 % | 2.37 % | 2.37 % | 2.39 % | 200 kHz: 2.38 % | met |
 | noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.3 uVrms | 54.9 uVrms | 48.9 uVrms | 52.7 uVrms | | met |
@@ -142,7 +143,7 @@ fixed-seed samples of the rows with the suffix _mismatch (10 samples at tt and
 | offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 3.42 mV (ss) | | 3.55 mV (ss) | | met |
 | model_trim_step (project row, model) | <= 2.5 % | 2.33 % | 2.35 % | 2.33 % | 2.35 % | | met |
 | trim_yield (project row, 200 draws, model) | >= 99 % | | | | | 200 kHz: 100 %, worst error -1.72 %; 50 kHz: 100 %, worst error -1.64 % (make mismatch50k) | met |
-| mode_change (project row, both edges of BW50) | <= 200 us | 0.34 us | 0.51 us | | | | met |
+| mode_change (project row, both edges of BW50) | <= 200 us | 0.28 us | 0.59 us | | | | met |
 | cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.7 deg | 57.2 deg | 80.1 deg | 78.2 deg | | met |
 
 The figures nearest their limits are listed in the following table, with the
@@ -150,24 +151,25 @@ margin taken as the distance from the figure to its limit over the limit.
 
 | Row | Mode and column | Figure | Limit | Margin |
 |---|---|---|---|---|
-| cmfb_gain | 50 kHz, any corner (ff, 85 C, 1.62 V, design notes 1.14) | 40.4 dB | >= 40 dB | 1.00 % |
-| trim_yield | 200 kHz, and 50 kHz (make mismatch50k), model | 100 % | >= 99 % | 1.01 % |
-| passband_gain | 50 kHz, any corner | 0.966 | >= 0.95 | 1.68 % |
+| cmfb_gain | 50 kHz, any corner (ff, 85 C, 1.62 V, design notes 1.14) | 40.36 dB | >= 40 dB | 0.91 % |
+| passband_gain | 50 kHz, any corner | 0.966 | >= 0.95 | 1.66 % |
 | passband_gain | 200 kHz, any corner | 0.969 | >= 0.95 | 2.00 % |
 | trim_reach_top | 200 kHz, any corner | 205.3 kHz | >= 200 kHz | 2.65 % |
-| cell_cmfb_pm | 200 kHz, any corner (ff) | 57.2 deg | >= 55 deg | 4.00 % |
-| trim_reach_top | 50 kHz, any corner | 52.0 kHz | >= 50 kHz | 4.00 % |
+| cell_cmfb_pm | 200 kHz, any corner (ff) | 57.2 deg | >= 55 deg | 3.98 % |
+| trim_reach_top | 50 kHz, any corner | 52.0 kHz | >= 50 kHz | 4.06 % |
 
-The trim yield is at 100 %, the most it can reach, so its margin is all that
-its limit allows. Every other figure of the results table is at least 4.1 %
-from its limit, the nearest being the 50 kHz THD against its stretch limit
-(-47.9 dBc against -46 dBc). The project rows passband_shape and
-passband_gain hold the filter's shape and its signed passband gain, which no
-ratio of the locked rows can see, cmfb_gain and cmfb_crossover hold the
-common-mode loops' gain and bandwidth, and mode_change holds the settling
-after a change of mode with a 100 mV differential input and the host's code
-of the new mode written at the same instant. A mode change leaves the output
-inside its bands at most points, so most of its figures are zero.
+The trim yield, 200 of 200 draws against 99 %, is left out of the table: it
+cannot rise further, and its distance from the limit counts the misses that
+the limit allows (two in 200), not how near a figure is to failing. Every
+other figure of the results table is at least 4.1 % from its limit, the
+nearest being the 50 kHz THD against its stretch limit (-47.9 dBc against -46
+dBc). The project rows passband_shape and passband_gain hold the filter's
+shape and its signed passband gain, which no ratio of the locked rows can see,
+cmfb_gain and cmfb_crossover hold the common-mode loops' gain and bandwidth,
+and mode_change holds the settling after a change of mode with a 100 mV
+differential input and the host's code of the new mode written at the same
+instant. A mode change leaves the output inside its bands at most points, so
+most of its figures are zero.
 
 The physical figures of the drawn gm_cell, from the same run of
 signoff/gm_cell.toml, are listed in the following table.
@@ -181,7 +183,7 @@ signoff/gm_cell.toml, are listed in the following table.
 | Planted layout fault (an open degeneration half) | caught by LVS |
 
 The planted circuit faults of the same run are listed in the following table
-(doc/failures.rst, section 4).
+(design notes, section 4).
 
 | Fault | Slip | Row | Clean | Faulted | Result |
 |---|---|---|---|---|---|
@@ -200,24 +202,24 @@ The stages of each block are listed in the following table.
 | mellowpass | done | not drawn | | | | nodal model, both modes |
 
 The runs at the crossings of the ranges and the headroom of every device, in
-both modes, are recorded in doc/crossings.rst.
+both modes, are recorded in the crossings and headroom note.
 
 ## 4 Open items
 
-Every row of the specification is met in both modes. The list
-signoff/pending holds one item of the project's own: the bias block, the
-capacitor cells and the top cell are not drawn yet, so the macro is signed off
-with the extracted gm_cell and the schematics of the rest, and the common-mode
-benches run on the schematic biquad (design review, finding M2). Drawing the
-macro whole is the next work. The ota sizing report (flow/size_report.md)
-comes from the flow's run with the series switches XK at l = 0.15; the flow's
-writer and cells/ota.spice now give them l = 0.8 (doc/failures.rst, 1.14),
-and the report's switch row and its 50 kHz figures are out of date until the
-next run of `make size`, which was not run after the change because it may
-move the rounded sizes and so the drawn cell. The CI run, with every row in
-both modes, takes about 56 minutes (doc/ci.rst). Design failures met so far,
-with cause and fix, are in doc/failures.rst, and the design review table is in
-doc/design_review.rst.
+Every row of the specification is met in both modes. The list signoff/pending
+holds one item of the project's own: the bias block, the capacitor cells and
+the top cell are not drawn yet, so the macro is signed off with the extracted
+gm_cell and the schematics of the rest, and the common-mode benches run on the
+schematic biquad (design review, finding M2). Drawing the macro whole is the
+next work. The ota sizing report comes from the flow's run with the series
+switches XK at l = 0.15; the flow's writer and cells/ota.spice now give them l
+= 0.8 (design notes, 1.14), and the report's switch row and its 50 kHz figures
+are out of date until the next run of `make size`, which was not run after the
+change because it may move the rounded sizes and so the drawn cell. The CI
+run, with every row in both modes, took 25 minutes and 184 core-minutes on 8
+cores (CI note, section 1). Design failures met so far, with cause and fix,
+are in the design notes, and the findings of the reviews are in the design
+review, section 2.
 
 ## 5 Layout of the repository
 

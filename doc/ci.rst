@@ -24,7 +24,10 @@ PASS. The filter's configuration met all 46 rows of both modes in 1342 s,
 caught its four planted circuit faults in 140 s, and ended SIGNOFF PASS, and
 the yield report printed 200 of 200 draws trimmed in the 200 kHz mode. The
 largest process of the run held 503 952 kB, 0.52 GB (GNU time's maximum
-resident size of .ci/run).
+resident size of .ci/run). A second clean-clone run, of commit 143f466, which
+changed only documents and comments, took 1461 s and 178.9 core-minutes, ended
+SIGNOFF PASS in both configurations and gave the same values.csv line for
+line.
 
 The run before the changes of section 2, a fresh clone of commit 643d6a3 on
 the same machine and day with an empty HOME and nothing else running, took
@@ -163,7 +166,7 @@ of which runs its bench on a patched copy.
      -
 
 The benches that did not change (cmfb, startup, power) and the model bench
-took 10 to 20% more or less a run than before, which is the spread between
+took 12 to 22% more or less a run than before, which is the spread between
 runs that share the machine with seven others. The runs took about as long in
 CI as alone (function 74.7 s a run against 73.6 s, trim 68.7 s against
 63.5 s; section 4).

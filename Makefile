@@ -41,7 +41,7 @@ layout-figure: layout
 test: unit signoff
 
 # ---- design flows ------------------------------------------------------------------
-# The 0.05 uS go budget cannot hold in this topology (see doc/failures.rst).
+# The 0.05 uS go budget cannot hold in this topology (design notes, 1.4).
 # With LVT loads the 1.5 mV offset budget cannot hold together with the VCMFB
 # pole floor and the headroom at ss (ota sizing report, section 11). The 50 kHz
 # offset bound keeps that mode's output sigma inside 4 mV (same report, section
@@ -53,7 +53,7 @@ clean:
 	rm -rf build
 
 # ---- runs outside CI ---------------------------------------------------------------
-# Their results are recorded in doc/crossings.rst.
+# Their results are recorded in the crossings and headroom note.
 headroom:
 	signoff run offline/headroom.toml -v
 
@@ -75,7 +75,8 @@ yield: build layout
 # One run of each bench at tt, 1.8 V and 27 C in both modes, one after the
 # other, under GNU time, with two mismatch samples (the fewest the command
 # takes), which run the same decks. Its maximum resident size is that of the
-# largest process of the run, which is an ngspice. Recorded in doc/ci.rst.
+# largest process of the run, which is an ngspice. Recorded in the CI note,
+# section 4.
 MEMORY_BENCHES = function thd noise codes mode offset power startup cmfb trim model yield
 
 memory: build layout

@@ -12,7 +12,7 @@ process is one thread, so the spans add up to core time. The command may queue
 a run or its post step, and the queue time is left out this way. Runs are
 counted by folder and grouped by the folder above (the bench, or the cell of
 an extraction). Birth times come from GNU stat, on a file system that keeps
-them. The doc/ci.rst table is printed from it."""
+them. The CI note's table is printed from it."""
 
 import subprocess
 import sys

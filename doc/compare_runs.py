@@ -9,7 +9,7 @@ example build/signoff/mellowpass of two clean clones). The codes that each run
 chose are read from the logs of its runs (code in the decks that search one,
 code_200k and code_50k in the mode bench, code in the trim bench's command
 log) and compared run by run. The figures of spec/values.csv are compared row
-by row, each value of a row that prints several in its order. The doc/ci.rst
+by row, each value of a row that prints several in its order. The CI note's
 comparison is printed from it."""
 
 import argparse

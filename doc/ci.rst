@@ -25,9 +25,11 @@ caught its four planted circuit faults in 140 s, and ended SIGNOFF PASS, and
 the yield report printed 200 of 200 draws trimmed in the 200 kHz mode. The
 largest process of the run held 503 952 kB, 0.52 GB (GNU time's maximum
 resident size of .ci/run). A second clean-clone run, of commit 143f466, which
-changed only documents and comments, took 1461 s and 178.9 core-minutes, ended
-SIGNOFF PASS in both configurations and gave the same values.csv line for
-line.
+changed only documents and comments, took 1461 s (24.4 minutes) and 178.9
+core-minutes (168.8 minutes of user time and 10.1 of system time, from the
+shell's ``times``), ended SIGNOFF PASS in both configurations and gave the
+same values.csv line for line. Both runs are inside CI's budget of 30 minutes
+of wall time and 200 core-minutes on 8 cores.
 
 The run before the changes of section 2, a fresh clone of commit 643d6a3 on
 the same machine and day with an empty HOME and nothing else running, took

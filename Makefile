@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test unit signoff size plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k memory
+.PHONY: setup build test release unit signoff size size-check plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k offset500 mode-mismatch memory
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -40,14 +40,27 @@ layout-figure: layout
 
 test: unit signoff
 
+# The flow's reproduction, then every check of CI.
+release: size-check test
+
 # ---- design flows ------------------------------------------------------------------
 # The 0.05 uS go budget cannot hold in this topology (design notes, 1.4).
 # With LVT loads the 1.5 mV offset budget cannot hold together with the VCMFB
-# pole floor and the headroom at ss (ota sizing report, section 11). The 50 kHz
-# offset bound keeps that mode's output sigma inside 4 mV (same report, section
-# 10). The flow writes cells/ota.spice.
+# pole and the headroom at ss (ota sizing report, section 11). The offset
+# bounds leave a 500-sample output sigma at most 3.4 mV (datasheet, section 4),
+# which needs loads longer than the reference pole allows, so the pole floor is
+# 0.62 of the reference's and the CMFB diodes are doubled to hold the loop's
+# margin (design notes, 1.18). The flow writes cells/ota.spice and
+# cells/cmfb.spice.
+SIZE_OPTIONS = --go-max 0.4 --offset-max 1.7 --offset-max-50 1.8 --pole-share 0.62
+
 size:
-	$(PYTHON) -m flow.size --workers $(WORKERS) --go-max 0.4 --offset-max 1.95 --offset-max-50 2.05
+	$(PYTHON) -m flow.size --workers $(WORKERS) $(SIZE_OPTIONS)
+
+# The flow run again must write exactly the committed cells and report.
+size-check:
+	$(PYTHON) -m flow.size --workers $(WORKERS) $(SIZE_OPTIONS)
+	git diff --exit-code -- cells/ota.spice cells/cmfb.spice flow/size_report.md
 
 clean:
 	rm -rf build
@@ -66,6 +79,14 @@ mismatch50k: build layout
 	status=0; signoff run offline/mismatch50k.toml -v || status=$$?; \
 	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mismatch50k/spec/yield || status=1; \
 	exit $$status
+
+# 500 offset samples at the offset rows' points in both modes, and the mode
+# change on the ten fixed-seed samples. Recorded in the datasheet.
+offset500: build layout
+	signoff run offline/offset500.toml -v
+
+mode-mismatch: build layout
+	signoff run offline/mode_mismatch.toml -v
 
 # The 200 draws of the trim yield row, on their own.
 yield: build layout

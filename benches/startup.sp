@@ -25,11 +25,13 @@ save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)
 let supply = @vdd[dc]
 let reference = @vref[dc]
 let bias = @iref[dc]
+let source = @virs[dc]
 let mode = @vbw[dc]
 alter @vdd[pwl] = [ 0 0 10e-6 $&supply ]
 alter @vbw[pwl] = [ 0 0 10e-6 $&mode ]
 alter @vref[pwl] = [ 0 0 10e-6 $&reference ]
 alter @iref[pwl] = [ 0 0 10e-6 $&bias ]
+alter @virs[pwl] = [ 0 0 10e-6 $&source ]
 
 tran 100n 400u 0 100n uic
 wrdata startup.txt v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)

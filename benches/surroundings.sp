@@ -25,9 +25,11 @@
 VDD   VDD 0 {vdd}
 VREF  VCMS 0 0.9
 RVCM  VCMS VCM 1k
-* chip current source, 50 MOhm output resistance
-IREF  VDD IREF 10u
-RIREF VDD IREF 50meg
+* Chip current source, 50 MOhm output resistance. It has a supply of its own
+* at VDD's level, so that a ripple on VDD reaches the macro through VDD alone.
+VIRS  IRS 0 {vdd}
+IREF  IRS IREF 10u
+RIREF IRS IREF 50meg
 
 * ---- input source impedance ------------------------------------------------
 RSP   SP INP 1k
@@ -51,8 +53,13 @@ RT4   TS4 TRIM4 1k
 * ---- bandwidth pin -----------------------------------------------------------
 * Held from power-up, so a transient starts from the operating point of the
 * mode. The startup bench ramps it with the supply, the mode bench steps it.
-VBW   BWS 0 DC {vdd*bw50}
-RBW   BWS BW50 1k
+* bwhigh is the driver's high level. bwopen leaves the pin open through
+* 1e15 Ohm, which passes less than any junction on the net. The deck's .if
+* would serve, but it stops the kit's mismatch parameters from resolving.
+.param bwhigh={vdd}
+.param bwopen=0
+VBW   BWS 0 DC {bwhigh*bw50}
+RBW   BWS BW50 {1k + bwopen*1e15}
 
 * ---- converter input ---------------------------------------------------------
 CLP   OUTP 0 1p

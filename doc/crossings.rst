@@ -228,8 +228,8 @@ specified at the typical corner alone.
 ==========
 
 The headroom bench (benches/headroom.sp) prints vds - vdsat of every device of
-each of the four cells, with the inputs at VCM: 19 devices a cell in the
-200 kHz mode and 14 in the 50 kHz mode, where the three switched-off tail units
+each of the four cells, with the inputs at VCM: 23 devices a cell in the
+200 kHz mode and 18 in the 50 kHz mode, where the three switched-off tail units
 carry no current and the upper halves of the series loads share the
 saturation of the lower ones. The mode switches work in triode and are left
 out. Device probes need the schematic's instance names, so the bench runs on
@@ -238,26 +238,24 @@ the schematic of gm_cell in its own configuration, by ``make headroom``
 50 mV.
 
 The least margin over the four cells at each point is listed in the following
-table, from one run of ``make headroom`` on 2026-12-25, after the CI run
-recorded in the CI note, section 1, which ended SIGNOFF PASS (schematic).
+table, from one run of ``make headroom`` on 2026-12-26 with the doubled CMFB
+and the l = 9 loads of the sizing flow's last run (schematic).
 
 ================== ====== ========== ========== ========== ==========
 Corner             Mode   -20 C      -20 C      85 C       85 C
                           1.62 V     1.98 V     1.62 V     1.98 V
 ================== ====== ========== ========== ========== ==========
-tt                 200k   185.4 mV   185.2 mV   193.1 mV   193.0 mV
-ss                 200k   164.9 mV   164.9 mV   172.2 mV   172.1 mV
-ff                 200k   205.7 mV   205.5 mV   213.9 mV   213.7 mV
-tt                 50k    185.4 mV   186.0 mV   193.1 mV   193.7 mV
-ss                 50k    165.1 mV   165.9 mV   172.4 mV   173.1 mV
-ff                 50k    205.6 mV   206.1 mV   214.2 mV   214.7 mV
+tt                 200k   185.8 mV   185.6 mV   193.5 mV   193.3 mV
+ss                 200k   166.1 mV   165.9 mV   173.3 mV   173.2 mV
+ff                 200k   205.4 mV   205.2 mV   213.7 mV   213.4 mV
+tt                 50k    187.4 mV   187.3 mV   195.3 mV   195.1 mV
+ss                 50k    168.0 mV   167.9 mV   175.4 mV   175.2 mV
+ff                 50k    206.9 mV   206.7 mV   215.2 mV   215.0 mV
 ================== ====== ========== ========== ========== ==========
 
-At the crossings the least margins in the 200 kHz mode are 164.8 mV
-(ss_low_passives), 214.0 mV (ff_high_passives), 213.9 mV (ff_low_supply) and
-172.1 mV (ss_high_passives), and in the 50 kHz mode 165.0 mV, 214.3 mV,
-214.2 mV and 173.1 mV. The least margin belongs to the CMFB tail units (XTA,
-XTB) at every point, in both modes. An earlier run, before the series
-switches XK were lengthened (design notes, 1.14), gave the same 200 kHz
-figures within 0.2 mV and 50 kHz figures 0.4 to 2.0 mV higher, in line with
-the lower 50 kHz common mode, which the CMFB tails' drains follow.
+At the crossings the least margins in the 200 kHz mode are 165.9 mV
+(ss_low_passives), 213.8 mV (ff_high_passives), 213.7 mV (ff_low_supply) and
+173.2 mV (ss_high_passives), and in the 50 kHz mode 167.8 mV, 215.4 mV,
+215.2 mV and 175.2 mV. The least margin belongs to a CMFB tail unit (XTA1 or
+XTB1) at every point, in both modes. The run before the CMFB was doubled, with
+one tail unit under each sensing pair, gave figures within 2 mV of these.

@@ -37,7 +37,7 @@ diagram is shown below, where every arrow is a differential pair of nets.
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
- BW50 --> bias (inverter) --> BW50, BW200 --> mode switches of each cell
+ BW50 --> bias (two inverters, pull-down) --> MODE50, MODE200 --> mode switches of each cell
  VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
 
 Every transistor-level figure in this datasheet comes from ngspice with the
@@ -60,13 +60,33 @@ VCM        input     0.9 V from the converter's reference, gates only
 IREF       input     10 uA into the pin
 TRIM0..4   input     CMOS levels at VDD, static after trim, code 31 adds most
                      capacitance
-BW50       input     CMOS level at VDD, low selects 200 kHz, high selects
-                     50 kHz; the host writes the trim code of the selected mode
+BW50       input     low selects 200 kHz, high selects 50 kHz, open selects
+                     200 kHz; the host writes the trim code of the selected mode
 ========== ========= ========================================================
 
 The host keeps two trim codes, one found by the trim of each mode, and writes
 the code of the new mode at the same instant as it changes BW50. A mode change
 settles within the time given in section 4.
+
+BW50 drives only a buffer of two inverters on the macro's own supply, and the
+buffer drives every mode switch, so a driver on a lower supply selects the
+mode fully. A mirror of the reference diode pulls the pin down, so an open pin
+selects 200 kHz once IREF flows. The pin's levels are given in the following
+table (DC sweeps of the bias block's schematic at tt, ss and ff, both supply
+ends and both temperature ends, 2026-12-26).
+
+========================================== ==================================
+Quantity                                   Value
+========================================== ==================================
+Switching threshold                        0.46 to 0.51 VDD (0.75 to 0.99 V)
+Input low, at most                         0.3 VDD
+Input high, at least                       0.7 VDD, and 1.62 V with VDD at
+                                           1.98 V (row mode_pin_low_drive_50k)
+Pull-down current, pin at VDD              0.07 to 0.12 uA
+Open pin                                   200 kHz mode (rows
+                                           function_pin_open, cutoff_pin_open,
+                                           power_pin_open)
+========================================== ==================================
 
 3 Operating conditions
 ======================

@@ -254,6 +254,65 @@ The findings are listed in the following table.
        unit tests of the search deck on RC filters, of the short tone records
        on an exact Butterworth response, and of the operating-point check on
        ngspice's own fallback output
+   * - F2
+     - ``make size`` on a clean clone no longer wrote the committed cell
+       (load units 3.42/7.27 against 3.32/7.36), its report listed XK at
+       l = 0.15, and the CMFB diodes and the layout kept the load size in
+       tables of their own.
+     - medium
+     - The flow writes cells/ota.spice and cells/cmfb.spice from one table,
+       the mode switches included, and the layout reads every size from the
+       netlists. ``make size-check`` runs the flow again and fails when either
+       cell or the sizing report differs from what is committed.
+     - ``make size-check`` (run by ``make release`` and in CI, CI note);
+       test_committed_cmfb_is_the_writer_text,
+       test_cmfb_diodes_are_load_units_and_tails_tail_units,
+       test_hand_written_bias_units_are_the_tail_unit, tests/test_layout.py;
+       LVS of gm_cell
+   * - F3
+     - The off output switch XS leaked 19.5 nA at ff, 1.98 V and 85 C, and the
+       50 kHz output common mode followed VDD at -24.0 dB. With BW50 moving
+       with VDD a second path left 36 to 38 dB at 1.62 V.
+     - medium
+     - The bias block buffers BW50 on the macro's supply. XS is LVT with
+       l = 1, XU and XK are short and wide (l = 0.35), because the second
+       path was XK's on-resistance following VDD (design notes, 1.17).
+     - supply bench (supply_rejection and supply_rejection_50k, at least
+       30 dB at every corner, supply end and temperature end)
+   * - F4
+     - The offset margin lay inside the scatter of a 50-sample draw (flow
+       bound 2.03 mV a cell, about 3.9 mV predicted at ss).
+     - high
+     - Longer loads, with the CMFB diodes doubled to hold the VCMFB pole, and
+       flow bounds of 1.70 and 1.80 mV a cell (design notes, 1.18).
+     - ``make offset500`` (500 samples at tt and both offset_extremes
+       points, both modes, at most 3.4 mV, datasheet section 4); the
+       offset rows in CI
+   * - F5
+     - The mode row held the common mode within 5 mV of 0.9 V, while mismatch
+       alone gives it a sigma of about 3.6 mV.
+     - medium
+     - The mode change settles against the part's own final differential
+       value (1 mV) and common mode (5 mV). The common mode's level is held
+       by the 50 mV rows.
+     - mode_change; ``make mode-mismatch`` (ten samples at both supply
+       ends, datasheet section 4);
+       test_mode_common_mode_settles_to_its_own_level
+   * - F6
+     - A BW50 high level below VDD raised the XS leak, and a 1.62 V driver
+       with VDD at 1.98 V turned XS on.
+     - medium
+     - The pin drives only the bias block's buffer. The datasheet gives the
+       pin's input levels.
+     - mode_pin_low_drive_50k (50 kHz common mode within 50 mV of 0.9 V
+       with BW50 at 1.62 V and VDD at 1.98 V, ff, 85 C)
+   * - F7
+     - An open BW50 pin left the mode inverter at mid-rail with every mode
+       switch half on.
+     - low
+     - A narrow mirror of the reference diode pulls the pin down with about
+       0.1 uA, so an open pin selects 200 kHz.
+     - function_pin_open, cutoff_pin_open and power_pin_open at tt
    * - F8
      - The CI note, README and design review spoke of issues rather than of
        the design and its runs.

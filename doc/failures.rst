@@ -191,7 +191,8 @@ common-mode loop gain of the 50 kHz mode at 250 Hz falls by about 0.8 dB with
 it, to 40.37 dB at ff, 85 C and 1.62 V against 40 dB. The sizing report's
 figures come from the flow's run with l = 0.15; the switch sits outside the
 program's variables, and cells/ota.spice was written again by the flow's
-writer from the same sizes.
+writer from the same sizes. XK was later made short again, because its
+on-resistance followed the supply (1.17).
 
 The CI run after the change met every row (CI note, section 1), with the 50
 kHz common mode at 0.8977 to 0.9028 V and the mode row at 0.51 us at worst.
@@ -247,6 +248,73 @@ more iterations and meet gmin stepping's solution within 25 nV at the 36
 corner points of the codes bench. The decks with a transient keep ngspice's
 own starting point and tolerances, because tighter tolerances would also
 slow every time step.
+
+1.17 Common mode of the 50 kHz mode following the supply
+-------------------------------------------------------
+
+The supply bench (a 1 V AC ripple on VDD alone, every other pin on its own
+source, ``signoff sim`` on 2026-12-26, extracted gm_cell) read the output
+common mode's rejection at 1 kHz as 24.0 dB at ff, 1.98 V and 85 C in the
+50 kHz mode, with the BW50 pin on its own source. The output switch XS (LVT,
+w = 5, l = 0.35) is off there with its gate on the pin and its source a triode
+drop below VDD, and at l = 0.35 it leaked about 20 nA with the drain at 0.9 V.
+The bias block now buffers the pin on the macro's supply, so the switches'
+gates move with VDD. With that buffer alone the same bench gave 45.0 dB at ff
+and 1.98 V, but only 36.3 to 38.0 dB at 1.62 V at every process corner in the
+50 kHz mode (45.4 to 49.3 dB at 200 kHz).
+
+The second path was the series switch XK, which is on in the 50 kHz mode with
+its gate at VSS. At l = 0.8 (design notes, 1.14) it was about 8 kOhm, and its
+gate drive is its source voltage, a triode drop below VDD, so its resistance
+and with it the series pair's current followed VDD, most where the drive is
+least (1.62 V, ss). With XK at l = 0.15 the 50 kHz rejection at ss, -20 C and
+1.62 V rose from 36.3 to 50.0 dB (schematic). The supply switch XU works the
+same way in the 200 kHz mode, in the source of the lower load unit: lengthened
+to w = 2, l = 0.5 to stop its leak, it took the 200 kHz rejection at ss,
+-20 C and 1.62 V from 47.7 to 40.6 dB.
+
+The switches are now XS LVT w = 5, l = 1 (0.09 nA at ff, 1.98 V, 85 C in the
+cell against 19.5 nA), XU w = 8, l = 0.35 and XK w = 4, l = 0.35, short and
+wide so that their on-resistance is a small share of the loads' drive, long
+enough that the off devices leak in the fA range. Every corner point then
+reads 46.5 dB or more in the 50 kHz mode and 48.3 dB or more at 200 kHz
+(schematic, the switch sizes on the landed loads). The 50 kHz common mode
+returns to 2 to 3 mV above VCM, which the 50 mV rows hold; the mode row now
+times the settling against the part's own final common mode. The figures of
+the built cell are in the README's results.
+
+1.18 Offset margin and the VCMFB pole
+-------------------------------------
+
+A 500-sample run of the landed cell (schematic, 2026-12-26) gave an output
+offset sigma of 3.60 mV at ss, -20 C and 1.62 V in the 50 kHz mode, against
+3.4 mV for the margin that a 50-sample row needs. The loads carry most of the
+cell's offset (1.79 of 1.92 mV), and in strong inversion a load's share falls
+as 1/l at a fixed current, while its VCMFB pole falls as l^-1.5. The loads
+were held at l = 7.36 by the pole floor and by the length bin's edge at 8 um.
+
+The flow was run with the pole floor at 0.8 of the reference's: the loads
+stayed in their bin and the offset bound of 1.75 mV was infeasible. With the
+floor at 0.62 the first-order point moved to l = 9 (w = 4.53) and the
+program met 1.70 / 1.80 mV (1.615 and 1.686 mV in the re-simulation), but the
+VCMFB pole fell from 2.79 to 1.76 MHz, and the one-cell CMFB margin fell to
+49.0 deg at ff, 85 C and 1.98 V (cell_cmfb bench, schematic) against 55 deg.
+
+Each CMFB diode is now two load units at twice the current, with two tail
+units under each sensing pair and the sensing devices twice as wide. The
+VCMFB node then carries six load-sized gates for two diodes' gm, so its pole
+rises by 5/3 at the same loop gain: the same loads give 3.08 MHz and a margin
+of 59.7 deg at the same point (schematic). The CMFB draws 5 uA more a cell,
+and the supply power at tt rises from 0.145 to 0.180 mW.
+
+1.19 Conditional netlist lines against the kit's mismatch
+---------------------------------------------------------
+
+An open BW50 pin was first written as a deck ``.if`` around the pin's
+source. Every mismatch sample of every bench then failed: the kit's mismatch
+parameters (rrdl, cp1f and others) were left undefined. The open pin is now a
+resistance of 1e15 Ohm from the pin's source, which passes less than any
+junction on the net, and no deck uses ``.if``.
 
 2 Checks of the kit
 ===================

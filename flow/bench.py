@@ -75,9 +75,9 @@ class Design:
 def devices(design):
     """Probe path, model and role of every MOS in the bench.
 
-    The ota's devices sit inside XOTA. XTD and XLD are the bench's diodes, one
-    tail unit and one load unit, as the cell's bias diode and the CMFB's
-    VCM-side diode are.
+    The ota's devices sit inside XOTA. XTD is the bench's tail diode, one tail
+    unit as the cell's bias diode is. XLD and XLD2 are the CMFB's VCM-side
+    diode, two load units at twice the unit current, as in the cell.
     """
     found = [(f"xota.{name.lower()}", model, role)
              for name, _, model, _, _, _, role in cell.devices(design)]
@@ -111,9 +111,10 @@ def netlist(design, corner, cell_path, mode=MODES[0]):
             cell.mos("XTD", ("vbn", "vbn", "0", "0"), cell.TAIL_MODEL,
                      design.tail_w, design.tail_l, design.tail_nf, decimals=6),
             f"ITD vdd vbn {tail_unit:.6g}",
-            cell.mos("XLD", ("vcmfb", "vcmfb", "vdd", "vdd"), cell.LOAD_MODEL,
-                     design.load_w, design.load_l, design.load_nf, decimals=6),
-            f"ILD vcmfb 0 {design.load_current:.6g}"]
+            *[cell.mos(name, ("vcmfb", "vcmfb", "vdd", "vdd"), cell.LOAD_MODEL,
+                       design.load_w, design.load_l, design.load_nf, decimals=6)
+              for name in ("XLD", "XLD2")[:cell.CMFB_DIODES]],
+            f"ILD vcmfb 0 {cell.CMFB_DIODES * design.load_current:.6g}"]
 
 
 def _name(path):

@@ -24,15 +24,31 @@ SWITCH_MODEL = "sky130_fd_pr__nfet_01v8"
 LOAD_SWITCH_MODEL = "sky130_fd_pr__pfet_01v8"
 OUTPUT_SWITCH_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 SWITCHES = {
-    # name: model, w, l, why
+    # name: model, w, l
     "degeneration": (SWITCH_MODEL, 10.0, 0.15),
     "tail":         (SWITCH_MODEL, 1.0, 0.15),
-    "output":       (OUTPUT_SWITCH_MODEL, 5.0, 0.35),
-    "supply":       (LOAD_SWITCH_MODEL, 2.0, 0.15),
-    # l = 0.8 puts about 8 kOhm between the series units, which takes the
-    # series pair's excess over half the diode current (design notes, 1.14)
-    "series":       (LOAD_SWITCH_MODEL, 2.0, 0.8),
+    # Off at 50 kHz with the source a triode drop below VDD and 1 V across.
+    # At l = 0.35 the LVT device leaked 19.5 nA at ff and 85 C, which followed
+    # the supply. At l = 1 it leaks 0.1 nA.
+    "output":       (OUTPUT_SWITCH_MODEL, 5.0, 1.0),
+    # XU and XK sit in the loads' current path when on, and their on-resistance
+    # follows VDD through their gate drive, so they are short and wide. l = 0.35
+    # keeps the off device's leak in the fA range.
+    "supply":       (LOAD_SWITCH_MODEL, 8.0, 0.35),
+    "series":       (LOAD_SWITCH_MODEL, 4.0, 0.35),
 }
+
+# ---- common-mode feedback -------------------------------------------------------
+# Two load units make each CMFB diode at twice the unit current, with two tail
+# units under each sensing pair. The VCMFB node then carries six load-sized
+# gates for two diodes' gm, so the longer loads that hold the offset keep the
+# pole. The sensing devices are twice as wide as before, so their current
+# density and the CMFB's gain stay.
+CMFB_DIODES = 2
+SENSE_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SENSE = (4.0, 2.0, 2)    # total w, l, fingers
+CMFB_NAME = "cmfb"
+CMFB_PORTS = ("OUTP", "OUTN", "VCM", "VCMFB", "VBN", "VDD", "VSS")
 
 NAME = "ota"
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCMFB", "VBN", "BW50", "BW200", "VDD", "VSS")
@@ -176,11 +192,11 @@ def text(design, decimals=2):
                   "* w/l the VCMFB pole and the headroom of the CMFB sensing pair",
                   "* Parallel at 200 kHz, in series at 50 kHz, where they mirror a quarter",
                   "* of the diode current with the same gate area. The output switches XS are",
-                  "* LVT and wide because they pass the load current at 0.9 V with body effect.",
-                  "* XL2 and XL4 have their own wells on their sources, so the series pair",
-                  "* mirrors close to half the diode current. XK is long (l = 0.8, about",
-                  "* 8 kOhm on) to take the pair's remaining excess over half, which held",
-                  "* the 50 kHz output common mode 2 to 5 mV above VCM."]),
+                  "* LVT because they pass the load current at 0.9 V with body effect, and",
+                  "* long so that they do not leak at 50 kHz, ff and 85 C. XU and XK are short",
+                  "* and wide, because a long one's on-resistance follows VDD into the loads'",
+                  "* current. XL2 and XL4 have their own wells on their sources, so the series",
+                  "* pair mirrors close to half the diode current."]),
         "switch": ("mode switches",
                    ["* XW short the added degeneration at 200 kHz from the tail side, where",
                     "* only common mode lies. 10/0.15 keeps them near 0.4% of a half."]),
@@ -209,8 +225,52 @@ def text(design, decimals=2):
     return "\n".join(lines) + "\n"
 
 
+def cmfb_text(design, decimals=2):
+    """The CMFB subcircuit, its diodes of the load unit and its tails of the
+    tail unit of the design."""
+    sense_w, sense_l, sense_nf = SENSE
+    lines = ["* " + "-" * 77,
+             f"* {CMFB_NAME}.spice",
+             "* Continuous-time differential-difference common-mode feedback",
+             "* " + "-" * 77,
+             GENERATED,
+             "",
+             f".subckt {CMFB_NAME} {' '.join(CMFB_PORTS)}",
+             "",
+             _rule("sensing pairs"),
+             "* The VCM-side drains feed the diode, so a high output common mode starves the",
+             "* diode and raises VCMFB, which turns the loads down.",
+             mos("XA1", ("X", "OUTP", "SA", "VSS"), SENSE_MODEL, sense_w, sense_l, sense_nf, decimals),
+             mos("XA2", ("VCMFB", "VCM", "SA", "VSS"), SENSE_MODEL, sense_w, sense_l, sense_nf, decimals),
+             mos("XB1", ("X", "OUTN", "SB", "VSS"), SENSE_MODEL, sense_w, sense_l, sense_nf, decimals),
+             mos("XB2", ("VCMFB", "VCM", "SB", "VSS"), SENSE_MODEL, sense_w, sense_l, sense_nf, decimals),
+             "",
+             _rule("tails"),
+             f"* {CMFB_DIODES} bias units each, {CMFB_DIODES * design.itail / design.tail_count * 1e6:.3g} uA"]
+    for pair in ("A", "B"):
+        for unit in range(1, CMFB_DIODES + 1):
+            lines.append(mos(f"XT{pair}{unit}", (f"S{pair}", "VBN", "VSS", "VSS"), TAIL_MODEL,
+                             design.tail_w, design.tail_l, design.tail_nf, decimals))
+    lines += ["",
+              _rule("diode loads"),
+              f"* {CMFB_DIODES} LVT load units each, so each ota load unit mirrors 1/{CMFB_DIODES} of a diode"]
+    for net, name in (("VCMFB", "XDC"), ("X", "XDX")):
+        for unit in range(1, CMFB_DIODES + 1):
+            lines.append(mos(f"{name}{unit}", (net, net, "VDD", "VDD"), LOAD_MODEL,
+                             design.load_w, design.load_l, design.load_nf, decimals))
+    lines += ["", f".ends {CMFB_NAME}"]
+    return "\n".join(lines) + "\n"
+
+
 def write(design, path, decimals=2):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text(design, decimals))
+    return path
+
+
+def write_cmfb(design, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cmfb_text(design))
     return path

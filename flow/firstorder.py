@@ -43,6 +43,7 @@ class Targets:
     itail_budget: float = 8e-6
     tail_margin: float = 0.15
     vcmfb_min: float = 0.55
+    pole_share: float = 1.0
 
     @property
     def g3_g1(self):
@@ -196,7 +197,7 @@ def load_row(tables, base, length, pair, targets, coefficients, reference, steps
         candidate = dataclasses.replace(base, load_w=width, load_l=length, load_nf=1)
         offset = bench.offset_sigma(candidate, targets.gm, bench.parallel_terms(candidate, gm),
                                      pair["res_half"], coefficients)
-        if slow["vgs"] > targets.vsg_max or pole < 1:
+        if slow["vgs"] > targets.vsg_max or pole < targets.pole_share:
             continue
         row = {"length": length, "width": width, "gm_id": gm_id, "area": width * length,
                "gds": point["gds_id"] * current, "vsg": point["vgs"],

@@ -136,8 +136,9 @@ def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, 
         "sky130_fd_pr__pfet_01v8_lvt load units a side, the mode switches and the same "
         "junction areas. The bench runs at tt, 27 C and 1.8 V with both input and "
         "output common modes at 0.9 V. The outputs are held by voltage sources that "
-        "measure the output current. VCMFB comes from one load unit connected as a "
-        "diode on Itail/4, as the CMFB's diode unit XDC is, and the tail units are "
+        "measure the output current. VCMFB comes from "
+        f"{cell.CMFB_DIODES} load units connected as a diode on {cell.CMFB_DIODES} times "
+        "Itail/4, as the CMFB's diode (XDC1 and XDC2) is, and the tail units are "
         "mirrored from one tail unit on Itail/4. Both diodes run at the same current "
         "in both modes, as the CMFB and the bias block do. Gm is the current of one "
         "side, (i(OUTP) - i(OUTN)) / 2, over vid, so that an integrator with C per "
@@ -188,7 +189,8 @@ def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, 
         f"{chosen.itail / 4 * 1e6:.2f} uA at 50 kHz, so each tail unit carries "
         f"{unit_current * 1e6:.4g} uA and each load unit {unit_current * 1e6:.4g} uA "
         f"at 200 kHz and {unit_current / 2 * 1e6:.4g} uA at 50 kHz. The CMFB's diode "
-        f"units XDC and XDX mirror into the loads and must be load units, "
+        f"units (XDC1, XDC2, XDX1 and XDX2, written with the cell) mirror into the loads "
+        "and must be load units, "
         f"{cell.LOAD_MODEL} with w = {chosen.load_w:.2f} um and l = {chosen.load_l:.2f} um. "
         "Each degeneration half measures "
         + " and ".join(
@@ -196,8 +198,9 @@ def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, 
             f" kOhm at {mode_name(mode)}" for mode in bench.MODES)
         + " at the operating point, the first with its switch XW.")
     add("")
-    add("The mode switches are not sized by the flow. They are listed in the "
-        "following table.")
+    add("The mode switches are not sized by the program. Their sizes are held in "
+        "the writer's own table and written with the sized devices. They are listed "
+        "in the following table.")
     add("")
     groups = {}
     for name, nets, model, width, length, _, role in cell.devices(chosen):
@@ -379,9 +382,12 @@ def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, 
     add("The reference is the cell as it was sized with pfet_01v8 loads (pair "
         "429.44/0.35 um, R half l = 104.59 um, Itail = 10.2 uA, load units "
         "w = 7.34 um, l = 5.66 um) with LVT loads of the same size. It is simulated "
-        "on the same bench, and its VCMFB pole at 200 kHz is the floor of the "
-        "program. Its figures are compared with the chosen point's in the following "
-        "table.")
+        "on the same bench, whose CMFB diode is "
+        f"{cell.CMFB_DIODES} load units at {cell.CMFB_DIODES} times the unit current as in "
+        f"the cell, and its VCMFB pole at 200 kHz times {targets.pole_share:g} is the "
+        "floor of the program. Below 1, the share leaves the loads more length, which "
+        "lowers their offset. Its figures are compared with the chosen point's in the "
+        "following table.")
     add("")
     ref_unit = reference[wide]["devices"]["xld"]
     chosen_unit = typical[wide]["devices"]["xld"]
@@ -443,7 +449,7 @@ def render(*, targets, bounds, go_max, offset_max, offset_max_50, coefficients, 
         "the unit of least offset is kept among those whose width stays in the "
         "table's model bin, whose VSG from the slow table leaves VCMFB at least "
         f"{targets.vcmfb_min:g} V at {slow_vdd:g} V, and whose gm / cgg is at least "
-        "that of the reference unit. Among the lengths, the one with the least gds "
+        f"{targets.pole_share:g} times that of the reference unit. Among the lengths, the one with the least gds "
         f"that meets the {targets.offset * 1e3:g} mV offset budget is taken, or the "
         "one with the least offset if none does. The candidates are listed in the "
         "following table.")

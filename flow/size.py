@@ -8,6 +8,7 @@ import dataclasses
 import math
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -264,6 +265,9 @@ def parse(argv):
     parser.add_argument("--offset-max-50", type=float, default=None,
                         help="bound on the input offset sigma of one cell at 50 kHz in mV "
                              "(default: the 200 kHz bound)")
+    parser.add_argument("--pole-share", type=float, default=firstorder.Targets.pole_share,
+                        help="VCMFB pole floor as a share of the reference load's pole "
+                             "(default 1), which leaves the loads more area where lower")
     parser.add_argument("--report", default=str(spice.ROOT / "flow" / "size_report.md"),
                         help="report path")
     parser.add_argument("--cell", default=str(CELL),
@@ -280,6 +284,8 @@ def parse(argv):
         parser.error("--go-max must be positive")
     if not (args.offset_max > 0 and args.offset_max_50 > 0):
         parser.error("--offset-max and --offset-max-50 must be positive")
+    if not 0 < args.pole_share <= 1:
+        parser.error("--pole-share must lie above 0 and at most 1")
     return args
 
 
@@ -292,6 +298,8 @@ def command_line(args):
         words.append(f"--offset-max {args.offset_max:g}")
     if args.offset_max_50 != args.offset_max:
         words.append(f"--offset-max-50 {args.offset_max_50:g}")
+    if args.pole_share != firstorder.Targets.pole_share:
+        words.append(f"--pole-share {args.pole_share:g}")
     if args.runs != RUNS:
         words.append(f"--runs {args.runs}")
     if args.seed != SEED:
@@ -319,7 +327,7 @@ def _finish(design, typical, slow, coefficients):
 def main(argv=None):
     args = parse(argv)
     start = time.monotonic()
-    targets = firstorder.Targets()
+    targets = firstorder.Targets(pole_share=args.pole_share)
     go_max = args.go_max * 1e-6
     offset_max = args.offset_max * 1e-3
     offset_max_50 = args.offset_max_50 * 1e-3
@@ -359,8 +367,8 @@ def main(argv=None):
 
     lower = centre.vector() * (1 - experiment.SPAN)
     upper = centre.vector() * (1 + experiment.SPAN)
-    constraints = program(fits, errors, targets, go_max, offset_max, offset_max_50,
-                          floor["pole"])
+    pole_min = floor["pole"] * targets.pole_share
+    constraints = program(fits, errors, targets, go_max, offset_max, offset_max_50, pole_min)
     objective = monomial.Monomial.variable(bench.VARIABLES.index("itail"),
                                            len(bench.VARIABLES))
     try:
@@ -375,14 +383,15 @@ def main(argv=None):
     chosen = to_grid(centre.with_vector(solution.x), lower, upper)
     check_bins(chosen, centre)
     cell.write(chosen, args.cell)
+    cmfb_path = cell.write_cmfb(chosen, Path(args.cell).with_name(f"{cell.CMFB_NAME}.spice"))
     typical, slow = spice.run_pool(_pair_jobs(chosen, "chosen", cell_path=args.cell),
                                    args.workers, "worker")
     _finish(chosen, typical, slow, coefficients)
 
     centre_run = samples[int(np.flatnonzero(np.all(coded == 0, axis=1))[0])]
-    bounds = mode_bounds(targets, go_max, offset_max, offset_max_50, floor["pole"])
+    bounds = mode_bounds(targets, go_max, offset_max, offset_max_50, pole_min)
     study = offset_study(fits, errors, targets, go_max, offset_max, offset_max_50,
-                         floor["pole"], lower, upper)
+                         pole_min, lower, upper)
     text = report.render(
         targets=targets, bounds=bounds, go_max=go_max, offset_max=offset_max, offset_max_50=offset_max_50,
         coefficients=coefficients, first=first,
@@ -401,7 +410,7 @@ def main(argv=None):
               f"noise {result['noise'] * 1e9:.2f} nV/rtHz, offset "
               f"{result['offset'] * 1e3:.3f} mV, VCMFB pole {result['pole'] * 1e-6:.3f} MHz, "
               f"load VSG at ss {result['vsg_ss']:.3f} V")
-    print(f"{args.cell} and {args.report} written after {time.monotonic() - start:.0f} s")
+    print(f"{args.cell}, {cmfb_path} and {args.report} written after {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -10,24 +10,130 @@ from pathlib import Path
 import gdstk
 
 # ---- device sizes (um) -------------------------------------------------------
-# The sizes of cells/ota.spice and cells/cmfb.spice. Every island, row and
-# block below is placed from this table, so a new size needs no other edit.
-# w is one finger's. The loads (XL1 to XL4) and the CMFB diodes (XDC, XDX)
-# share "load", the tail units, CMFB tails and bias diode share "unit". The
-# degeneration's l is the 200 kHz half, cut into its segments, and each half
-# adds that many more segments of the same unit for 50 kHz.
-DEVICES = {
-    "pair":          {"model": "nfet_01v8_lvt", "w": 9.76, "l": 0.35,   "fingers": 44},
-    "degeneration":  {"model": "res_high_po",   "w": 1.41, "l": 100.56, "segments": 4, "added": 12},
-    "unit":          {"model": "nfet_01v8",     "w": 3.96, "l": 2.83,   "fingers": 1},
-    "load":          {"model": "pfet_01v8_lvt", "w": 3.32, "l": 7.36,   "fingers": 1},
-    "sense":         {"model": "nfet_01v8_lvt", "w": 2.0,  "l": 2.0,    "fingers": 1},
-    "shunt_switch":  {"model": "nfet_01v8",     "w": 2.5,  "l": 0.15,   "fingers": 4},
-    "tail_switch":   {"model": "nfet_01v8",     "w": 1.0,  "l": 0.15,   "fingers": 1},
-    "output_switch": {"model": "pfet_01v8_lvt", "w": 2.5,  "l": 0.35,   "fingers": 2},
-    "supply_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.15,   "fingers": 1},
-    "series_switch": {"model": "pfet_01v8",     "w": 2.0,  "l": 0.8,    "fingers": 1},
+# Every w and l comes from the netlists, and every island, row and block below
+# is placed from them. Only the fold is chosen here, as a finger count (None
+# takes the netlist's nf). The devices of one entry are drawn from one unit,
+# so they must agree in size. The table holds one finger's w.
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = [ROOT / "cells" / name for name in ("ota.spice", "cmfb.spice", "gm_cell.spice")]
+KIT = "sky130_fd_pr__"
+
+#                    kind    instances                                                        fingers
+DRAWN = {
+    "pair":          ("nfet", ("XM1", "XM2"),                                                 None),
+    "unit":          ("nfet", ("XT1", "XT2", "XT3", "XT4", "XTA1", "XTA2", "XTB1", "XTB2", "XD"), None),
+    "load":          ("pfet", ("XL1", "XL2", "XL3", "XL4", "XDC1", "XDC2", "XDX1", "XDX2"),   None),
+    "sense":         ("nfet", ("XA1", "XA2", "XB1", "XB2"),                                   None),
+    "shunt_switch":  ("nfet", ("XW1", "XW2"),                                                 4),
+    "tail_switch":   ("nfet", ("XE1", "XE2", "XE3", "XE4"),                                   None),
+    "output_switch": ("pfet", ("XS1", "XS2"),                                                 2),
+    "supply_switch": ("pfet", ("XU1", "XU2"),                                                 4),
+    "series_switch": ("pfet", ("XK1", "XK2"),                                                 2),
 }
+
+# degeneration halves: segments, top node, shorting switch
+HALVES = (("XR1", "SP", "XW1"), ("XR2", "SN", "XW2"))
+
+
+def instances(paths):
+    """Model, nets, w, l and nf of each kit device on the netlists' instance lines."""
+    found = {}
+    for path in paths:
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            models = [k for k, word in enumerate(words) if word.lower().startswith(KIT)]
+            if not words[0].upper().startswith("X") or not models:
+                continue
+            name, at = words[0].upper(), models[0]
+            if name in found:
+                raise SystemExit(f"{name} is on two instance lines, the drawing names each device once")
+            try:
+                sizes = {key.lower(): float(value) for key, value in
+                         (word.split("=", 1) for word in words[at + 1:] if "=" in word)}
+                found[name] = {"model": words[at].lower().removeprefix(KIT), "nets": words[1:at],
+                               "w": sizes["w"], "l": sizes["l"], "nf": int(sizes.get("nf", 1)),
+                               "file": path.name}
+            except (KeyError, ValueError):
+                raise SystemExit(f"{path.name}: cannot read w, l and nf of {name}") from None
+    return found
+
+
+def shared(found, entry, names):
+    """The one model, w, l and nf of the devices drawn from an entry."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} not found in the netlists")
+
+    def size(name):
+        device = found[name]
+        return device["model"], round(device["w"] * 1000), round(device["l"] * 1000), device["nf"]
+
+    def told(name):
+        device = found[name]
+        return f"{name} ({device['file']}) {device['model']} w={device['w']:g} l={device['l']:g} nf={device['nf']}"
+
+    for name in names[1:]:
+        if size(name) != size(names[0]):
+            raise SystemExit(f"{names[0]} and {name} are drawn from one {entry} entry, but the netlists "
+                             f"give {told(names[0])} and {told(name)}")
+    return found[names[0]]
+
+
+def folded(found, entry, kind, names, fingers):
+    device = shared(found, entry, names)
+    if not device["model"].startswith(kind):
+        raise SystemExit(f"{names[0]} is drawn as a {kind}, not {device['model']}")
+    fingers = fingers or device["nf"]
+    total, length = round(device["w"] * 1000), round(device["l"] * 1000)
+    if total % (5 * fingers) or length % 5:
+        raise SystemExit(f"{names[0]} w={device['w']:g} l={device['l']:g} in {fingers} fingers "
+                         "is off the 5 nm grid")
+    return {"model": device["model"], "w": total // fingers / 1000, "l": length / 1000, "fingers": fingers}
+
+
+def degeneration_size(found):
+    """Both halves walked from the pair's source to TAIL: one segment's size,
+    the segments up to the node that XW shorts to TAIL (200 kHz) and the ones
+    added after it (50 kHz)."""
+    segments, counts = [], []
+    for prefix, top, switch in HALVES:
+        by_node = {device["nets"][0]: name for name, device in found.items()
+                   if name.startswith(prefix) and device["model"].startswith("res_")}
+        chain, node = [], top
+        while node in by_node and len(chain) < len(by_node):
+            chain.append(by_node[node])
+            node = found[chain[-1]]["nets"][1]
+        if node != "TAIL" or len(chain) != len(by_node):
+            raise SystemExit(f"the {prefix} segments do not run in one chain from {top} to TAIL")
+        shorted = set(found[switch]["nets"][0:3:2]) - {"TAIL"}
+        ends = [k + 1 for k, name in enumerate(chain) if found[name]["nets"][1] in shorted]
+        if len(ends) != 1:
+            raise SystemExit(f"{switch} does not short one node of the {prefix} chain to TAIL")
+        segments += chain
+        counts.append((ends[0], len(chain) - ends[0]))
+    if counts[0] != counts[1]:
+        raise SystemExit(f"the halves have {counts[0]} and {counts[1]} segments at 200 kHz and added")
+    device = shared(found, "degeneration", segments)
+    if round(device["l"] * 1000) % 5:
+        raise SystemExit(f"{segments[0]} l={device['l']:g} is off the 5 nm grid")
+    return {"model": device["model"], "w": device["w"], "l": round(device["l"] * 1000) / 1000,
+            "segments": counts[0][0], "added": counts[0][1]}
+
+
+def device_table(paths):
+    found = instances(paths)
+    table = {entry: folded(found, entry, kind, names, fingers) for entry, (kind, names, fingers) in DRAWN.items()}
+    table["degeneration"] = degeneration_size(found)
+    return table
+
+
+DEVICES = device_table(NETLISTS)
 PAIR, DEGEN, UNIT, LOAD, SENSE = (DEVICES[name] for name in ("pair", "degeneration", "unit", "load", "sense"))
 SHUNT, ENABLE, OUTPUT, SUPPLY, SERIES = (DEVICES[f"{name}_switch"]
                                          for name in ("shunt", "tail", "output", "supply", "series"))
@@ -73,10 +179,6 @@ def nm(um):
     if value % 5:
         raise SystemExit(f"{um} um is off the 5 nm grid")
     return value
-
-
-def snapped(um):
-    return round(um * 200) * 5
 
 
 class Drawing:
@@ -128,8 +230,9 @@ def fold(device, gate, outer, inner):
     return [gate] * fingers, [inner if k % 2 else outer for k in range(fingers + 1)], device
 
 
-def dummy(device, rail):
-    return [rail] * device["fingers"], [rail] * (device["fingers"] + 1), device
+def dummy(device, rail, fingers=None):
+    fingers = fingers or device["fingers"]
+    return [rail] * fingers, [rail] * (fingers + 1), device
 
 
 def own_well(island, net):
@@ -251,6 +354,13 @@ def mos_row(d, x, base, up, islands, rail, sd_nets, gate_y, gap):
 def row_width(islands, gap=ISLAND):
     return (sum(len(island[1]) * SD + len(island[0]) * nm(island[2]["l"]) for island in islands)
             + gap * (len(islands) - 1))
+
+
+def row_nets(islands, rail):
+    """Gate nets and source and drain nets of a row, in order of first use,
+    without the rail."""
+    return [list(dict.fromkeys(net for island in islands for net in island[side] if net != rail))
+            for side in (0, 1)]
 
 
 def gate_lines(nets, edge, sign):
@@ -392,14 +502,14 @@ def channel(x0, count):
 def degeneration_width(plan):
     """Width of the block inside its ring's clearance, to set against the rows."""
     _, outer_left = channel(0, plan[3])
-    return outer_left + 2050 + snapped(DEGEN["l"] / DEGEN["segments"]) + 2280 + CLEAR + TAPW - 2 * INNER
+    return outer_left + 2050 + nm(DEGEN["l"]) + 2280 + CLEAR + TAPW - 2 * INNER
 
 
 def degeneration(d, plan, x0, y0, x1):
     """Draws the planned block from y0 up. Returns its top and the column of
     each net that leaves it."""
     names, pairs, placed, count, leaving = plan
-    length = snapped(DEGEN["l"] / DEGEN["segments"])
+    length = nm(DEGEN["l"])
     column_x, outer_left = channel(x0, count)
     left = outer_left + 2050
     right = left + length
@@ -442,6 +552,10 @@ def two_rows(d, y, lower, upper, rail, lower_gates, upper_gates, gap=ISLAND):
     """A block of two rows whose gates face outward from a rail strap between
     them. lower and upper are (islands, source and drain nets). Returns the
     block's top, without its ring, and both sets of gate lines."""
+    # Wells of their own stay in the lower row, because holes in the block's
+    # well on both sides of a strap would leave too narrow a strip under it.
+    if any(len(island) > 3 for island in upper[0]):
+        raise SystemExit("a well of its own belongs in the lower row of a block")
     lower_edge = y + zone(lower_gates)
     strap = lower_edge + span(*lower) + ROW_GAP + STRAP // 2
     upper_edge = strap + STRAP // 2 + ROW_GAP + span(*upper)
@@ -475,8 +589,8 @@ def pair_islands(row):
 
 
 # ---- islands -----------------------------------------------------------------
-if SENSE["fingers"] != 1:
-    raise SystemExit("each sensing pair shares one source island, so its devices have one finger")
+if SENSE["fingers"] != 2:
+    raise SystemExit("each sensing pair is drawn as one island of two-finger devices")
 SWITCHED = f"SP{DEGEN['segments']}", f"SN{DEGEN['segments']}"
 
 # degeneration shunts under the enable switches of the tail units
@@ -484,28 +598,42 @@ SHUNT_ROW = [dummy(SHUNT, "VSS"), fold(SHUNT, "BW200", SWITCHED[0], "TAIL"),
              fold(SHUNT, "BW200", SWITCHED[1], "TAIL"), dummy(SHUNT, "VSS")]
 ENABLE_ROW = [dummy(ENABLE, "VSS"), fold(ENABLE, "VDD", "T1", "TAIL"),
               *(fold(ENABLE, "BW200", f"T{unit}", "TAIL") for unit in (2, 3, 4)), dummy(ENABLE, "VSS")]
-# tail units with the bias diode in the middle, XT1 (on in both modes) beside
-# it, CMFB tails between
-TAIL_ROW = ([dummy(UNIT, "VSS")]
-            + [fold(UNIT, "IBIAS", "VSS", drain) for drain in ("T2", "SA", "T1", "IBIAS", "T3", "SB", "T4")]
-            + [dummy(UNIT, "VSS")])
-# each sensing pair shares its source island
-SENSE_ROW = [dummy(SENSE, "VSS"), (["OUTP", "VCM"], ["X", "SA", "VCMFB"], SENSE),
-             (["VCM", "OUTN"], ["VCMFB", "SB", "X"], SENSE), dummy(SENSE, "VSS")]
-# loads cross-coupled over two rows, each side's pair on a diagonal, CMFB
-# diodes in the middle column. XL2 and XL4 sit in wells of their own on their
-# sources, and both rows keep the wider spacing that those wells need, so the
-# columns line up.
-LOAD_UPPER = [dummy(LOAD, "VDD"), fold(LOAD, "VLG", "VDD", "AN"), fold(LOAD, "VCMFB", "VDD", "VCMFB"),
-              fold(LOAD, "VLG", "VDD", "AP"), dummy(LOAD, "VDD")]
-LOAD_LOWER = [dummy(LOAD, "VDD"), own_well(fold(LOAD, "VLG", "BP", "OUTP"), "BP"), fold(LOAD, "X", "VDD", "X"),
-              own_well(fold(LOAD, "VLG", "BN", "OUTN"), "BN"), dummy(LOAD, "VDD")]
-# load switches: output switches under the supply and series switches
+# tail units mirrored about the bias diode, XT1 (on in both modes) beside it,
+# the CMFB tails of SA and SB nested between
+TAIL_DRAINS = ("T2", "SA", "SB", "T1", "IBIAS", "T3", "SB", "SA", "T4")
+TAIL_ROW = [dummy(UNIT, "VSS"), *(fold(UNIT, "IBIAS", "VSS", drain) for drain in TAIL_DRAINS), dummy(UNIT, "VSS")]
+# one island a sensing pair, the VCM device's fingers between the output one's
+SENSE_ROW = [dummy(SENSE, "VSS"),
+             (["OUTP", "VCM", "VCM", "OUTP"], ["X", "SA", "VCMFB", "SA", "X"], SENSE),
+             (["OUTN", "VCM", "VCM", "OUTN"], ["X", "SB", "VCMFB", "SB", "X"], SENSE),
+             dummy(SENSE, "VSS")]
+# Loads and CMFB diodes in two blocks of two rows, one load and one diode a
+# row. The upper block mirrors the lower one with the sides and the diodes
+# swapped, so the two units of each net (XL1 and XL2, XL3 and XL4, XDC, XDX)
+# lie on a diagonal through the centre of the array. XL2 and XL4 sit in wells
+# of their own on their sources, and every load row keeps the spacing that
+# those wells need, so the columns line up.
+LOAD_UNITS = {
+    "XL1": fold(LOAD, "VLG", "VDD", "AN"),
+    "XL2": own_well(fold(LOAD, "VLG", "BN", "OUTN"), "BN"),
+    "XL3": fold(LOAD, "VLG", "VDD", "AP"),
+    "XL4": own_well(fold(LOAD, "VLG", "BP", "OUTP"), "BP"),
+    "XDC": fold(LOAD, "VCMFB", "VDD", "VCMFB"),
+    "XDX": fold(LOAD, "X", "VDD", "X"),
+}
+#              bottom up
+LOAD_ORDER = [("XL2", "XDC"),
+              ("XL3", "XDX"),
+              ("XDX", "XL4"),
+              ("XDC", "XL1")]
+LOAD_ROWS = [[dummy(LOAD, "VDD"), *(LOAD_UNITS[name] for name in row), dummy(LOAD, "VDD")] for row in LOAD_ORDER]
+# load switches: output switches under the supply and series switches, with
+# one-finger dummies at the ends of the mode row
 OUTPUT_ROW = [dummy(OUTPUT, "VDD"), fold(OUTPUT, "BW50", "AN", "OUTN"),
               fold(OUTPUT, "BW50", "AP", "OUTP"), dummy(OUTPUT, "VDD")]
-MODE_ROW = [dummy(SUPPLY, "VDD"), fold(SUPPLY, "BW50", "VDD", "BN"), fold(SERIES, "BW200", "AN", "BN"),
-            fold(SERIES, "BW200", "AP", "BP"), fold(SUPPLY, "BW50", "VDD", "BP"), dummy(SUPPLY, "VDD")]
-ROWS = [SHUNT_ROW, ENABLE_ROW, TAIL_ROW, SENSE_ROW, LOAD_UPPER, LOAD_LOWER, OUTPUT_ROW, MODE_ROW]
+MODE_ROW = [dummy(SUPPLY, "VDD", 1), fold(SUPPLY, "BW50", "VDD", "BN"), fold(SERIES, "BW200", "AN", "BN"),
+            fold(SERIES, "BW200", "AP", "BP"), fold(SUPPLY, "BW50", "VDD", "BP"), dummy(SUPPLY, "VDD", 1)]
+ROWS = [SHUNT_ROW, ENABLE_ROW, TAIL_ROW, SENSE_ROW, OUTPUT_ROW, MODE_ROW]
 
 INNER = TAPW + CLEAR
 LINE_X0 = TAPW + 200
@@ -519,7 +647,7 @@ def draw():
     pair_rows = [pair_islands(row) for row in range(4)]
     plan = degeneration_plan()
     widths = ([row_width(row) for row in ROWS + pair_rows[:1]] + [degeneration_width(plan)]
-              + [row_width(row, WELL_GAP) for row in (LOAD_UPPER, LOAD_LOWER)])
+              + [row_width(row, WELL_GAP) for row in LOAD_ROWS])
     d.width = width = max(widths) + 2 * INNER
 
     # ---- switches, tail units and CMFB sensing pairs ----
@@ -553,8 +681,11 @@ def draw():
 
     # ---- loads, CMFB diodes and load switches in an n-well ----
     bottom = top + BLOCK_GAP + 2000
-    top, *_ = two_rows(d, bottom + INNER, (LOAD_LOWER, ["OUTP", "X", "OUTN", "BP", "BN"]),
-                       (LOAD_UPPER, ["AN", "VCMFB", "AP"]), "VDD", ["VLG", "X"], ["VLG", "VCMFB"], WELL_GAP)
+    top = bottom + INNER
+    for lower, upper in zip(LOAD_ROWS[0::2], LOAD_ROWS[1::2]):
+        (lower_gates, lower_nets), (upper_gates, upper_nets) = row_nets(lower, "VDD"), row_nets(upper, "VDD")
+        top, *_ = two_rows(d, top, (lower, lower_nets), (upper, upper_nets), "VDD", lower_gates, upper_gates,
+                           WELL_GAP)
     supply = d.straps[-1]
     top, *_ = two_rows(d, top, (OUTPUT_ROW, ["AN", "OUTN", "OUTP", "AP"]), (MODE_ROW, ["BN", "AN", "AP", "BP"]),
                        "VDD", ["BW50"], ["BW50", "BW200"])

@@ -85,7 +85,7 @@ def cell_deck(supplies, temp, full, bw50=0):
     """Four gm_cell instances fed by the bias block, inputs driven differentially
     about 0.9 V and outputs held at 0.9 V, every current read from its source.
     The BW50 pin of the bias block is driven through 1 kOhm as in the filter's
-    surroundings, and its inverter makes BW200 for the cells. Supply, mode pin
+    surroundings, and its buffer makes MODE50 and MODE200 for the cells. Supply, mode pin
     and AC drives change with alter, never with reset, so the netlist is read
     once and a mismatch sample keeps its draw. Without full, the sweep gives the
     offset alone and no noise is run."""
@@ -96,13 +96,13 @@ def cell_deck(supplies, temp, full, bw50=0):
         "RIREF VDD IREF 50meg",
         f"VBW  BWS 0 DC {{vdd*{bw50}}}",
         "RBW  BWS BW50 1k",
-        "XBIAS IREF IB1 IB2 IB3 IB4 BW50 BW200 VDD 0 bias",
+        "XBIAS IREF IB1 IB2 IB3 IB4 BW50 MODE50 MODE200 VDD 0 bias",
         "VID  VID 0 DC 0 AC 1"]
     for cell in range(1, CELLS + 1):
         lines += [
             f"EP{cell} IP{cell} VCM VID 0 0.5",
             f"EN{cell} IN{cell} VCM VID 0 -0.5",
-            f"XG{cell} IP{cell} IN{cell} OP{cell} ON{cell} VCM IB{cell} CM{cell} CM{cell} BW50 BW200 VDD 0 gm_cell",
+            f"XG{cell} IP{cell} IN{cell} OP{cell} ON{cell} VCM IB{cell} CM{cell} CM{cell} MODE50 MODE200 VDD 0 gm_cell",
             f"VOP{cell} OP{cell} 0 DC 0.9 AC 0",
             f"VON{cell} ON{cell} 0 DC 0.9 AC 0 180",
             f"HP{cell} NP{cell} 0 VOP{cell} 0.5",

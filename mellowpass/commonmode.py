@@ -24,7 +24,6 @@ GAIN_AT_HZ    = 1e3
 # mode change: differential output and common mode bands
 MODE_DIFFERENTIAL_V = 1e-3
 MODE_COMMON_V       = 5e-3
-MODE_COMMON_REF_V   = 0.9
 
 CMFB_NODES = {
     "v1": ("v(xdut.v1p)", "v(xdut.v1n)"),
@@ -207,8 +206,11 @@ def mode(folder):
     """Settling of the differential output and the output common mode after
     BW50 rises and after it falls, each with the host's code for the new mode.
 
-    The differential output settles to the mean of the last FINAL_SPAN_S before
-    the next change (or the end), the common mode to 0.9 V."""
+    Each settles to its own mean over the last FINAL_SPAN_S before the next
+    change (or the end). Mismatch alone moves a part's common mode by a few
+    millivolts (sigma about 3.6 mV), so a band about 0.9 V would time the
+    part's offset rather than its settling. The common mode's level is held by
+    the common-mode rows instead."""
     edges = read_figures((folder / "run.log").read_text(), ["rise_s", "fall_s"])
     data = read_wrdata(folder / "mode.txt", ["v(outp)", "v(outn)"])
     time = data["time"]
@@ -223,9 +225,10 @@ def mode(folder):
         inside = (time >= start) & (time < stop)
         segment = time[inside] - start
         final = window_mean(segment, differential[inside], FINAL_SPAN_S)
+        final_level = window_mean(segment, level[inside], FINAL_SPAN_S)
         moments_in = []
         for values, target, band in ((differential[inside], final, MODE_DIFFERENTIAL_V),
-                                     (level[inside], MODE_COMMON_REF_V, MODE_COMMON_V)):
+                                     (level[inside], final_level, MODE_COMMON_V)):
             moment = settle_time(segment, values, target, band)
             if moment > segment[-1] - FINAL_SPAN_S:
                 raise MeasureError(
@@ -234,6 +237,7 @@ def mode(folder):
             moments_in.append(moment)
         settled[name] = max(moments_in)
         settled[f"{name}_final"] = final
+        settled[f"{name}_level"] = final_level
 
     return {
         "settle_us":       [settled["rise"] * 1e6, settled["fall"] * 1e6],
@@ -241,4 +245,6 @@ def mode(folder):
         "settle_fall_us":  settled["fall"] * 1e6,
         "vout_50k_mv":     settled["rise_final"] * 1e3,
         "vout_200k_mv":    settled["fall_final"] * 1e3,
+        "vocm_50k_v":      settled["rise_level"],
+        "vocm_200k_v":     settled["fall_level"],
     }

@@ -66,7 +66,7 @@ def write_cells(folder, supply, gm=14e-6, go=0.5e-6, cin=0.4e-12, cout=0.3e-12, 
 def test_cell_deck_drives_four_cells_from_the_bias_block():
     deck = blocks.cell_deck([1.8, 1.62], 27, full=True)
     assert len(re.findall(r"(?m)^XG\d .* gm_cell$", deck)) == 4
-    assert re.search(r"(?m)^XBIAS IREF IB1 IB2 IB3 IB4 BW50 BW200 VDD 0 bias$", deck)
+    assert re.search(r"(?m)^XBIAS IREF IB1 IB2 IB3 IB4 BW50 MODE50 MODE200 VDD 0 bias$", deck)
     assert deck.count("alter VDD dc = ") == 2
     assert deck.count("noise v(NO") == 8
     assert "reset" not in deck
@@ -80,7 +80,11 @@ def test_cell_deck_instances_match_the_cells_ports():
         for nodes in instances:
             named = dict(zip(ports(cell), nodes.split()))
             assert len(nodes.split()) == len(ports(cell))
-            assert (named["BW50"], named["BW200"], named["VDD"]) == ("BW50", "BW200", "VDD")
+            assert named["VDD"] == "VDD"
+            if cell == "gm_cell":
+                assert (named["BW50"], named["BW200"]) == ("MODE50", "MODE200")
+            else:
+                assert (named["BW50"], named["MODE50"], named["MODE200"]) == ("BW50", "MODE50", "MODE200")
 
 
 @pytest.mark.parametrize("bw50", [0, 1])

@@ -321,7 +321,7 @@ RISE_S, FALL_S, STOP_S = 300e-6, 700e-6, 1100e-6
 
 
 def write_mode_change(folder, tau_differential, tau_common, final_50k=0.097, final_200k=0.098,
-                      common_step=0.05, wobble=0.0, end=STOP_S):
+                      common_step=0.05, wobble=0.0, end=STOP_S, common_final=0.9, common_wobble=0.0):
     """Output after BW50 rises and falls, each step an exponential approach."""
     write_mode(folder, extra=f"rise_s = {RISE_S:.6e}\nfall_s = {FALL_S:.6e}\n")
     time = np.arange(0.0, end + 1e-9, 100e-9)
@@ -332,8 +332,9 @@ def write_mode_change(folder, tau_differential, tau_common, final_50k=0.097, fin
         inside = (time >= start) & (time < stop)
         elapsed = time[inside] - start
         differential[inside] = after + (before - after + 0.02) * np.exp(-elapsed / tau_differential)
-        common[inside] = 0.9 + common_step * np.exp(-elapsed / tau_common)
+        common[inside] = common_final + common_step * np.exp(-elapsed / tau_common)
     differential += wobble * np.sin(2 * np.pi * 50e3 * time)
+    common += common_wobble * np.sin(2 * np.pi * 50e3 * time)
     write_wrdata(folder / "mode.txt", "time", time,
                  {"v(outp)": common + differential / 2, "v(outn)": common - differential / 2})
 
@@ -372,9 +373,18 @@ def test_mode_output_that_never_settles_fails(tmp_path):
         commonmode.mode(tmp_path)
 
 
-def test_mode_common_mode_off_its_level_fails(tmp_path):
-    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=1e9, common_step=0.02)
-    with pytest.raises(MeasureError):
+def test_mode_common_mode_settles_to_its_own_level(tmp_path):
+    # A part whose common mode ends 7 mV below 0.9 V, as mismatch can leave it
+    write_mode_change(tmp_path, tau_differential=1e-6, tau_common=20e-6, common_final=0.893)
+    figures = commonmode.mode(tmp_path)
+    assert figures["settle_rise_us"] == pytest.approx(20 * math.log(0.05 / 5e-3), rel=0.01)
+    assert figures["vocm_50k_v"] == pytest.approx(0.893, abs=1e-6)
+    assert figures["vocm_200k_v"] == pytest.approx(0.893, abs=1e-6)
+
+
+def test_mode_common_mode_that_never_settles_fails(tmp_path):
+    write_mode_change(tmp_path, tau_differential=10e-6, tau_common=10e-6, common_wobble=10e-3)
+    with pytest.raises(MeasureError, match="never settles"):
         commonmode.mode(tmp_path)
 
 

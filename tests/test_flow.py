@@ -1005,11 +1005,28 @@ def test_committed_cell_is_the_writer_text():
     assert text == cell.text(design)
 
 
-def test_cmfb_diodes_are_load_units():
+def test_committed_cmfb_is_the_writer_text():
     _, design = committed_design()
-    load = instance_lines(cell.text(design))["XL1"]
-    cmfb = instance_lines((ROOT / "cells" / "cmfb.spice").read_text())
-    for name in ("XDC", "XDX"):
-        assert cmfb[name][5] == load[5] == cell.LOAD_MODEL
-        assert {key: float(value) for key, value in parameters(cmfb[name]).items()} == \
-            {key: float(value) for key, value in parameters(load).items()}
+    assert (ROOT / "cells" / "cmfb.spice").read_text() == cell.cmfb_text(design)
+
+
+def test_cmfb_diodes_are_load_units_and_tails_tail_units():
+    _, design = committed_design()
+    written = instance_lines(cell.text(design))
+    cmfb = instance_lines(cell.cmfb_text(design))
+    for names, unit in ((("XDC1", "XDC2", "XDX1", "XDX2"), "XL1"),
+                        (("XTA1", "XTA2", "XTB1", "XTB2"), "XT1")):
+        for name in names:
+            assert cmfb[name][5] == written[unit][5]
+            assert {key: float(value) for key, value in parameters(cmfb[name]).items()} == \
+                {key: float(value) for key, value in parameters(written[unit]).items()}
+
+
+def test_hand_written_bias_units_are_the_tail_unit():
+    _, design = committed_design()
+    tail = parameters(instance_lines(cell.text(design))["XT1"])
+    for path, names in (("gm_cell.spice", ("XD",)), ("bias.spice", ("XN1", "XN2", "XN3", "XN4", "XN5"))):
+        found = instance_lines((ROOT / "cells" / path).read_text())
+        for name in names:
+            assert {key: float(value) for key, value in parameters(found[name]).items()} == \
+                {key: float(value) for key, value in tail.items()}, f"{name} of {path}"

@@ -32,7 +32,7 @@ pair of nets.
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
- BW50 --> bias (inverter) --> BW50, BW200 --> mode switches of each cell
+ BW50 --> bias (two inverters, pull-down) --> MODE50, MODE200 --> mode switches of each cell
  VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
 ```
 
@@ -49,15 +49,16 @@ The blocks are listed in the following table.
 | Block | File | Contents |
 |---|---|---|
 | ota | cells/ota.spice | LVT pair; two res_high_po halves of 16 segments to one tail node, of which switches XW short 12 at 200 kHz; four tail units, three of them switched off at 50 kHz; two LVT PMOS load units a side, in parallel at 200 kHz and in series at 50 kHz |
-| cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, diode load driving VCMFB, the same in both modes |
+| cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, each on two tail units, and a diode of two load units driving VCMFB, the same in both modes |
 | gm_cell | cells/gm_cell.spice, layout/gm_cell.py | ota, cmfb and the cell's bias diode; drawn, and extracted in every bench |
 | trimcap | cells/trimcap.spice | 31 unit MIMs in binary bits, NMOS bottom-plate switches |
 | fixcap1, fixcap2 | cells/fixcap1.spice, cells/fixcap2.spice | fixed integrating capacitance of v1 and v2 from the same unit MIM |
-| bias | cells/bias.spice | reference diode on IREF, PMOS mirrors to the four cells, and the inverter that makes BW200 from BW50 |
+| bias | cells/bias.spice | reference diode on IREF, PMOS mirrors to the four cells, the buffer of two inverters that makes MODE200 and MODE50 from the BW50 pin on the macro's supply, and the pin's pull-down |
 | mellowpass | cells/mellowpass.spice | the biquad core (biquad), whose CMFB outputs mellowpass joins to the load gates |
 
-The capacitor netlists are typed out by cells/capacitors.py and the ota by the
-sizing flow's writer (flow/cell.py), each committed beside its generator.
+The capacitor netlists are typed out by cells/capacitors.py and the ota and the
+cmfb by the sizing flow's writer (flow/cell.py), each committed beside its
+generator. The layout script reads every device size from these netlists.
 Every other netlist is hand-written. The layout of gm_cell is drawn by the
 gdstk script layout/gm_cell.py at build time, and no GDS is committed.
 
@@ -78,12 +79,16 @@ make test
 ```
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
-the layout, `make size` reruns the sizing flow, and `make memory` runs each
+the layout, `make size` reruns the sizing flow, `make size-check` reruns it and
+fails unless it writes exactly the committed cells and report (`make release`
+runs it with `make test`), and `make memory` runs each
 bench once at tt under GNU time for the largest simulator process (CI note,
 section 4). `make yield` runs the 200 draws of the 200 kHz trim yield on their
 own and prints the yield and every miss, as `make test` does after its
 sign-off run. `make mismatch50k` runs the 50 kHz mode's 20 trim mismatch
-samples and 200 yield draws, and `make headroom` and `make crossings` run the
+samples and 200 yield draws, `make offset500` the offset rows' points with
+500 samples each, `make mode-mismatch` the mode change on ten mismatch
+samples, and `make headroom` and `make crossings` run the
 other configurations in offline/; these run outside CI, and their results are
 in the datasheet and in the crossings and headroom note. CI runs .ci/run,
 which installs the packages and calls `make test`.

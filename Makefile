@@ -38,10 +38,10 @@ layout:
 layout-figure: layout
 	$(PYTHON) doc/gm_cell_layout.py
 
-test: unit signoff
+test: unit size-check signoff
 
-# The flow's reproduction, then every check of CI.
-release: size-check test
+# Every check of CI, the flow's reproduction among them.
+release: test
 
 # ---- design flows ------------------------------------------------------------------
 # The 0.05 uS go budget cannot hold in this topology (design notes, 1.4).

@@ -33,7 +33,9 @@ alter @vref[pwl] = [ 0 0 10e-6 $&reference ]
 alter @iref[pwl] = [ 0 0 10e-6 $&bias ]
 alter @virs[pwl] = [ 0 0 10e-6 $&source ]
 
-tran 100n 400u 0 100n uic
+* The record is the row's 200 us and the 20 us over which the post step takes
+* the final value, so a node that settles later fails.
+tran 100n 220u 0 100n uic
 wrdata startup.txt v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(outp) v(outn)
 .endc
 .end

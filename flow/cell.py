@@ -46,7 +46,7 @@ SWITCHES = {
 # density and the CMFB's gain stay.
 CMFB_DIODES = 2
 SENSE_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-SENSE = (4.0, 2.0, 2)    # total w, l, fingers
+SENSE = (4.0, 2.0, 1)    # total w, l, fingers
 CMFB_NAME = "cmfb"
 CMFB_PORTS = ("OUTP", "OUTN", "VCM", "VCMFB", "VBN", "VDD", "VSS")
 

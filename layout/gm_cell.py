@@ -26,9 +26,9 @@ DRAWN = {
     "sense":         ("nfet", ("XA1", "XA2", "XB1", "XB2"),                                   None),
     "shunt_switch":  ("nfet", ("XW1", "XW2"),                                                 4),
     "tail_switch":   ("nfet", ("XE1", "XE2", "XE3", "XE4"),                                   None),
-    "output_switch": ("pfet", ("XS1", "XS2"),                                                 2),
-    "supply_switch": ("pfet", ("XU1", "XU2"),                                                 4),
-    "series_switch": ("pfet", ("XK1", "XK2"),                                                 2),
+    "output_switch": ("pfet", ("XS1", "XS2"),                                                 1),
+    "supply_switch": ("pfet", ("XU1", "XU2"),                                                 1),
+    "series_switch": ("pfet", ("XK1", "XK2"),                                                 1),
 }
 
 # degeneration halves: segments, top node, shorting switch
@@ -589,23 +589,24 @@ def pair_islands(row):
 
 
 # ---- islands -----------------------------------------------------------------
-if SENSE["fingers"] != 2:
-    raise SystemExit("each sensing pair is drawn as one island of two-finger devices")
+if SENSE["fingers"] != 1:
+    raise SystemExit("each sensing pair is drawn as one island of one-finger devices")
 SWITCHED = f"SP{DEGEN['segments']}", f"SN{DEGEN['segments']}"
 
 # degeneration shunts under the enable switches of the tail units
-SHUNT_ROW = [dummy(SHUNT, "VSS"), fold(SHUNT, "BW200", SWITCHED[0], "TAIL"),
-             fold(SHUNT, "BW200", SWITCHED[1], "TAIL"), dummy(SHUNT, "VSS")]
-ENABLE_ROW = [dummy(ENABLE, "VSS"), fold(ENABLE, "VDD", "T1", "TAIL"),
-              *(fold(ENABLE, "BW200", f"T{unit}", "TAIL") for unit in (2, 3, 4)), dummy(ENABLE, "VSS")]
+# The switch rows have no dummies. The switches are not matched devices, and
+# every extracted dummy is one more MOS in every bench of the filter.
+SHUNT_ROW = [fold(SHUNT, "BW200", SWITCHED[0], "TAIL"), fold(SHUNT, "BW200", SWITCHED[1], "TAIL")]
+ENABLE_ROW = [fold(ENABLE, "VDD", "T1", "TAIL"),
+              *(fold(ENABLE, "BW200", f"T{unit}", "TAIL") for unit in (2, 3, 4))]
 # tail units mirrored about the bias diode, XT1 (on in both modes) beside it,
 # the CMFB tails of SA and SB nested between
 TAIL_DRAINS = ("T2", "SA", "SB", "T1", "IBIAS", "T3", "SB", "SA", "T4")
 TAIL_ROW = [dummy(UNIT, "VSS"), *(fold(UNIT, "IBIAS", "VSS", drain) for drain in TAIL_DRAINS), dummy(UNIT, "VSS")]
-# one island a sensing pair, the VCM device's fingers between the output one's
+# one island a sensing pair on its shared source
 SENSE_ROW = [dummy(SENSE, "VSS"),
-             (["OUTP", "VCM", "VCM", "OUTP"], ["X", "SA", "VCMFB", "SA", "X"], SENSE),
-             (["OUTN", "VCM", "VCM", "OUTN"], ["X", "SB", "VCMFB", "SB", "X"], SENSE),
+             (["OUTP", "VCM"], ["X", "SA", "VCMFB"], SENSE),
+             (["VCM", "OUTN"], ["VCMFB", "SB", "X"], SENSE),
              dummy(SENSE, "VSS")]
 # Loads and CMFB diodes in two blocks of two rows, one load and one diode a
 # row. The upper block mirrors the lower one with the sides and the diodes
@@ -627,12 +628,10 @@ LOAD_ORDER = [("XL2", "XDC"),
               ("XDX", "XL4"),
               ("XDC", "XL1")]
 LOAD_ROWS = [[dummy(LOAD, "VDD"), *(LOAD_UNITS[name] for name in row), dummy(LOAD, "VDD")] for row in LOAD_ORDER]
-# load switches: output switches under the supply and series switches, with
-# one-finger dummies at the ends of the mode row
-OUTPUT_ROW = [dummy(OUTPUT, "VDD"), fold(OUTPUT, "BW50", "AN", "OUTN"),
-              fold(OUTPUT, "BW50", "AP", "OUTP"), dummy(OUTPUT, "VDD")]
-MODE_ROW = [dummy(SUPPLY, "VDD", 1), fold(SUPPLY, "BW50", "VDD", "BN"), fold(SERIES, "BW200", "AN", "BN"),
-            fold(SERIES, "BW200", "AP", "BP"), fold(SUPPLY, "BW50", "VDD", "BP"), dummy(SUPPLY, "VDD", 1)]
+# load switches: output switches under the supply and series switches
+OUTPUT_ROW = [fold(OUTPUT, "BW50", "AN", "OUTN"), fold(OUTPUT, "BW50", "AP", "OUTP")]
+MODE_ROW = [fold(SUPPLY, "BW50", "VDD", "BN"), fold(SERIES, "BW200", "AN", "BN"),
+            fold(SERIES, "BW200", "AP", "BP"), fold(SUPPLY, "BW50", "VDD", "BP")]
 ROWS = [SHUNT_ROW, ENABLE_ROW, TAIL_ROW, SENSE_ROW, OUTPUT_ROW, MODE_ROW]
 
 INNER = TAPW + CLEAR

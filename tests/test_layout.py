@@ -83,8 +83,8 @@ def test_shared_entry_with_two_sizes_fails(tmp_path, changes, named):
 
 
 def test_fold_off_the_grid_fails(tmp_path):
-    with pytest.raises(SystemExit, match="XU1 .*4 fingers is off the 5 nm grid"):
-        gm_cell.device_table(resized(tmp_path, {("XU[12]", "w"): 8.01}))
+    with pytest.raises(SystemExit, match="XW1 .*4 fingers is off the 5 nm grid"):
+        gm_cell.device_table(resized(tmp_path, {("XW[12]", "w"): 10.01}))
 
 
 # ---- matching ----------------------------------------------------------------
@@ -115,10 +115,12 @@ def test_tail_row_mirrors_about_the_bias_diode():
     assert Counter(row) == drains("unit")
 
 
-def test_sensing_pairs_share_a_centroid():
-    for gates, nets, device in gm_cell.SENSE_ROW[1:-1]:
-        assert gates == gates[::-1] and nets == nets[::-1]
-        assert len(gates) == 2 * device["fingers"]
+def test_sensing_pairs_mirror_each_other_on_their_sources():
+    (gates_a, nets_a, _), (gates_b, nets_b, _) = gm_cell.SENSE_ROW[1:-1]
+    assert nets_a[1] == "SA" and nets_b[1] == "SB"
+    swap = {"OUTP": "OUTN", "SA": "SB"}
+    assert [swap.get(net, net) for net in gates_a] == gates_b[::-1]
+    assert [swap.get(net, net) for net in nets_a] == nets_b[::-1]
 
 
 # ---- drawing -----------------------------------------------------------------

@@ -27,7 +27,9 @@ XP4   IB4  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=7.34 l=5.66 ad=2.13 as=2.13 pd
 * The pin drives one inverter, which makes MODE200, and a second inverter makes
 * MODE50, so every mode switch in the cells sees the macro's own rails whatever
 * level drives the pin. With the pin's high level at the switches' gates, the
-* off output switches followed the pin against VDD.
+* off output switches followed the pin against VDD. The buffer is static, so
+* near-minimum devices serve, the PMOS twice as wide to put the threshold near
+* half the supply.
 XNA   MODE200 BW50    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA   MODE200 BW50    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB   MODE50  MODE200 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

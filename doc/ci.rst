@@ -6,42 +6,200 @@ mellowpass CI
 ==========
 
 CI runs .ci/run, which installs the Python packages and calls ``make test``:
-the unit tests, the check that the capacitor netlists equal what their script
+the unit tests, the sizing flow's reproduction check (``make size-check``,
+section 5), the check that the capacitor netlists equal what their script
 writes, the layout of gm_cell built from its script,
 ``signoff run signoff/gm_cell.toml`` and ``signoff run signoff/mellowpass.toml``
 whole, in both bandwidth modes, and the yield report. Every row runs at every
 corner point that it names, with every mismatch sample and all 200 yield
 draws of the 200 kHz mode. The 50 kHz mode's 20 trim mismatch samples and 200
-yield draws run outside CI, by ``make mismatch50k`` (datasheet, section 5).
+yield draws, the 500 offset samples of the offset rows' points and the mode
+change on mismatch samples run outside CI, by ``make mismatch50k``,
+``make offset500`` and ``make mode-mismatch`` (datasheet, sections 4 and 5).
 
-The run recorded here is a fresh clone of commit 6f4e694 with an empty HOME
+The run recorded here is a fresh clone of commit 67458cd with an empty HOME
 and CI=true, on 2026-12-26, on the 8-core machine (AMD EPYC, 8 cores, 24 GB)
-with nothing else running. .ci/run printed a wall time of 1507 s (25.1
+with nothing else running. .ci/run printed a wall time of 1654 s (27.6
+minutes) and, from the shell's ``times``, 183.6 minutes of user time and 10.5
+of system time for the processes it waited for, 194.0 core-minutes in all.
+The unit tests took 11.4 s (383 passed), and the sizing flow's run of the
+check 71 s on eight workers; it wrote the committed files exactly. The
+gm_cell configuration ended SIGNOFF PASS. The filter's configuration met all
+52 rows of both modes, caught its four planted circuit faults in 166 s, and
+ended SIGNOFF PASS, and the yield report printed 200 of 200 draws trimmed in
+the 200 kHz mode. The run is inside CI's budget of 30 minutes of wall time and
+200 core-minutes on 8 cores, with 3% of the core budget to spare, about the
+spread between two runs of one commit (section 1.1).
+
+The first clean-clone run of this design, of commit e0bf543 on the same day,
+was green but took 1672 s and 205.0 core-minutes (193.9 minutes of user time
+and 11.1 of system time), over the budget. Against the run of commit 6f4e694
+its transient benches took 17 to 32% longer a run. The same THD run (tt,
+-20 C, 1.62 V) took 31.8 s at 6f4e694 and 41.3 s at e0bf543 with the same
+5516 time points and 11064 against 11074 iterations. Its circuit grew from
+4677 to 5135 equations, and its device load time from 14.1 to 18.6 s,
+because the extracted gm_cell had grown from 165 to 187 MOS devices: the
+doubled CMFB, the new switches drawn in more fingers, and dummies at the ends
+of the switch rows. Commit 67458cd draws the switch rows without dummies (the
+switches are not matched devices), XS, XU and XK in one finger each and the
+sensing devices in one finger each, which brings the extracted cell back to
+165 MOS devices (4495 equations, 35.1 s for the same THD run). It also ends
+the startup bench's record at the row's 200 us and the 20 us in which the
+final value is taken (220 us in place of 400 us), as the mode bench's windows
+already were. Every startup figure at tt moved by less than 0.02 us.
+
+The core time of each bench of the two runs of this design and of the run of
+commit 6f4e694 is listed in the following table, from ``python3
+doc/bench_times.py`` on the output folder of each run. The new bench (supply)
+and the new rows' runs (function, power) are included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 14 36
+
+   * - Bench
+     - Runs
+     - 6f4e694, s a run
+     - e0bf543, s a run
+     - 67458cd, core-s (s a run)
+     - Note
+   * - trim
+     - 32
+     - 68.7
+     - 73.7
+     - 2090 (65.3)
+     -
+   * - function
+     - 27, 28
+     - 74.7
+     - 87.3
+     - 2061 (73.6)
+     - one run more, BW50 open
+   * - offset
+     - 600
+     - 2.0
+     - 1.9
+     - 1221 (2.0)
+     -
+   * - codes
+     - 68
+     - 15.7
+     - 15.3
+     - 1210 (17.8)
+     -
+   * - thd
+     - 24
+     - 39.7
+     - 50.4
+     - 961 (40.0)
+     -
+   * - yield
+     - 200
+     - 4.5
+     - 5.2
+     - 950 (4.7)
+     -
+   * - mode
+     - 12
+     - 41.8
+     - 55.1
+     - 643 (53.6)
+     - two code searches and 450 us of transient
+   * - cmfb
+     - 44
+     - 15.8
+     - 16.8
+     - 605 (13.8)
+     -
+   * - model
+     - 33
+     - 14.3
+     - 13.1
+     - 543 (16.5)
+     -
+   * - startup
+     - 24
+     - 28.0
+     - 30.4
+     - 400 (16.7)
+     - 220 us of record in place of 400 us
+   * - faults
+     - 4
+     - 82.2
+     - 75.0
+     - 356 (89.0)
+     -
+   * - noise
+     - 24
+     - 6.1
+     - 6.8
+     - 160 (6.7)
+     -
+   * - supply
+     - 25
+     -
+     - 2.3
+     - 64 (2.6)
+     - new bench, an operating point and one AC point
+   * - power
+     - 2, 3
+     - 6.5
+     - 7.9
+     - 22 (7.2)
+     - one run more, BW50 open
+   * - cells
+     - 5
+     - 1.5
+     - 1.5
+     - 9 (1.8)
+     - the sign-off command's cell netlists
+   * - total
+     - 1099, 1126
+     - 11134 core-s
+     - 12364 core-s
+     - 11295 core-s
+     -
+
+The filter's configuration took 188 core-minutes by these spans, the sizing
+flow about 6 (its own 6.0 minutes of user time and 0.3 of system time in a
+run of ``make size``), and the unit tests, the layout and the gm_cell
+configuration the rest.
+
+A 2-core machine has not run CI. The filter's configuration is a pool of
+single-threaded runs and the sizing flow a pool of eight, so on 2 cores the
+wall time would be about the core time over two, 194 core-minutes over two or
+about 97 minutes, against CI's two hours. This assumes a machine as fast per
+core as this one and is an estimate, not a measurement.
+
+1.1 Earlier runs
+----------------
+
+The run of commit 6f4e694, a fresh clone with an empty HOME and CI=true on
+2026-12-26 with nothing else running, printed a wall time of 1507 s (25.1
 minutes) and, from the shell's ``times``, 173.8 minutes of user time and 10.0
-of system time for the processes it waited for, 184 core-minutes in all. The
-unit tests took 10.5 s (368 passed). The gm_cell configuration ended SIGNOFF
-PASS. The filter's configuration met all 46 rows of both modes in 1342 s,
-caught its four planted circuit faults in 140 s, and ended SIGNOFF PASS, and
-the yield report printed 200 of 200 draws trimmed in the 200 kHz mode. The
-largest process of the run held 503 952 kB, 0.52 GB (GNU time's maximum
-resident size of .ci/run). A second clean-clone run, of commit 143f466, which
-changed only documents and comments, took 1461 s (24.4 minutes) and 178.9
-core-minutes (168.8 minutes of user time and 10.1 of system time, from the
-shell's ``times``), ended SIGNOFF PASS in both configurations and gave the
-same values.csv line for line. Both runs are inside CI's budget of 30 minutes
-of wall time and 200 core-minutes on 8 cores.
+of system time, 184 core-minutes in all. The unit tests took 10.5 s (368
+passed). Both configurations ended SIGNOFF PASS, the filter's with all 46 rows
+of that commit met in 1342 s and its four planted circuit faults caught in
+140 s, and the yield report printed 200 of 200 draws trimmed in the 200 kHz
+mode. The largest process of the run held 503 952 kB, 0.52 GB (GNU time's
+maximum resident size of .ci/run). A second clean-clone run, of commit
+143f466, which changed only documents and comments, took 1461 s (24.4
+minutes) and 178.9 core-minutes (168.8 minutes of user time and 10.1 of
+system time), ended SIGNOFF PASS in both configurations and gave the same
+values.csv line for line.
 
-The run before the changes of section 2, a fresh clone of commit 643d6a3 on
-the same machine and day with an empty HOME and nothing else running, took
-3182 s (53.0 minutes) and 389.9 core-minutes (377.4 minutes of user time and
-12.4 of system time, from GNU time of .ci/run, because that commit's .ci/run
-prints no core time). Its largest process held 1 836 612 kB, 1.88 GB. It met
-every row, ended SIGNOFF PASS in both configurations and gave the same
-values.csv, line for line, as a second clean-clone run of that commit on the
-same day.
+The run before the bench changes of section 2, a fresh clone of commit
+643d6a3 on the same machine and day with an empty HOME and nothing else
+running, took 3182 s (53.0 minutes) and 389.9 core-minutes (377.4 minutes of
+user time and 12.4 of system time, from GNU time of .ci/run, because that
+commit's .ci/run prints no core time). Its largest process held 1 836 612 kB,
+1.88 GB. It met every row, ended SIGNOFF PASS in both configurations and gave
+the same values.csv, line for line, as a second clean-clone run of that
+commit on the same day.
 
-The core time of each bench is listed in the following table, from ``python3
-doc/bench_times.py`` on the output folder of each run. A process's time is the
+The core time of each bench of the runs of 643d6a3 and 6f4e694 is listed in
+the following table, from ``python3 doc/bench_times.py`` on the output folder
+of each run. A process's time is the
 span from the birth of its log to the log's last change, so the queue time of
 the sign-off command is left out. Each ngspice run is one thread, so the spans
 add up to core time, and their sum is within 2% of the core time that the
@@ -171,15 +329,12 @@ The benches that did not change (cmfb, startup, power) and the model bench
 took 12 to 22% more or less a run than before, which is the spread between
 runs that share the machine with seven others. The runs took about as long in
 CI as alone (function 74.7 s a run against 73.6 s, trim 68.7 s against
-63.5 s; section 4).
+63.5 s in that commit's run of ``make memory``). At 67458cd they took 73.6 s
+and 65.3 s a run in CI against 59.8 s and 56.3 s alone (section 4), so a
+run sharing the machine with seven others now takes about 16 to 23% longer.
 
-A 2-core machine has not run CI. The filter's configuration is a pool of
-single-threaded runs, so on 2 cores its wall time would be about its core
-time over two, 11134 core-seconds over two or about 93 minutes, and with the
-unit tests, the layout and the gm_cell configuration (under two minutes here)
-about 95 minutes, against CI's two hours. This assumes a machine as fast per
-core as this one and is an estimate, not a measurement. The run before the
-change would have taken about 3 hours 20 minutes there.
+On 2 cores the run of 6f4e694 would have taken about 95 minutes by the same
+estimate as in section 1, and the run of 643d6a3 about 3 hours 20 minutes.
 
 2 What each bench runs
 ======================
@@ -293,10 +448,11 @@ where the row has two, is equal to the last printed digit.
 
 ``make memory`` ran each bench once at tt, 1.8 V and 27 C, in both modes and
 with two mismatch samples where the bench has them, one run after the other
-under GNU time, on 2026-12-26 at commit 6f4e694 with nothing else running.
+under GNU time, on 2026-12-26 at commit 67458cd with nothing else running.
 GNU time gives the largest resident size of any process of the run, an ngspice
 in every bench. The runs, their time each (from the logs, as in section 1)
-and their largest process are listed in the following table.
+and their largest process are listed in the following table. The function and
+power benches have one run more than before, with the BW50 pin open.
 
 .. list-table::
    :header-rows: 1
@@ -307,59 +463,72 @@ and their largest process are listed in the following table.
      - Time each (s)
      - Largest process (kB)
    * - function
-     - 4
-     - 73.6
-     - 501 972
+     - 5
+     - 59.8
+     - 472 884
    * - thd
      - 4
-     - 41.1
-     - 501 512
+     - 35.5
+     - 472 560
    * - noise
      - 4
-     - 5.9
-     - 501 516
+     - 5.0
+     - 472 568
    * - codes
      - 4
-     - 12.2
-     - 503 420
+     - 10.6
+     - 474 560
    * - mode
      - 3
-     - 39.7
-     - 502 456
+     - 36.8
+     - 473 332
    * - offset
      - 4
-     - 1.7
-     - 500 744
+     - 1.6
+     - 471 692
    * - power
-     - 4
-     - 5.7
-     - 501 332
+     - 5
+     - 6.3
+     - 472 232
    * - startup
      - 4
-     - 24.3
-     - 501 188
+     - 14.8
+     - 472 176
    * - cmfb
      - 4
-     - 15.0
-     - 497 592
+     - 13.0
+     - 468 864
    * - trim
      - 4
-     - 63.5
-     - 501 292
+     - 56.3
+     - 472 196
    * - model
      - 4
-     - 10.8
-     - 500 820
+     - 10.0
+     - 471 772
    * - yield
      - 2
-     - 4.9
-     - 358 608
+     - 4.3
+     - 329 408
 
-GNU time's kB are 1024 bytes, so no process of any bench held more than 503
-420 kB, 0.52 GB, and the largest process of the whole CI run of section 1 held
-503 952 kB. A codes deck with its analyses taken out held 498 128 kB, so
-nearly all of it is the netlist with the kit's model cards, read once a run.
-Before the change, with 32 ``alterparam`` and ``reset`` pairs in each code
-search, a function or thd run held about 1.8 GB, and the largest process of
-the run before the change held 1 836 612 kB, 1.88 GB. Eight runs at once now
-hold about 4 GB of the machine's 24 GB.
+GNU time's kB are 1024 bytes, so no process of any bench held more than 474
+560 kB, 0.49 GB. A codes deck with its analyses taken out held 498 128 kB at
+commit 6f4e694, so nearly all of it is the netlist with the kit's model cards,
+read once a run. At 6f4e694 the largest process of any bench held 503 420 kB
+and the largest of that commit's whole CI run 503 952 kB (section 1.1). Before
+the bench changes of section 2, with 32 ``alterparam`` and ``reset`` pairs in
+each code search, a function or thd run held about 1.8 GB, and the largest
+process of the run of 643d6a3 held 1 836 612 kB, 1.88 GB. Eight runs at once
+now hold about 4 GB of the machine's 24 GB.
+
+5 Reproduction of the sizing flow
+=================================
+
+``make size-check`` runs the sizing flow again with the options of
+``make size`` and fails when cells/ota.spice, cells/cmfb.spice or the ota
+sizing report differs from what is committed (``git diff --exit-code``).
+``make test`` runs it, so CI and ``make release`` do. It passed on
+2026-12-26 in the working tree at commit 67458cd (62 s on eight workers) and
+in the clean-clone CI run of section 1 (71 s), and the flow's sizes, cells
+and report are those of its last run. Its cost, about 6 core-minutes, is held
+inside CI's budget by the run of section 1.

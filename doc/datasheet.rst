@@ -11,8 +11,8 @@ converter. It has two bandwidths, selected by the BW50 pin: 200 kHz with BW50
 low and 50 kHz with BW50 high. In each mode the cutoff is trimmed in
 production by a 5-bit binary capacitor array whose code is held on five pins,
 and each mode has its own code. The filter runs from 1.62 V to 1.98 V and from
--20 C to 85 C and draws about 0.15 mW in the 200 kHz mode and 0.09 mW in the
-50 kHz mode.
+-20 C to 85 C and draws about 0.18 mW in the 200 kHz mode and 0.13 mW in the
+50 kHz mode (section 4).
 
 Four copies of one transconductor cell (gm_cell) and two integrating nodes form
 a two-integrator loop. gm1 integrates the input onto node v1, gm3 integrates v1
@@ -24,8 +24,28 @@ capacitance alone. The 50 kHz mode divides the Gm of every cell by four and
 leaves the capacitors alone: inside each cell the degeneration grows to four
 times its resistance, three of the four tail units switch off and the two
 load units of each side go from parallel to series, so every signal-path
-device keeps its current density and gate area in both modes. The block
-diagram is shown below, where every arrow is a differential pair of nets.
+device keeps its current density and gate area in both modes. The loads are
+LVT units of w = 4.53 um and l = 9 um. Their mode switches are the output
+switches XS (LVT, w = 5 um, l = 1 um), the supply switches XU (w = 8 um,
+l = 0.35 um) and the series switches XK (w = 4 um, l = 0.35 um). They are wide
+enough that an on switch drops little of a load's drive and long enough that
+an off switch leaks little, which keeps the output common mode of both modes
+from following the supply (design notes, 1.17).
+
+The common-mode feedback of each cell compares both outputs with VCM in two
+LVT sensing pairs (w = 4 um, l = 2 um), each on two tail units. Each of its
+two diodes is made of two load units at twice a load's current, which keeps
+the pole on the load gates (VCMFB) high enough for the loop's phase margin
+with the long loads (design notes, 1.18). The feedback is the same in both
+modes.
+
+The bias block mirrors IREF into the bias diode of each cell. It also buffers
+the BW50 pin with two inverters on the macro's supply: the first makes
+MODE200 and the second MODE50, and these two lines drive the mode switches of
+every cell. The switches therefore see the macro's own rails whatever level
+drives the pin. A narrow mirror of the reference diode sinks about 0.1 uA from
+the pin, so an open pin selects 200 kHz. The block diagram is shown below,
+where every arrow is a differential pair of nets.
 
 ::
 
@@ -37,7 +57,7 @@ diagram is shown below, where every arrow is a differential pair of nets.
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
- BW50 --> bias (two inverters, pull-down) --> MODE50, MODE200 --> mode switches of each cell
+ BW50 --> bias: pull-down, inverter --> MODE200, inverter --> MODE50 --> mode switches of each cell
  VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
 
 Every transistor-level figure in this datasheet comes from ngspice with the
@@ -116,12 +136,15 @@ The cutoff is the frequency at which the gain falls 3.01 dB below the gain at
 benches and the model all use this definition.
 
 The characteristics of both modes are listed side by side in the following
-table. Every figure comes from the clean-clone CI run of 2026-12-26 recorded
-in the CI note, section 1 (``signoff run signoff/mellowpass.toml``), except
-the 50 kHz trim mismatch samples and the 50 kHz trim yield, which come from
-the run of ``make mismatch50k`` of section 5 and are marked so in the table. A
-limit that follows the filter's own frequency is given for each mode (200 kHz
-mode first); every other limit holds in both. The typical columns are the tt
+table. Every figure comes from the clean-clone CI run of commit 67458cd on
+2026-12-26 recorded in the CI note, section 1 (``signoff run
+signoff/mellowpass.toml``, and ``signoff run signoff/gm_cell.toml`` for the
+one-cell CMFB row), except the 50 kHz trim mismatch samples and the 50 kHz
+trim yield, which come from the run of ``make mismatch50k`` of section 5, and
+the mode change on mismatch samples, which comes from the run of ``make
+mode-mismatch`` described below. These are marked so in the table. A limit
+that follows the filter's own frequency is given for each mode (200 kHz mode
+first), and every other limit holds in both. The typical columns are the tt
 corner at its own points, the worst columns the figure nearest the limit over
 every corner, supply end and temperature end that the row names, and the
 mismatch column the worst of the fixed-seed mismatch samples at tt, 27 C and
@@ -143,25 +166,25 @@ schematic bias block and capacitor cells, and model for the model of section
      - Source
    * - Cutoff after trim, error from the mode's target (27 C, 1.62 V and 1.98 V)
      - -3 to 3 %
-     - -1.14 %
-     - +1.40 %
-     - +1.17 %
-     - -1.20 %
-     - 200 kHz worst of 20: -1.45 %; 50 kHz worst of 20: -1.40 %
+     - -1.08 %
+     - +1.46 %
+     - +1.19 %
+     - +1.19 %
+     - 200 kHz worst of 20: -1.53 %; 50 kHz worst of 20: -1.32 %
        (``make mismatch50k``)
      - ext
    * - Untrimmed cutoff, code 0 (27 C)
      - >= 200 kHz, >= 50 kHz
      - 254.4 kHz
-     - 205.3 kHz
+     - 205.5 kHz
      - 64.5 kHz
-     - 52.0 kHz
+     - 52.1 kHz
      -
      - ext
    * - Untrimmed cutoff, code 31 (27 C)
      - <= 200 kHz, <= 50 kHz
      - 147.9 kHz
-     - 189.4 kHz
+     - 189.3 kHz
      - 37.4 kHz
      - 47.9 kHz
      -
@@ -169,105 +192,140 @@ schematic bias block and capacitor cells, and model for the model of section
    * - Largest cutoff step between adjacent codes
      - <= 2.5 %
      - 2.36 %
-     - 2.37 %
-     - 2.37 %
+     - 2.38 %
+     - 2.36 %
      - 2.39 %
-     - 200 kHz worst of 20: 2.38 %
+     - 200 kHz worst of 20: 2.35 %
      - ext
    * - Passband gain, signed, 10 kHz and 2.5 kHz
      - 0.95 to 1.05
-     - 0.971
-     - 0.969
-     - 0.971
-     - 0.966
+     - 0.972
+     - 0.970
+     - 0.972
+     - 0.970
      -
      - ext
    * - Passband shape, gain at half the cutoff less Butterworth's, every code
      - -0.2 to 0.2 dB
-     - +0.112 dB
-     - +0.125 dB
-     - +0.096 dB
-     - +0.106 dB
-     - 200 kHz worst of 20: +0.136 dB
+     - +0.119 dB
+     - +0.138 dB
+     - +0.101 dB
+     - +0.111 dB
+     - 200 kHz worst of 20: +0.131 dB
      - ext
    * - Rejection, two tones at once: 10 kHz over 2 MHz, 2.5 kHz over 500 kHz
      - >= 30 dB
      - 39.3 dB
-     - 39.1 dB
+     - 39.2 dB
      - 39.3 dB
      - 39.1 dB
      -
      - ext
    * - Output noise, differential, 1 kHz to 1 MHz (stretch 80 uVrms)
      - <= 120 uVrms
-     - 51.3 uVrms
-     - 54.9 uVrms
-     - 48.9 uVrms
-     - 52.7 uVrms
+     - 51.5 uVrms
+     - 55.2 uVrms
+     - 49.3 uVrms
+     - 53.2 uVrms
      -
      - ext
    * - THD, 10 kHz, 300 mVpp differential (stretch -46 dBc)
      - <= -40 dBc
-     - -61.8 dBc
-     - -58.8 dBc
-     - -51.1 dBc
-     - -47.9 dBc
+     - -62.0 dBc
+     - -58.9 dBc
+     - -51.2 dBc
+     - -48.0 dBc
      -
      - ext
    * - CMFB phase margin, every node's loop
      - >= 55 deg
-     - 62.3 deg
-     - 59.0 deg
-     - 80.9 deg
-     - 79.2 deg
-     - 200 kHz worst of 20: 62.3 deg
+     - 62.8 deg
+     - 59.4 deg
+     - 79.9 deg
+     - 78.1 deg
+     - 200 kHz worst of 20: 62.7 deg
+     - ext
+   * - CMFB phase margin, one cell with its loop closed (gm_cell configuration)
+     - >= 55 deg
+     - 61.2 deg
+     - 57.6 deg
+     - 79.1 deg
+     - 77.1 deg
+     -
      - ext
    * - Output common mode, every integrating node, VCM 0.9 V
      - 0.85 to 0.95 V
-     - 0.8973 V
-     - 0.8972 V
-     - 0.8977 V
-     - 0.9028 V
-     - 200 kHz worst of 20: 0.8928 V
+     - 0.8981 V
+     - 0.8981 V
+     - 0.9032 V
+     - 0.9040 V
+     - 200 kHz worst of 20: 0.8951 V
      - ext
    * - Common-mode loop gain at 1 kHz and 250 Hz
      - >= 40 dB
-     - 42.2 dB
-     - 42.0 dB
-     - 43.3 dB
-     - 40.4 dB
+     - 43.7 dB
+     - 43.4 dB
+     - 45.7 dB
+     - 45.4 dB
      -
      - ext
    * - Common-mode loop crossover
      - >= 100 kHz, >= 25 kHz
-     - 230.1 kHz
-     - 201.4 kHz
-     - 56.1 kHz
-     - 49.5 kHz
+     - 236.6 kHz
+     - 208.4 kHz
+     - 60.8 kHz
+     - 54.0 kHz
+     -
+     - ext
+   * - Rejection of a 1 V ripple on VDD at 1 kHz in the output common mode,
+       every other pin on its own source
+     - >= 30 dB
+     - 47.9 dB
+     - 47.6 dB
+     - 48.4 dB
+     - 48.1 dB
      -
      - ext
    * - Settling of every common mode after a 10 us supply ramp
      - <= 200 us
-     - 15.6 us
-     - 16.7 us
-     - 39.2 us
-     - 43.1 us
+     - 15.5 us
+     - 16.5 us
+     - 36.4 us
+     - 39.7 us
+     -
+     - ext
+   * - Settling after each BW50 edge, against the part's own final values
+       (1 mV differential, 5 mV common mode)
+     - <= 200 us
+     - 0.34 us
+     - 0.84 us
+     -
+     -
+     - worst of 20: 5.03 us (``make mode-mismatch``)
+     - ext
+   * - Output common mode in the 50 kHz mode with BW50 driven at 1.62 V and
+       VDD at 1.98 V (ff, 85 C)
+     - 0.85 to 0.95 V
+     -
+     -
+     -
+     - 0.9025 V
      -
      - ext
    * - Supply power, idle (tt)
      - <= 0.5 mW
-     - 0.1449 mW
-     - 0.1449 mW
-     - 0.0926 mW
-     - 0.0926 mW
+     - 0.1796 mW
+     - 0.1796 mW
+     - 0.1274 mW
+     - 0.1274 mW
      -
      - ext
    * - Model cutoff against transistors at the model's trimmed code
      - -3 to 3 %
-     - +0.103 %
-     - +0.103 %
-     - +0.088 %
-     - +0.090 %
+     - +0.086 %
+     - +0.087 %
+     - -0.020 %
+     - -0.041 %
      -
      - model, ext
    * - Trim yield, 200 draws of process and mismatch each (section 5)
@@ -279,28 +337,78 @@ schematic bias block and capacitor cells, and model for the model of section
      - 200 kHz: 200 of 200; 50 kHz: 200 of 200 (``make mismatch50k``)
      - model
 
+The mode change row covers both edges, so its figures stand in the 200 kHz
+columns. The mode pin row runs at the fast corner, 85 C and 1.98 V alone,
+where an off mode switch leaks most.
+
+With the BW50 pin left open, the part runs in the 200 kHz mode. The rows of
+the open pin, at tt, 1.8 V and 27 C in the same CI run, are listed in the
+following table (ext).
+
+=============================================== ================ ==========
+Parameter, BW50 open                            Limit            Value
+=============================================== ================ ==========
+Rejection, 10 kHz over 2 MHz                    >= 30 dB         40.4 dB
+Cutoff at the code nearest 200 kHz              194 to 206 kHz   199.3 kHz
+Supply power, idle                              <= 0.5 mW        0.1796 mW
+=============================================== ================ ==========
+
 The output offset, inputs shorted at code 16 before trim, is a sigma of 50
-fixed-seed mismatch samples at each point, with a limit of 4 mV. It is given
-in the following table.
+fixed-seed mismatch samples at each point in CI, with a limit of 4 mV. The
+figures of the same CI run are given in the following table (ext).
 
 ============ ======================= ============== =============
 Corner       Points                  200 kHz mode   50 kHz mode
 ============ ======================= ============== =============
-tt           -20 C, 1.62 V           2.95 mV        3.05 mV
-tt           -20 C, 1.98 V           3.00 mV        3.19 mV
-tt           85 C, 1.62 V            2.72 mV        2.79 mV
-tt           85 C, 1.98 V            2.76 mV        2.89 mV
-ss           -20 C, 1.62 V           3.42 mV        3.55 mV
-ff           85 C, 1.98 V            2.40 mV        2.70 mV
+tt           -20 C, 1.62 V           2.32 mV        2.50 mV
+tt           -20 C, 1.98 V           2.35 mV        2.54 mV
+tt           85 C, 1.62 V            2.16 mV        2.31 mV
+tt           85 C, 1.98 V            2.19 mV        2.34 mV
+ss           -20 C, 1.62 V           2.66 mV        2.89 mV
+ff           85 C, 1.98 V            1.94 mV        2.06 mV
 ============ ======================= ============== =============
 
-A mode change, with a 100 mV differential input and the host's code for the
-new mode written at the same instant as BW50 changes, leaves the differential
-output within 1 mV of its final value and the output common mode within 5 mV
-of 0.9 V within 0.28 us at tt and 0.59 us at worst (ff, 85 C, 1.98 V, after
-BW50 falls), against 200 us, at every corner at both supply and temperature
-ends (ext). At most points the output never leaves those bands, because both
-modes have the same passband gain and the same common mode within a few mV.
+A 50-sample sigma has a standard error of about 10%, so the offset's margin
+was also taken with 500 fixed-seed samples a point at tt (27 C, 1.8 V) and at
+the ss and ff points above, by one run of ``make offset500`` on 2026-12-26 at
+commit 67458cd (``signoff run offline/offset500.toml``, SIGNOFF PASS). Its
+rows hold each sigma to 3.4 mV, which leaves the CI rows' 4 mV about 18% above
+it. The sigmas of that run are given in the following table (ext).
+
+============ ======================= ============== =============
+Corner       Points                  200 kHz mode   50 kHz mode
+============ ======================= ============== =============
+tt           27 C, 1.8 V             2.52 mV        2.56 mV
+ss           -20 C, 1.62 V           2.97 mV        3.06 mV
+ff           85 C, 1.98 V            2.18 mV        2.18 mV
+============ ======================= ============== =============
+
+A mode change is made with a 100 mV differential input and the host's code
+for the new mode written at the same instant as BW50 changes. The settling
+time is taken after each edge of BW50 until the differential output stays
+within 1 mV of its own final value and the output common mode within 5 mV of
+its own final value, each final value being the mean over the last 20 us
+before the next edge or the end of the record. The part's common mode in
+each mode is held separately by the common-mode rows (0.85 to 0.95 V), so the
+settling time does not count a part's static common-mode offset. In the CI
+run the output settled within 0.34 us at tt (-20 C, 1.98 V, after BW50 rises)
+and 0.84 us at worst (ss, 85 C, 1.98 V, after BW50 rises), against 200 us, at
+every corner at both supply and temperature ends (ext). At the fast corner
+the output never leaves its bands at either edge. The final common modes of
+the same runs lie from 0.8978 to 0.8992 V in the 200 kHz mode and from 0.9017
+to 0.9044 V in the 50 kHz mode.
+
+The mode change was also run on the 10 fixed-seed mismatch samples at tt,
+27 C and both supply ends, by one run of ``make mode-mismatch`` on 2026-12-26
+at commit 67458cd (``signoff run offline/mode_mismatch.toml``, SIGNOFF PASS,
+ext). Every sample settled, the slowest within 5.03 us after BW50 rises and
+1.32 us after it falls (both sample 9 at 1.62 V). One sample (6) never left
+its bands. The final common modes of the 20 runs lie from 0.8954 to 0.9029 V
+in the 200 kHz mode and from 0.8992 to 0.9076 V in the 50 kHz mode. Samples 4
+and 5 at both supply ends and sample 9 at 1.98 V end the 50 kHz mode 5.4 to
+7.6 mV above 0.9 V. These runs end outside a 5 mV band about 0.9 V, so the
+former definition, against 0.9 V, would have timed them as never settled,
+although they settle to their own final values within 4.7 us at most.
 
 5 Trim procedure and yield
 ==========================
@@ -312,8 +420,9 @@ over the 10 kHz gain is compared with -3.01 dB. Each tone is 100 mVpp
 differential, and its gain is fitted over whole periods after 20 us of
 settling (one period at 10 kHz, four at 200 kHz). In the 50 kHz mode, with
 BW50 high, every frequency of the search is divided by four (tones of 2.5 kHz
-and 50 kHz), and every time is stretched by four. A binary search sets the five bits from TRIM4 down and keeps
-a bit while the gain is still above -3.01 dB. Of the two codes that bracket
+and 50 kHz), and every time is stretched by four. A binary search sets the
+five bits from TRIM4 down and keeps a bit while the gain is still above
+-3.01 dB. Of the two codes that bracket
 the threshold, whose gains the search has already measured, the one whose gain
 is nearer -3.01 dB is kept, so the search error is at most half a step. The
 routine is mellowpass/tester.py, and the trim bench runs it on the transistor
@@ -335,34 +444,37 @@ The draws at the ends reproduce the kit's ss and ff corners (design notes,
 3.3). The 200 kHz yield runs in CI, and the 200 draws of the 50 kHz yield
 run in ``make mismatch50k``.
 
-The yields are given in the following table, the 200 kHz mode from the CI run
-recorded in the CI note, section 1, and the 50 kHz mode from one run of ``make
-mismatch50k`` on 2026-12-26 at commit 6f4e694, with the same netlists and
-benches as that CI run, which ended SIGNOFF PASS in 273 s on 8 cores.
-The error of a sample is its cutoff's error at the supply end (or 1.8 V)
-farthest from the target.
+In the CI run the trim bench kept codes 12 and 12 at tt, 1 and 2 at ss and
+27 and 28 at ff (200 kHz and 50 kHz modes), with the errors given in section
+4. The 20 mismatch samples of the 200 kHz mode all trimmed within 3%, the
+worst at -1.53% (sample 10, 1.62 V, code 12, ext).
+
+The yields (model) are given in the following table, the 200 kHz mode from
+the CI run of commit 67458cd recorded in the CI note, section 1, and the
+50 kHz mode from one run of ``make mismatch50k`` on 2026-12-26 at commit
+67458cd (``signoff run offline/mismatch50k.toml`` and the yield report). Its
+netlists and benches differ from that CI run's only by a comment added to the
+bias block's netlist in the working tree. The run ended SIGNOFF PASS after
+265 s on 8 cores. The error of a sample is its cutoff's error at the supply
+end (or 1.8 V) farthest from the target.
 
 ============================== ============================= =============================
 Figure                         200 kHz mode                  50 kHz mode
 ============================== ============================= =============================
 Samples trimmed within 3 %     200 of 200                    200 of 200
-Most negative error            -1.72 % (sample 42, 1.62 V,   -1.64 % (sample 28, 1.62 V,
-                               code 9)                       code 5)
-Most positive error            +1.47 % (sample 89, 1.98 V,   +1.37 % (sample 174, 1.98 V,
-                               code 5)                       code 3)
-Sigma of the samples' errors   1.12 %                        0.92 %
+Most negative error            -1.69 % (sample 28, 1.62 V,   -1.57 % (sample 150, 1.62 V,
+                               code 5)                       code 5)
+Most positive error            +1.47 % (sample 109, 1.98 V,  +1.30 % (sample 71, 1.98 V,
+                               code 5)                       code 8)
+Sigma of the samples' errors   1.05 %                        0.90 %
 Misses                         none                          none
 ============================== ============================= =============================
 
 The 20 trim mismatch samples of the 50 kHz mode (10 at tt and 27 C at each
 supply end, the transistor filter trimmed by the tester) from the same run of
-``make mismatch50k`` all trimmed within 3%, the worst at -1.40% (1.62 V,
-sample 10), against -1.45% in the 200 kHz mode (CI run). Sample 10's gains at
-codes 12 and 13 sit 83 and 80 mdB either side of -3.01 dB, and it now keeps
-code 13. The run of 2026-12-25, with the tester's two-tone records that read
-the gain ratio low (design notes, 1.15), gave +1.38% at 1.98 V for it, one
-code step above the -0.44% that code 13 gives there, so it kept code 12; that
-run's logs were not kept.
+``make mismatch50k`` all trimmed within 3%, the worst at -1.32% (sample 2,
+1.62 V, code 13), against -1.53% in the 200 kHz mode (CI run, ext). Every
+sample kept code 12 or 13.
 
 6 Model
 =======
@@ -409,23 +521,23 @@ cubic and the offset, and one .noise run a cell gives the input noise. The
 second deck holds the ten capacitor cells of the biquad, each driven from its
 own source, and an AC run at every code gives the node capacitance per side.
 The parameters at tt, 1.8 V and 27 C, as the model bench printed them in the
-CI run (rows model_trim_step and model_trim_step_50k at tt), are given in the
-following table. Without mismatch the four cells are equal. C1 and C2 hold
-the capacitor cells and the wire load, and C2 the 1 pF load as well; they do
-not change with the mode.
+CI run of commit 67458cd (rows model_trim_step and model_trim_step_50k at tt),
+are given in the following table. Without mismatch the four cells are equal.
+C1 and C2 hold the capacitor cells and the wire load, and C2 the 1 pF load as
+well. They do not change with the mode.
 
 ========================================= =================== ===================
 Parameter                                 200 kHz mode        50 kHz mode
 ========================================= =================== ===================
-gm, each cell                             13.97 uS            3.53 uS
-go, per side                              0.573 uS            0.141 uS
-cin, per side                             455.7 fF            442.0 fF
-cout, per side                            426.9 fF            377.2 fF
+gm, each cell                             13.96 uS            3.53 uS
+go, per side                              0.558 uS            0.139 uS
+cin, per side                             454.3 fF            440.6 fF
+cout, per side                            457.6 fF            388.4 fF
 cf, OUTP to INP                           130.7 fF            130.0 fF
-cx, INP to OUTP                           40.5 fF             0.5 fF
-g3, cubic of the output current           -8.41 uA/V^3        -2.14 uA/V^3
-Input noise, white                        46.89 nV/rtHz       89.95 nV/rtHz
-Input noise, flicker corner               1.25 kHz            0.32 kHz
+cx, INP to OUTP                           40.6 fF             0.7 fF
+g3, cubic of the output current           -8.40 uA/V^3        -2.14 uA/V^3
+Input noise, white                        47.33 nV/rtHz       91.23 nV/rtHz
+Input noise, flicker corner               0.83 kHz            0.22 kHz
 C1 per side, code 0 and code 31           12.07 pF, 20.73 pF  same
 C2 per side, code 0 and code 31           22.25 pF, 39.57 pF  same
 ========================================= =================== ===================
@@ -436,7 +548,8 @@ C2 per side, code 0 and code 31           22.25 pF, 39.57 pF  same
 The model bench trims the model at 1.8 V and 27 C with the tester's search in
 the run's mode and compares the model's cutoff at that code with an AC run of
 the transistor filter at the same code, at the run's corner, supply and
-temperature. The results of the CI run are given in the following table.
+temperature. The results of the CI run of commit 67458cd are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -454,128 +567,132 @@ temperature. The results of the CI run are given in the following table.
    * - tt
      - 1.62 V, -20 C
      - 12
-     - 207.94
-     - 207.82
-     - +0.059 %
+     - 208.03
+     - 207.95
+     - +0.042 %
      - 12
-     - 52.717
-     - 52.687
-     - +0.056 %
+     - 52.724
+     - 52.726
+     - -0.004 %
    * - tt
      - 1.98 V, -20 C
      - 12
-     - 210.16
-     - 210.08
-     - +0.037 %
-     - 12
-     - 53.147
-     - 53.128
-     - +0.037 %
-   * - tt
-     - 1.62 V, 85 C
-     - 12
-     - 184.99
-     - 184.80
-     - +0.103 %
-     - 12
-     - 46.826
-     - 46.785
-     - +0.088 %
-   * - tt
-     - 1.98 V, 85 C
-     - 12
-     - 187.78
-     - 187.64
-     - +0.074 %
-     - 12
-     - 47.358
-     - 47.349
-     - +0.019 %
-   * - ss
-     - 1.62 V, -20 C
-     - 1
-     - 210.27
+     - 210.23
      - 210.17
-     - +0.048 %
+     - +0.030 %
+     - 12
+     - 53.134
+     - 53.131
+     - +0.005 %
+   * - tt
+     - 1.62 V, 85 C
+     - 12
+     - 185.17
+     - 185.01
+     - +0.086 %
+     - 12
+     - 46.935
+     - 46.931
+     - +0.008 %
+   * - tt
+     - 1.98 V, 85 C
+     - 12
+     - 187.67
+     - 187.54
+     - +0.066 %
+     - 12
+     - 47.398
+     - 47.407
+     - -0.020 %
+   * - ss
+     - 1.62 V, -20 C
+     - 1
+     - 210.59
+     - 210.51
+     - +0.035 %
      - 2
-     - 52.043
-     - 52.024
-     - +0.036 %
+     - 52.048
+     - 52.065
+     - -0.034 %
    * - ss
      - 1.98 V, -20 C
      - 1
-     - 212.39
-     - 212.27
-     - +0.055 %
+     - 212.72
+     - 212.62
+     - +0.047 %
      - 2
-     - 52.434
-     - 52.439
-     - -0.008 %
+     - 52.420
+     - 52.442
+     - -0.041 %
    * - ss
      - 1.62 V, 85 C
      - 1
-     - 188.19
-     - 188.01
-     - +0.095 %
+     - 188.37
+     - 188.24
+     - +0.071 %
      - 2
-     - 46.577
-     - 46.535
-     - +0.090 %
+     - 46.636
+     - 46.633
+     - +0.005 %
    * - ss
      - 1.98 V, 85 C
      - 1
-     - 190.85
-     - 190.79
-     - +0.028 %
+     - 190.78
+     - 190.75
+     - +0.016 %
      - 2
-     - 47.059
-     - 47.041
-     - +0.038 %
+     - 47.056
+     - 47.060
+     - -0.007 %
    * - ff
      - 1.62 V, -20 C
      - 27
-     - 208.67
-     - 208.57
-     - +0.049 %
+     - 208.68
+     - 208.60
+     - +0.036 %
      - 28
-     - 52.191
-     - 52.171
-     - +0.039 %
+     - 52.203
+     - 52.216
+     - -0.024 %
    * - ff
      - 1.98 V, -20 C
      - 27
-     - 211.08
-     - 210.97
-     - +0.054 %
+     - 211.00
+     - 210.90
+     - +0.046 %
      - 28
-     - 52.664
-     - 52.652
-     - +0.024 %
+     - 52.654
+     - 52.657
+     - -0.005 %
    * - ff
      - 1.62 V, 85 C
      - 27
-     - 184.20
-     - 184.02
-     - +0.100 %
+     - 184.40
+     - 184.24
+     - +0.087 %
      - 28
-     - 45.705
-     - 45.695
-     - +0.021 %
+     - 46.085
+     - 46.079
+     - +0.012 %
    * - ff
      - 1.98 V, 85 C
      - 27
-     - 187.21
-     - 187.05
-     - +0.082 %
+     - 187.08
+     - 186.94
+     - +0.076 %
      - 28
-     - 46.309
-     - 46.298
-     - +0.023 %
+     - 46.589
+     - 46.580
+     - +0.020 %
 
-Every point agrees within 0.10% in the 200 kHz mode and 0.09% in the 50 kHz mode, against the rows' 3%. The model's largest step between adjacent codes (project rows model_trim_step and model_trim_step_50k, at each corner's own supply and temperature) is 2.33%, 2.35% and 2.30% at tt, ss and ff in the 200 kHz mode and 2.33%, 2.35% and 2.30% in the 50 kHz mode.
+Every point agrees within 0.09% in the 200 kHz mode and 0.05% in the 50 kHz
+mode, against the rows' 3%. The model's largest step between adjacent codes
+(project rows model_trim_step and model_trim_step_50k, at each corner's own
+supply and temperature) is 2.32%, 2.35% and 2.29% at tt, ss and ff in the
+200 kHz mode and 2.33%, 2.35% and 2.30% in the 50 kHz mode.
 
-The model's noise and THD, for reference beside the transistor benches, are
-given in the following table. The transistor benches take the code nearest
+The model's noise and THD, for reference beside the transistor benches of the
+same CI run, are given in the following table. The transistor benches take the code nearest
 the target at 27 C and the model its own trimmed code, and the model's THD
 comes from the cubic alone.
 
@@ -590,76 +707,76 @@ comes from the cubic alone.
      - THD 50 kHz, model / bench (dBc)
    * - tt
      - 1.62 V, -20 C
-     - 43.11 / 43.59
-     - 41.60 / 41.72
-     - -62.36 / -62.18
-     - -51.30 / -51.15
+     - 43.41 / 43.88
+     - 42.22 / 42.15
+     - -62.39 / -62.27
+     - -51.30 / -51.20
    * - tt
      - 1.98 V, -20 C
-     - 43.64 / 43.68
-     - 42.08 / 41.71
-     - -63.26 / -63.03
-     - -52.15 / -51.92
+     - 43.87 / 43.90
+     - 42.52 / 42.02
+     - -63.28 / -63.08
+     - -52.15 / -51.96
    * - tt
      - 1.62 V, 85 C
-     - 50.48 / 51.06
-     - 48.73 / 48.83
-     - -62.38 / -61.82
-     - -51.80 / -51.63
+     - 50.83 / 51.40
+     - 49.37 / 49.31
+     - -62.43 / -61.97
+     - -51.78 / -51.63
    * - tt
      - 1.98 V, 85 C
-     - 51.24 / 51.30
-     - 49.33 / 48.89
-     - -63.11 / -62.75
-     - -52.36 / -52.11
+     - 51.45 / 51.52
+     - 49.76 / 49.21
+     - -63.12 / -62.79
+     - -52.36 / -52.12
    * - ss
      - 1.62 V, -20 C
-     - 46.74 / 46.83
-     - 44.53 / 44.67
-     - -65.05 / -64.80
-     - -53.80 / -53.67
+     - 47.18 / 47.24
+     - 45.31 / 45.22
+     - -65.10 / -64.87
+     - -53.79 / -53.75
    * - ss
      - 1.98 V, -20 C
-     - 47.36 / 46.86
-     - 45.10 / 45.12
-     - -65.96 / -65.64
-     - -54.66 / -54.58
+     - 47.71 / 47.18
+     - 45.67 / 45.53
+     - -66.00 / -65.60
+     - -54.66 / -54.64
    * - ss
      - 1.62 V, 85 C
-     - 54.63 / 54.74
-     - 52.04 / 52.18
-     - -64.98 / -64.26
-     - -54.18 / -54.00
+     - 55.10 / 55.20
+     - 52.86 / 52.79
+     - -65.03 / -64.45
+     - -54.17 / -54.02
    * - ss
      - 1.98 V, 85 C
-     - 55.48 / 54.91
-     - 52.70 / 52.75
-     - -65.72 / -65.22
-     - -54.76 / -54.60
+     - 55.80 / 55.22
+     - 53.30 / 53.18
+     - -65.74 / -65.28
+     - -54.75 / -54.62
    * - ff
      - 1.62 V, -20 C
-     - 39.45 / 39.82
-     - 37.91 / 38.29
-     - -59.18 / -58.85
-     - -48.04 / -47.92
+     - 39.66 / 40.02
+     - 38.38 / 38.61
+     - -59.20 / -58.90
+     - -48.04 / -47.95
    * - ff
      - 1.98 V, -20 C
-     - 39.90 / 39.96
-     - 38.30 / 38.33
-     - -60.06 / -59.71
-     - -48.87 / -48.70
+     - 40.04 / 40.09
+     - 38.62 / 38.55
+     - -60.07 / -59.75
+     - -48.87 / -48.72
    * - ff
      - 1.62 V, 85 C
-     - 46.34 / 46.79
-     - 44.68 / 45.04
-     - -59.34 / -58.79
-     - -48.77 / -48.68
+     - 46.60 / 47.05
+     - 45.01 / 45.30
+     - -59.39 / -58.90
+     - -48.73 / -48.63
    * - ff
      - 1.98 V, 85 C
-     - 47.01 / 47.09
-     - 45.26 / 45.22
-     - -60.06 / -59.67
-     - -49.32 / -49.17
+     - 47.15 / 47.23
+     - 45.35 / 45.29
+     - -60.07 / -59.69
+     - -49.29 / -49.13
 
 7 Cutoff over temperature at a trimmed code
 ===========================================
@@ -667,40 +784,41 @@ comes from the cubic alone.
 A trimmed part keeps its code, and the cutoff then moves with temperature,
 mostly through the share of 1 / Gm that the input pair holds. The following
 table gives the cutoff at tt and 1.8 V at the code trimmed at 27 C in each
-mode, from the model bench runs of ``make plots`` (transistors from an AC run
-of the filter with the extracted gm_cell, model from block runs of the same
-cells).
+mode, as printed by the model bench runs of one run of ``make plots`` on
+2026-12-26 at commit 67458cd, with only a comment added to the bias block's
+netlist in the working tree (transistors from an AC run of the filter with the
+extracted gm_cell, model from block runs of the same cells).
 
 =========== ============================= =============================
 Temperature 200 kHz mode, code 12         50 kHz mode, code 12
             transistors / model (kHz)     transistors / model (kHz)
 =========== ============================= =============================
--20 C       209.25 / 209.31               52.95 / 52.97
-0 C         204.99 / 205.15               51.89 / 51.90
-27 C        199.35 / 199.42               50.41 / 50.43
-50 C        194.30 / 194.47               49.14 / 49.16
-85 C        186.70 / 186.87               47.16 / 47.18
+-20 C       209.31 / 209.35               52.96 / 52.97
+0 C         205.00 / 205.13               51.90 / 51.90
+27 C        199.31 / 199.36               50.43 / 50.43
+50 C        194.26 / 194.40               49.17 / 49.17
+85 C        186.66 / 186.80               47.24 / 47.23
 =========== ============================= =============================
 
-In the 200 kHz mode the cutoff falls by about 0.215 kHz (0.11%) per degree,
+In the 200 kHz mode the cutoff falls by about 0.216 kHz (0.11%) per degree,
 11.3% of the nominal cutoff over the range, and the model tracks it within
-0.09%. In the 50 kHz mode it falls by about 55 Hz (0.11%) per degree, 11.6% of
-the nominal cutoff over the range, and the model tracks it within 0.04%.
+0.08%. In the 50 kHz mode it falls by about 55 Hz (0.11%) per degree, 11.5% of
+the nominal cutoff over the range, and the model tracks it within 0.02%.
 
 8 Typical curves
 ================
 
-The curves below were made by one run of ``make plots`` on 2026-12-25, with
-the benches as they were before the changes of the CI note, section 2 (the
-mode change then ran 400 us after each edge), from ``signoff sim`` runs of the
-extracted gm_cell, at tt, 1.8 V and 27 C unless the title says otherwise, and
-each shows both modes. The cutoff against code is shown at each process corner
-with its own passives and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98
-V), all at 27 C, and its values are listed in cutoff_code.csv. The distortion
-curve sweeps the differential amplitude of the 10 kHz tone at the code trimmed
-at 27 C. The mode change shows the differential output and the output common
-mode with a 100 mV differential input while BW50 rises and falls, with the
-host's code of the new mode written at each edge.
+The curves below were made by the same run of ``make plots`` on 2026-12-26
+at commit 67458cd, from ``signoff sim`` runs of the extracted gm_cell, at tt,
+1.8 V and 27 C unless the title says otherwise, and each shows both modes.
+The cutoff against code is shown at each process corner with its own passives
+and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), all at 27 C, and
+its values are listed in cutoff_code.csv. The distortion curve sweeps the
+differential amplitude of the 10 kHz tone at the code trimmed at 27 C. The
+mode change shows the differential output and the output common mode with a
+100 mV differential input while BW50 rises and falls, with the host's code of
+the new mode written at each edge, and its bands lie about the part's own
+final values in each mode.
 
 .. image:: response.png
 
@@ -731,34 +849,64 @@ and use moves the trimmed cutoff with it.
 
 Each mode has its own trim code, found by its own trim, and the host writes
 the code of the selected mode together with BW50. A code of one mode used in
-the other is off by the two modes' own spread. BW50 is static in use; a mode
+the other is off by the two modes' own spread. BW50 is static in use. A mode
 change settles within the figure of section 4, and the output is not valid
 before.
 
-Offset is not trimmed. The output offset sigma is about 3.0 mV at the typical
-corner and 3.5 mV at the slow corner in either mode (section 4), which a
-converter with offset calibration removes.
+BW50 drives only the bias block's buffer on the macro's own supply, so a host
+on a lower supply can drive it. A high level of 1.62 V with VDD at 1.98 V
+selects the 50 kHz mode fully (section 4). An open pin is pulled down inside
+the macro and selects the 200 kHz mode once IREF flows, so a host that leaves
+the pin open writes the 200 kHz mode's code.
+
+Offset is not trimmed. The output offset sigma is about 2.5 mV at the typical
+corner and 3.0 mV at the slow corner in either mode (500 samples a point,
+section 4), which a converter with offset calibration removes.
 
 The trim holds at 27 C only. At the temperature ends the trimmed cutoff moves
-by about +5% at -20 C and -6% at 85 C in both modes (section 7), which the converter's decimation filter must
-allow for. The specification holds the trimmed cutoff at 27 C.
+by about +5% at -20 C and -6% at 85 C in both modes (section 7), which the
+converter's decimation filter must allow for. The specification holds the trimmed cutoff at 27 C.
 
 10 Layout
 =========
 
-The transconductor cell gm_cell is drawn by layout/gm_cell.py (48.36 um by
-170.23 um, 8232.3 um^2). The input pair is a common-centroid checkerboard of
-two-finger units. Each degeneration half has 16 segments of one unit, the four
-of the 200 kHz mode and the 12 added for the 50 kHz mode, placed ABBA with the
-other half so that all four groups share one centroid. The mode switches XW
-and the tail's enable switches share a row beside the tail units, and the tail
-units, the CMFB tails and sensing pairs and the bias diode sit in matched rows
-with dummies at their ends. The load block holds the four load units and the
-two CMFB diodes, the lower two load units in n-wells of their own, with the
-output, supply and series switches in two rows beside them, and guard rings
-run around each block. DRC (KLayout deck and Magic) finds no error, LVS
-matches (63 devices, 12 ports), and the extracted wiring adds 1013 fF in the
-gm_cell run of the CI run recorded in the CI note, section 1. The bias block
-and the capacitor cells are not drawn yet.
+The transconductor cell gm_cell is drawn by layout/gm_cell.py, which reads
+every device size from the cell's netlists. The input pair is a
+common-centroid checkerboard of two-finger units in four rows, with a dummy
+unit at each end of a row. Each degeneration half has 16 segments of one
+unit, the four of the 200 kHz mode and the 12 added for the 50 kHz mode,
+placed ABBA with the other half so that all four groups share one centroid.
+The shorting switches XW sit in a row under the enable switches of the tail
+units. The tail units, mirrored about the bias diode with the CMFB tails
+nested between them, and the two sensing pairs form matched rows with dummies
+at their ends.
+
+The load block is four rows, each of one load unit and one unit of a CMFB
+diode with a dummy at each end. The upper two rows mirror the lower two with
+the sides and the diodes swapped, so the two units of each net (XL1 and XL2,
+XL3 and XL4, and the two units of each diode) lie on a diagonal through the
+centre of the array. XL2 and XL4 sit in n-wells of their own on their
+sources. The output, supply and series switches take two rows above the
+loads. The switch rows carry no dummies, because the switches are not matched
+devices and every extracted dummy adds a device to every bench of the filter.
+Guard rings run around each block.
+
+The figures of the drawing from the gm_cell configuration of the CI run of
+commit 67458cd (CI note, section 1) are listed in the following table.
+
+============================================= =====================================
+Check                                         Result
+============================================= =====================================
+Size                                          45.35 um x 199.52 um, 9048.0 um^2
+DRC, KLayout deck and Magic                   no error
+LVS                                           match, 67 devices and 12 ports
+Extracted wiring capacitance                  1193 fF
+Planted fault, one degeneration half open     caught by LVS
+============================================= =====================================
+
+The bias block and the capacitor cells are not drawn yet.
+
+The picture below was made by ``make layout-figure`` from the drawing of
+commit 67458cd.
 
 .. image:: gm_cell_layout.png

@@ -276,7 +276,7 @@ to w = 2, l = 0.5 to stop its leak, it took the 200 kHz rejection at ss,
 The switches are now XS LVT w = 5, l = 1 (0.09 nA at ff, 1.98 V, 85 C in the
 cell against 19.5 nA), XU w = 8, l = 0.35 and XK w = 4, l = 0.35, short and
 wide so that their on-resistance is a small share of the loads' drive, long
-enough that the off devices leak in the fA range. Every corner point then
+enough that the off XU and XK leak in the fA range. Every corner point then
 reads 46.5 dB or more in the 50 kHz mode and 48.3 dB or more at 200 kHz
 (schematic, the switch sizes on the landed loads). The 50 kHz common mode
 returns to 2 to 3 mV above VCM, which the 50 mV rows hold; the mode row now
@@ -315,6 +315,20 @@ source. Every mismatch sample of every bench then failed: the kit's mismatch
 parameters (rrdl, cp1f and others) were left undefined. The open pin is now a
 resistance of 1e15 Ohm from the pin's source, which passes less than any
 junction on the net, and no deck uses ``.if``.
+
+1.20 CI over its core budget after the redrawn cell
+---------------------------------------------------
+
+The first clean-clone CI run of the redesigned cell (commit e0bf543,
+2026-12-26) was green but took 205.0 core-minutes against 200. Its transient
+benches took 17 to 32% longer a run with the same time points and iterations:
+the extracted gm_cell had grown from 165 to 187 MOS devices (the doubled CMFB,
+the new switches drawn in two and four fingers, and dummies at the ends of
+the switch rows), and the device load time of a THD run rose from 14.1 to
+18.6 s. The switch rows now have no dummies and the switches and sensing
+devices one finger each, which returns the cell to 165 devices, and the
+startup record ends at 220 us like the mode bench's windows. The next run
+took 194.0 core-minutes (CI note, section 1).
 
 2 Checks of the kit
 ===================

@@ -253,7 +253,7 @@ def mode_change():
     rise, fall = printed["rise_s"] * 1e6, printed["fall_s"] * 1e6
 
     # The record opens with the power-up code load, which is no part of a mode change.
-    start = rise - 0.5 * (fall - rise)
+    start = max(time[0], rise - 0.5 * (fall - rise))
     shown = time >= start
 
     plot, (upper, lower) = figure(rows=2, height=4.6)
@@ -264,10 +264,10 @@ def mode_change():
     band = commonmode.MODE_DIFFERENTIAL_V * 1e3
     for edge, stop, final in ((rise, fall, figures["vout_50k_mv"]), (fall, time[-1], figures["vout_200k_mv"])):
         upper.fill_between([edge, stop], final - band, final + band, color="C2", alpha=0.25, linewidth=0)
-    reference = commonmode.MODE_COMMON_REF_V * 1e3
     common_band = commonmode.MODE_COMMON_V * 1e3
-    lower.axhspan(reference - common_band, reference + common_band, color="C2", alpha=0.25, linewidth=0,
-                  label="settle band")
+    for edge, stop, final in ((rise, fall, figures["vocm_50k_v"]), (fall, time[-1], figures["vocm_200k_v"])):
+        lower.fill_between([edge, stop], final * 1e3 - common_band, final * 1e3 + common_band, color="C2",
+                           alpha=0.25, linewidth=0, label="settle band" if edge == rise else None)
 
     # edges and settling instants
     for edge, name in ((rise, "rise"), (fall, "fall")):

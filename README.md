@@ -5,9 +5,11 @@ filter for SKY130, built as a hard macro ahead of a sigma-delta converter. It
 has two bandwidths, selected by the BW50 pin: 200 kHz with BW50 low and 50 kHz
 with BW50 high. In each mode the cutoff is trimmed in production by a 5-bit
 capacitor array, and the host keeps one code a mode. It runs from 1.62 V to
-1.98 V over -20 C to 85 C and draws 0.145 mW in the 200 kHz mode and
-0.093 mW in the 50 kHz mode at the typical corner (extracted gm_cell, the
-sign-off run of section 3).
+1.98 V over -20 C to 85 C and draws 0.180 mW in the 200 kHz mode and
+0.127 mW in the 50 kHz mode at the typical corner (extracted gm_cell, the
+sign-off run of section 3). The BW50 pin is buffered inside the macro on its
+own supply and pulled down, so a driver on a lower supply selects the mode
+fully and an open pin selects 200 kHz.
 
 ## 1 Design
 
@@ -48,7 +50,7 @@ The blocks are listed in the following table.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.spice | LVT pair; two res_high_po halves of 16 segments to one tail node, of which switches XW short 12 at 200 kHz; four tail units, three of them switched off at 50 kHz; two LVT PMOS load units a side, in parallel at 200 kHz and in series at 50 kHz |
+| ota | cells/ota.spice | LVT pair; two res_high_po halves of 16 segments to one tail node, of which switches XW short 12 at 200 kHz; four tail units, three of them switched off at 50 kHz; two LVT PMOS load units a side, in parallel at 200 kHz and in series at 50 kHz, through switches that do not leak at ff and 85 C and whose on-resistance does not follow VDD (design notes, 1.17) |
 | cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, each on two tail units, and a diode of two load units driving VCMFB, the same in both modes |
 | gm_cell | cells/gm_cell.spice, layout/gm_cell.py | ota, cmfb and the cell's bias diode; drawn, and extracted in every bench |
 | trimcap | cells/trimcap.spice | 31 unit MIMs in binary bits, NMOS bottom-plate switches |
@@ -70,8 +72,9 @@ every figure against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list signoff/pending.
 
-Set-up and the full test (unit tests, the layout built from its script, then
-`signoff run` on every configuration in signoff/) are two commands:
+Set-up and the full test (unit tests, the sizing flow's reproduction check,
+the layout built from its script, then `signoff run` on every configuration in
+signoff/) are two commands:
 
 ```
 make setup
@@ -80,8 +83,8 @@ make test
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
 the layout, `make size` reruns the sizing flow, `make size-check` reruns it and
-fails unless it writes exactly the committed cells and report (`make release`
-runs it with `make test`), and `make memory` runs each
+fails unless it writes exactly the committed cells and report (`make test`
+and `make release` run it), and `make memory` runs each
 bench once at tt under GNU time for the largest simulator process (CI note,
 section 4). `make yield` runs the 200 draws of the 200 kHz trim yield on their
 own and prints the yield and every miss, as `make test` does after its
@@ -103,13 +106,12 @@ process and mismatch. Both are described in section 6 of the datasheet.
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run on 2026-12-26
-recorded in the CI note, section 1. In it,
+The figures below come from the clean-clone run of .ci/run of commit 67458cd
+on 2026-12-26 recorded in the CI note, section 1. In it,
 `signoff run signoff/gm_cell.toml` and `signoff run signoff/mellowpass.toml`
-both ended SIGNOFF PASS, every row met
-in both modes and every planted fault caught. The 50 kHz trim mismatch samples
-and yield come from the run of `make mismatch50k` recorded in the datasheet,
-section 5.
+both ended SIGNOFF PASS, every row was met in both modes and every planted
+fault was caught. The 50 kHz trim mismatch samples and yield come from the
+run of `make mismatch50k` recorded in the datasheet, section 5.
 
 Netlist source: every filter bench simulated the drawn gm_cell, extracted with
 its capacitance, with the schematics of bias, trimcap, fixcap1 and fixcap2
@@ -125,66 +127,77 @@ fixed-seed samples of the rows with the suffix _mismatch (10 samples at tt and
 
 | Row | Limit | 200 kHz, tt | 200 kHz, any corner | 50 kHz, tt | 50 kHz, any corner | Mismatch, worst sample | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical (rejection at tt, 1.8 V, 27 C) | >= 30 dB | 40.3 dB | 40.3 dB | | | | met |
-| function (rejection, two tones) | >= 30 dB | 39.3 dB | 39.1 dB | 39.3 dB | 39.1 dB | | met |
-| trim_cutoff (error after trim) | -3 to 3 % | -1.14 % | +1.40 % | +1.17 % | -1.20 % | 200 kHz: -1.45 %; 50 kHz: -1.40 % (make mismatch50k) | met |
-| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.4 kHz | 205.3 kHz | 64.5 kHz | 52.0 kHz | | met |
-| trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 147.9 kHz | 189.4 kHz | 37.4 kHz | 47.9 kHz | | met |
-| trim_step | <= 2.5 % | 2.36 % | 2.37 % | 2.37 % | 2.39 % | 200 kHz: 2.38 % | met |
-| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.3 uVrms | 54.9 uVrms | 48.9 uVrms | 52.7 uVrms | | met |
-| noise_stretch | <= 80 uVrms | 51.3 uVrms | 54.9 uVrms | 48.9 uVrms | 52.7 uVrms | | met (stretch) |
-| thd (10 kHz, 300 mVpp) | <= -40 dBc | -61.8 dBc | -58.8 dBc | -51.1 dBc | -47.9 dBc | | met |
-| thd_stretch | <= -46 dBc | -61.8 dBc | -58.8 dBc | -51.1 dBc | -47.9 dBc | | met (stretch) |
-| cmfb_pm | >= 55 deg | 62.3 deg | 59.0 deg | 80.9 deg | 79.2 deg | 200 kHz: 62.3 deg | met |
-| cmfb_vocm | 0.85 to 0.95 V | 0.8973 V | 0.8972 V | 0.8977 V | 0.9028 V | 200 kHz: 0.8928 V | met |
-| startup | <= 200 us | 15.6 us | 16.7 us | 39.2 us | 43.1 us | | met |
-| offset (sigma of 50 samples, tt) | <= 4 mV | 3.00 mV | 3.00 mV | 3.19 mV | 3.19 mV | | met |
-| power (tt) | <= 0.5 mW | 0.145 mW | 0.145 mW | 0.093 mW | 0.093 mW | | met |
-| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.103 % | +0.103 % | +0.088 % | +0.090 % | | met |
-| passband_shape (project row) | -0.2 to 0.2 dB | +0.112 dB | +0.125 dB | +0.096 dB | +0.106 dB | 200 kHz: +0.136 dB | met |
-| passband_gain (project row, signed) | 0.95 to 1.05 | 0.971 | 0.969 | 0.971 | 0.966 | | met |
-| cmfb_gain (project row, 1 kHz and 250 Hz) | >= 40 dB | 42.2 dB | 42.0 dB | 43.3 dB | 40.4 dB | | met |
-| cmfb_crossover (project row) | >= 100 kHz, >= 25 kHz | 230.1 kHz | 201.4 kHz | 56.1 kHz | 49.5 kHz | | met |
-| offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 3.42 mV (ss) | | 3.55 mV (ss) | | met |
-| model_trim_step (project row, model) | <= 2.5 % | 2.33 % | 2.35 % | 2.33 % | 2.35 % | | met |
-| trim_yield (project row, 200 draws, model) | >= 99 % | | | | | 200 kHz: 100 %, worst error -1.72 %; 50 kHz: 100 %, worst error -1.64 % (make mismatch50k) | met |
-| mode_change (project row, both edges of BW50) | <= 200 us | 0.28 us | 0.59 us | | | | met |
-| cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 60.7 deg | 57.2 deg | 80.1 deg | 78.2 deg | | met |
+| function_typical (rejection at tt, 1.8 V, 27 C) | >= 30 dB | 40.4 dB | 40.4 dB | | | | met |
+| function (rejection, two tones) | >= 30 dB | 39.3 dB | 39.2 dB | 39.3 dB | 39.1 dB | | met |
+| trim_cutoff (error after trim) | -3 to 3 % | -1.08 % | +1.46 % | +1.19 % | +1.19 % | 200 kHz: -1.53 %; 50 kHz: -1.32 % (make mismatch50k) | met |
+| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.4 kHz | 205.5 kHz | 64.5 kHz | 52.1 kHz | | met |
+| trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 147.9 kHz | 189.3 kHz | 37.4 kHz | 47.9 kHz | | met |
+| trim_step | <= 2.5 % | 2.36 % | 2.38 % | 2.36 % | 2.39 % | 200 kHz: 2.35 % | met |
+| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.5 uVrms | 55.2 uVrms | 49.3 uVrms | 53.2 uVrms | | met |
+| noise_stretch | <= 80 uVrms | 51.5 uVrms | 55.2 uVrms | 49.3 uVrms | 53.2 uVrms | | met (stretch) |
+| thd (10 kHz, 300 mVpp) | <= -40 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -48.0 dBc | | met |
+| thd_stretch | <= -46 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -48.0 dBc | | met (stretch) |
+| cmfb_pm | >= 55 deg | 62.8 deg | 59.4 deg | 79.9 deg | 78.1 deg | 200 kHz: 62.7 deg | met |
+| cmfb_vocm | 0.85 to 0.95 V | 0.8981 V | 0.8981 V | 0.9032 V | 0.9040 V | 200 kHz: 0.8951 V | met |
+| startup | <= 200 us | 15.5 us | 16.5 us | 36.4 us | 39.7 us | | met |
+| offset (sigma of 50 samples, tt) | <= 4 mV | 2.35 mV | 2.35 mV | 2.54 mV | 2.54 mV | | met |
+| power (tt) | <= 0.5 mW | 0.180 mW | 0.180 mW | 0.127 mW | 0.127 mW | | met |
+| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.086 % | +0.087 % | -0.020 % | -0.041 % | | met |
+| passband_shape (project row) | -0.2 to 0.2 dB | +0.119 dB | +0.138 dB | +0.101 dB | +0.111 dB | 200 kHz: +0.131 dB | met |
+| passband_gain (project row, signed) | 0.95 to 1.05 | 0.972 | 0.970 | 0.972 | 0.970 | | met |
+| cmfb_gain (project row, 1 kHz and 250 Hz) | >= 40 dB | 43.7 dB | 43.4 dB | 45.7 dB | 45.4 dB | | met |
+| cmfb_crossover (project row) | >= 100 kHz, >= 25 kHz | 236.6 kHz | 208.4 kHz | 60.8 kHz | 54.0 kHz | | met |
+| offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 2.66 mV (ss) | | 2.89 mV (ss) | | met |
+| model_trim_step (project row, model) | <= 2.5 % | 2.32 % | 2.35 % | 2.33 % | 2.35 % | | met |
+| trim_yield (project row, 200 draws, model) | >= 99 % | | | | | 200 kHz: 100 %, worst error -1.69 %; 50 kHz: 100 %, worst error -1.57 % (make mismatch50k) | met |
+| mode_change (project row, both edges of BW50, against the part's own final values) | <= 200 us | 0.34 us | 0.84 us | | | | met |
+| supply_rejection (project row, output common mode, 1 V on VDD at 1 kHz) | >= 30 dB | 47.9 dB | 47.6 dB | 48.4 dB | 48.1 dB | | met |
+| mode_pin_low_drive_50k (project row, BW50 at 1.62 V, VDD 1.98 V, ff, 85 C) | 0.85 to 0.95 V | | | | 0.9025 V | | met |
+| function_pin_open, cutoff_pin_open, power_pin_open (project rows, BW50 open, tt) | >= 30 dB, 194 to 206 kHz, <= 0.5 mW | 40.4 dB, 199.3 kHz, 0.180 mW | | | | | met |
+| cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 61.2 deg | 57.6 deg | 79.1 deg | 77.1 deg | | met |
 
 The figures nearest their limits are listed in the following table, with the
 margin taken as the distance from the figure to its limit over the limit.
 
 | Row | Mode and column | Figure | Limit | Margin |
 |---|---|---|---|---|
-| cmfb_gain | 50 kHz, any corner (ff, 85 C, 1.62 V, design notes 1.14) | 40.36 dB | >= 40 dB | 0.91 % |
-| passband_gain | 50 kHz, any corner | 0.966 | >= 0.95 | 1.66 % |
-| passband_gain | 200 kHz, any corner | 0.969 | >= 0.95 | 2.00 % |
-| trim_reach_top | 200 kHz, any corner | 205.3 kHz | >= 200 kHz | 2.65 % |
-| cell_cmfb_pm | 200 kHz, any corner (ff) | 57.2 deg | >= 55 deg | 3.98 % |
-| trim_reach_top | 50 kHz, any corner | 52.0 kHz | >= 50 kHz | 4.06 % |
+| passband_gain | 50 kHz, any corner (ff, 85 C, 1.62 V) | 0.970 | >= 0.95 | 2.13 % |
+| passband_gain | 200 kHz, any corner (ff, 85 C, 1.62 V) | 0.970 | >= 0.95 | 2.14 % |
+| trim_reach_top | 200 kHz, any corner (ss, 1.62 V) | 205.5 kHz | >= 200 kHz | 2.75 % |
+| trim_reach_bottom | 50 kHz, any corner (ff, 1.98 V) | 47.9 kHz | <= 50 kHz | 4.17 % |
+| trim_reach_top | 50 kHz, any corner (ss, 1.62 V) | 52.1 kHz | >= 50 kHz | 4.18 % |
+| trim_step | 50 kHz, any corner (ss, -20 C, 1.62 V) | 2.39 % | <= 2.5 % | 4.45 % |
 
 The trim yield, 200 of 200 draws against 99 %, is left out of the table: it
 cannot rise further, and its distance from the limit counts the misses that
-the limit allows (two in 200), not how near a figure is to failing. Every
-other figure of the results table is at least 4.1 % from its limit, the
-nearest being the 50 kHz THD against its stretch limit (-47.9 dBc against -46
-dBc). The project rows passband_shape and passband_gain hold the filter's
-shape and its signed passband gain, which no ratio of the locked rows can see,
-cmfb_gain and cmfb_crossover hold the common-mode loops' gain and bandwidth,
-and mode_change holds the settling after a change of mode with a 100 mV
-differential input and the host's code of the new mode written at the same
-instant. A mode change leaves the output inside its bands at most points, so
-most of its figures are zero.
+the limit allows (two in 200), not how near a figure is to failing. The 50 kHz
+THD sits 4.24 % from its stretch limit (-48.0 dBc against -46 dBc), and every
+other figure of the results table is at least 4.6 % from its limit. The
+project rows passband_shape and passband_gain hold the filter's shape and its
+signed passband gain, which no ratio of the locked rows can see, cmfb_gain and
+cmfb_crossover hold the common-mode loops' gain and bandwidth, mode_change
+holds the settling after a change of mode with a 100 mV differential input
+and the host's code of the new mode written at the same instant,
+supply_rejection holds the output common mode against a ripple on VDD, and
+the pin rows hold the BW50 buffer and its pull-down. A zero mode_change figure
+means that the output never left its bands, which happens at 10 of the 24
+edges of the CI run.
+
+The output offset of 500 mismatch samples at the offset rows' points (at most
+3.06 mV, ss in the 50 kHz mode, against the 3.4 mV that leaves the 50-sample
+rows their margin), from `make offset500`, and the mode change on ten mismatch
+samples at both supply ends (at most 5.03 us), from `make mode-mismatch`, are
+recorded in the datasheet, section 4.
 
 The physical figures of the drawn gm_cell, from the same run of
 signoff/gm_cell.toml, are listed in the following table.
 
 | Check | Result |
 |---|---|
-| Area | 8232.3 um^2 (48.36 um x 170.23 um) |
+| Area | 9048.0 um^2 (45.35 um x 199.52 um) |
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS | match, 63 devices and 12 ports |
-| Extracted wiring capacitance | 1013 fF |
+| LVS | match, 67 devices and 12 ports |
+| Extracted wiring capacitance | 1193 fF |
 | Planted layout fault (an open degeneration half) | caught by LVS |
 
 The planted circuit faults of the same run are listed in the following table
@@ -192,17 +205,17 @@ The planted circuit faults of the same run are listed in the following table
 
 | Fault | Slip | Row | Clean | Faulted | Result |
 |---|---|---|---|---|---|
-| fault_circuit | gm1 drives the output node in place of v1 | function_typical | 40.3 dB | 24.9 dB | caught |
+| fault_circuit | gm1 drives the output node in place of v1 | function_typical | 40.4 dB | 24.9 dB | caught |
 | fault_circuit_model | trim bit 3 one unit short | model_trim_step | 2.35 % | 3.50 % | caught |
-| uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | 40.3 dB | 10.5 dB | caught |
-| damping_cell_mode_swapped | gm4's mode lines swapped, it runs in the other mode | passband_shape | +0.125 dB | +5.85 dB | caught |
+| uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | 40.4 dB | 10.5 dB | caught |
+| damping_cell_mode_swapped | gm4's mode lines swapped, it runs in the other mode | passband_shape | +0.138 dB | +5.87 dB | caught |
 
 The stages of each block are listed in the following table.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Model |
 |---|---|---|---|---|---|---|
 | gm_cell (ota, cmfb), both modes | done | done | clean | match | capacitance | block runs, both modes |
-| bias (with the mode inverter) | done | not drawn | | | | block runs |
+| bias (with the BW50 buffer and pull-down) | done | not drawn | | | | block runs |
 | trimcap, fixcap1, fixcap2 | generated | not drawn | | | | block runs |
 | mellowpass | done | not drawn | | | | nodal model, both modes |
 
@@ -216,15 +229,11 @@ holds one item of the project's own: the bias block, the capacitor cells and
 the top cell are not drawn yet, so the macro is signed off with the extracted
 gm_cell and the schematics of the rest, and the common-mode benches run on the
 schematic biquad (design review, finding M2). Drawing the macro whole is the
-next work. The ota sizing report comes from the flow's run with the series
-switches XK at l = 0.15; the flow's writer and cells/ota.spice now give them l
-= 0.8 (design notes, 1.14), and the report's switch row and its 50 kHz figures
-are out of date until the next run of `make size`, which was not run after the
-change because it may move the rounded sizes and so the drawn cell. The CI
-run, with every row in both modes, took 25 minutes and 184 core-minutes on 8
-cores (CI note, section 1). Design failures met so far, with cause and fix,
-are in the design notes, and the findings of the reviews are in the design
-review, section 2.
+next work. The CI run, with every row in both modes and the sizing flow's
+reproduction check, took 27.6 minutes and 194.0 core-minutes on 8 cores, close
+to the budget of 30 minutes and 200 core-minutes (CI note, section 1). Design
+failures met so far, with cause and fix, are in the design notes, and the
+findings of the reviews are in the design review, section 2.
 
 ## 5 Layout of the repository
 

@@ -27,15 +27,16 @@ ss_high_passives   ss      high R, high C 1.98 V 85 C
 2 Results at the crossings
 ==========================
 
-The figures below come from one run of ``make crossings`` on 2026-12-25, after
-the CI run recorded in the CI note, section 1, and with the same netlists and
-benches, which ended SIGNOFF PASS. Each figure is given for both modes, the 50
-kHz mode with BW50 high and the filter's own frequencies divided by four. The
-limits are the specification's, and the common-mode gain and crossover limits
-are the project rows of the filter's configuration (for the 50 kHz mode, 40 dB
-at 250 Hz and 25 kHz). Where a bench prints one value for each node or code,
-the value nearest the limit is given. The codes are searched at 27 C at each
-crossing's process and supply, as a trimmed part keeps its code.
+The figures below come from one run of ``make crossings`` on 2026-12-26 at
+commit 67458cd, after the CI run recorded in the CI note, section 1, and with
+the same netlists and benches, which ended SIGNOFF PASS. Each figure is given
+for both modes, the 50 kHz mode with BW50 high and the filter's own
+frequencies divided by four. The limits are the specification's, and the
+common-mode gain and crossover limits are the project rows of the filter's
+configuration (for the 50 kHz mode, 40 dB at 250 Hz and 25 kHz). Where a bench
+prints one value for each node or code, the value nearest the limit is given.
+The codes are searched at 27 C at each crossing's process and supply, as a
+trimmed part keeps its code.
 
 .. list-table::
    :header-rows: 1
@@ -50,179 +51,180 @@ crossing's process and supply, as a trimmed part keeps its code.
    * - Rejection, two tones (dB)
      - >= 30
      - 200 kHz
-     - 39.30
-     - 41.34
-     - 41.00
-     - 41.56
+     - 39.33
+     - 41.44
+     - 41.08
+     - 41.62
    * - Rejection, two tones (dB)
      - >= 30
      - 50 kHz
-     - 39.22
-     - 41.01
-     - 40.89
-     - 41.27
+     - 39.23
+     - 41.08
+     - 40.95
+     - 41.29
    * - Signed passband gain
      - 0.95 to 1.05
      - 200 kHz
-     - 0.977
-     - 0.969
-     - 0.969
+     - 0.978
+     - 0.971
+     - 0.970
      - 0.976
    * - Signed passband gain
      - 0.95 to 1.05
      - 50 kHz
      - 0.978
-     - 0.964
-     - 0.966
+     - 0.970
+     - 0.970
      - 0.976
    * - Largest code step (%)
      - <= 2.5
      - 200 kHz
      - 2.28
-     - 2.42
+     - 2.40
      - 2.34
      - 2.35
    * - Largest code step (%)
      - <= 2.5
      - 50 kHz
      - 2.32
-     - 2.40
-     - 2.34
+     - 2.36
+     - 2.30
      - 2.35
    * - Passband shape error, worst code (dB)
      - -0.2 to 0.2
      - 200 kHz
-     - +0.125
-     - -0.078
-     - +0.061
-     - +0.074
+     - +0.136
+     - -0.062
+     - +0.084
+     - +0.085
    * - Passband shape error, worst code (dB)
      - -0.2 to 0.2
      - 50 kHz
-     - +0.112
-     - -0.109
-     - -0.085
-     - +0.056
+     - +0.119
+     - -0.072
+     - -0.053
+     - +0.061
    * - Output noise, 1 kHz to 1 MHz (uVrms)
      - <= 120
      - 200 kHz
-     - 39.8
-     - 54.3
-     - 46.8
-     - 54.9
+     - 40.1
+     - 54.7
+     - 47.0
+     - 55.2
    * - Output noise, 1 kHz to 1 MHz (uVrms)
      - <= 120
      - 50 kHz
-     - 38.4
-     - 52.4
-     - 45.0
+     - 38.8
      - 52.7
+     - 45.3
+     - 53.2
    * - THD, 10 kHz, 300 mVpp (dBc)
      - <= -40
      - 200 kHz
      - -58.4
-     - -63.7
-     - -58.8
-     - -65.2
+     - -63.9
+     - -58.9
+     - -65.3
    * - THD, 10 kHz, 300 mVpp (dBc)
      - <= -40
      - 50 kHz
-     - -47.3
+     - -47.4
      - -54.2
-     - -48.7
+     - -48.6
      - -54.6
    * - CMFB phase margin, worst node (deg)
      - >= 55
      - 200 kHz
-     - 61.7
-     - 64.4
-     - 59.7
-     - 65.2
+     - 61.8
+     - 64.8
+     - 60.0
+     - 65.8
    * - CMFB phase margin, worst node (deg)
      - >= 55
      - 50 kHz
-     - 80.9
-     - 82.0
-     - 79.9
-     - 82.1
-   * - Common mode, worst node (V)
-     - 0.85 to 0.95
-     - 200 kHz
-     - 0.8973
-     - 0.8979
-     - 0.8975
-     - 0.8983
-   * - Common mode, worst node (V)
-     - 0.85 to 0.95
-     - 50 kHz
-     - 0.8979
-     - 0.9002
-     - 0.8998
-     - 0.9005
-   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
-     - >= 40
-     - 200 kHz
-     - 44.1
-     - 41.9
-     - 42.2
-     - 45.2
-   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
-     - >= 40
-     - 50 kHz
-     - 45.8
-     - 40.2
-     - 40.4
-     - 46.2
-   * - Common-mode crossover, worst node (kHz)
-     - >= 100, >= 25
-     - 200 kHz
-     - 304
-     - 209
-     - 264
-     - 209
-   * - Common-mode crossover, worst node (kHz)
-     - >= 100, >= 25
-     - 50 kHz
-     - 75
-     - 50
-     - 63
-     - 53
-   * - Start-up settling (us)
-     - <= 200
-     - 200 kHz
-     - 15.0
-     - 16.2
-     - 15.0
-     - 16.0
-   * - Start-up settling (us)
-     - <= 200
-     - 50 kHz
-     - 35.7
-     - 42.5
-     - 35.4
-     - 40.1
-   * - CMFB margin of one cell on C1 / 3 (deg)
-     - >= 55
-     - 200 kHz
-     - 59.7
-     - 63.0
-     - 57.9
-     - 63.8
-   * - CMFB margin of one cell on C1 / 3 (deg)
-     - >= 55
-     - 50 kHz
-     - 79.9
+     - 79.5
+     - 80.8
+     - 78.5
      - 81.3
-     - 79.0
-     - 81.4
+   * - Common mode, worst node (V)
+     - 0.85 to 0.95
+     - 200 kHz
+     - 0.8983
+     - 0.8985
+     - 0.8981
+     - 0.8990
+   * - Common mode, worst node (V)
+     - 0.85 to 0.95
+     - 50 kHz
+     - 0.9027
+     - 0.9020
+     - 0.9017
+     - 0.9038
+   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
+     - >= 40
+     - 200 kHz
+     - 45.6
+     - 43.3
+     - 43.6
+     - 46.1
+   * - Common-mode loop gain at 1 kHz and 250 Hz, worst node (dB)
+     - >= 40
+     - 50 kHz
+     - 47.2
+     - 44.8
+     - 45.4
+     - 46.8
+   * - Common-mode crossover, worst node (kHz)
+     - >= 100, >= 25
+     - 200 kHz
+     - 317
+     - 214
+     - 270
+     - 216
+   * - Common-mode crossover, worst node (kHz)
+     - >= 100, >= 25
+     - 50 kHz
+     - 83
+     - 54
+     - 69
+     - 56
+   * - Start-up settling (us)
+     - <= 200
+     - 200 kHz
+     - 14.9
+     - 16.1
+     - 14.9
+     - 15.9
+   * - Start-up settling (us)
+     - <= 200
+     - 50 kHz
+     - 32.6
+     - 39.7
+     - 33.1
+     - 38.1
+   * - CMFB margin of one cell on C1 / 3 (deg)
+     - >= 55
+     - 200 kHz
+     - 59.8
+     - 63.4
+     - 58.2
+     - 64.3
+   * - CMFB margin of one cell on C1 / 3 (deg)
+     - >= 55
+     - 50 kHz
+     - 78.4
+     - 80.1
+     - 77.5
+     - 80.6
 
-No figure misses its limit at a crossing. The least margins are the 50 kHz
-common-mode loop gain at ff_high_passives (40.21 dB against 40 dB) and
-ff_low_supply (40.36 dB), a figure that fell by about 0.8 dB with the longer
-series switches (design notes, 1.14), and the 50 kHz signed passband gain at
-ff_high_passives (0.964 against 0.95). The offset and power benches were not
-run at the crossings, because offset is a mismatch figure and power is
-specified at the typical corner alone.
+No figure misses its limit at a crossing. The least margins are the largest
+code step at ff_high_passives (2.40% against 2.5%) and the signed passband
+gain at ff_high_passives and ff_low_supply (0.970 against 0.95) in both modes.
+The 50 kHz common-mode loop gain, 40.2 dB at ff_high_passives in the run of
+2026-12-25, is now 44.8 dB there, because the series switches XK are short
+again (design notes, 1.17). The offset and power benches were not run at the
+crossings, because offset is a mismatch figure and power is specified at the
+typical corner alone.
 
 3 Headroom
 ==========
@@ -238,24 +240,26 @@ the schematic of gm_cell in its own configuration, by ``make headroom``
 50 mV.
 
 The least margin over the four cells at each point is listed in the following
-table, from one run of ``make headroom`` on 2026-12-26 with the doubled CMFB
-and the l = 9 loads of the sizing flow's last run (schematic).
+table, from one run of ``make headroom`` on 2026-12-26 at commit 67458cd
+(schematic).
 
 ================== ====== ========== ========== ========== ==========
 Corner             Mode   -20 C      -20 C      85 C       85 C
                           1.62 V     1.98 V     1.62 V     1.98 V
 ================== ====== ========== ========== ========== ==========
-tt                 200k   185.8 mV   185.6 mV   193.5 mV   193.3 mV
-ss                 200k   166.1 mV   165.9 mV   173.3 mV   173.2 mV
-ff                 200k   205.4 mV   205.2 mV   213.7 mV   213.4 mV
-tt                 50k    187.4 mV   187.3 mV   195.3 mV   195.1 mV
-ss                 50k    168.0 mV   167.9 mV   175.4 mV   175.2 mV
-ff                 50k    206.9 mV   206.7 mV   215.2 mV   215.0 mV
+tt                 200k   189.3 mV   188.9 mV   195.5 mV   195.1 mV
+ss                 200k   170.4 mV   169.8 mV   176.2 mV   175.8 mV
+ff                 200k   208.1 mV   207.8 mV   214.8 mV   214.4 mV
+tt                 50k    190.9 mV   190.6 mV   197.3 mV   196.9 mV
+ss                 50k    172.2 mV   171.9 mV   178.2 mV   177.8 mV
+ff                 50k    209.6 mV   209.2 mV   216.4 mV   215.9 mV
 ================== ====== ========== ========== ========== ==========
 
-At the crossings the least margins in the 200 kHz mode are 165.9 mV
-(ss_low_passives), 213.8 mV (ff_high_passives), 213.7 mV (ff_low_supply) and
-173.2 mV (ss_high_passives), and in the 50 kHz mode 167.8 mV, 215.4 mV,
-215.2 mV and 175.2 mV. The least margin belongs to a CMFB tail unit (XTA1 or
-XTB1) at every point, in both modes. The run before the CMFB was doubled, with
-one tail unit under each sensing pair, gave figures within 2 mV of these.
+At the crossings the least margins in the 200 kHz mode are 170.2 mV
+(ss_low_passives), 215.0 mV (ff_high_passives), 214.8 mV (ff_low_supply) and
+175.8 mV (ss_high_passives), and in the 50 kHz mode 172.1 mV, 216.5 mV,
+216.4 mV and 177.8 mV. The least margin belongs to a CMFB tail unit (XTA1 or
+XTB1) at every point but one, ss at -20 C and 1.98 V in the 200 kHz mode,
+where an ota tail unit (XT2) is least by 0.1 mV. A run on the netlists of
+commit e0bf543, whose sensing devices were written in two fingers, gave
+figures 3 to 5 mV lower.

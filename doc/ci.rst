@@ -27,9 +27,14 @@ check 71 s on eight workers; it wrote the committed files exactly. The
 gm_cell configuration ended SIGNOFF PASS. The filter's configuration met all
 52 rows of both modes, caught its four planted circuit faults in 166 s, and
 ended SIGNOFF PASS, and the yield report printed 200 of 200 draws trimmed in
-the 200 kHz mode. The run is inside CI's budget of 30 minutes of wall time and
-200 core-minutes on 8 cores, with 3% of the core budget to spare, about the
-spread between two runs of one commit (section 1.1).
+the 200 kHz mode. A second clean-clone run, of commit 64e329d, which changed
+only documents, comments, the plotting script and a configuration outside CI,
+took 1541 s (25.7 minutes) and 183.2 core-minutes (173.1 minutes of user time
+and 10.1 of system time), ended SIGNOFF PASS in both configurations and gave
+the same values.csv of both, line for line. Both runs are inside CI's budget
+of 30 minutes of wall time and 200 core-minutes on 8 cores. The first has 3%
+of the core budget to spare and the second 8%, and two runs of one commit
+have differed by up to 6%, so the budget holds with little room.
 
 The first clean-clone run of this design, of commit e0bf543 on the same day,
 was green but took 1672 s and 205.0 core-minutes (193.9 minutes of user time

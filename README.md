@@ -229,9 +229,10 @@ holds one item of the project's own: the bias block, the capacitor cells and
 the top cell are not drawn yet, so the macro is signed off with the extracted
 gm_cell and the schematics of the rest, and the common-mode benches run on the
 schematic biquad (design review, finding M2). Drawing the macro whole is the
-next work. The CI run, with every row in both modes and the sizing flow's
-reproduction check, took 27.6 minutes and 194.0 core-minutes on 8 cores, close
-to the budget of 30 minutes and 200 core-minutes (CI note, section 1). Design
+next work. The CI runs, with every row in both modes and the sizing flow's
+reproduction check, took 27.6 and 25.7 minutes and 194.0 and 183.2
+core-minutes on 8 cores, close to the budget of 30 minutes and 200
+core-minutes (CI note, section 1). Design
 failures met so far, with cause and fix, are in the design notes, and the
 findings of the reviews are in the design review, section 2.
 

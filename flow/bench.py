@@ -113,7 +113,7 @@ def netlist(design, corner, cell_path, mode=MODES[0]):
             f"ITD vdd vbn {tail_unit:.6g}",
             *[cell.mos(name, ("vcmfb", "vcmfb", "vdd", "vdd"), cell.LOAD_MODEL,
                        design.load_w, design.load_l, design.load_nf, decimals=6)
-              for name in ("XLD", "XLD2")[:cell.CMFB_DIODES]],
+              for name in ["XLD"] + [f"XLD{unit}" for unit in range(2, cell.CMFB_DIODES + 1)]],
             f"ILD vcmfb 0 {cell.CMFB_DIODES * design.load_current:.6g}"]
 
 

@@ -262,15 +262,16 @@ def cmfb_text(design, decimals=2):
     return "\n".join(lines) + "\n"
 
 
-def write(design, path, decimals=2):
+def _write(path, content):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(design, decimals))
+    path.write_text(content)
     return path
+
+
+def write(design, path, decimals=2):
+    return _write(path, text(design, decimals))
 
 
 def write_cmfb(design, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cmfb_text(design))
-    return path
+    return _write(path, cmfb_text(design))

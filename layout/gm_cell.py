@@ -230,9 +230,8 @@ def fold(device, gate, outer, inner):
     return [gate] * fingers, [inner if k % 2 else outer for k in range(fingers + 1)], device
 
 
-def dummy(device, rail, fingers=None):
-    fingers = fingers or device["fingers"]
-    return [rail] * fingers, [rail] * (fingers + 1), device
+def dummy(device, rail):
+    return [rail] * device["fingers"], [rail] * (device["fingers"] + 1), device
 
 
 def own_well(island, net):

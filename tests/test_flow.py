@@ -918,6 +918,10 @@ def parameters(words):
     return dict(word.split("=") for word in words if "=" in word)
 
 
+def sizes(words):
+    return {key: float(value) for key, value in parameters(words).items()}
+
+
 SEGMENT_LETTERS = "ABCDEFGHIJKLMNOP"
 
 
@@ -1018,15 +1022,13 @@ def test_cmfb_diodes_are_load_units_and_tails_tail_units():
                         (("XTA1", "XTA2", "XTB1", "XTB2"), "XT1")):
         for name in names:
             assert cmfb[name][5] == written[unit][5]
-            assert {key: float(value) for key, value in parameters(cmfb[name]).items()} == \
-                {key: float(value) for key, value in parameters(written[unit]).items()}
+            assert sizes(cmfb[name]) == sizes(written[unit])
 
 
 def test_hand_written_bias_units_are_the_tail_unit():
     _, design = committed_design()
-    tail = parameters(instance_lines(cell.text(design))["XT1"])
+    tail = sizes(instance_lines(cell.text(design))["XT1"])
     for path, names in (("gm_cell.spice", ("XD",)), ("bias.spice", ("XN1", "XN2", "XN3", "XN4", "XN5"))):
         found = instance_lines((ROOT / "cells" / path).read_text())
         for name in names:
-            assert {key: float(value) for key, value in parameters(found[name]).items()} == \
-                {key: float(value) for key, value in tail.items()}, f"{name} of {path}"
+            assert sizes(found[name]) == tail, f"{name} of {path}"

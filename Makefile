@@ -38,10 +38,11 @@ layout:
 layout-figure: layout
 	$(PYTHON) doc/gm_cell_layout.py
 
-test: unit size-check signoff
+test: unit signoff
 
-# Every check of CI, the flow's reproduction among them.
-release: test
+# Every check of CI and the flow's reproduction, which CI's core budget cannot
+# hold as well (CI note, section 5).
+release: size-check test
 
 # ---- design flows ------------------------------------------------------------------
 # The 0.05 uS go budget cannot hold in this topology (design notes, 1.4).

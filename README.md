@@ -186,8 +186,9 @@ edges of the CI run.
 The output offset of 500 mismatch samples at the offset rows' points (at most
 3.06 mV, ss in the 50 kHz mode, against the 3.4 mV that leaves the 50-sample
 rows their margin), from `make offset500`, and the mode change on ten mismatch
-samples at both supply ends (at most 5.03 us), from `make mode-mismatch`, are
-recorded in the datasheet, section 4.
+samples at both supply ends (at most 5.03 us), from `make mode-mismatch`, both
+run on 2026-12-26 at commit 67458cd with the extracted gm_cell, are recorded
+in the datasheet, section 4.
 
 The physical figures of the drawn gm_cell, from the same run of
 signoff/gm_cell.toml, are listed in the following table.

@@ -264,7 +264,7 @@ The findings are listed in the following table.
        the mode switches included, and the layout reads every size from the
        netlists. ``make size-check`` runs the flow again and fails when either
        cell or the sizing report differs from what is committed.
-     - ``make size-check`` (run by ``make release`` and in CI, CI note);
+     - ``make size-check`` (run by ``make release``; CI note, section 5);
        test_committed_cmfb_is_the_writer_text,
        test_cmfb_diodes_are_load_units_and_tails_tail_units,
        test_hand_written_bias_units_are_the_tail_unit, tests/test_layout.py;

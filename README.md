@@ -72,9 +72,8 @@ every figure against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list signoff/pending.
 
-Set-up and the full test (unit tests, the sizing flow's reproduction check,
-the layout built from its script, then `signoff run` on every configuration in
-signoff/) are two commands:
+Set-up and the full test (unit tests, the layout built from its script, then
+`signoff run` on every configuration in signoff/) are two commands:
 
 ```
 make setup
@@ -83,8 +82,8 @@ make test
 
 `make plots` remakes the curves in doc/, `make layout-figure` the picture of
 the layout, `make size` reruns the sizing flow, `make size-check` reruns it and
-fails unless it writes exactly the committed cells and report (`make test`
-and `make release` run it), and `make memory` runs each
+fails unless it writes exactly the committed cells and report (`make release`
+runs it before `make test`), and `make memory` runs each
 bench once at tt under GNU time for the largest simulator process (CI note,
 section 4). `make yield` runs the 200 draws of the 200 kHz trim yield on their
 own and prints the yield and every miss, as `make test` does after its
@@ -230,10 +229,10 @@ holds one item of the project's own: the bias block, the capacitor cells and
 the top cell are not drawn yet, so the macro is signed off with the extracted
 gm_cell and the schematics of the rest, and the common-mode benches run on the
 schematic biquad (design review, finding M2). Drawing the macro whole is the
-next work. The CI runs, with every row in both modes and the sizing flow's
-reproduction check, took 27.6 and 25.7 minutes and 194.0 and 183.2
-core-minutes on 8 cores, close to the budget of 30 minutes and 200
-core-minutes (CI note, section 1). Design
+next work. With the sizing flow's reproduction check, three clean-clone CI
+runs took 183.2 to 200.3 core-minutes against a budget of 200, so the check
+runs in `make release` and not in CI. CI without it took 24.2 minutes and 173.6 core-minutes (CI note,
+section 1). Design
 failures met so far, with cause and fix, are in the design notes, and the
 findings of the reviews are in the design review, section 2.
 

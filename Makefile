@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test release unit signoff size size-check plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k offset500 mode-mismatch memory
+.PHONY: setup build test release unit signoff size size-check plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k yield-box offset500 mode-mismatch memory
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -14,7 +14,7 @@ setup:
 # The committed capacitor netlists must be exactly what the script writes.
 build:
 	$(PYTHON) cells/capacitors.py
-	git diff --exit-code -- cells/trimcap.spice cells/fixcap1.spice cells/fixcap2.spice
+	git diff --exit-code -- cells/cap_v1.spice cells/cap_v2.spice
 
 # ---- checks ------------------------------------------------------------------------
 unit:
@@ -26,6 +26,9 @@ signoff: build layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/gm_cell.toml
+	signoff run signoff/bias.toml
+	signoff run signoff/cap_v1.toml
+	signoff run signoff/cap_v2.toml
 	status=0; signoff run signoff/mellowpass.toml || status=$$?; \
 	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mellowpass/spec/yield || status=1; \
 	exit $$status
@@ -34,9 +37,12 @@ signoff: build layout
 # The GDS is built, never committed.
 layout:
 	$(PYTHON) layout/gm_cell.py build/gds/gm_cell.gds
+	$(PYTHON) layout/cap_array.py cap_v1 build/gds/cap_v1.gds
+	$(PYTHON) layout/cap_array.py cap_v2 build/gds/cap_v2.gds
+	$(PYTHON) layout/bias.py build/gds/bias.gds
 
 layout-figure: layout
-	$(PYTHON) doc/gm_cell_layout.py
+	$(PYTHON) doc/layout_figures.py
 
 test: unit signoff
 
@@ -79,6 +85,13 @@ crossings: build
 mismatch50k: build layout
 	status=0; signoff run offline/mismatch50k.toml -v || status=$$?; \
 	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mismatch50k/spec/yield || status=1; \
+	exit $$status
+
+# The 200 yield draws of each mode with the process uniform between the
+# corners, with every miss. Their results are recorded in the datasheet.
+yield-box: build layout
+	status=0; signoff run offline/yield_box.toml -v || status=$$?; \
+	$(PYTHON) -m mellowpass.trimyield --report build/signoff/yield_box/spec/yield || status=1; \
 	exit $$status
 
 # 500 offset samples at the offset rows' points in both modes, and the mode

@@ -32,8 +32,8 @@ RSP   VIS INP 1k
 RSN   VIS INN 1k
 
 * ---- load of each output -----------------------------------------------------
-* A third of fixcap1's 42 unit MIMs, the C1 share of one cell at code 0. The
-* trim array's off-state share is left out.
+* A third of C1 at code 0, the share of one cell: cap_v1's 40 fixed units a
+* side and its 31 trim units off, about 14 units in all.
 XCP1  OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
 XCP2  OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
 XCP3  OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75

@@ -41,8 +41,4 @@ XPB   MODE50  MODE200 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * pin sees the same small load at every supply.
 XPD   BW50    IREF    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- wire loads --------------------------------------------------------------
-CW1   IREF VSS 10f
-CW2   PD   VSS 10f
-
 .ends bias

@@ -3,9 +3,8 @@
 * Second-order gm-C Butterworth low-pass biquad
 * -----------------------------------------------------------------------------
 .include gm_cell.spice
-.include trimcap.spice
-.include fixcap1.spice
-.include fixcap2.spice
+.include cap_v1.spice
+.include cap_v2.spice
 .include bias.spice
 
 .subckt biquad VDD VSS INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BW50
@@ -21,19 +20,9 @@ XG2   OUTN OUTP V1P V1N VCM IB2 CM2 LG2 MODE50 MODE200 VDD VSS gm_cell
 XG3   V1P V1N OUTP OUTN VCM IB3 CM3 LG3 MODE50 MODE200 VDD VSS gm_cell
 XG4   V1N V1P V1P V1N VCM IB4 CM4 LG4 MODE50 MODE200 VDD VSS gm_cell
 
-* ---- node v1 -----------------------------------------------------------------
-XF1P  V1P VSS fixcap1
-XF1N  V1N VSS fixcap1
-XT1P  V1P TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
-XT1N  V1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
-
-* ---- node v2 (the outputs) ---------------------------------------------------
-XF2P  OUTP VSS fixcap2
-XF2N  OUTN VSS fixcap2
-XT2P  OUTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
-XT3P  OUTP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
-XT2N  OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
-XT3N  OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS trimcap
+* ---- integrating nodes -------------------------------------------------------
+XC1   V1P V1N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS cap_v1
+XC2   OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VSS cap_v2
 
 * ---- wire loads --------------------------------------------------------------
 CW1   V1P VSS 50f

@@ -52,18 +52,21 @@ where every arrow is a differential pair of nets.
                  +---------------- gm2 (v2 to v1, inverting) ---------------+
                  |                                                           |
  INP/INN --> gm1 --> node v1 ---------> gm3 --> node v2 ---------------------+--> OUTP/OUTN
-                     fixcap1 + trimcap         fixcap2 + 2 trimcap + load
+                     cap_v1                    cap_v2 + load
                      ^        |
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
  BW50 --> bias: pull-down, inverter --> MODE200, inverter --> MODE50 --> mode switches of each cell
- VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
+ VCM  --> every CMFB          TRIM0..TRIM4 --> both capacitor arrays
 
 Every transistor-level figure in this datasheet comes from ngspice with the
-drawn gm_cell extracted with its capacitance and the schematics of the bias
-block and the capacitor cells. Figures marked model come from the Python model
-of section 6, whose parameters come from block runs of the same netlists.
+drawn gm_cell, capacitor arrays and bias block, each extracted with its
+capacitance, unless the figure names an earlier run on the schematics of the
+arrays and the bias block. The wiring between the blocks is still an
+estimate of 50 fF on each integrating node, since the macro is not yet drawn
+whole. Figures marked model come from the Python model of section 6, whose
+parameters come from block runs of the same netlists.
 
 2 Pins
 ======
@@ -904,9 +907,47 @@ Extracted wiring capacitance                  1193 fF
 Planted fault, one degeneration half open     caught by LVS
 ============================================= =====================================
 
-The bias block and the capacitor cells are not drawn yet.
+The capacitors of each integrating node, both sides with their fixed and trim
+units, are one array drawn by layout/cap_array.py from the node's netlist
+(cap_v1 for node v1, cap_v2 for node v2). Every capacitor is the same
+11.75 um unit MIM on a pitch of 13.5 um across and 13.75 um up, and a ring of
+dummy units, with both plates on VSS, surrounds the array. The columns
+alternate between the two sides as P N N P, so each side's columns are
+symmetric about the array's centre. Within a side, the slots form pairs that
+are point-symmetric about the centre, and the pairs are dealt from the centre
+outward to the fixed part and to each trim bit in proportion to their counts,
+so every group has its centroid at the centre and spans the array's radii
+alike. Bit 0 of cap_v1 has one unit a side and sits next to the centre.
 
-The picture below was made by ``make layout-figure`` from the drawing of
-commit 67458cd.
+Every trim unit has its own bottom-plate track in met2 under its column, cut
+at the unit, and its own 1 um NMOS switch at the foot of the column. The
+switches form one row under the array inside a p-tap guard ring, with the
+gate lines TRIM0 to TRIM4 running along the row. The fixed and dummy units'
+bottom plates join a met1 VSS track in each column, which runs down to the VSS
+strap along the top of the switch ring. Since the two units
+of a pair sit at mirrored rows, every bit carries the same track length a
+unit, so the carries at codes 8 and 16 step like every other code (design
+notes, 1.21). The top plates are joined by a met4 strip over each column, and
+every strip crosses the two met3 buses TOPP and TOPN at the array's top edge
+and drops onto its own side's bus, so both sides see the same wiring.
+
+The bias block is drawn by layout/bias.py from its netlist. The NMOS block
+holds the four reference diode units and the turn-around unit XN5 in one row,
+XN5 in the middle with two diode units on each side and a dummy at each end,
+and above it the pull-down XPD and the two inverters' NMOS. The PMOS block
+holds the diode XP0 in the middle of its four mirror outputs, two on each side,
+with a dummy at each end, and the inverters' PMOS above them. Each block has
+its guard ring (p-tap on VSS, n-tap on VDD).
+
+@@LAYOUT_TABLE@@
+
+The pictures below were made by ``make layout-figure`` from the drawings of
+commit @@COMMIT@@.
 
 .. image:: gm_cell_layout.png
+
+.. image:: cap_v1_layout.png
+
+.. image:: cap_v2_layout.png
+
+.. image:: bias_layout.png

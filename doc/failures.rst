@@ -330,6 +330,46 @@ devices one finger each, which returns the cell to 165 devices, and the
 startup record ends at 220 us like the mode bench's windows. The next run
 took 194.0 core-minutes (CI note, section 1).
 
+1.21 Trim range and step of the drawn capacitor arrays
+------------------------------------------------------
+
+The arrays were first drawn with one bottom net a bit: a met2 track under
+every column that held a unit of the bit, running the column's full height, a
+met3 bus for each bit along the array's foot and one switch group a bit. With
+both arrays extracted in the filter (``signoff sim`` of the codes bench at ss
+and ff, working tree), the code-0 cutoff at ss and 1.62 V fell from 205.5 to
+196.4 kHz, and to 49.78 kHz in the 50 kHz mode, below both limits. The trim
+step at ff, 85 C and 1.98 V rose to 2.47% (2.48% in the 50 kHz mode). An off
+unit adds Cu Cp / (Cu + Cp) to its node, where Cp is its bottom plate's
+wiring. That wiring was about 40 fF a unit in the bits of two units and 15 fF
+in bit 4, because a bit of few units still drew whole tracks and a whole bus,
+so the small bits switched less capacitance a unit than the large ones. The
+steps at the carries were then the largest (2.53% from code 7 to 8 and 2.35%
+from 15 to 16, against about 1.9% and 1.5% for their neighbours).
+
+Every trim unit now has a bottom net and a switch of its own: its track is cut
+at the unit and ends at its switch at the foot of its column, and a unit and
+its point-symmetric partner sit at mirrored rows, so every bit carries the same
+track length a unit. The extracted wiring is 22.1 to 22.9 fF a unit in every
+bit of cap_v1 and 27.5 to 28.5 fF in cap_v2, and the trim step fell to 2.30% at
+ss and 2.24% at ff. The code-0 cutoff at ss was still 196.4 kHz, because the
+wiring of every off unit still loads the node at code 0. The fixed parts were
+then cut from 42 to 40 units (cap_v1) and from 74 to 70 (cap_v2), which raises
+every cutoff by about 5%. The same runs then gave 206.2 kHz (52.27 kHz) at
+code 0 at ss and 1.62 V, 190.8 kHz (48.25 kHz) at code 31 at ff and 1.98 V,
+and a trim step of at most 2.42% (ss, -20 C), all within their limits.
+
+The arrays' own configurations first held each node's capacitance step, with
+the rest of the node as a bench capacitor, at 2.5%. With the fixed part of
+cap_v2 reduced that figure read 2.54% at ss, while the filter's cutoff step at
+the same corner was 2.42%, because a code's cutoff step is the mean of the two
+nodes' relative steps and node v1 steps by about 2.0%. The filter's trim step
+row holds the step on the extracted arrays, so each array's row now holds its
+linearity, the largest step against the mean step, at most 0.1 LSB. The
+present drawing gives 0.073 LSB (cap_v1) and 0.088 LSB (cap_v2) at their worst
+points (``signoff run`` of each array's configuration, working tree). The first
+drawing's linearity was not measured.
+
 2 Checks of the kit
 ===================
 
@@ -462,6 +502,36 @@ capacitance of v1, which agree to every printed digit.
      - 10.585
      - 18.158
      - 328.71
+
+3.4 Process draws from the kit's statistics
+-------------------------------------------
+
+The kit states its process spread in the commented statistics block of its
+global model file (continuous/models_global.spice), one vary line for each of
+49 parameters, for example a 6 mV threshold sigma for nfet_01v8, 3.5% for the
+res_high_po sheet resistance and 2.7% for the MIM capacitance. Its corners sit
+at about three to four of these sigmas. The kit's ngspice mc section keeps little
+of it. gauss() of a relative statistic adds nothing, the _mc threshold and
+oxide parameters carry no random term, an lnorm is added as exp() rather than
+multiplied, and ngspice puts a random .param's expression in wherever the
+parameter is used, so each device draws its own value. Twelve seeds of the mc
+section gave threshold spreads of 0.03 to 0.05 mV and resistance and
+capacitance spreads of 0.2 to 0.3%, and two like resistors in one run differed.
+It cannot carry one process point a sample.
+
+Each yield sample after the eight corner combinations therefore draws the 49
+values in Python from its seed (numpy's default generator, one standard normal
+deviate a vary line, in the file's order), scaled by the header's
+process_mc_factor, and writes them as plain values with the zero agauss term of
+section 3.1. Three seeds were checked against copies of the kit files with the
+drawn values typed in, and eight device figures (four thresholds, two
+resistors, two capacitors) agreed to six digits. Over 40 seeds the threshold
+sigmas were 6.2, 6.0 and 7.6 mV for nfet_01v8, nfet_01v8_lvt and pfet_01v8,
+and the resistance and capacitance spreads 3.66% and 3.0%. pfet_01v8_lvt moved
+45 mV against its stated 23 mV, because its model adds its _mc share twice.
+The draw follows the kit as written. The uniform draw between the corner files
+of section 3.3 stays as ``make yield-box``, whose yield the datasheet gives
+beside the kit's.
 
 4 Planted faults
 ================

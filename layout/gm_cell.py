@@ -35,17 +35,23 @@ DRAWN = {
 HALVES = (("XR1", "SP", "XW1"), ("XR2", "SN", "XW2"))
 
 
+def statements(path):
+    """The netlist's lines with their continuations joined, comments and blank
+    lines left out."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def instances(paths):
     """Model, nets, w, l and nf of each kit device on the netlists' instance lines."""
     found = {}
     for path in paths:
-        lines = []
-        for line in path.read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line)
-        for line in lines:
+        for line in statements(path):
             words = line.split()
             models = [k for k, word in enumerate(words) if word.lower().startswith(KIT)]
             if not words[0].upper().startswith("X") or not models:
@@ -146,7 +152,7 @@ MET1, VIA1            = (68, 20), (68, 44)
 MET2, VIA2, MET3      = (69, 20), (69, 44), (70, 20)
 RPM, NSDM, PSDM, NPC  = (86, 20), (93, 44), (94, 20), (95, 20)
 LVTN                  = (125, 44)
-LABEL                 = {MET1: (68, 5), MET3: (70, 5)}
+LABEL                 = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # ---- rules used (nm) ---------------------------------------------------------
 SD          = 290   # contacted source or drain
@@ -704,21 +710,28 @@ def draw():
     # XE1's gate reaches VDD at the load block's strap
     d.pad("VDD", columns["VDD"], supply)
     for net, column in columns.items():
-        drops = sorted(line for name, line, x0, x1 in d.buses if name == net and x0 <= column <= x1)
-        if len(drops) < 2 and net not in PORTS:
-            raise SystemExit(f"the trunk of {net} reaches {len(drops)} line")
-        for line in drops:
-            d.via(VIA2, column, line)
-        d.box(MET3, column - TRUNK // 2, drops[0] - 200, column + TRUNK // 2, max(drops[-1], drops[0] + 400) + 200)
-        if net in PORTS:
-            d.labels.append((net, MET3, column, drops[-1]))
+        trunk(d, net, column, PORTS)
     return d
 
 
-def write(path):
-    d = draw()
+def trunk(d, net, column, ports):
+    """One met3 line of the net at x = column, dropping onto every met2 line
+    of the net that it crosses, and labelled where the net is a port."""
+    drops = sorted(line for name, line, x0, x1 in d.buses if name == net and x0 <= column <= x1)
+    if not drops or (len(drops) < 2 and net not in ports):
+        raise SystemExit(f"the trunk of {net} reaches {len(drops)} line")
+    for line in drops:
+        d.via(VIA2, column, line)
+    d.box(MET3, column - TRUNK // 2, drops[0] - 200, column + TRUNK // 2, max(drops[-1], drops[0] + 400) + 200)
+    if net in ports:
+        d.labels.append((net, MET3, column, drops[-1]))
+
+
+def save(d, name, path):
+    """Write the drawing as the one cell `name` of a GDS file; return its
+    width and height in um."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("gm_cell")
+    cell = library.new_cell(name)
     for layer, x0, y0, x1, y1 in d.shapes:
         cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
                                  layer=layer[0], datatype=layer[1]))
@@ -729,7 +742,12 @@ def write(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    return x1 - x0, y1 - y0
+
+
+def write(path):
+    width, height = save(draw(), "gm_cell", path)
+    print(f"{path}: {width:.2f} x {height:.2f} um")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 # Block simulations that give the model its parameters
 # -----------------------------------------------------------------------------
 """The four gm_cell instances, fed by the bias block as in the filter, and the
-ten capacitor cells with their switches, each simulated on its own at one
+two capacitor arrays with their switches, each simulated on its own at one
 supply, temperature and bandwidth mode. Every deck includes the sign-off header
 and netlist of the run, so the cells are the extracted gm_cell and the corner's
 models, and a mismatch sample draws its own devices."""
@@ -36,17 +36,10 @@ NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
 
 # ---- capacitor cells -----------------------------------------------------------
-# One instance for every capacitor cell of the biquad, named as there and on
-# the node it loads, so each draws its own mismatch. v1 carries one trim array
-# a side, v2 two.
-CAPACITORS = {
-    "F1P": ("V1P", "fixcap1"), "F1N": ("V1N", "fixcap1"),
-    "T1P": ("V1P", "trimcap"), "T1N": ("V1N", "trimcap"),
-    "F2P": ("V2P", "fixcap2"), "F2N": ("V2N", "fixcap2"),
-    "T2P": ("V2P", "trimcap"), "T3P": ("V2P", "trimcap"),
-    "T2N": ("V2N", "trimcap"), "T3N": ("V2N", "trimcap"),
-}
-NODES = ("V1P", "V1N", "V2P", "V2N")
+# One instance of each node's array, both sides, as in the biquad, so each unit
+# draws its own mismatch.
+CAPACITORS = {"C1": "cap_v1", "C2": "cap_v2"}
+SIDES = ("P", "N")
 
 
 class BlockError(RuntimeError):
@@ -148,18 +141,17 @@ def cell_deck(supplies, temp, full, bw50=0):
 
 
 def capacitor_deck(supplies, temp, bw50=0):
-    """The ten capacitor cells, each top plate driven from its own source and
+    """The two capacitor arrays, each top plate driven from its own source and
     the trim pins through 1 kOhm, as the filter's surroundings drive them."""
     point = frequency(bw50)
     lines = _header(temp)
     for bit in range(BITS):
         lines += [f"VT{bit} TS{bit} 0 0", f"RT{bit} TS{bit} TRIM{bit} 1k"]
     trims = " ".join(f"TRIM{bit}" for bit in range(BITS))
-    for name, (_, kind) in CAPACITORS.items():
-        lines.append(f"VC{name} C{name} 0 DC 0.9 AC 1")
-        pins = f"C{name} {trims} 0" if kind == "trimcap" else f"C{name} 0"
-        lines.append(f"XC{name} {pins} {kind}")
-    plates = " ".join(f"i(VC{name})" for name in CAPACITORS)
+    for name, cell in CAPACITORS.items():
+        lines += [f"VC{name}{side} C{name}{side} 0 DC 0.9 AC 1" for side in SIDES]
+        lines.append(f"X{name} C{name}P C{name}N {trims} 0 {cell}")
+    plates = " ".join(f"i(VC{name}{side})" for name in CAPACITORS for side in SIDES)
 
     def body(vdd, name):
         steps = []
@@ -282,22 +274,20 @@ def _noise(path):
 
 
 def read_capacitors(folder, supply, bw50=0):
-    """Capacitance of every node, per side, at every code: Im(Y) / w of the
-    capacitor cells on that node, the p and n sides averaged."""
+    """Capacitance of every node, per side, at every code: Im(Y) / w of each
+    array's two top plates, the p and n sides averaged."""
     folder = Path(folder)
     point = frequency(bw50)
     omega = 2 * math.pi * point
-    names = [f"i(VC{name})" for name in CAPACITORS]
-    c1, c2 = [], []
+    names = [f"i(VC{name}{side})" for name in CAPACITORS for side in SIDES]
+    nodes = {name: [] for name in CAPACITORS}
     for code in range(CODES):
         values = _single_point(folder / f"caps_{tag(supply)}_{code}", names, point)
-        per_node = dict.fromkeys(NODES, 0.0)
-        for name, (node, _) in CAPACITORS.items():
+        for name in CAPACITORS:
             # current into the top plate is -i(VC)
-            per_node[node] += (-values[f"i(VC{name})"]).imag / omega
-        c1.append((per_node["V1P"] + per_node["V1N"]) / 2)
-        c2.append((per_node["V2P"] + per_node["V2N"]) / 2)
-    return np.array(c1), np.array(c2)
+            sides = [(-values[f"i(VC{name}{side})"]).imag / omega for side in SIDES]
+            nodes[name].append(sum(sides) / len(sides))
+    return np.array(nodes["C1"]), np.array(nodes["C2"])
 
 
 def _per_side(path, element, positive, negative, ground, unit, scale):

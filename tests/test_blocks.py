@@ -118,9 +118,8 @@ def test_short_cell_deck_runs_no_noise():
 
 def test_capacitor_deck_holds_every_capacitor_cell_of_the_biquad():
     top = blocks.TOP.read_text()
-    instances = dict(re.findall(r"(?m)^X([FT]\d[PN])\s+(\w+)\s", top))
-    nodes = {name: node.replace("OUT", "V2") for name, node in instances.items()}
-    assert nodes == {name: node for name, (node, _) in blocks.CAPACITORS.items()}
+    instances = {name: cell for name, cell in re.findall(r"(?m)^X(C\d)\s.*\s(\w+)\s*$", top)}
+    assert instances == blocks.CAPACITORS
     deck = blocks.capacitor_deck([1.8], 27)
     assert deck.count("ac lin 1") == blocks.CODES
     assert "alter VT4 dc = 1.8" in deck
@@ -210,14 +209,16 @@ def test_two_points_where_one_is_expected_are_refused(tmp_path):
 
 
 def write_capacitors(folder, supply, skip=None, frequency=200e3):
+    # each side of C1 holds 5 pF and a 0.25 pF trim step, of C2 twice the step
     omega = 2 * math.pi * frequency
     for code in range(blocks.CODES):
         if code == skip:
             continue
         values = {}
-        for name, (node, kind) in blocks.CAPACITORS.items():
-            capacitance = 5e-12 if kind != "trimcap" else 0.25e-12 * (1 + code)
-            values[f"i(VC{name})"] = -1j * omega * capacitance
+        for name in blocks.CAPACITORS:
+            step = 0.25e-12 if name == "C1" else 0.5e-12
+            for side in blocks.SIDES:
+                values[f"i(VC{name}{side})"] = -1j * omega * (5e-12 + step * (1 + code))
         write_complex(folder / f"caps_{blocks.tag(supply)}_{code}", values, frequency)
 
 

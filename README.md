@@ -29,13 +29,13 @@ pair of nets.
                  +---------------- gm2 (v2 to v1, inverting) ---------------+
                  |                                                           |
  INP/INN --> gm1 --> node v1 ---------> gm3 --> node v2 ---------------------+--> OUTP/OUTN
-                     fixcap1 + trimcap         fixcap2 + 2 trimcap + load
+                     cap_v1                    cap_v2 + load
                      ^        |
                      +- gm4 --+  damping, v1 to v1, inverting
 
  IREF --> bias --> IB1..IB4 --> tail and CMFB units of each cell
  BW50 --> bias (two inverters, pull-down) --> MODE50, MODE200 --> mode switches of each cell
- VCM  --> every CMFB          TRIM0..TRIM4 --> every trimcap
+ VCM  --> every CMFB          TRIM0..TRIM4 --> both capacitor arrays
 ```
 
 The transconductor is sized by the local monomial technique. A first-order
@@ -53,16 +53,16 @@ The blocks are listed in the following table.
 | ota | cells/ota.spice | LVT pair; two res_high_po halves of 16 segments to one tail node, of which switches XW short 12 at 200 kHz; four tail units, three of them switched off at 50 kHz; two LVT PMOS load units a side, in parallel at 200 kHz and in series at 50 kHz, through switches that do not leak at ff and 85 C and whose on-resistance does not follow VDD (design notes, 1.17) |
 | cmfb | cells/cmfb.spice | two NMOS sensing pairs against VCM, each on two tail units, and a diode of two load units driving VCMFB, the same in both modes |
 | gm_cell | cells/gm_cell.spice, layout/gm_cell.py | ota, cmfb and the cell's bias diode; drawn, and extracted in every bench |
-| trimcap | cells/trimcap.spice | 31 unit MIMs in binary bits, NMOS bottom-plate switches |
-| fixcap1, fixcap2 | cells/fixcap1.spice, cells/fixcap2.spice | fixed integrating capacitance of v1 and v2 from the same unit MIM |
-| bias | cells/bias.spice | reference diode on IREF, PMOS mirrors to the four cells, the buffer of two inverters that makes MODE200 and MODE50 from the BW50 pin on the macro's supply, and the pin's pull-down |
+| cap_v1, cap_v2 | cells/cap_v1.spice, cells/cap_v2.spice, layout/cap_array.py | the integrating capacitors of node v1 and of node v2, both sides: a fixed part of 40 (70) unit MIMs a side and a 5-bit binary trim of 31 (62) units a side, each trim unit with its own NMOS bottom-plate switch; drawn in a common-centroid array with a dummy ring, and extracted in every bench |
+| bias | cells/bias.spice, layout/bias.py | reference diode on IREF, PMOS mirrors to the four cells, the buffer of two inverters that makes MODE200 and MODE50 from the BW50 pin on the macro's supply, and the pin's pull-down; drawn, and extracted in every bench |
 | mellowpass | cells/mellowpass.spice | the biquad core (biquad), whose CMFB outputs mellowpass joins to the load gates |
 
 The capacitor netlists are typed out by cells/capacitors.py and the ota and the
 cmfb by the sizing flow's writer (flow/cell.py), each committed beside its
 generator. The layout script reads every device size from these netlists.
-Every other netlist is hand-written. The layout of gm_cell is drawn by the
-gdstk script layout/gm_cell.py at build time, and no GDS is committed.
+Every other netlist is hand-written. The layouts of gm_cell, the two capacitor
+arrays and the bias block are drawn by the gdstk scripts in layout/ at build
+time, and no GDS is committed.
 
 ## 2 Use
 
@@ -72,7 +72,7 @@ every figure against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list signoff/pending.
 
-Set-up and the full test (unit tests, the layout built from its script, then
+Set-up and the full test (unit tests, the layouts built from their scripts, then
 `signoff run` on every configuration in signoff/) are two commands:
 
 ```
@@ -80,15 +80,17 @@ make setup
 make test
 ```
 
-`make plots` remakes the curves in doc/, `make layout-figure` the picture of
-the layout, `make size` reruns the sizing flow, `make size-check` reruns it and
+`make plots` remakes the curves in doc/, `make layout-figure` the pictures of
+the layouts, `make size` reruns the sizing flow, `make size-check` reruns it and
 fails unless it writes exactly the committed cells and report (`make release`
 runs it before `make test`), and `make memory` runs each
 bench once at tt under GNU time for the largest simulator process (CI note,
 section 4). `make yield` runs the 200 draws of the 200 kHz trim yield on their
 own and prints the yield and every miss, as `make test` does after its
 sign-off run. `make mismatch50k` runs the 50 kHz mode's 20 trim mismatch
-samples and 200 yield draws, `make offset500` the offset rows' points with
+samples and 200 yield draws, `make yield-box` the 200 yield draws of each mode
+with the process drawn uniformly between the corner files in place of the
+kit's statistics, `make offset500` the offset rows' points with
 500 samples each, `make mode-mismatch` the mode change on ten mismatch
 samples, and `make headroom` and `make crossings` run the
 other configurations in offline/; these run outside CI, and their results are
@@ -241,7 +243,7 @@ findings of the reviews are in the design review, section 2.
 | Folder | Contents |
 |---|---|
 | cells/ | the subcircuits and the capacitor script |
-| layout/ | the gdstk script that draws gm_cell |
+| layout/ | the gdstk scripts that draw gm_cell, the capacitor arrays and the bias block |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
 | mellowpass/ | measurement routines, bench post-processing, the trim tester, the model, its block runs and its benches |
 | flow/ | the sizing flow and its report |

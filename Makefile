@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 WORKERS ?= 8
 
-.PHONY: setup build test release unit signoff size size-check plots plot-runs plot-noise plot-cmfb clean layout layout-figure headroom crossings yield mismatch50k yield-box offset500 mode-mismatch memory
+.PHONY: setup build test release unit signoff size size-check plots plot-runs plot-noise plot-cmfb clean layout simulated layout-figure headroom crossings yield mismatch50k yield-box offset500 mode-mismatch memory
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -22,7 +22,7 @@ unit:
 
 # The yield report lists every missed draw of the run, and runs even when the
 # sign-off fails, so that a failed yield row shows its misses.
-signoff: build layout
+signoff: build simulated
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/gm_cell.toml
@@ -40,6 +40,16 @@ layout:
 	$(PYTHON) layout/cap_array.py cap_v1 build/gds/cap_v1.gds
 	$(PYTHON) layout/cap_array.py cap_v2 build/gds/cap_v2.gds
 	$(PYTHON) layout/bias.py build/gds/bias.gds
+
+# The filter's benches take each drawn cell's extraction less its shorted
+# dummies, which carry no current but cost a model evaluation at every step.
+SIMULATED = gm_cell bias cap_v1 cap_v2
+
+simulated: layout
+	@for cell in $(SIMULATED); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/simulated.py build/extracted/$$cell.spice build/simulated/$$cell.spice || exit 1; \
+	done
 
 layout-figure: layout
 	$(PYTHON) doc/layout_figures.py
@@ -77,33 +87,33 @@ clean:
 headroom:
 	signoff run offline/headroom.toml -v
 
-crossings: build
+crossings: build simulated
 	signoff run offline/crossings.toml -v
 
 # The trim mismatch samples and the 200 yield draws of the 50 kHz mode, with
 # every miss of the draws. Their results are recorded in the datasheet.
-mismatch50k: build layout
+mismatch50k: build simulated
 	status=0; signoff run offline/mismatch50k.toml -v || status=$$?; \
 	$(PYTHON) -m mellowpass.trimyield --report build/signoff/mismatch50k/spec/yield || status=1; \
 	exit $$status
 
 # The 200 yield draws of each mode with the process uniform between the
 # corners, with every miss. Their results are recorded in the datasheet.
-yield-box: build layout
+yield-box: build simulated
 	status=0; signoff run offline/yield_box.toml -v || status=$$?; \
 	$(PYTHON) -m mellowpass.trimyield --report build/signoff/yield_box/spec/yield || status=1; \
 	exit $$status
 
 # 500 offset samples at the offset rows' points in both modes, and the mode
 # change on the ten fixed-seed samples. Recorded in the datasheet.
-offset500: build layout
+offset500: build simulated
 	signoff run offline/offset500.toml -v
 
-mode-mismatch: build layout
+mode-mismatch: build simulated
 	signoff run offline/mode_mismatch.toml -v
 
 # The 200 draws of the trim yield row, on their own.
-yield: build layout
+yield: build simulated
 	signoff sim signoff/mellowpass.toml yield --corner tt --samples 200 --out build/yield
 	$(PYTHON) -m mellowpass.trimyield --report build/yield/spec/yield
 
@@ -114,7 +124,7 @@ yield: build layout
 # section 4.
 MEMORY_BENCHES = function thd noise codes mode offset power startup cmfb trim model yield
 
-memory: build layout
+memory: build simulated
 	rm -rf build/memory && mkdir -p build/memory
 	@for bench in $(MEMORY_BENCHES); do \
 		/usr/bin/time -o build/memory/$$bench.time -f "$$bench: %M kB, %e s wall, %U s user, %S s sys" \
@@ -139,7 +149,7 @@ VDD_ss    = 1.62
 VDD_ff    = 1.98
 PLOT_SIM  = signoff sim signoff/mellowpass.toml -j 1 --samples 0 --at temp=27
 
-plots: layout
+plots: simulated
 	rm -rf $(PLOT_RUNS)
 	$(MAKE) -j $(PLOT_JOBS) --output-sync=target plot-runs
 	$(PYTHON) doc/plots.py

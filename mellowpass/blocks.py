@@ -37,9 +37,12 @@ NOISE_HIGH = 1e6
 
 # ---- capacitor cells -----------------------------------------------------------
 # One instance of each node's array, both sides, as in the biquad, so each unit
-# draws its own mismatch.
+# draws its own mismatch. The sides are driven in antiphase, as the filter
+# drives them, so the wiring that couples one side to the other counts twice,
+# as it does in the differential model.
 CAPACITORS = {"C1": "cap_v1", "C2": "cap_v2"}
 SIDES = ("P", "N")
+DRIVE = {"P": 1, "N": -1}
 
 
 class BlockError(RuntimeError):
@@ -149,7 +152,7 @@ def capacitor_deck(supplies, temp, bw50=0):
         lines += [f"VT{bit} TS{bit} 0 0", f"RT{bit} TS{bit} TRIM{bit} 1k"]
     trims = " ".join(f"TRIM{bit}" for bit in range(BITS))
     for name, cell in CAPACITORS.items():
-        lines += [f"VC{name}{side} C{name}{side} 0 DC 0.9 AC 1" for side in SIDES]
+        lines += [f"VC{name}{side} C{name}{side} 0 DC 0.9 AC {DRIVE[side]}" for side in SIDES]
         lines.append(f"X{name} C{name}P C{name}N {trims} 0 {cell}")
     plates = " ".join(f"i(VC{name}{side})" for name in CAPACITORS for side in SIDES)
 
@@ -275,7 +278,8 @@ def _noise(path):
 
 def read_capacitors(folder, supply, bw50=0):
     """Capacitance of every node, per side, at every code: Im(Y) / w of each
-    array's two top plates, the p and n sides averaged."""
+    array's two top plates in differential drive, the p and n sides
+    averaged."""
     folder = Path(folder)
     point = frequency(bw50)
     omega = 2 * math.pi * point
@@ -285,7 +289,7 @@ def read_capacitors(folder, supply, bw50=0):
         values = _single_point(folder / f"caps_{tag(supply)}_{code}", names, point)
         for name in CAPACITORS:
             # current into the top plate is -i(VC)
-            sides = [(-values[f"i(VC{name}{side})"]).imag / omega for side in SIDES]
+            sides = [(-values[f"i(VC{name}{side})"] / DRIVE[side]).imag / omega for side in SIDES]
             nodes[name].append(sum(sides) / len(sides))
     return np.array(nodes["C1"]), np.array(nodes["C2"])
 

@@ -125,6 +125,27 @@ def test_capacitor_deck_holds_every_capacitor_cell_of_the_biquad():
     assert "alter VT4 dc = 1.8" in deck
 
 
+def test_capacitor_sides_are_driven_in_antiphase():
+    deck = blocks.capacitor_deck([1.8], 27)
+    for name in blocks.CAPACITORS:
+        assert f"VC{name}P C{name}P 0 DC 0.9 AC 1\n" in deck
+        assert f"VC{name}N C{name}N 0 DC 0.9 AC -1\n" in deck
+
+
+def test_coupling_between_the_sides_counts_twice(tmp_path):
+    # 5 pF a side to ground and 0.1 pF from side to side
+    omega = 2 * math.pi * 200e3
+    for code in range(blocks.CODES):
+        values = {}
+        for name in blocks.CAPACITORS:
+            for side in blocks.SIDES:
+                drive = blocks.DRIVE[side]
+                values[f"i(VC{name}{side})"] = -1j * omega * (5e-12 * drive + 0.1e-12 * (drive - (-drive)))
+        write_complex(tmp_path / f"caps_{blocks.tag(1.8)}_{code}", values, 200e3)
+    c1, _ = blocks.read_capacitors(tmp_path, 1.8)
+    assert c1[0] == pytest.approx(5.2e-12, rel=1e-9)
+
+
 def test_wire_loads_and_converter_load_come_from_the_netlists():
     assert blocks.wire_loads() == pytest.approx((50e-15, 50e-15))
     assert blocks.converter_load() == pytest.approx(1e-12)
@@ -218,7 +239,7 @@ def write_capacitors(folder, supply, skip=None, frequency=200e3):
         for name in blocks.CAPACITORS:
             step = 0.25e-12 if name == "C1" else 0.5e-12
             for side in blocks.SIDES:
-                values[f"i(VC{name}{side})"] = -1j * omega * (5e-12 + step * (1 + code))
+                values[f"i(VC{name}{side})"] = -1j * omega * blocks.DRIVE[side] * (5e-12 + step * (1 + code))
         write_complex(folder / f"caps_{blocks.tag(supply)}_{code}", values, frequency)
 
 

@@ -7,17 +7,256 @@ mellowpass CI
 
 CI runs .ci/run, which installs the Python packages and calls ``make test``:
 the unit tests, the check that the capacitor netlists equal what their script
-writes, the layout of gm_cell built from its script,
-``signoff run signoff/gm_cell.toml`` and ``signoff run signoff/mellowpass.toml``
-whole, in both bandwidth modes, and the yield report. Every row runs at every
-corner point that it names, with every mismatch sample and all 200 yield
-draws of the 200 kHz mode. The sizing flow's reproduction check runs in
-``make release`` (section 5). The 50 kHz mode's 20 trim mismatch samples and
-200 yield draws, the 500 offset samples of the offset rows' points and the
-mode change on mismatch samples run outside CI, by ``make mismatch50k``,
+writes, the layouts of gm_cell, the two capacitor arrays and the bias block
+built from their scripts, ``signoff run`` on signoff/gm_cell.toml,
+signoff/bias.toml, signoff/cap_v1.toml and signoff/cap_v2.toml, then
+``signoff run signoff/mellowpass.toml`` whole, in both bandwidth modes, and
+the yield report. Every row runs at every corner point that it names, with
+every mismatch sample and all 200 yield draws of the 200 kHz mode. Every
+filter bench and every block run of the model simulates gm_cell, the bias
+block and both arrays extracted (capacitance only). The sizing flow's
+reproduction check runs in ``make release`` (section 5). The 50 kHz mode's
+20 trim mismatch samples and 200 yield draws, the 200 yield draws of each
+mode with the process drawn uniformly between the corners, the 500 offset
+samples of the offset rows' points and the mode change on mismatch samples
+run outside CI, by ``make mismatch50k``, ``make yield-box``,
 ``make offset500`` and ``make mode-mismatch`` (datasheet, sections 4 and 5).
 
-The run recorded here is a fresh clone of commit 0eb2b6a with an empty HOME
+The run recorded here is a fresh clone of commit 039bfbd with an empty HOME
+and CI=true, on 2026-12-26, on the 8-core machine (AMD EPYC, 8 cores, 24 GB)
+with nothing else running. It was green: .ci/run exited 0, the unit tests
+took 13.2 s (453 passed), the gm_cell, bias, cap_v1 and cap_v2
+configurations ended SIGNOFF PASS, the filter's configuration met all 52 rows
+of both modes, caught its four planted circuit faults and ended SIGNOFF PASS,
+and the yield report printed 200 of 200 draws trimmed in the 200 kHz mode.
+.ci/run printed a wall time of 1845 s (30.8 minutes) and, from the shell's
+``times``, 208.4 minutes of user time and 9.9 of system time for the
+processes it waited for, 218.3 core-minutes in all. That is under CI's cap
+of 220 core-minutes, but over its aim of 30 minutes and 200 core-minutes on
+8 cores, and runs of one netlist have differed by 9% in core time on this
+machine (section 1.2). A 2-core machine has not run CI. The filter's
+configuration is a pool of single-threaded runs, so on 2 cores the wall time
+would be about the core time over two, 109 minutes, against CI's two hours.
+This assumes a machine as fast per core as this one and is an estimate, not
+a measurement.
+
+The first clean-clone run with the drawn blocks, of commit 4408d64 on the
+same day and machine, was green with the same rows met, but took 2256 s
+(37.6 minutes) and 268.6 core-minutes (257.1 minutes of user time and 11.5
+of system time), over the cap. Commit f7b6736 then left the shorted dummies
+of the four drawn cells out of the filter's netlists, and 039bfbd changed
+the model's capacitor deck, which costs nothing more (design notes, 1.22).
+Every figure of the corner rows of 039bfbd's values.csv is within 0.013% of
+4408d64's. The mismatch rows and the offset rows drew other samples,
+because each device draws its mismatch in netlist order and the dummies no
+longer draw, and the model rows moved with the model's change.
+
+The core time of each bench of these two runs and of the run of commit
+67458cd, the last clean-clone run whose benches took the schematics of the
+bias block and the capacitors, is listed in the following table, from
+``python3 doc/bench_times.py`` on the output folder of each run. The four
+block configurations took 71 (gm_cell), 14 (bias), 19 (cap_v1) and 21
+(cap_v2) core-seconds by the same spans in the run of 039bfbd. The rows
+named after the four cells in the run of 039bfbd (5 runs each, under 1 s in
+all) check the project's netlists of the cells against their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 14 14 8 30
+
+   * - Bench
+     - Runs
+     - 67458cd, core-s (s a run)
+     - 4408d64, core-s (s a run)
+     - 039bfbd, core-s (s a run)
+     - 039bfbd over 67458cd, a run
+     - What a run is
+   * - trim
+     - 32
+     - 2090 (65.3)
+     - 3312 (103.5)
+     - 2633 (82.3)
+     - 1.26
+     - seven ngspice runs: the reference tone, five or six target tones, one AC run
+   * - function
+     - 28
+     - 2061 (73.6)
+     - 2977 (106.3)
+     - 2382 (85.1)
+     - 1.16
+     - the code search, then 160 us of two tones at a 20 ns step
+   * - codes
+     - 68
+     - 1210 (17.8)
+     - 1625 (23.9)
+     - 1370 (20.1)
+     - 1.13
+     - 32 AC runs
+   * - offset
+     - 600
+     - 1221 (2.0)
+     - 1573 (2.6)
+     - 1241 (2.1)
+     - 1.05
+     - one operating point
+   * - yield
+     - 200
+     - 950 (4.7)
+     - 1404 (7.0)
+     - 1238 (6.2)
+     - 1.32
+     - two block decks, the cells' and the arrays'
+   * - thd
+     - 24
+     - 961 (40.0)
+     - 1477 (61.6)
+     - 1093 (45.5)
+     - 1.14
+     - the code search, then 550 us of the tone at a 100 ns step
+   * - cmfb
+     - 44
+     - 605 (13.8)
+     - 931 (21.2)
+     - 799 (18.2)
+     - 1.32
+     - loop gain, AC
+   * - mode
+     - 12
+     - 643 (53.6)
+     - 782 (65.2)
+     - 649 (54.1)
+     - 1.01
+     - two code searches, then 450 us at a 100 ns step
+   * - startup
+     - 24
+     - 400 (16.7)
+     - 737 (30.7)
+     - 535 (22.3)
+     - 1.34
+     - 220 us at a 100 ns step
+   * - model
+     - 33
+     - 543 (16.5)
+     - 639 (19.4)
+     - 530 (16.1)
+     - 0.98
+     - block decks and one AC run of the filter
+   * - faults
+     - 4
+     - 356 (89.0)
+     - 462 (115.6)
+     - 407 (101.9)
+     - 1.14
+     - one bench run on a patched copy
+   * - noise
+     - 24
+     - 160 (6.7)
+     - 187 (7.8)
+     - 169 (7.0)
+     - 1.04
+     - the code search and one noise run
+   * - supply
+     - 25
+     - 64 (2.6)
+     - 80 (3.2)
+     - 71 (2.8)
+     - 1.08
+     - an operating point and one AC point
+   * - power
+     - 3
+     - 22 (7.2)
+     - 31 (10.2)
+     - 27 (9.0)
+     - 1.25
+     - an operating point
+   * - cells
+     - 5, 20, 20
+     - 9 (1.8)
+     - 22 (1.1)
+     - 24 (1.2)
+     -
+     - the sign-off command's cell netlists, now of four cells
+   * - total
+     - 1126, 1141, 1161
+     - 11295
+     - 16239
+     - 13172
+     - 1.17
+     -
+
+Three causes add up in the ratios: the drawn blocks, the dummies left out,
+and the speed of the machine, which differed from run to run. They were
+parted as follows.
+
+- **What the blocks add to each deck.** The extracted cap_v1 holds 142 unit
+  MIMs, 62 switches, 54 dummy MIMs and 587 wiring capacitors, cap_v2 264 unit
+  MIMs, 124 switches, 78 dummy MIMs and 1345 wiring capacitors, and the bias
+  block 19 MOS devices (4 of them dummies) and 51 wiring capacitors. The
+  schematic arrays they replace switched each bit with one switch a side and
+  had no wiring capacitance, and the schematic bias block had no dummies. The
+  startup deck at tt, -20 C and 1.62 V grew from 4495 to 4671 equations and
+  from 28 195 to 33 149 matrix entries (ngspice's ``rusage all`` on that
+  deck of the run of 4408d64 and of the same point run from commit c2d5755).
+- **Instructions, which do not depend on the machine's load.** valgrind's
+  callgrind counted the instructions of that deck cut to 20 us and to 120 us
+  of transient. Reading the set-up as the first count less a fifth of the
+  difference, the set-up (reading the deck and expanding the subcircuits)
+  grew from 29.0 to 31.4 billion instructions (8%) with the drawn blocks,
+  and each 100 us of transient from 18.1 to 21.1 billion (17%). The same deck
+  with the arrays' wiring capacitors taken out counted 18.3 billion a 100 us,
+  and with the schematic arrays (one switch a unit, no wiring) also 18.3
+  billion. So the switches of one unit each cost about 1% and the arrays'
+  1932 wiring capacitors, each loaded at every Newton iteration, the rest. Of
+  these, 952 couple two bottom-plate nets: each unit's met2 track runs under
+  the met3 bottom plates of the units below it in its column, and the
+  sign-off command's extraction keeps every coupling (its Magic script sets
+  ``ext2spice cthresh 0``). The deck without the shorted dummies of the four
+  cells counted 26.8 billion for its set-up (15% less) and 19.0 billion a
+  100 us (10% less), because each dummy MOS is a kit subcircuit expanded with
+  its own parameters and evaluated at every iteration.
+- **The same runs under the same load.** ``signoff sim
+  signoff/mellowpass.toml trim --corner tt -j 8`` (24 runs) took 75.3 s a run
+  on commit c2d5755 and 96.3 s a run on 4408d64, one after the other on this
+  machine: 28% more for the drawn blocks. The c2d5755 runs took 15% longer
+  than the same design's trim runs in the CI run of 67458cd (65.3 s a run),
+  so this machine ran about 15% slower on this day than on that one.
+
+The dummies' share of the 19% between the runs of 4408d64 and 039bfbd was
+not parted from the machine's speed in each run. By instruction count, the
+startup deck of 039bfbd's netlists needs 8% less set-up and 5% more
+transient than that of c2d5755, whose extracted gm_cell kept its dummies,
+while the run of 039bfbd took 17% more core time than that of 67458cd. The
+rest is the machine's speed on each day. The bias block's share was not
+measured on its own. Its 19 devices and 51 capacitors are under 3% of what
+the arrays add.
+
+1.1 What is not yet done about the cost
+---------------------------------------
+
+The run of 039bfbd is 1.7 core-minutes under the cap, which is less than
+the spread between runs of one netlist. The following savings were measured
+or estimated and not yet made.
+
+- The arrays' coupling capacitors, 952 of them between bottom-plate nets, are
+  the largest part of what the drawn blocks add. Drawing the bottom-plate
+  tracks in met1 under a met2 VSS shield would turn each track's couplings to
+  the plates above it into one capacitor to VSS, and a switch beside each
+  unit would leave no track under another unit at all. Either changes every
+  unit's bottom-plate wiring, so the trim range and step would be measured
+  again (design notes, 1.21). The saving is at most the 15% of every
+  transient that the arrays' capacitors cost by instruction count.
+- The trim bench starts seven ngspice runs a trim point, each of which reads
+  the kit and expands the filter again (about 3 s a run in the run of
+  4408d64, from the AC run's deck and log times). One ngspice session a trim
+  point, driven through a pipe, would save about 15 to 18 s of each trim
+  point, about 8 to 10 core-minutes in all.
+- Coarser time steps were not taken: the function bench's figure moved by
+  0.28 dB with a 40 ns step (section 2).
+
+1.2 Earlier runs
+----------------
+
+The run of commit 0eb2b6a was a fresh clone with an empty HOME
 and CI=true, on 2026-12-26, on the 8-core machine (AMD EPYC, 8 cores, 24 GB)
 with nothing else running. .ci/run printed a wall time of 1451 s (24.2
 minutes) and, from the shell's ``times``, 163.7 minutes of user time and 9.9
@@ -29,7 +268,7 @@ modes, caught its four planted circuit faults, and ended SIGNOFF PASS, and
 the yield report printed 200 of 200 draws trimmed in the 200 kHz mode. Both
 configurations' values.csv equal those of the run of 67458cd line for line.
 
-Three earlier clean-clone runs of this design ran the sizing flow's
+Three clean-clone runs before it ran the sizing flow's
 reproduction check inside ``make test``. All three were green and gave the
 same values.csv. They are listed in the following table, with core time from
 the shell's ``times``.
@@ -49,7 +288,7 @@ The flow's run took 71 to 85 s on eight workers in them, about 6 core-minutes
 differed by 9% in core time, so the check left CI for ``make release`` after
 the third run crossed the budget.
 
-The first clean-clone run of this design, of commit e0bf543 on the same day,
+The first clean-clone run of the design before the drawn blocks, of commit e0bf543 on the same day,
 was green but took 1672 s and 205.0 core-minutes (193.9 minutes of user time
 and 11.1 of system time), over the budget. Against the run of commit 6f4e694
 its transient benches took 17 to 32% longer a run. The same THD run (tt,
@@ -66,7 +305,7 @@ the startup bench's record at the row's 200 us and the 20 us in which the
 final value is taken (220 us in place of 400 us), as the mode bench's windows
 already were. Every startup figure at tt moved by less than 0.02 us.
 
-The core time of each bench of the two runs of this design and of the run of
+The core time of each bench of the two runs of that design and of the run of
 commit 6f4e694 is listed in the following table, from ``python3
 doc/bench_times.py`` on the output folder of each run. The new bench (supply)
 and the new rows' runs (function, power) are included.
@@ -183,14 +422,9 @@ flow about 6 (its own 6.0 minutes of user time and 0.3 of system time in a
 run of ``make size``), and the unit tests, the layout and the gm_cell
 configuration the rest.
 
-A 2-core machine has not run CI. The filter's configuration is a pool of
-single-threaded runs, so on 2 cores the
-wall time would be about the core time over two, 174 to 200 core-minutes
-over two or 87 to 100 minutes, against CI's two hours. This assumes a machine as fast per
-core as this one and is an estimate, not a measurement.
-
-1.1 Earlier runs
-----------------
+By the estimate of section 1, on 2 cores the wall time of those runs would
+have been 174 to 200 core-minutes over two, 87 to 100 minutes, against CI's
+two hours.
 
 The run of commit 6f4e694, a fresh clone with an empty HOME and CI=true on
 2026-12-26 with nothing else running, printed a wall time of 1507 s (25.1

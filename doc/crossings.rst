@@ -10,8 +10,11 @@ and capacitance, ff with low). The crossings below pair a process corner with
 the passives of the other extreme, or run the fast corner hot at the low
 supply. They are run outside CI by ``make crossings``, which calls
 ``signoff run offline/crossings.toml``. Every filter bench simulates the
-extracted gm_cell with the schematics of bias, trimcap, fixcap1 and fixcap2,
-and the cell_cmfb bench simulates one extracted gm_cell on its share of C1.
+drawn gm_cell, bias block and capacitor arrays, each extracted with its
+capacitance, and the cell_cmfb bench simulates one extracted gm_cell on its
+share of C1. The results of section 2 were taken before the bias block and
+the arrays were drawn, with the schematics of bias, trimcap, fixcap1 and
+fixcap2, and the crossings have not yet been run on the drawn blocks.
 
 The crossings are listed in the following table.
 
@@ -28,8 +31,8 @@ ss_high_passives   ss      high R, high C 1.98 V 85 C
 ==========================
 
 The figures below come from one run of ``make crossings`` on 2026-12-26 at
-commit 67458cd, after the CI run recorded in the CI note, section 1, and with
-the same netlists and benches, which ended SIGNOFF PASS. Each figure is given
+commit 67458cd, with the netlists and benches of that commit's CI run, and
+ended SIGNOFF PASS. Each figure is given
 for both modes, the 50 kHz mode with BW50 high and the filter's own
 frequencies divided by four. The limits are the specification's, and the
 common-mode gain and crossover limits are the project rows of the filter's

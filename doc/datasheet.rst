@@ -62,10 +62,10 @@ where every arrow is a differential pair of nets.
 
 Every transistor-level figure in this datasheet comes from ngspice with the
 drawn gm_cell, capacitor arrays and bias block, each extracted with its
-capacitance, unless the figure names an earlier run on the schematics of the
-arrays and the bias block. The wiring between the blocks is still an
-estimate of 50 fF on each integrating node, since the macro is not yet drawn
-whole. Figures marked model come from the Python model of section 6, whose
+capacitance and with its shorted dummies left out (section 10), unless the
+figure names an earlier run on the schematics of the arrays and the bias
+block. The wiring between the blocks is still an estimate of 50 fF on each
+side of each integrating node, since the macro is not yet drawn whole. Figures marked model come from the Python model of section 6, whose
 parameters come from block runs of the same netlists.
 
 2 Pins
@@ -139,21 +139,22 @@ The cutoff is the frequency at which the gain falls 3.01 dB below the gain at
 benches and the model all use this definition.
 
 The characteristics of both modes are listed side by side in the following
-table. Every figure comes from the clean-clone CI run of commit 67458cd on
+table. Every figure comes from the clean-clone CI run of commit 039bfbd on
 2026-12-26 recorded in the CI note, section 1 (``signoff run
 signoff/mellowpass.toml``, and ``signoff run signoff/gm_cell.toml`` for the
 one-cell CMFB row), except the 50 kHz trim mismatch samples and the 50 kHz
-trim yield, which come from the run of ``make mismatch50k`` of section 5, and
-the mode change on mismatch samples, which comes from the run of ``make
-mode-mismatch`` described below. These are marked so in the table. A limit
-that follows the filter's own frequency is given for each mode (200 kHz mode
-first), and every other limit holds in both. The typical columns are the tt
-corner at its own points, the worst columns the figure nearest the limit over
-every corner, supply end and temperature end that the row names, and the
-mismatch column the worst of the fixed-seed mismatch samples at tt, 27 C and
-both supply ends. The source is ext for the extracted gm_cell with the
-schematic bias block and capacitor cells, and model for the model of section
-6.
+trim yield, which come from the run of ``make mismatch50k`` of section 5, the
+yields with the process drawn uniformly, which come from the run of ``make
+yield-box`` of section 5, and the mode change on mismatch samples, which comes
+from the run of ``make mode-mismatch`` described below. These are marked so in
+the table. A limit that follows the filter's own frequency is given for each
+mode (200 kHz mode first), and every other limit holds in both. The typical
+columns are the tt corner at its own points, the worst columns the figure
+nearest the limit over every corner, supply end and temperature end that the
+row names, and the mismatch column the worst of the fixed-seed mismatch
+samples at tt, 27 C and both supply ends. The source is ext for the drawn
+gm_cell, bias block and capacitor arrays, each extracted with its capacitance,
+and model for the model of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -169,36 +170,36 @@ schematic bias block and capacitor cells, and model for the model of section
      - Source
    * - Cutoff after trim, error from the mode's target (27 C, 1.62 V and 1.98 V)
      - -3 to 3 %
-     - -1.08 %
-     - +1.46 %
-     - +1.19 %
-     - +1.19 %
-     - 200 kHz worst of 20: -1.53 %; 50 kHz worst of 20: -1.32 %
+     - -1.29 %
+     - -1.69 %
+     - +0.99 %
+     - +0.99 %
+     - 200 kHz worst of 20: -1.37 %; 50 kHz worst of 20: +1.15 %
        (``make mismatch50k``)
      - ext
    * - Untrimmed cutoff, code 0 (27 C)
      - >= 200 kHz, >= 50 kHz
-     - 254.4 kHz
-     - 205.5 kHz
-     - 64.5 kHz
-     - 52.1 kHz
+     - 253.8 kHz
+     - 206.2 kHz
+     - 64.4 kHz
+     - 52.3 kHz
      -
      - ext
    * - Untrimmed cutoff, code 31 (27 C)
      - <= 200 kHz, <= 50 kHz
-     - 147.9 kHz
-     - 189.3 kHz
-     - 37.4 kHz
-     - 47.9 kHz
+     - 149.4 kHz
+     - 190.8 kHz
+     - 37.8 kHz
+     - 48.3 kHz
      -
      - ext
    * - Largest cutoff step between adjacent codes
      - <= 2.5 %
-     - 2.36 %
      - 2.38 %
-     - 2.36 %
-     - 2.39 %
-     - 200 kHz worst of 20: 2.35 %
+     - 2.42 %
+     - 2.38 %
+     - 2.43 %
+     - 200 kHz worst of 20: 2.39 %
      - ext
    * - Passband gain, signed, 10 kHz and 2.5 kHz
      - 0.95 to 1.05
@@ -210,26 +211,26 @@ schematic bias block and capacitor cells, and model for the model of section
      - ext
    * - Passband shape, gain at half the cutoff less Butterworth's, every code
      - -0.2 to 0.2 dB
-     - +0.119 dB
-     - +0.138 dB
-     - +0.101 dB
-     - +0.111 dB
-     - 200 kHz worst of 20: +0.131 dB
+     - +0.124 dB
+     - +0.141 dB
+     - +0.106 dB
+     - +0.115 dB
+     - 200 kHz worst of 20: +0.151 dB
      - ext
    * - Rejection, two tones at once: 10 kHz over 2 MHz, 2.5 kHz over 500 kHz
      - >= 30 dB
-     - 39.3 dB
+     - 39.4 dB
      - 39.2 dB
-     - 39.3 dB
+     - 39.4 dB
      - 39.1 dB
      -
      - ext
    * - Output noise, differential, 1 kHz to 1 MHz (stretch 80 uVrms)
      - <= 120 uVrms
      - 51.5 uVrms
-     - 55.2 uVrms
+     - 55.3 uVrms
      - 49.3 uVrms
-     - 53.2 uVrms
+     - 53.3 uVrms
      -
      - ext
    * - THD, 10 kHz, 300 mVpp differential (stretch -46 dBc)
@@ -237,16 +238,16 @@ schematic bias block and capacitor cells, and model for the model of section
      - -62.0 dBc
      - -58.9 dBc
      - -51.2 dBc
-     - -48.0 dBc
+     - -47.9 dBc
      -
      - ext
    * - CMFB phase margin, every node's loop
      - >= 55 deg
      - 62.8 deg
-     - 59.4 deg
+     - 59.5 deg
      - 79.9 deg
-     - 78.1 deg
-     - 200 kHz worst of 20: 62.7 deg
+     - 78.2 deg
+     - 200 kHz worst of 20: 62.6 deg
      - ext
    * - CMFB phase margin, one cell with its loop closed (gm_cell configuration)
      - >= 55 deg
@@ -262,7 +263,7 @@ schematic bias block and capacitor cells, and model for the model of section
      - 0.8981 V
      - 0.9032 V
      - 0.9040 V
-     - 200 kHz worst of 20: 0.8951 V
+     - 200 kHz worst of 20: 0.8945 V
      - ext
    * - Common-mode loop gain at 1 kHz and 250 Hz
      - >= 40 dB
@@ -274,10 +275,10 @@ schematic bias block and capacitor cells, and model for the model of section
      - ext
    * - Common-mode loop crossover
      - >= 100 kHz, >= 25 kHz
-     - 236.6 kHz
-     - 208.4 kHz
-     - 60.8 kHz
-     - 54.0 kHz
+     - 237.4 kHz
+     - 210.2 kHz
+     - 61.0 kHz
+     - 54.5 kHz
      -
      - ext
    * - Rejection of a 1 V ripple on VDD at 1 kHz in the output common mode,
@@ -293,18 +294,18 @@ schematic bias block and capacitor cells, and model for the model of section
      - <= 200 us
      - 15.5 us
      - 16.5 us
-     - 36.4 us
-     - 39.7 us
+     - 36.3 us
+     - 39.6 us
      -
      - ext
    * - Settling after each BW50 edge, against the part's own final values
        (1 mV differential, 5 mV common mode)
      - <= 200 us
-     - 0.34 us
+     - 0.31 us
      - 0.84 us
      -
      -
-     - worst of 20: 5.03 us (``make mode-mismatch``)
+     - worst of 20: 4.89 us (``make mode-mismatch``)
      - ext
    * - Output common mode in the 50 kHz mode with BW50 driven at 1.62 V and
        VDD at 1.98 V (ff, 85 C)
@@ -325,10 +326,10 @@ schematic bias block and capacitor cells, and model for the model of section
      - ext
    * - Model cutoff against transistors at the model's trimmed code
      - -3 to 3 %
-     - +0.086 %
-     - +0.087 %
-     - -0.020 %
-     - -0.041 %
+     - +0.089 %
+     - +0.094 %
+     - +0.016 %
+     - -0.046 %
      -
      - model, ext
    * - Trim yield, 200 draws of process and mismatch each (section 5)
@@ -337,7 +338,10 @@ schematic bias block and capacitor cells, and model for the model of section
      -
      -
      -
-     - 200 kHz: 200 of 200; 50 kHz: 200 of 200 (``make mismatch50k``)
+     - kit statistics, 200 kHz: 200 of 200; 50 kHz: 200 of 200
+       (``make mismatch50k``); uniform between the corners: 200 of 200
+       in both modes
+       (``make yield-box``)
      - model
 
 The mode change row covers both edges, so its figures stand in the 200 kHz
@@ -352,7 +356,7 @@ following table (ext).
 Parameter, BW50 open                            Limit            Value
 =============================================== ================ ==========
 Rejection, 10 kHz over 2 MHz                    >= 30 dB         40.4 dB
-Cutoff at the code nearest 200 kHz              194 to 206 kHz   199.3 kHz
+Cutoff at the code nearest 200 kHz              194 to 206 kHz   198.9 kHz
 Supply power, idle                              <= 0.5 mW        0.1796 mW
 =============================================== ================ ==========
 
@@ -363,28 +367,34 @@ figures of the same CI run are given in the following table (ext).
 ============ ======================= ============== =============
 Corner       Points                  200 kHz mode   50 kHz mode
 ============ ======================= ============== =============
-tt           -20 C, 1.62 V           2.32 mV        2.50 mV
-tt           -20 C, 1.98 V           2.35 mV        2.54 mV
-tt           85 C, 1.62 V            2.16 mV        2.31 mV
-tt           85 C, 1.98 V            2.19 mV        2.34 mV
-ss           -20 C, 1.62 V           2.66 mV        2.89 mV
-ff           85 C, 1.98 V            1.94 mV        2.06 mV
+tt           -20 C, 1.62 V           2.69 mV        2.57 mV
+tt           -20 C, 1.98 V           2.73 mV        2.60 mV
+tt           85 C, 1.62 V            2.52 mV        2.36 mV
+tt           85 C, 1.98 V            2.54 mV        2.38 mV
+ss           -20 C, 1.62 V           3.09 mV        2.96 mV
+ff           85 C, 1.98 V            2.25 mV        2.10 mV
 ============ ======================= ============== =============
 
 A 50-sample sigma has a standard error of about 10%, so the offset's margin
 was also taken with 500 fixed-seed samples a point at tt (27 C, 1.8 V) and at
-the ss and ff points above, by one run of ``make offset500`` on 2026-12-26 at
-commit 67458cd (``signoff run offline/offset500.toml``, SIGNOFF PASS). Its
-rows hold each sigma to 3.4 mV, which leaves the CI rows' 4 mV about 18% above
-it. The sigmas of that run are given in the following table (ext).
+the ss and ff points above, by one run of ``make offset500`` on 2026-12-26 on
+the clean clone of the CI run of commit 039bfbd, after it (``signoff run
+offline/offset500.toml``, SIGNOFF PASS, 15.2 minutes on 8 cores). Its rows
+hold each sigma to 3.4 mV, which leaves the CI rows' 4 mV about 18% above it.
+The sigmas of that run are given in the following table (ext).
 
 ============ ======================= ============== =============
 Corner       Points                  200 kHz mode   50 kHz mode
 ============ ======================= ============== =============
-tt           27 C, 1.8 V             2.52 mV        2.56 mV
-ss           -20 C, 1.62 V           2.97 mV        3.06 mV
-ff           85 C, 1.98 V            2.18 mV        2.18 mV
+tt           27 C, 1.8 V             2.57 mV        2.63 mV
+ss           -20 C, 1.62 V           3.03 mV        3.14 mV
+ff           85 C, 1.98 V            2.23 mV        2.26 mV
 ============ ======================= ============== =============
+
+With the bias block and the arrays drawn, the 500-sample sigmas rose by 2 to
+3% against the run of commit 67458cd on the extracted gm_cell and the
+schematics of the rest (2.52 / 2.56, 2.97 / 3.06 and 2.18 / 2.18 mV), about
+the standard error of a 500-sample sigma (3%).
 
 A mode change is made with a 100 mV differential input and the host's code
 for the new mode written at the same instant as BW50 changes. The settling
@@ -394,7 +404,7 @@ its own final value, each final value being the mean over the last 20 us
 before the next edge or the end of the record. The part's common mode in
 each mode is held separately by the common-mode rows (0.85 to 0.95 V), so the
 settling time does not count a part's static common-mode offset. In the CI
-run the output settled within 0.34 us at tt (-20 C, 1.98 V, after BW50 rises)
+run the output settled within 0.31 us at tt (-20 C, 1.98 V, after BW50 rises)
 and 0.84 us at worst (ss, 85 C, 1.98 V, after BW50 rises), against 200 us, at
 every corner at both supply and temperature ends (ext). At the fast corner
 the output never leaves its bands at either edge. The final common modes of
@@ -403,15 +413,15 @@ to 0.9044 V in the 50 kHz mode.
 
 The mode change was also run on the 10 fixed-seed mismatch samples at tt,
 27 C and both supply ends, by one run of ``make mode-mismatch`` on 2026-12-26
-at commit 67458cd (``signoff run offline/mode_mismatch.toml``, SIGNOFF PASS,
-ext). Every sample settled, the slowest within 5.03 us after BW50 rises and
-1.32 us after it falls (both sample 9 at 1.62 V). One sample (6) never left
-its bands. The final common modes of the 20 runs lie from 0.8954 to 0.9029 V
-in the 200 kHz mode and from 0.8992 to 0.9076 V in the 50 kHz mode. Samples 4
-and 5 at both supply ends and sample 9 at 1.98 V end the 50 kHz mode 5.4 to
-7.6 mV above 0.9 V. These runs end outside a 5 mV band about 0.9 V, so the
-former definition, against 0.9 V, would have timed them as never settled,
-although they settle to their own final values within 4.7 us at most.
+on the clean clone of the CI run of commit 039bfbd, after it (``signoff run
+offline/mode_mismatch.toml``, SIGNOFF PASS, ext). Every sample settled, the
+slowest within 4.89 us after BW50 rises and 1.16 us after it falls (both
+sample 9 at 1.98 V). One sample (7) never left its bands at either supply.
+The final common modes of the 20 runs lie from 0.8940 to 0.9031 V in the
+200 kHz mode and from 0.8985 to 0.9077 V in the 50 kHz mode. Six runs end the
+50 kHz mode 5.1 to 7.7 mV above 0.9 V, so a definition against 0.9 V would
+have timed them as never settled, although they settle to their own final
+values within 1.33 us at most.
 
 5 Trim procedure and yield
 ==========================
@@ -436,48 +446,79 @@ filter at every corner in both modes, and on 20 mismatch samples in the
 The trim yield is taken on the model, which runs the same search
 (measure.bracket_search) on the model's gain. Each of 200 fixed-seed samples at
 the typical corner draws the kit's mismatch of every device of the four cells,
-the bias block and the ten capacitor cells in its block runs. The sample's
-seed also draws a process point for three families, the transistors, the
-resistors and the MIM capacitors, each anywhere between the kit's slow and fast
-corner files (uniform), and samples 1 to 8 sit at the eight combinations of the
-ends. The block runs at 1.8 V, 1.62 V and 1.98 V and 27 C give the model of
-the sample, the search trims it at 1.8 V, and the sample passes when the
-cutoff at both supply ends (and at 1.8 V) is within 3% of the mode's target.
-The draws at the ends reproduce the kit's ss and ff corners (design notes,
-3.3). The 200 kHz yield runs in CI, and the 200 draws of the 50 kHz yield
-run in ``make mismatch50k``.
+the bias block and both capacitor arrays in its block runs. Samples 1 to 8
+sit at the eight combinations of the kit's slow and fast corner files for
+three families (the transistors, the resistors and the MIM capacitors). Every
+later sample draws the kit's own process statistics from its seed, the 49
+vary lines of the kit's global model file, each a normal deviate scaled by
+the file's process factor (design notes, 3.4). The block runs at 1.8 V,
+1.62 V and 1.98 V and 27 C give the model of the sample, the search trims it
+at 1.8 V, and the sample passes when the cutoff at both supply ends (and at
+1.8 V) is within 3% of the mode's target. The 200 kHz yield runs in CI, and
+the 200 draws of the 50 kHz yield run in ``make mismatch50k``. ``make
+yield-box`` runs the 200 draws of each mode again with every later sample's
+process drawn uniformly between the corner files, as the yield was drawn
+before, for comparison.
 
-In the CI run the trim bench kept codes 12 and 12 at tt, 1 and 2 at ss and
+In the CI run the trim bench kept codes 12 and 12 at tt, 2 and 2 at ss and
 27 and 28 at ff (200 kHz and 50 kHz modes), with the errors given in section
 4. The 20 mismatch samples of the 200 kHz mode all trimmed within 3%, the
-worst at -1.53% (sample 10, 1.62 V, code 12, ext).
+worst at -1.37% (sample 10, 1.62 V, code 13, ext), and kept codes 10 to 13.
 
-The yields (model) are given in the following table, the 200 kHz mode from
-the CI run of commit 67458cd recorded in the CI note, section 1, and the
-50 kHz mode from one run of ``make mismatch50k`` on 2026-12-26 at commit
-67458cd (``signoff run offline/mismatch50k.toml`` and the yield report). Its
-netlists and benches differ from that CI run's only by a comment added to the
-bias block's netlist in the working tree. The run ended SIGNOFF PASS after
-265 s on 8 cores. The error of a sample is its cutoff's error at the supply
-end (or 1.8 V) farthest from the target.
+The yields (model) are given in the following table. The 200 kHz yield with
+the kit's statistics comes from the CI run of commit 039bfbd recorded in the
+CI note, section 1, and the 50 kHz one from one run of ``make mismatch50k`` on
+2026-12-26 on the clean clone of that CI run, after it (``signoff run
+offline/mismatch50k.toml`` and the yield report, SIGNOFF PASS, 5.8 minutes on
+8 cores). The uniform draws come from one run of ``make yield-box`` on the
+same clone after it (``signoff run offline/yield_box.toml`` and the yield
+report, SIGNOFF PASS, 5.0 minutes on 8 cores). The error of a sample is its cutoff's error
+at the supply end (or 1.8 V) farthest from the target, and the sigma is the
+standard deviation of the 200 errors.
 
-============================== ============================= =============================
-Figure                         200 kHz mode                  50 kHz mode
-============================== ============================= =============================
-Samples trimmed within 3 %     200 of 200                    200 of 200
-Most negative error            -1.69 % (sample 28, 1.62 V,   -1.57 % (sample 150, 1.62 V,
-                               code 5)                       code 5)
-Most positive error            +1.47 % (sample 109, 1.98 V,  +1.30 % (sample 71, 1.98 V,
-                               code 5)                       code 8)
-Sigma of the samples' errors   1.05 %                        0.90 %
-Misses                         none                          none
-============================== ============================= =============================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - 200 kHz, kit statistics
+     - 50 kHz, kit statistics
+     - 200 kHz, uniform
+     - 50 kHz, uniform
+   * - Samples trimmed within 3 %
+     - 200 of 200
+     - 200 of 200
+     - 200 of 200
+     - 200 of 200
+   * - Most negative error
+     - -1.63 % (sample 164, 1.62 V, code 9)
+     - -1.45 % (sample 147, 1.62 V, code 13)
+     - -1.71 % (sample 76, 1.62 V, code 5)
+     - -1.59 % (sample 165, 1.62 V, code 8)
+   * - Most positive error
+     - +1.39 % (sample 112, 1.98 V, code 9)
+     - +1.37 % (sample 154, 1.98 V, code 7)
+     - +1.53 % (sample 28, 1.98 V, code 4)
+     - +1.35 % (sample 35, 1.98 V, code 7)
+   * - Sigma of the samples' errors
+     - 1.08 %
+     - 0.91 %
+     - 1.08 %
+     - 0.90 %
+   * - Misses
+     - none
+     - none
+     - none
+     - none
+
+The eight corner samples are the same in both draws. No draw missed in
+either mode with either process draw.
 
 The 20 trim mismatch samples of the 50 kHz mode (10 at tt and 27 C at each
 supply end, the transistor filter trimmed by the tester) from the same run of
-``make mismatch50k`` all trimmed within 3%, the worst at -1.32% (sample 2,
-1.62 V, code 13), against -1.53% in the 200 kHz mode (CI run, ext). Every
-sample kept code 12 or 13.
+``make mismatch50k`` all trimmed within 3%, the worst at +1.15% (sample 2,
+1.98 V, code 12), against -1.37% in the 200 kHz mode (CI run, ext). The
+samples kept codes 11 to 13.
 
 6 Model
 =======
@@ -503,7 +544,7 @@ i(OUTP) = Y21 v(INP) + Y22 v(OUTP),
 
 and gm is the current out of OUTP per volt of differential input. A cell whose
 input or output is crossed enters A and b with the product of its signs. Each
-node adds s C at the code, with C from the capacitor cells, the wire load and,
+node adds s C at the code, with C from the capacitor arrays, the wire load and,
 on v2, the 1 pF load. The cutoff comes from the full H(s) = x2 / x_in, never
 from sqrt(2) gm / C1. The output noise density is the sum over the cells of
 abs(2 (A^-1)[v2, k] gm)^2 S_k(f), with S_k = white (1 + corner / f) the cell's
@@ -521,12 +562,14 @@ instances fed by the bias block, with BW50 set for the mode, inputs driven
 about 0.9 V and outputs held at 0.9 V. Two AC runs at the mode's cutoff give
 the four Y parameters, a DC sweep over the full-scale +-0.15 V gives gm, the
 cubic and the offset, and one .noise run a cell gives the input noise. The
-second deck holds the ten capacitor cells of the biquad, each driven from its
-own source, and an AC run at every code gives the node capacitance per side.
+second deck holds the two capacitor arrays of the biquad, each side's top
+plates driven from a source of their own and the two sides in antiphase, as
+in the filter, and an AC run at every code gives the node capacitance per
+side.
 The parameters at tt, 1.8 V and 27 C, as the model bench printed them in the
-CI run of commit 67458cd (rows model_trim_step and model_trim_step_50k at tt),
+CI run of commit 039bfbd (rows model_trim_step and model_trim_step_50k at tt),
 are given in the following table. Without mismatch the four cells are equal.
-C1 and C2 hold the capacitor cells and the wire load, and C2 the 1 pF load as
+C1 and C2 hold the capacitor arrays and the wire load, and C2 the 1 pF load as
 well. They do not change with the mode.
 
 ========================================= =================== ===================
@@ -541,8 +584,8 @@ cx, INP to OUTP                           40.6 fF             0.7 fF
 g3, cubic of the output current           -8.40 uA/V^3        -2.14 uA/V^3
 Input noise, white                        47.33 nV/rtHz       91.23 nV/rtHz
 Input noise, flicker corner               0.83 kHz            0.22 kHz
-C1 per side, code 0 and code 31           12.07 pF, 20.73 pF  same
-C2 per side, code 0 and code 31           22.25 pF, 39.57 pF  same
+C1 per side, code 0 and code 31           12.14 pF, 20.58 pF  same
+C2 per side, code 0 and code 31           22.30 pF, 39.17 pF  same
 ========================================= =================== ===================
 
 6.3 Agreement with the transistors
@@ -551,11 +594,22 @@ C2 per side, code 0 and code 31           22.25 pF, 39.57 pF  same
 The model bench trims the model at 1.8 V and 27 C with the tester's search in
 the run's mode and compares the model's cutoff at that code with an AC run of
 the transistor filter at the same code, at the run's corner, supply and
-temperature. The results of the CI run of commit 67458cd are given in the
+temperature. The results of the CI run of commit 039bfbd are given in the
 following table.
 
 .. list-table::
    :header-rows: 1
+
+Every point agrees within 0.094% in the 200 kHz mode and 0.046% in the 50 kHz
+mode, against the rows' 3%. The model's largest step between adjacent codes
+(project rows model_trim_step and model_trim_step_50k, at each corner's own
+supply and temperature) is 2.34%, 2.38% and 2.30% at tt, ss and ff in the
+200 kHz mode and 2.34%, 2.38% and 2.31% in the 50 kHz mode.
+
+The model's noise and THD, for reference beside the transistor benches of the
+same CI run, are given in the following table. The transistor benches take the code nearest
+the target at 27 C and the model its own trimmed code, and the model's THD
+comes from the cubic alone.
 
    * - Corner
      - Supply, temperature
@@ -570,216 +624,123 @@ following table.
    * - tt
      - 1.62 V, -20 C
      - 12
-     - 208.03
-     - 207.95
-     - +0.042 %
+     - 207.62
+     - 207.51
+     - +0.050 %
      - 12
-     - 52.724
-     - 52.726
-     - -0.004 %
+     - 52.618
+     - 52.623
+     - -0.010 %
    * - tt
      - 1.98 V, -20 C
      - 12
-     - 210.23
-     - 210.17
-     - +0.030 %
+     - 209.81
+     - 209.76
+     - +0.023 %
      - 12
-     - 53.134
-     - 53.131
-     - +0.005 %
+     - 53.027
+     - 53.026
+     - +0.003 %
    * - tt
      - 1.62 V, 85 C
      - 12
-     - 185.17
-     - 185.01
-     - +0.086 %
+     - 184.81
+     - 184.64
+     - +0.089 %
      - 12
-     - 46.935
-     - 46.931
-     - +0.008 %
-   * - tt
-     - 1.98 V, 85 C
-     - 12
-     - 187.67
-     - 187.54
-     - +0.066 %
-     - 12
-     - 47.398
-     - 47.407
-     - -0.020 %
-   * - ss
-     - 1.62 V, -20 C
-     - 1
-     - 210.59
-     - 210.51
-     - +0.035 %
-     - 2
-     - 52.048
-     - 52.065
-     - -0.034 %
-   * - ss
-     - 1.98 V, -20 C
-     - 1
-     - 212.72
-     - 212.62
-     - +0.047 %
-     - 2
-     - 52.420
-     - 52.442
-     - -0.041 %
-   * - ss
-     - 1.62 V, 85 C
-     - 1
-     - 188.37
-     - 188.24
-     - +0.071 %
-     - 2
-     - 46.636
-     - 46.633
-     - +0.005 %
-   * - ss
-     - 1.98 V, 85 C
-     - 1
-     - 190.78
-     - 190.75
+     - 46.844
+     - 46.836
      - +0.016 %
-     - 2
-     - 47.056
-     - 47.060
+   * - tt
+     - 1.98 V, 85 C
+     - 12
+     - 187.30
+     - 187.16
+     - +0.075 %
+     - 12
+     - 47.305
+     - 47.309
      - -0.007 %
-   * - ff
+   * - ss
      - 1.62 V, -20 C
-     - 27
-     - 208.68
-     - 208.60
-     - +0.036 %
-     - 28
-     - 52.203
-     - 52.216
-     - -0.024 %
-   * - ff
+     - 2
+     - 206.34
+     - 206.23
+     - +0.053 %
+     - 2
+     - 52.197
+     - 52.221
+     - -0.046 %
+   * - ss
      - 1.98 V, -20 C
-     - 27
-     - 211.00
-     - 210.90
-     - +0.046 %
-     - 28
-     - 52.654
-     - 52.657
-     - -0.005 %
-   * - ff
+     - 2
+     - 208.43
+     - 208.40
+     - +0.013 %
+     - 2
+     - 52.570
+     - 52.587
+     - -0.031 %
+   * - ss
      - 1.62 V, 85 C
-     - 27
-     - 184.40
-     - 184.24
-     - +0.087 %
-     - 28
-     - 46.085
-     - 46.079
-     - +0.012 %
-   * - ff
-     - 1.98 V, 85 C
-     - 27
-     - 187.08
-     - 186.94
+     - 2
+     - 184.58
+     - 184.44
      - +0.076 %
+     - 2
+     - 46.771
+     - 46.769
+     - +0.006 %
+   * - ss
+     - 1.98 V, 85 C
+     - 2
+     - 186.93
+     - 186.81
+     - +0.067 %
+     - 2
+     - 47.193
+     - 47.198
+     - -0.011 %
+   * - ff
+     - 1.62 V, -20 C
+     - 27
+     - 209.40
+     - 209.33
+     - +0.033 %
      - 28
-     - 46.589
-     - 46.580
+     - 52.434
+     - 52.441
+     - -0.013 %
+   * - ff
+     - 1.98 V, -20 C
+     - 27
+     - 211.73
+     - 211.61
+     - +0.056 %
+     - 28
+     - 52.886
+     - 52.883
+     - +0.007 %
+   * - ff
+     - 1.62 V, 85 C
+     - 27
+     - 185.04
+     - 184.87
+     - +0.094 %
+     - 28
+     - 46.290
+     - 46.280
      - +0.020 %
-
-Every point agrees within 0.09% in the 200 kHz mode and 0.05% in the 50 kHz
-mode, against the rows' 3%. The model's largest step between adjacent codes
-(project rows model_trim_step and model_trim_step_50k, at each corner's own
-supply and temperature) is 2.32%, 2.35% and 2.29% at tt, ss and ff in the
-200 kHz mode and 2.33%, 2.35% and 2.30% in the 50 kHz mode.
-
-The model's noise and THD, for reference beside the transistor benches of the
-same CI run, are given in the following table. The transistor benches take the code nearest
-the target at 27 C and the model its own trimmed code, and the model's THD
-comes from the cubic alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Supply, temperature
-     - Noise 200 kHz, model / bench (uVrms)
-     - Noise 50 kHz, model / bench (uVrms)
-     - THD 200 kHz, model / bench (dBc)
-     - THD 50 kHz, model / bench (dBc)
-   * - tt
-     - 1.62 V, -20 C
-     - 43.41 / 43.88
-     - 42.22 / 42.15
-     - -62.39 / -62.27
-     - -51.30 / -51.20
-   * - tt
-     - 1.98 V, -20 C
-     - 43.87 / 43.90
-     - 42.52 / 42.02
-     - -63.28 / -63.08
-     - -52.15 / -51.96
-   * - tt
-     - 1.62 V, 85 C
-     - 50.83 / 51.40
-     - 49.37 / 49.31
-     - -62.43 / -61.97
-     - -51.78 / -51.63
-   * - tt
-     - 1.98 V, 85 C
-     - 51.45 / 51.52
-     - 49.76 / 49.21
-     - -63.12 / -62.79
-     - -52.36 / -52.12
-   * - ss
-     - 1.62 V, -20 C
-     - 47.18 / 47.24
-     - 45.31 / 45.22
-     - -65.10 / -64.87
-     - -53.79 / -53.75
-   * - ss
-     - 1.98 V, -20 C
-     - 47.71 / 47.18
-     - 45.67 / 45.53
-     - -66.00 / -65.60
-     - -54.66 / -54.64
-   * - ss
-     - 1.62 V, 85 C
-     - 55.10 / 55.20
-     - 52.86 / 52.79
-     - -65.03 / -64.45
-     - -54.17 / -54.02
-   * - ss
-     - 1.98 V, 85 C
-     - 55.80 / 55.22
-     - 53.30 / 53.18
-     - -65.74 / -65.28
-     - -54.75 / -54.62
-   * - ff
-     - 1.62 V, -20 C
-     - 39.66 / 40.02
-     - 38.38 / 38.61
-     - -59.20 / -58.90
-     - -48.04 / -47.95
-   * - ff
-     - 1.98 V, -20 C
-     - 40.04 / 40.09
-     - 38.62 / 38.55
-     - -60.07 / -59.75
-     - -48.87 / -48.72
-   * - ff
-     - 1.62 V, 85 C
-     - 46.60 / 47.05
-     - 45.01 / 45.30
-     - -59.39 / -58.90
-     - -48.73 / -48.63
    * - ff
      - 1.98 V, 85 C
-     - 47.15 / 47.23
-     - 45.35 / 45.29
-     - -60.07 / -59.69
-     - -49.29 / -49.13
+     - 27
+     - 187.74
+     - 187.60
+     - +0.073 %
+     - 28
+     - 46.796
+     - 46.787
+     - +0.019 %
 
 7 Cutoff over temperature at a trimmed code
 ===========================================
@@ -788,35 +749,35 @@ A trimmed part keeps its code, and the cutoff then moves with temperature,
 mostly through the share of 1 / Gm that the input pair holds. The following
 table gives the cutoff at tt and 1.8 V at the code trimmed at 27 C in each
 mode, as printed by the model bench runs of one run of ``make plots`` on
-2026-12-26 at commit 67458cd, with only a comment added to the bias block's
-netlist in the working tree (transistors from an AC run of the filter with the
-extracted gm_cell, model from block runs of the same cells).
+2026-12-26 on the clean clone of the CI run of commit 039bfbd, after it
+(transistors from an AC run of the filter with the drawn blocks extracted,
+model from block runs of the same netlists).
 
 =========== ============================= =============================
 Temperature 200 kHz mode, code 12         50 kHz mode, code 12
             transistors / model (kHz)     transistors / model (kHz)
 =========== ============================= =============================
--20 C       209.31 / 209.35               52.96 / 52.97
-0 C         205.00 / 205.13               51.90 / 51.90
-27 C        199.31 / 199.36               50.43 / 50.43
-50 C        194.26 / 194.40               49.17 / 49.17
-85 C        186.66 / 186.80               47.24 / 47.23
+-20 C       208.90 / 208.93               52.86 / 52.86
+0 C         204.59 / 204.72               51.80 / 51.79
+27 C        198.89 / 198.96               50.33 / 50.33
+50 C        193.87 / 194.01               49.07 / 49.07
+85 C        186.28 / 186.44               47.14 / 47.14
 =========== ============================= =============================
 
-In the 200 kHz mode the cutoff falls by about 0.216 kHz (0.11%) per degree,
-11.3% of the nominal cutoff over the range, and the model tracks it within
-0.08%. In the 50 kHz mode it falls by about 55 Hz (0.11%) per degree, 11.5% of
+In the 200 kHz mode the cutoff falls by about 0.215 kHz (0.11%) per degree,
+11.4% of the nominal cutoff over the range, and the model tracks it within
+0.09%. In the 50 kHz mode it falls by about 54 Hz (0.11%) per degree, 11.4% of
 the nominal cutoff over the range, and the model tracks it within 0.02%.
 
 8 Typical curves
 ================
 
-The curves below were made by the same run of ``make plots`` on 2026-12-26
-at commit 67458cd, from ``signoff sim`` runs of the extracted gm_cell, at tt,
-1.8 V and 27 C unless the title says otherwise, and each shows both modes.
+The curves below were made by the same run of ``make plots`` on 2026-12-26 at
+commit 039bfbd, from ``signoff sim`` runs of the drawn blocks extracted, at
+tt, 1.8 V and 27 C unless the title says otherwise, and each shows both modes.
 The cutoff against code is shown at each process corner with its own passives
-and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), all at 27 C, and
-its values are listed in cutoff_code.csv. The distortion curve sweeps the
+and supply end (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), all at 27 C, and its
+values are listed in cutoff_code.csv. The distortion curve sweeps the
 differential amplitude of the 10 kHz tone at the code trimmed at 27 C. The
 mode change shows the differential output and the output common mode with a
 100 mV differential input while BW50 rises and falls, with the host's code of
@@ -862,9 +823,9 @@ selects the 50 kHz mode fully (section 4). An open pin is pulled down inside
 the macro and selects the 200 kHz mode once IREF flows, so a host that leaves
 the pin open writes the 200 kHz mode's code.
 
-Offset is not trimmed. The output offset sigma is about 2.5 mV at the typical
-corner and 3.0 mV at the slow corner in either mode (500 samples a point,
-section 4), which a converter with offset calibration removes.
+Offset is not trimmed. The output offset sigma is about 2.6 mV at the typical
+corner and 3.0 to 3.1 mV at the slow corner in either mode (500 samples a
+point, section 4), which a converter with offset calibration removes.
 
 The trim holds at 27 C only. At the temperature ends the trimmed cutoff moves
 by about +5% at -20 C and -6% at 85 C in both modes (section 7), which the
@@ -893,19 +854,6 @@ sources. The output, supply and series switches take two rows above the
 loads. The switch rows carry no dummies, because the switches are not matched
 devices and every extracted dummy adds a device to every bench of the filter.
 Guard rings run around each block.
-
-The figures of the drawing from the gm_cell configuration of the CI run of
-commit 67458cd (CI note, section 1) are listed in the following table.
-
-============================================= =====================================
-Check                                         Result
-============================================= =====================================
-Size                                          45.35 um x 199.52 um, 9048.0 um^2
-DRC, KLayout deck and Magic                   no error
-LVS                                           match, 67 devices and 12 ports
-Extracted wiring capacitance                  1193 fF
-Planted fault, one degeneration half open     caught by LVS
-============================================= =====================================
 
 The capacitors of each integrating node, both sides with their fixed and trim
 units, are one array drawn by layout/cap_array.py from the node's netlist
@@ -939,10 +887,74 @@ holds the diode XP0 in the middle of its four mirror outputs, two on each side,
 with a dummy at each end, and the inverters' PMOS above them. Each block has
 its guard ring (p-tap on VSS, n-tap on VDD).
 
-@@LAYOUT_TABLE@@
+Each block is signed off on its own configuration, with DRC in the kit's
+KLayout deck and in Magic's full rules, LVS, extraction of the wiring
+capacitance and one row on a bench of the extracted block alone. The figures
+of the CI run of commit 039bfbd (CI note, section 1) are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 20 20
+
+   * - Check
+     - gm_cell
+     - bias
+     - cap_v1
+     - cap_v2
+   * - Size
+     - 45.35 um x 199.52 um
+     - 49.06 um x 31.80 um
+     - 187.53 um x 204.88 um
+     - 241.53 um x 273.62 um
+   * - Area
+     - 9048.0 um^2
+     - 1560.4 um^2
+     - 38 420 um^2
+     - 66 089 um^2
+   * - DRC, KLayout deck and Magic
+     - no error
+     - no error
+     - no error
+     - no error
+   * - LVS
+     - match, 67 devices and 12 ports
+     - match, 15 devices and 10 ports
+     - match, 204 devices and 8 ports
+     - match, 388 devices and 8 ports
+   * - Extracted wiring capacitance
+     - 1193 fF
+     - 216 fF
+     - 1988 fF
+     - 4175 fF
+   * - Shorted dummies
+     - 30 (28 MOS, 2 resistors)
+     - 4 MOS
+     - 54 MIM units
+     - 78 MIM units
+   * - Row of the block alone, worst over the corners
+     - CMFB phase margin, one cell, 57.6 deg (at least 55)
+     - current error, 4.03 % (at most 5 %, ss, -20 C, 1.62 V)
+     - linearity, 0.073 LSB (at most 0.1, ff, -20 C, 1.62 V)
+     - linearity, 0.088 LSB (at most 0.1, ff, -20 C, 1.62 V)
+   * - Planted layout fault
+     - one degeneration half open, caught by LVS
+     -
+     - a trim unit in every column dropped onto the VSS track, caught by LVS
+     -
+
+The bias block's row holds every output current within 5% of its nominal
+2.5 uA (IREF of 10 uA) at both supply and both temperature ends, with each output
+loaded by a gm_cell's bias diode. Each array's row holds the largest
+capacitance step between adjacent codes of each side, with the rest of the
+node as a bench capacitor, against the mean step (its DNL). The filter's
+benches take each block's extraction less its shorted dummies
+(layout/simulated.py, run by ``make simulated``). A dummy with every terminal
+on one net carries no current, so this changes no node, and LVS also leaves
+such dummies out.
 
 The pictures below were made by ``make layout-figure`` from the drawings of
-commit @@COMMIT@@.
+commit 4408d64. The commits after it leave the drawings unchanged.
 
 .. image:: gm_cell_layout.png
 

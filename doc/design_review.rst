@@ -198,10 +198,10 @@ The findings are listed in the following table.
      - high
      - Later work, on the macro drawn whole: biquad is drawn as its own cell
        with the eight joins as pins, and the top cell adds only the joins.
-       Until then the cmfb rows run on the schematic biquad with the
-       extracted gm_cell.
+       Until then the cmfb rows run on the hand-written biquad with the
+       extracted gm_cell, bias block and capacitor arrays.
      - the macro drawn whole, not built yet. Until it is, the cmfb rows of
-       both modes run on the schematic biquad with the extracted gm_cell
+       both modes run on the hand-written biquad with the extracted blocks
    * - M3
      - Every row, the model and the yield again in a second mode would about
        double CI's time, and a trim bench at 2.5 kHz with the 200 kHz time
@@ -227,6 +227,19 @@ The findings are listed in the following table.
      - planted fault uncrossed_damping, caught by function_typical; unit
        tests on a square wave, a clipped sine and clean two-tone signals with
        a known ratio in both orders
+   * - E2
+     - The yield drew each sample's process uniformly between the kit's
+       corner files, which is not how the foundry states the spread.
+     - low
+     - Each draw after the eight corner combinations draws the kit's 49
+       process statistics (the vary lines of its global model file) in
+       Python from its seed and writes them as plain values, because the
+       kit's mc section cannot carry one process point a sample (design
+       notes, 3.4). The uniform draw stays as ``make yield-box``, and the
+       datasheet gives both yields with every miss.
+     - row trim_yield in CI (200 of 200 in the run of 039bfbd);
+       ``make mismatch50k`` and ``make yield-box`` (datasheet, section 5);
+       tests/test_trimyield.py
    * - F1
      - A clean-clone CI run took 2790 s on 8 cores and about 338 core-minutes,
        so a 2-core machine would need about three hours against CI's two-hour

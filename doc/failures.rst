@@ -370,6 +370,37 @@ present drawing gives 0.073 LSB (cap_v1) and 0.088 LSB (cap_v2) at their worst
 points (``signoff run`` of each array's configuration, working tree). The first
 drawing's linearity was not measured.
 
+1.22 The model's capacitor deck drove both sides in phase
+----------------------------------------------------------
+
+With the arrays drawn, the model's cutoff moved from within 0.1% of the
+transistor filter's to 0.27 to 0.49% above it (rows model_agreement and
+model_agreement_50k in the CI run of 4408d64). The model's capacitor deck
+drove both top plates of each array from sources of the same phase, so the
+wiring capacitance from one side to the other carried no current. The filter
+drives the two sides in antiphase, where that capacitance counts twice on
+each side. The schematic arrays had none, but the drawn cap_v1 has 14.7 fF
+from TOPP to TOPN and cap_v2 19.2 fF, besides the couplings between
+bottom-plate nets of the two sides. The deck now drives the sides in
+antiphase. In the CI run of 039bfbd the model agrees with the transistors
+within 0.094% in the 200 kHz mode and 0.046% in the 50 kHz mode at every
+corner point, and the model's largest step at ss fell from 2.42% to 2.38%.
+
+1.23 CI's cost with the drawn arrays
+------------------------------------
+
+The first clean-clone run with the arrays and the bias block extracted in
+every bench (commit 4408d64) was green but took 2256 s and 268.6 core-minutes,
+over the cap of 220. The drawn arrays add about 2.7 thousand devices and
+capacitors to every deck, and their 1932 wiring capacitors, 952 of them
+between bottom-plate nets, cost about 15% of every transient by instruction
+count. The machine also ran about 15% slower that day. The shorted dummies of
+the four drawn cells (166 in the cells, 256 device instances in the filter)
+are now left out of the filter's netlists, which changes no node. The next
+clean-clone run, of 039bfbd, took 1845 s and 218.3 core-minutes, under the cap
+but with less room than the spread between runs. The rest is open (CI note,
+sections 1 and 1.1).
+
 2 Checks of the kit
 ===================
 

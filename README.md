@@ -72,7 +72,8 @@ every figure against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list signoff/pending.
 
-Set-up and the full test (unit tests, the layouts built from their scripts, then
+Set-up and the full test (unit tests, the layouts built from their scripts and
+extracted for the filter's benches by `make simulated`, then
 `signoff run` on every configuration in signoff/) are two commands:
 
 ```
@@ -107,54 +108,59 @@ process and mismatch. Both are described in section 6 of the datasheet.
 
 ## 3 Results
 
-The figures below come from the clean-clone run of .ci/run of commit 67458cd
-on 2026-12-26 recorded in the CI note, section 1. In it,
-`signoff run signoff/gm_cell.toml` and `signoff run signoff/mellowpass.toml`
-both ended SIGNOFF PASS, every row was met in both modes and every planted
-fault was caught. The 50 kHz trim mismatch samples and yield come from the
-run of `make mismatch50k` recorded in the datasheet, section 5.
+The figures below come from the clean-clone run of .ci/run of commit 039bfbd
+on 2026-12-26 recorded in the CI note, section 1. In it, `signoff run` of
+gm_cell, bias, cap_v1, cap_v2 and mellowpass all ended SIGNOFF PASS, every row
+was met in both modes and every planted fault was caught. That run took 30.8
+minutes and 218.3 core-minutes, under CI's cap of 220 but over its aim of 30
+minutes and 200 core-minutes (section 4). The 50 kHz trim mismatch samples and
+yield come from the run of `make mismatch50k`, and the yields with the process
+drawn uniformly between the corners from the run of `make yield-box`, both
+recorded in the datasheet, section 5.
 
-Netlist source: every filter bench simulated the drawn gm_cell, extracted with
-its capacitance, with the schematics of bias, trimcap, fixcap1 and fixcap2
-(the sign-off table calls these rows "met on the schematic" for that reason).
-The model rows come from the Python model, whose parameters come from block
-runs of the same netlists. Each figure is the one nearest the limit, first
-over the tt runs (both supply and temperature ends where the row asks for
-them) and then over every corner. The 50 kHz rows are project rows with the
-specification's limits; a limit that follows the filter's own frequency is
-given for each mode, 200 kHz first. The mismatch column gives the worst of the
-fixed-seed samples of the rows with the suffix _mismatch (10 samples at tt and
-27 C at each supply end, every sample held).
+Netlist source: every filter bench simulated gm_cell, the bias block and both
+capacitor arrays as drawn and extracted with their capacitance, and 50 fF for
+each of the four inter-block wires of node v1 and the output, which are not
+drawn yet. Each extracted netlist is Magic's less the block's shorted dummies,
+which changes no node (datasheet, section 10). The model rows come from the
+Python model, whose parameters come from block runs of the same extracted
+netlists. Each figure is the one nearest the limit, first over the tt runs
+(both supply and temperature ends where the row asks for them) and then over
+every corner. The 50 kHz rows are project rows with the specification's
+limits, and a limit that follows the filter's own frequency is given for each
+mode, 200 kHz first. The mismatch column gives the worst of the fixed-seed
+samples of the rows with the suffix _mismatch (10 samples at tt and 27 C at
+each supply end, every sample held).
 
 | Row | Limit | 200 kHz, tt | 200 kHz, any corner | 50 kHz, tt | 50 kHz, any corner | Mismatch, worst sample | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical (rejection at tt, 1.8 V, 27 C) | >= 30 dB | 40.4 dB | 40.4 dB | | | | met |
-| function (rejection, two tones) | >= 30 dB | 39.3 dB | 39.2 dB | 39.3 dB | 39.1 dB | | met |
-| trim_cutoff (error after trim) | -3 to 3 % | -1.08 % | +1.46 % | +1.19 % | +1.19 % | 200 kHz: -1.53 %; 50 kHz: -1.32 % (make mismatch50k) | met |
-| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 254.4 kHz | 205.5 kHz | 64.5 kHz | 52.1 kHz | | met |
-| trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 147.9 kHz | 189.3 kHz | 37.4 kHz | 47.9 kHz | | met |
-| trim_step | <= 2.5 % | 2.36 % | 2.38 % | 2.36 % | 2.39 % | 200 kHz: 2.35 % | met |
-| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.5 uVrms | 55.2 uVrms | 49.3 uVrms | 53.2 uVrms | | met |
-| noise_stretch | <= 80 uVrms | 51.5 uVrms | 55.2 uVrms | 49.3 uVrms | 53.2 uVrms | | met (stretch) |
-| thd (10 kHz, 300 mVpp) | <= -40 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -48.0 dBc | | met |
-| thd_stretch | <= -46 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -48.0 dBc | | met (stretch) |
-| cmfb_pm | >= 55 deg | 62.8 deg | 59.4 deg | 79.9 deg | 78.1 deg | 200 kHz: 62.7 deg | met |
-| cmfb_vocm | 0.85 to 0.95 V | 0.8981 V | 0.8981 V | 0.9032 V | 0.9040 V | 200 kHz: 0.8951 V | met |
-| startup | <= 200 us | 15.5 us | 16.5 us | 36.4 us | 39.7 us | | met |
-| offset (sigma of 50 samples, tt) | <= 4 mV | 2.35 mV | 2.35 mV | 2.54 mV | 2.54 mV | | met |
+| function (rejection, two tones) | >= 30 dB | 39.4 dB | 39.2 dB | 39.4 dB | 39.1 dB | | met |
+| trim_cutoff (error after trim) | -3 to 3 % | -1.29 % | -1.69 % | +0.99 % | +0.99 % | 200 kHz: -1.37 %; 50 kHz: +1.15 % (make mismatch50k) | met |
+| trim_reach_top (code 0 cutoff) | >= 200 kHz, >= 50 kHz | 253.8 kHz | 206.2 kHz | 64.4 kHz | 52.3 kHz | | met |
+| trim_reach_bottom (code 31 cutoff) | <= 200 kHz, <= 50 kHz | 149.4 kHz | 190.8 kHz | 37.8 kHz | 48.3 kHz | | met |
+| trim_step | <= 2.5 % | 2.38 % | 2.42 % | 2.38 % | 2.43 % | 200 kHz: 2.39 % | met |
+| noise (1 kHz to 1 MHz) | <= 120 uVrms | 51.5 uVrms | 55.3 uVrms | 49.3 uVrms | 53.3 uVrms | | met |
+| noise_stretch | <= 80 uVrms | 51.5 uVrms | 55.3 uVrms | 49.3 uVrms | 53.3 uVrms | | met (stretch) |
+| thd (10 kHz, 300 mVpp) | <= -40 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -47.9 dBc | | met |
+| thd_stretch | <= -46 dBc | -62.0 dBc | -58.9 dBc | -51.2 dBc | -47.9 dBc | | met (stretch) |
+| cmfb_pm | >= 55 deg | 62.8 deg | 59.5 deg | 79.9 deg | 78.2 deg | 200 kHz: 62.6 deg | met |
+| cmfb_vocm | 0.85 to 0.95 V | 0.8981 V | 0.8981 V | 0.9032 V | 0.9040 V | 200 kHz: 0.8945 V | met |
+| startup | <= 200 us | 15.5 us | 16.5 us | 36.3 us | 39.6 us | | met |
+| offset (sigma of 50 samples, tt) | <= 4 mV | 2.73 mV | 2.73 mV | 2.60 mV | 2.60 mV | | met |
 | power (tt) | <= 0.5 mW | 0.180 mW | 0.180 mW | 0.127 mW | 0.127 mW | | met |
-| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.086 % | +0.087 % | -0.020 % | -0.041 % | | met |
-| passband_shape (project row) | -0.2 to 0.2 dB | +0.119 dB | +0.138 dB | +0.101 dB | +0.111 dB | 200 kHz: +0.131 dB | met |
+| model_agreement (model against transistors, trimmed code) | -3 to 3 % | +0.089 % | +0.094 % | +0.016 % | -0.046 % | | met |
+| passband_shape (project row) | -0.2 to 0.2 dB | +0.124 dB | +0.141 dB | +0.106 dB | +0.115 dB | 200 kHz: +0.151 dB | met |
 | passband_gain (project row, signed) | 0.95 to 1.05 | 0.972 | 0.970 | 0.972 | 0.970 | | met |
 | cmfb_gain (project row, 1 kHz and 250 Hz) | >= 40 dB | 43.7 dB | 43.4 dB | 45.7 dB | 45.4 dB | | met |
-| cmfb_crossover (project row) | >= 100 kHz, >= 25 kHz | 236.6 kHz | 208.4 kHz | 60.8 kHz | 54.0 kHz | | met |
-| offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 2.66 mV (ss) | | 2.89 mV (ss) | | met |
-| model_trim_step (project row, model) | <= 2.5 % | 2.32 % | 2.35 % | 2.33 % | 2.35 % | | met |
-| trim_yield (project row, 200 draws, model) | >= 99 % | | | | | 200 kHz: 100 %, worst error -1.69 %; 50 kHz: 100 %, worst error -1.57 % (make mismatch50k) | met |
-| mode_change (project row, both edges of BW50, against the part's own final values) | <= 200 us | 0.34 us | 0.84 us | | | | met |
+| cmfb_crossover (project row) | >= 100 kHz, >= 25 kHz | 237.4 kHz | 210.2 kHz | 61.0 kHz | 54.5 kHz | | met |
+| offset_extremes (project row, sigma of 50 at ss and ff) | <= 4 mV | | 3.09 mV (ss) | | 2.96 mV (ss) | | met |
+| model_trim_step (project row, model) | <= 2.5 % | 2.34 % | 2.38 % | 2.34 % | 2.38 % | | met |
+| trim_yield (project row, 200 draws, model) | >= 99 % | | | | | kit statistics, 200 kHz: 100 %, worst error -1.63 %; 50 kHz: 100 %, worst error -1.45 % (make mismatch50k); uniform between the corners: 100 % in both modes, worst errors -1.71 % and -1.59 % (make yield-box) | met |
+| mode_change (project row, both edges of BW50, against the part's own final values) | <= 200 us | 0.31 us | 0.84 us | | | | met |
 | supply_rejection (project row, output common mode, 1 V on VDD at 1 kHz) | >= 30 dB | 47.9 dB | 47.6 dB | 48.4 dB | 48.1 dB | | met |
 | mode_pin_low_drive_50k (project row, BW50 at 1.62 V, VDD 1.98 V, ff, 85 C) | 0.85 to 0.95 V | | | | 0.9025 V | | met |
-| function_pin_open, cutoff_pin_open, power_pin_open (project rows, BW50 open, tt) | >= 30 dB, 194 to 206 kHz, <= 0.5 mW | 40.4 dB, 199.3 kHz, 0.180 mW | | | | | met |
+| function_pin_open, cutoff_pin_open, power_pin_open (project rows, BW50 open, tt) | >= 30 dB, 194 to 206 kHz, <= 0.5 mW | 40.4 dB, 198.9 kHz, 0.180 mW | | | | | met |
 | cell_cmfb_pm (gm_cell configuration) | >= 55 deg | 61.2 deg | 57.6 deg | 79.1 deg | 77.1 deg | | met |
 
 The figures nearest their limits are listed in the following table, with the
@@ -164,86 +170,103 @@ margin taken as the distance from the figure to its limit over the limit.
 |---|---|---|---|---|
 | passband_gain | 50 kHz, any corner (ff, 85 C, 1.62 V) | 0.970 | >= 0.95 | 2.13 % |
 | passband_gain | 200 kHz, any corner (ff, 85 C, 1.62 V) | 0.970 | >= 0.95 | 2.14 % |
-| trim_reach_top | 200 kHz, any corner (ss, 1.62 V) | 205.5 kHz | >= 200 kHz | 2.75 % |
-| trim_reach_bottom | 50 kHz, any corner (ff, 1.98 V) | 47.9 kHz | <= 50 kHz | 4.17 % |
-| trim_reach_top | 50 kHz, any corner (ss, 1.62 V) | 52.1 kHz | >= 50 kHz | 4.18 % |
-| trim_step | 50 kHz, any corner (ss, -20 C, 1.62 V) | 2.39 % | <= 2.5 % | 4.45 % |
+| trim_step | 50 kHz, any corner (ss, -20 C, 1.62 V) | 2.43 % | <= 2.5 % | 2.88 % |
+| trim_step | 200 kHz, any corner (ss, -20 C, 1.98 V) | 2.42 % | <= 2.5 % | 3.03 % |
+| trim_reach_top | 200 kHz, any corner (ss, 1.62 V) | 206.2 kHz | >= 200 kHz | 3.10 % |
+| trim_reach_bottom | 50 kHz, any corner (ff, 1.98 V) | 48.3 kHz | <= 50 kHz | 3.49 % |
 
-The trim yield, 200 of 200 draws against 99 %, is left out of the table: it
-cannot rise further, and its distance from the limit counts the misses that
-the limit allows (two in 200), not how near a figure is to failing. The 50 kHz
-THD sits 4.24 % from its stretch limit (-48.0 dBc against -46 dBc), and every
-other figure of the results table is at least 4.6 % from its limit. The
-project rows passband_shape and passband_gain hold the filter's shape and its
-signed passband gain, which no ratio of the locked rows can see, cmfb_gain and
-cmfb_crossover hold the common-mode loops' gain and bandwidth, mode_change
-holds the settling after a change of mode with a 100 mV differential input
-and the host's code of the new mode written at the same instant,
-supply_rejection holds the output common mode against a ripple on VDD, and
-the pin rows hold the BW50 buffer and its pull-down. A zero mode_change figure
-means that the output never left its bands, which happens at 10 of the 24
-edges of the CI run.
+The trim step and the code-31 reach moved nearer their limits when the
+arrays were drawn, because every off trim unit now carries its own extracted
+bottom-plate wiring, and the fixed parts were cut to 40 and 70 units a side
+to hold the code-0 reach (design notes, 1.21). The trim yield, 200 of 200 draws against 99 %, is
+left out of the table: it cannot rise further, and its distance from the
+limit counts the misses that the limit allows (two in 200), not how near a
+figure is to failing. The 50 kHz THD sits 4.10 % from its stretch limit
+(-47.9 dBc against -46 dBc), and every other figure of the results table is
+at least 4.4 % from its limit. The project rows passband_shape and
+passband_gain hold the filter's shape and its signed passband gain, which no
+ratio of the locked rows can see, cmfb_gain and cmfb_crossover hold the
+common-mode loops' gain and bandwidth, mode_change holds the settling after a
+change of mode with a 100 mV differential input and the host's code of the
+new mode written at the same instant, supply_rejection holds the output
+common mode against a ripple on VDD, and the pin rows hold the BW50 buffer
+and its pull-down. A zero mode_change figure means that the output never left
+its bands, which happens at 10 of the 24 edges of the CI run.
 
-The output offset of 500 mismatch samples at the offset rows' points (at most
-3.06 mV, ss in the 50 kHz mode, against the 3.4 mV that leaves the 50-sample
-rows their margin), from `make offset500`, and the mode change on ten mismatch
-samples at both supply ends (at most 5.03 us), from `make mode-mismatch`, both
-run on 2026-12-26 at commit 67458cd with the extracted gm_cell, are recorded
-in the datasheet, section 4.
+The output offset of 500 mismatch samples at the offset rows' points (at
+most 3.14 mV, ss in the 50 kHz mode, against the 3.4 mV that leaves the
+50-sample rows their margin), from `make offset500`, and the mode change on
+ten mismatch samples at both supply ends (at most 4.89 us), from `make
+mode-mismatch`, both run on 2026-12-26 on the clean clone of the CI run of
+039bfbd, are recorded in the datasheet, section 4.
 
-The physical figures of the drawn gm_cell, from the same run of
-signoff/gm_cell.toml, are listed in the following table.
+The physical figures of the drawn blocks, from the same CI run, are listed
+in the following table.
 
-| Check | Result |
-|---|---|
-| Area | 9048.0 um^2 (45.35 um x 199.52 um) |
-| DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS | match, 67 devices and 12 ports |
-| Extracted wiring capacitance | 1193 fF |
-| Planted layout fault (an open degeneration half) | caught by LVS |
+| Check | gm_cell | bias | cap_v1 | cap_v2 |
+|---|---|---|---|---|
+| Size | 45.35 x 199.52 um | 49.06 x 31.80 um | 187.53 x 204.88 um | 241.53 x 273.62 um |
+| Area | 9048.0 um^2 | 1560.4 um^2 | 38 420 um^2 | 66 089 um^2 |
+| DRC, KLayout deck and Magic full rules | 0 errors | 0 errors | 0 errors | 0 errors |
+| LVS | match, 67 devices, 12 ports | match, 15 devices, 10 ports | match, 204 devices, 8 ports | match, 388 devices, 8 ports |
+| Extracted wiring capacitance | 1193 fF | 216 fF | 1988 fF | 4175 fF |
+| Row of the block alone | cell_cmfb_pm, 57.6 deg (>= 55) | current_error, 4.03 % (<= 5 %) | linearity, 0.073 LSB (<= 0.1) | linearity, 0.088 LSB (<= 0.1) |
+| Planted layout fault | an open degeneration half, caught by LVS | | a trim unit in every column on the VSS track, caught by LVS | |
 
 The planted circuit faults of the same run are listed in the following table
 (design notes, section 4).
 
 | Fault | Slip | Row | Clean | Faulted | Result |
 |---|---|---|---|---|---|
-| fault_circuit | gm1 drives the output node in place of v1 | function_typical | 40.4 dB | 24.9 dB | caught |
-| fault_circuit_model | trim bit 3 one unit short | model_trim_step | 2.35 % | 3.50 % | caught |
+| fault_circuit | gm1 drives the output node in place of v1 | function_typical | 40.4 dB | 25.0 dB | caught |
+| fault_circuit_model | trim bit 3 one unit short a side | model_trim_step | 2.38 % | 3.42 % | caught |
 | uncrossed_damping | gm4's inputs not crossed, the filter latches | function_typical | 40.4 dB | 10.5 dB | caught |
-| damping_cell_mode_swapped | gm4's mode lines swapped, it runs in the other mode | passband_shape | +0.138 dB | +5.87 dB | caught |
+| damping_cell_mode_swapped | gm4's mode lines swapped, it runs in the other mode | passband_shape | +0.141 dB | +5.88 dB | caught |
 
 The stages of each block are listed in the following table.
 
 | Block | Schematic | Layout | DRC | LVS | Extraction | Model |
 |---|---|---|---|---|---|---|
 | gm_cell (ota, cmfb), both modes | done | done | clean | match | capacitance | block runs, both modes |
-| bias (with the BW50 buffer and pull-down) | done | not drawn | | | | block runs |
-| trimcap, fixcap1, fixcap2 | generated | not drawn | | | | block runs |
-| mellowpass | done | not drawn | | | | nodal model, both modes |
+| bias (with the BW50 buffer and pull-down) | done | done | clean | match | capacitance | block runs |
+| cap_v1, cap_v2 | generated | done | clean | match | capacitance | block runs |
+| mellowpass (biquad top cell) | done | not drawn | | | | nodal model, both modes |
 
 The runs at the crossings of the ranges and the headroom of every device, in
 both modes, are recorded in the crossings and headroom note.
 
 ## 4 Open items
 
-Every row of the specification is met in both modes. The list signoff/pending
-holds one item of the project's own: the bias block, the capacitor cells and
-the top cell are not drawn yet, so the macro is signed off with the extracted
-gm_cell and the schematics of the rest, and the common-mode benches run on the
-schematic biquad (design review, finding M2). Drawing the macro whole is the
-next work. With the sizing flow's reproduction check, three clean-clone CI
-runs took 183.2 to 200.3 core-minutes against a budget of 200, so the check
-runs in `make release` and not in CI. CI without it took 24.2 minutes and 173.6 core-minutes (CI note,
-section 1). Design
-failures met so far, with cause and fix, are in the design notes, and the
-findings of the reviews are in the design review, section 2.
+Every row of the specification is met in both modes. Two items are open.
+
+- CI's cost. The clean-clone run of 039bfbd took 30.8 minutes and 218.3
+  core-minutes, under the cap of 220 core-minutes but over the aim of 30
+  minutes and 200 core-minutes, and with little room: runs of one netlist
+  have differed by 9% in core time on this machine. The first run with the
+  blocks drawn (4408d64) took 268.6 core-minutes. Measured on the same day
+  and load, the drawn arrays add about 28% to a transient run, most of it in
+  their 1932 extracted wiring capacitors. Commit f7b6736, which the run of
+  039bfbd holds, leaves the drawn cells' shorted dummies out of the filter's
+  netlists, which changes no node. The CI note, sections 1 and 1.1, gives the
+  measurements and the savings still open.
+- The list signoff/pending holds one item of the project's own: the biquad's
+  top cell is not drawn yet, so the macro is signed off with its four blocks
+  each drawn and extracted alone and 50 fF estimated for each inter-block
+  wire of v1 and the output. The common-mode benches run on the hand-written
+  biquad with the extracted blocks (design review, finding M2). Drawing the
+  macro whole is the next work.
+
+The sizing flow's reproduction check runs in `make release` and not in CI
+(CI note, section 1.2). Design failures met so far, with cause and fix, are
+in the design notes, and the findings of the reviews are in the design
+review, section 2.
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the subcircuits and the capacitor script |
-| layout/ | the gdstk scripts that draw gm_cell, the capacitor arrays and the bias block |
+| layout/ | the gdstk scripts that draw gm_cell, the capacitor arrays and the bias block, and the script that leaves the shorted dummies out of their extracted netlists for the filter's benches |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
 | mellowpass/ | measurement routines, bench post-processing, the trim tester, the model, its block runs and its benches |
 | flow/ | the sizing flow and its report |

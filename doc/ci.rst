@@ -8,19 +8,20 @@ mellowpass CI
 CI runs .ci/run, which installs the Python packages and calls ``make test``:
 the unit tests, the check that the capacitor netlists equal what their script
 writes, the layouts of gm_cell, the two capacitor arrays and the bias block
-built from their scripts, ``signoff run`` on signoff/gm_cell.toml,
-signoff/bias.toml, signoff/cap_v1.toml and signoff/cap_v2.toml, then
-``signoff run signoff/mellowpass.toml`` whole, in both bandwidth modes, and
-the yield report. Every row runs at every corner point that it names, with
-every mismatch sample and all 200 yield draws of the 200 kHz mode. Every
-filter bench and every block run of the model simulates gm_cell, the bias
-block and both arrays extracted (capacitance only). The sizing flow's
-reproduction check runs in ``make release`` (section 5). The 50 kHz mode's
-20 trim mismatch samples and 200 yield draws, the 200 yield draws of each
-mode with the process drawn uniformly between the corners, the 500 offset
-samples of the offset rows' points and the mode change on mismatch samples
-run outside CI, by ``make mismatch50k``, ``make yield-box``,
-``make offset500`` and ``make mode-mismatch`` (datasheet, sections 4 and 5).
+built from their scripts and extracted for the filter's benches (``make
+simulated``), ``signoff run`` on signoff/gm_cell.toml, signoff/bias.toml,
+signoff/cap_v1.toml and signoff/cap_v2.toml, then ``signoff run
+signoff/mellowpass.toml`` whole, in both bandwidth modes, and the yield
+report. Every row runs at every corner point that it names, with every
+mismatch sample and all 200 yield draws of the 200 kHz mode. Every filter
+bench and every block run of the model simulates gm_cell, the bias block and
+both arrays extracted (capacitance only) with their shorted dummies left out.
+The sizing flow's reproduction check runs in ``make release`` (section 5). The
+50 kHz mode's 20 trim mismatch samples and 200 yield draws, the 200 yield
+draws of each mode with the process drawn uniformly between the corners, the
+500 offset samples of the offset rows' points and the mode change on mismatch
+samples run outside CI, by ``make mismatch50k``, ``make yield-box``, ``make
+offset500`` and ``make mode-mismatch`` (datasheet, sections 4 and 5).
 
 The run recorded here is a fresh clone of commit 039bfbd with an empty HOME
 and CI=true, on 2026-12-26, on the 8-core machine (AMD EPYC, 8 cores, 24 GB)

@@ -12,9 +12,7 @@ supply. They are run outside CI by ``make crossings``, which calls
 ``signoff run offline/crossings.toml``. Every filter bench simulates the
 drawn gm_cell, bias block and capacitor arrays, each extracted with its
 capacitance, and the cell_cmfb bench simulates one extracted gm_cell on its
-share of C1. The results of section 2 were taken before the bias block and
-the arrays were drawn, with the schematics of bias, trimcap, fixcap1 and
-fixcap2, and the crossings have not yet been run on the drawn blocks.
+share of C1.
 
 The crossings are listed in the following table.
 
@@ -30,10 +28,10 @@ ss_high_passives   ss      high R, high C 1.98 V 85 C
 2 Results at the crossings
 ==========================
 
-The figures below come from one run of ``make crossings`` on 2026-12-26 at
-commit 67458cd, with the netlists and benches of that commit's CI run, and
-ended SIGNOFF PASS. Each figure is given
-for both modes, the 50 kHz mode with BW50 high and the filter's own
+The figures below come from one run of ``make crossings`` on 2026-12-26 on the
+clean clone of the CI run of commit 039bfbd, after it, with the drawn blocks
+extracted, which ended SIGNOFF PASS in 3.6 minutes on 8 cores. Each figure is
+given for both modes, the 50 kHz mode with BW50 high and the filter's own
 frequencies divided by four. The limits are the specification's, and the
 common-mode gain and crossover limits are the project rows of the filter's
 configuration (for the 50 kHz mode, 40 dB at 250 Hz and 25 kHz). Where a bench
@@ -54,17 +52,17 @@ trimmed part keeps its code.
    * - Rejection, two tones (dB)
      - >= 30
      - 200 kHz
-     - 39.33
-     - 41.44
-     - 41.08
-     - 41.62
+     - 39.28
+     - 41.41
+     - 41.05
+     - 41.59
    * - Rejection, two tones (dB)
      - >= 30
      - 50 kHz
-     - 39.23
-     - 41.08
-     - 40.95
-     - 41.29
+     - 39.18
+     - 41.06
+     - 41.13
+     - 41.27
    * - Signed passband gain
      - 0.95 to 1.05
      - 200 kHz
@@ -82,73 +80,73 @@ trimmed part keeps its code.
    * - Largest code step (%)
      - <= 2.5
      - 200 kHz
-     - 2.28
-     - 2.40
-     - 2.34
+     - 2.27
+     - 2.42
+     - 2.30
      - 2.35
    * - Largest code step (%)
      - <= 2.5
      - 50 kHz
      - 2.32
-     - 2.36
-     - 2.30
-     - 2.35
+     - 2.37
+     - 2.34
+     - 2.40
    * - Passband shape error, worst code (dB)
      - -0.2 to 0.2
      - 200 kHz
-     - +0.136
-     - -0.062
-     - +0.084
-     - +0.085
+     - +0.139
+     - -0.057
+     - +0.088
+     - +0.091
    * - Passband shape error, worst code (dB)
      - -0.2 to 0.2
      - 50 kHz
-     - +0.119
-     - -0.072
-     - -0.053
-     - +0.061
+     - +0.122
+     - -0.068
+     - +0.057
+     - +0.067
    * - Output noise, 1 kHz to 1 MHz (uVrms)
      - <= 120
      - 200 kHz
-     - 40.1
-     - 54.7
-     - 47.0
-     - 55.2
+     - 40.2
+     - 54.8
+     - 47.1
+     - 55.3
    * - Output noise, 1 kHz to 1 MHz (uVrms)
      - <= 120
      - 50 kHz
-     - 38.8
-     - 52.7
-     - 45.3
-     - 53.2
+     - 38.9
+     - 52.8
+     - 45.1
+     - 53.3
    * - THD, 10 kHz, 300 mVpp (dBc)
      - <= -40
      - 200 kHz
      - -58.4
-     - -63.9
+     - -64.0
      - -58.9
      - -65.3
    * - THD, 10 kHz, 300 mVpp (dBc)
      - <= -40
      - 50 kHz
      - -47.4
-     - -54.2
+     - -54.3
      - -48.6
      - -54.6
    * - CMFB phase margin, worst node (deg)
      - >= 55
      - 200 kHz
-     - 61.8
-     - 64.8
-     - 60.0
-     - 65.8
+     - 61.9
+     - 64.7
+     - 60.1
+     - 65.7
    * - CMFB phase margin, worst node (deg)
      - >= 55
      - 50 kHz
      - 79.5
      - 80.8
      - 78.5
-     - 81.3
+     - 81.2
    * - Common mode, worst node (V)
      - 0.85 to 0.95
      - 200 kHz
@@ -174,23 +172,23 @@ trimmed part keeps its code.
      - >= 40
      - 50 kHz
      - 47.2
-     - 44.8
+     - 44.9
      - 45.4
      - 46.8
    * - Common-mode crossover, worst node (kHz)
      - >= 100, >= 25
      - 200 kHz
-     - 317
-     - 214
-     - 270
-     - 216
+     - 315.7
+     - 215.5
+     - 268.8
+     - 217.4
    * - Common-mode crossover, worst node (kHz)
      - >= 100, >= 25
      - 50 kHz
-     - 83
-     - 54
-     - 69
-     - 56
+     - 82.6
+     - 54.9
+     - 68.7
+     - 56.4
    * - Start-up settling (us)
      - <= 200
      - 200 kHz
@@ -201,10 +199,10 @@ trimmed part keeps its code.
    * - Start-up settling (us)
      - <= 200
      - 50 kHz
-     - 32.6
-     - 39.7
-     - 33.1
-     - 38.1
+     - 32.7
+     - 39.6
+     - 33.2
+     - 37.9
    * - CMFB margin of one cell on C1 / 3 (deg)
      - >= 55
      - 200 kHz
@@ -221,10 +219,12 @@ trimmed part keeps its code.
      - 80.6
 
 No figure misses its limit at a crossing. The least margins are the largest
-code step at ff_high_passives (2.40% against 2.5%) and the signed passband
-gain at ff_high_passives and ff_low_supply (0.970 against 0.95) in both modes.
-The 50 kHz common-mode loop gain, 40.2 dB at ff_high_passives in the run of
-2026-12-25, is now 44.8 dB there, because the series switches XK are short
+code step at ff_high_passives in the 200 kHz mode (2.42% against 2.5%) and at
+ss_high_passives in the 50 kHz mode (2.40%), and the signed passband gain at
+ff_low_supply in both modes and at ff_high_passives in the 50 kHz mode (0.970
+against 0.95). The
+50 kHz common-mode loop gain, 40.2 dB at ff_high_passives in the run of
+2026-12-25, is now 44.9 dB there, because the series switches XK are short
 again (design notes, 1.17). The offset and power benches were not run at the
 crossings, because offset is a mismatch figure and power is specified at the
 typical corner alone.

@@ -271,6 +271,6 @@ review, section 2.
 | mellowpass/ | measurement routines, bench post-processing, the trim tester, the model, its block runs and its benches |
 | flow/ | the sizing flow and its report |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| offline/ | configurations of the runs outside CI (headroom, crossings, the 50 kHz mismatch and yield) |
+| offline/ | configurations of the runs outside CI (headroom, crossings, the 50 kHz mismatch and yield, the yields with the process drawn uniformly, the 500 offset samples and the mode change on mismatch samples) |
 | tests/ | unit tests, test inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, CI note, curves |

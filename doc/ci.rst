@@ -275,11 +275,11 @@ same values.csv. They are listed in the following table, with core time from
 the shell's ``times``.
 
 ========== ============================================= ========= ============
-Commit     Change against the commit before               Wall time Core-minutes
+Commit     Change against the commit before              Wall time Core-minutes
 ========== ============================================= ========= ============
-67458cd    the cost changes described below               1654 s    194.0
-64e329d    documents, comments, the plotting script       1541 s    183.2
-f9e9de9    a tidy-up of the flow's writer, the layout     1698 s    200.3
+67458cd    the cost changes described below              1654 s    194.0
+64e329d    documents, comments, the plotting script      1541 s    183.2
+f9e9de9    a tidy-up of the flow's writer, the layout    1698 s    200.3
            script and the flow tests, with the same
            netlists and drawing
 ========== ============================================= ========= ============

@@ -600,17 +600,6 @@ following table.
 .. list-table::
    :header-rows: 1
 
-Every point agrees within 0.094% in the 200 kHz mode and 0.046% in the 50 kHz
-mode, against the rows' 3%. The model's largest step between adjacent codes
-(project rows model_trim_step and model_trim_step_50k, at each corner's own
-supply and temperature) is 2.34%, 2.38% and 2.30% at tt, ss and ff in the
-200 kHz mode and 2.34%, 2.38% and 2.31% in the 50 kHz mode.
-
-The model's noise and THD, for reference beside the transistor benches of the
-same CI run, are given in the following table. The transistor benches take the code nearest
-the target at 27 C and the model its own trimmed code, and the model's THD
-comes from the cubic alone.
-
    * - Corner
      - Supply, temperature
      - 200 kHz code
@@ -742,6 +731,99 @@ comes from the cubic alone.
      - 46.787
      - +0.019 %
 
+Every point agrees within 0.094% in the 200 kHz mode and 0.046% in the 50 kHz
+mode, against the rows' 3%. The model's largest step between adjacent codes
+(project rows model_trim_step and model_trim_step_50k, at each corner's own
+supply and temperature) is 2.34%, 2.38% and 2.30% at tt, ss and ff in the
+200 kHz mode and 2.34%, 2.38% and 2.31% in the 50 kHz mode.
+
+The model's noise and THD, for reference beside the transistor benches of the
+same CI run, are given in the following table. The transistor benches take
+the code nearest the target at 27 C and the model its own trimmed code, and
+the model's THD comes from the cubic alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, temperature
+     - Noise 200 kHz, model / bench (uVrms)
+     - Noise 50 kHz, model / bench (uVrms)
+     - THD 200 kHz, model / bench (dBc)
+     - THD 50 kHz, model / bench (dBc)
+   * - tt
+     - 1.62 V, -20 C
+     - 43.37 / 43.81
+     - 42.18 / 42.11
+     - -62.37 / -62.25
+     - -51.28 / -51.18
+   * - tt
+     - 1.98 V, -20 C
+     - 43.83 / 43.86
+     - 42.48 / 41.99
+     - -63.26 / -63.06
+     - -52.13 / -51.95
+   * - tt
+     - 1.62 V, 85 C
+     - 50.78 / 51.33
+     - 49.32 / 49.26
+     - -62.41 / -61.96
+     - -51.77 / -51.62
+   * - tt
+     - 1.98 V, 85 C
+     - 51.41 / 51.47
+     - 49.72 / 49.17
+     - -63.10 / -62.78
+     - -52.34 / -52.11
+   * - ss
+     - 1.62 V, -20 C
+     - 46.72 / 47.32
+     - 45.39 / 45.30
+     - -64.93 / -64.90
+     - -53.81 / -53.76
+   * - ss
+     - 1.98 V, -20 C
+     - 47.25 / 47.26
+     - 45.75 / 45.61
+     - -65.84 / -65.62
+     - -54.67 / -54.65
+   * - ss
+     - 1.62 V, 85 C
+     - 54.56 / 55.29
+     - 52.95 / 52.88
+     - -64.87 / -64.48
+     - -54.18 / -54.03
+   * - ss
+     - 1.98 V, 85 C
+     - 55.25 / 55.30
+     - 53.39 / 53.27
+     - -65.57 / -65.31
+     - -54.76 / -54.63
+   * - ff
+     - 1.62 V, -20 C
+     - 39.73 / 40.08
+     - 38.47 / 38.42
+     - -59.23 / -58.92
+     - -48.06 / -47.89
+   * - ff
+     - 1.98 V, -20 C
+     - 40.11 / 40.17
+     - 38.71 / 38.64
+     - -60.10 / -59.77
+     - -48.89 / -48.75
+   * - ff
+     - 1.62 V, 85 C
+     - 46.68 / 47.11
+     - 45.11 / 45.08
+     - -59.41 / -58.93
+     - -48.75 / -48.59
+   * - ff
+     - 1.98 V, 85 C
+     - 47.24 / 47.32
+     - 45.46 / 45.39
+     - -60.09 / -59.72
+     - -49.30 / -49.15
+
 7 Cutoff over temperature at a trimmed code
 ===========================================
 
@@ -869,15 +951,15 @@ alike. Bit 0 of cap_v1 has one unit a side and sits next to the centre.
 
 Every trim unit has its own bottom-plate track in met2 under its column, cut
 at the unit, and its own 1 um NMOS switch at the foot of the column. The
-switches form one row under the array inside a p-tap guard ring, with the
-gate lines TRIM0 to TRIM4 running along the row. The fixed and dummy units'
-bottom plates join a met1 VSS track in each column, which runs down to the VSS
-strap along the top of the switch ring. Since the two units
-of a pair sit at mirrored rows, every bit carries the same track length a
-unit, so the carries at codes 8 and 16 step like every other code (design
-notes, 1.21). The top plates are joined by a met4 strip over each column, and
-every strip crosses the two met3 buses TOPP and TOPN at the array's top edge
-and drops onto its own side's bus, so both sides see the same wiring.
+switches form one row under the array inside a p-tap guard ring, with the gate
+lines TRIM0 to TRIM4 running along the row. The fixed and dummy units' bottom
+plates join a met1 VSS track in each column, which runs down to the VSS strap
+along the top of the switch ring. Since the two units of a pair sit at
+mirrored rows, every bit carries the same track length a unit, so the carries
+at codes 8 and 16 step like every other code (design notes, 1.21). The top
+plates are joined by a met4 strip over each column, and every strip crosses
+the two met3 buses TOPP and TOPN at the array's top edge and drops onto its
+own side's bus, so both sides see the same wiring.
 
 The bias block is drawn by layout/bias.py from its netlist. The NMOS block
 holds the four reference diode units and the turn-around unit XN5 in one row,

@@ -250,7 +250,7 @@ own starting point and tolerances, because tighter tolerances would also
 slow every time step.
 
 1.17 Common mode of the 50 kHz mode following the supply
--------------------------------------------------------
+--------------------------------------------------------
 
 The supply bench (a 1 V AC ripple on VDD alone, every other pin on its own
 source, ``signoff sim`` on 2026-12-26, extracted gm_cell) read the output

@@ -52,7 +52,18 @@ Every figure of the corner rows of 039bfbd's values.csv is within 0.013% of
 because each device draws its mismatch in netlist order and the dummies no
 longer draw, and the model rows moved with the model's change.
 
-The core time of each bench of these two runs and of the run of commit
+A second clean-clone run of the same netlists, of commit 0496bec, which
+changes only documents and the plotting script's titles, was started on the
+same machine about an hour later with nothing else running. It was green
+with the same verdicts and a values.csv equal to 039bfbd's line for line,
+and took 1562 s (26.0 minutes) and 183.9 core-minutes (175.0 minutes of user
+time and 8.9 of system time), inside the aims, or about 92 minutes on 2 cores
+by the same estimate. Its benches ran at about the
+speed of the 67458cd run's (trim 63.9 s a run against 65.3 s), and 16% faster
+than the same netlists an hour before. The machine's speed from one run to
+the next thus moves CI's cost by more than the drawn blocks do.
+
+The core time of each bench of these runs and of the run of commit
 67458cd, the last clean-clone run whose benches took the schematics of the
 bias block and the capacitors, is listed in the following table, from
 ``python3 doc/bench_times.py`` on the output folder of each run. The four
@@ -63,126 +74,143 @@ all) check the project's netlists of the cells against their schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 14 14 14 8 30
+   :widths: 10 10 13 13 13 13 8 20
 
    * - Bench
      - Runs
      - 67458cd, core-s (s a run)
      - 4408d64, core-s (s a run)
      - 039bfbd, core-s (s a run)
-     - 039bfbd over 67458cd, a run
+     - 0496bec, core-s (s a run)
+     - 0496bec over 67458cd, a run
      - What a run is
    * - trim
      - 32
      - 2090 (65.3)
      - 3312 (103.5)
      - 2633 (82.3)
-     - 1.26
+     - 2046 (63.9)
+     - 0.98
      - seven ngspice runs: the reference tone, five or six target tones, one AC run
    * - function
      - 28
      - 2061 (73.6)
      - 2977 (106.3)
      - 2382 (85.1)
-     - 1.16
+     - 2015 (72.0)
+     - 0.98
      - the code search, then 160 us of two tones at a 20 ns step
    * - codes
      - 68
      - 1210 (17.8)
      - 1625 (23.9)
      - 1370 (20.1)
-     - 1.13
+     - 1236 (18.2)
+     - 1.02
      - 32 AC runs
    * - offset
      - 600
      - 1221 (2.0)
      - 1573 (2.6)
      - 1241 (2.1)
-     - 1.05
+     - 1131 (1.9)
+     - 0.95
      - one operating point
    * - yield
      - 200
      - 950 (4.7)
      - 1404 (7.0)
      - 1238 (6.2)
-     - 1.32
+     - 1055 (5.3)
+     - 1.13
      - two block decks, the cells' and the arrays'
    * - thd
      - 24
      - 961 (40.0)
      - 1477 (61.6)
      - 1093 (45.5)
-     - 1.14
+     - 938 (39.1)
+     - 0.98
      - the code search, then 550 us of the tone at a 100 ns step
    * - cmfb
      - 44
      - 605 (13.8)
      - 931 (21.2)
      - 799 (18.2)
-     - 1.32
+     - 628 (14.3)
+     - 1.04
      - loop gain, AC
    * - mode
      - 12
      - 643 (53.6)
      - 782 (65.2)
      - 649 (54.1)
-     - 1.01
+     - 566 (47.2)
+     - 0.88
      - two code searches, then 450 us at a 100 ns step
    * - startup
      - 24
      - 400 (16.7)
      - 737 (30.7)
      - 535 (22.3)
-     - 1.34
+     - 419 (17.4)
+     - 1.04
      - 220 us at a 100 ns step
    * - model
      - 33
      - 543 (16.5)
      - 639 (19.4)
      - 530 (16.1)
-     - 0.98
+     - 440 (13.3)
+     - 0.81
      - block decks and one AC run of the filter
    * - faults
      - 4
      - 356 (89.0)
      - 462 (115.6)
      - 407 (101.9)
-     - 1.14
+     - 347 (86.8)
+     - 0.98
      - one bench run on a patched copy
    * - noise
      - 24
      - 160 (6.7)
      - 187 (7.8)
      - 169 (7.0)
-     - 1.04
+     - 151 (6.3)
+     - 0.94
      - the code search and one noise run
    * - supply
      - 25
      - 64 (2.6)
      - 80 (3.2)
      - 71 (2.8)
-     - 1.08
+     - 58 (2.3)
+     - 0.88
      - an operating point and one AC point
    * - power
      - 3
      - 22 (7.2)
      - 31 (10.2)
      - 27 (9.0)
-     - 1.25
+     - 18 (6.1)
+     - 0.85
      - an operating point
    * - cells
-     - 5, 20, 20
+     - 5, 20, 20, 20
      - 9 (1.8)
      - 22 (1.1)
      - 24 (1.2)
+     - 19 (0.9)
      -
      - the sign-off command's cell netlists, now of four cells
    * - total
-     - 1126, 1141, 1161
+     - 1126, 1141, 1161, 1161
      - 11295
      - 16239
      - 13172
-     - 1.17
+     - 11069
+     - 0.98
      -
 
 Three causes add up in the ratios: the drawn blocks, the dummies left out,
@@ -226,17 +254,17 @@ The dummies' share of the 19% between the runs of 4408d64 and 039bfbd was
 not parted from the machine's speed in each run. By instruction count, the
 startup deck of 039bfbd's netlists needs 8% less set-up and 5% more
 transient than that of c2d5755, whose extracted gm_cell kept its dummies,
-while the run of 039bfbd took 17% more core time than that of 67458cd. The
-rest is the machine's speed on each day. The bias block's share was not
+while the run of 039bfbd took 17% more core time than that of 67458cd and
+the run of 0496bec 2% less. The rest is the machine's speed from run to run. The bias block's share was not
 measured on its own. Its 19 devices and 51 capacitors are under 3% of what
 the arrays add.
 
 1.1 What is not yet done about the cost
 ---------------------------------------
 
-The run of 039bfbd is 1.7 core-minutes under the cap, which is less than
-the spread between runs of one netlist. The following savings were measured
-or estimated and not yet made.
+The two runs of the final netlists took 218.3 and 183.9 core-minutes. The
+first is 1.7 core-minutes under the cap, so on a slow day the cap may not
+hold. The following savings were measured or estimated and not yet made.
 
 - The arrays' coupling capacitors, 952 of them between bottom-plate nets, are
   the largest part of what the drawn blocks add. Drawing the bottom-plate

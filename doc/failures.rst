@@ -398,8 +398,9 @@ count. The machine also ran about 15% slower that day. The shorted dummies of
 the four drawn cells (166 in the cells, 256 device instances in the filter)
 are now left out of the filter's netlists, which changes no node. The next
 clean-clone run, of 039bfbd, took 1845 s and 218.3 core-minutes, under the cap
-but with less room than the spread between runs. The rest is open (CI note,
-sections 1 and 1.1).
+but with little room, and a run of the same netlists an hour later (0496bec)
+took 1562 s and 183.9 core-minutes. The savings still open are in the CI
+note, sections 1 and 1.1.
 
 2 Checks of the kit
 ===================

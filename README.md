@@ -113,10 +113,12 @@ on 2026-12-26 recorded in the CI note, section 1. In it, `signoff run` of
 gm_cell, bias, cap_v1, cap_v2 and mellowpass all ended SIGNOFF PASS, every row
 was met in both modes and every planted fault was caught. That run took 30.8
 minutes and 218.3 core-minutes, under CI's cap of 220 but over its aim of 30
-minutes and 200 core-minutes (section 4). The 50 kHz trim mismatch samples and
-yield come from the run of `make mismatch50k`, and the yields with the process
-drawn uniformly between the corners from the run of `make yield-box`, both
-recorded in the datasheet, section 5.
+minutes and 200 core-minutes, and a second run of the same netlists (0496bec)
+took 26.0 minutes and 183.9 core-minutes with the same figures (section 4).
+The 50 kHz trim mismatch samples and yield come from the run of `make
+mismatch50k`, and the yields with the process drawn uniformly between the
+corners from the run of `make yield-box`, both recorded in the datasheet,
+section 5.
 
 Netlist source: every filter bench simulated gm_cell, the bias block and both
 capacitor arrays as drawn and extracted with their capacitance, and 50 fF for
@@ -241,8 +243,10 @@ Every row of the specification is met in both modes. Two items are open.
 
 - CI's cost. The clean-clone run of 039bfbd took 30.8 minutes and 218.3
   core-minutes, under the cap of 220 core-minutes but over the aim of 30
-  minutes and 200 core-minutes, and with little room: runs of one netlist
-  have differed by 9% in core time on this machine. The first run with the
+  minutes and 200 core-minutes. A second run of the same netlists (0496bec),
+  an hour later on the same machine, took 26.0 minutes and 183.9
+  core-minutes, inside the aims, so the machine's speed from run to run
+  moves the cost by more than the room left under the cap. The first run with the
   blocks drawn (4408d64) took 268.6 core-minutes. Measured on the same day
   and load, the drawn arrays add about 28% to a transient run, most of it in
   their 1932 extracted wiring capacitors. Commit f7b6736, which the run of

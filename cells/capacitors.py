@@ -75,8 +75,8 @@ def array(name, fixed, trim_arrays):
             units = trim_arrays * 2 ** bit
             lines.append(rule(f"side {side}, bit {bit}, {units} unit{'s' * (units > 1)}"))
             for unit in range(units):
-                name = f"{side}{bit}_{unit}"
-                lines += [mim(name, top, f"B{name}"), switch(name, f"B{name}", f"TRIM{bit}")]
+                label = f"{side}{bit}_{unit}"
+                lines += [mim(label, top, f"B{label}"), switch(label, f"B{label}", f"TRIM{bit}")]
             lines.append("")
     lines += [f".ends {name}", ""]
     return lines

@@ -38,10 +38,16 @@ HALVES = (("XR1", "SP", "XW1"), ("XR2", "SN", "XW2"))
 def statements(path):
     """The netlist's lines with their continuations joined, comments and blank
     lines left out."""
+    return joined(path.read_text())
+
+
+def joined(text):
+    """SPICE text as lines with their continuations joined, comments and blank
+    lines left out."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1] += " " + line[1:].strip()
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
     return lines

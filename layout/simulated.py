@@ -12,18 +12,8 @@ its subcircuit's expansion and a model evaluation at every Newton iteration."""
 import sys
 from pathlib import Path
 
-KIT = "sky130_fd_pr__"
-
-
-def statements(text):
-    """Lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gm_cell import KIT, joined
 
 
 def shorted(line):
@@ -38,9 +28,10 @@ def shorted(line):
 
 
 def strip(text):
-    """The netlist without its shorted devices, and how many were left out."""
+    """The netlist without its comments and shorted devices, and how many
+    devices were left out."""
     kept, dropped = [], 0
-    for line in statements(text):
+    for line in joined(text):
         if shorted(line):
             dropped += 1
         else:

@@ -6,12 +6,11 @@
 bench. Reads the files the deck wrote in $SIGNOFF_DIR and prints `name = value`."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from mellowpass.post import run_folder
 from mellowpass.spicedata import SpiceDataError, read_figures, read_wrdata
 
 CODES = 32
@@ -21,13 +20,6 @@ SIDES = {"p": "i(vp)", "n": "i(vn)"}
 
 class ArrayError(ValueError):
     pass
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR is not set")
-    return Path(folder)
 
 
 def node_capacitance(path):

@@ -6,11 +6,11 @@
 deck. Reads bias.txt in $SIGNOFF_DIR and prints `name = value`."""
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 
+from mellowpass.post import run_folder
 from mellowpass.spicedata import SpiceDataError, read_wrdata
 
 OUTPUTS = 4
@@ -56,10 +56,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR is not set")
-    for name, value in figures(folder).items():
+    for name, value in figures(run_folder()).items():
         if not math.isfinite(value):
             raise SpiceDataError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")

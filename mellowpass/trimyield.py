@@ -151,11 +151,6 @@ def parameter_lines(values):
     return "".join(f".param {name} = {{{value:.9g}}} + 0*agauss(0,1,1)\n" for name, value in values.items())
 
 
-def process_lines(folder, position):
-    """.param lines that place each family at its drawn position."""
-    return parameter_lines(box_values(folder, position))
-
-
 # ---- kit draws -------------------------------------------------------------------
 
 def kit_statistics(folder):

@@ -126,7 +126,7 @@ def test_seed_zero_is_refused():
 # ---- box lines -------------------------------------------------------------------
 
 def test_slow_end_takes_the_slow_files_offsets(kit):
-    lines = values(trimyield.process_lines(kit, {"fet": 1.0, "res": 1.0, "cap": 1.0}))
+    lines = values(trimyield.parameter_lines(trimyield.box_values(kit, {"fet": 1.0, "res": 1.0, "cap": 1.0})))
     assert len(lines) == 12
     assert lines["sw_vth0_sky130_fd_pr__nfet_01v8"] == pytest.approx(0.015)
     assert lines["sw_u0_sky130_fd_pr__nfet_01v8"] == pytest.approx(0.98)
@@ -135,7 +135,7 @@ def test_slow_end_takes_the_slow_files_offsets(kit):
 
 
 def test_fast_side_scales_the_fast_files_offsets(kit):
-    lines = values(trimyield.process_lines(kit, {"fet": -0.5, "res": -0.25, "cap": 0.0}))
+    lines = values(trimyield.parameter_lines(trimyield.box_values(kit, {"fet": -0.5, "res": -0.25, "cap": 0.0})))
     assert lines["sw_vth0_sky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(0.045)
     assert lines["sw_u0_sky130_fd_pr__nfet_01v8"] == pytest.approx(1.015)
     assert lines["sw_sky130_fd_pr__res_high_po_rs"] == pytest.approx(313.0)
@@ -144,13 +144,13 @@ def test_fast_side_scales_the_fast_files_offsets(kit):
 
 def test_position_beyond_a_corner_is_refused(kit):
     with pytest.raises(trimyield.YieldError):
-        trimyield.process_lines(kit, {"fet": 1.2, "res": 0.0, "cap": 0.0})
+        trimyield.box_values(kit, {"fet": 1.2, "res": 0.0, "cap": 0.0})
 
 
 def test_unread_parameter_line_is_refused(kit):
     (kit / "parameters_res_high.spice").write_text(".param sw_rs_demo = 370\n")
     with pytest.raises(trimyield.YieldError):
-        trimyield.process_lines(kit, {"fet": 0.0, "res": 0.5, "cap": 0.0})
+        trimyield.box_values(kit, {"fet": 0.0, "res": 0.5, "cap": 0.0})
 
 
 def test_kit_folder_is_taken_from_the_header(tmp_path):
@@ -494,7 +494,7 @@ def test_yield_sample_at_a_box_point_prints_its_positions(runs, monkeypatch, cap
     assert printed_position == pytest.approx(list(position.values()), abs=1e-4)
     expected = trimyield.process_figures(kit, trimyield.box_values(kit, position))
     assert [found[figure] for figure in trimyield.FIGURES] == pytest.approx(list(expected.values()), rel=1e-5)
-    assert runs.processes == [trimyield.process_lines(kit, position)]
+    assert runs.processes == [trimyield.parameter_lines(trimyield.box_values(kit, position))]
 
 
 def test_yield_sample_drawn_from_the_kit_prints_its_figures(runs, monkeypatch, capsys, kit):

@@ -63,6 +63,17 @@ speed of the 67458cd run's (trim 63.9 s a run against 65.3 s), and 16% faster
 than the same netlists an hour before. The machine's speed from one run to
 the next thus moves CI's cost by more than the drawn blocks do.
 
+The last clean-clone run, of commit 1fdcb15 (the review's mend of the
+capacitor netlists' .ends names and of three helpers, with no change in
+behaviour), was started about half an hour after that of 0496bec on the same
+machine with nothing else running. It was green, with the same verdicts and a
+values.csv equal to 039bfbd's line for line, but took 1890 s (31.5 minutes)
+and 225.3 core-minutes (215.4 minutes of user time and 9.9 of system time),
+over the cap of 220 and over the aims. Three runs of the same netlists thus
+took 218.3, 183.9 and 225.3 core-minutes, so CI does not hold the cap
+reliably on this machine, and on 2 cores the last run would take about 113
+minutes by the estimate above, near CI's two hours.
+
 The core time of each bench of these runs and of the run of commit
 67458cd, the last clean-clone run whose benches took the schematics of the
 bias block and the capacitors, is listed in the following table, from
@@ -262,9 +273,9 @@ the arrays add.
 1.1 What is not yet done about the cost
 ---------------------------------------
 
-The two runs of the final netlists took 218.3 and 183.9 core-minutes. The
-first is 1.7 core-minutes under the cap, so on a slow day the cap may not
-hold. The following savings were measured or estimated and not yet made.
+The three runs of the final netlists took 218.3, 183.9 and 225.3
+core-minutes, and the last is over the cap, so the cap does not hold
+reliably. The following savings were measured or estimated and not yet made.
 
 - The arrays' coupling capacitors, 952 of them between bottom-plate nets, are
   the largest part of what the drawn blocks add. Drawing the bottom-plate

@@ -245,8 +245,9 @@ Every row of the specification is met in both modes. Two items are open.
   core-minutes, under the cap of 220 core-minutes but over the aim of 30
   minutes and 200 core-minutes. A second run of the same netlists (0496bec),
   an hour later on the same machine, took 26.0 minutes and 183.9
-  core-minutes, inside the aims, so the machine's speed from run to run
-  moves the cost by more than the room left under the cap. The first run with the
+  core-minutes, inside the aims. The last run (1fdcb15, the same netlists)
+  took 31.5 minutes and 225.3 core-minutes, over the cap, so CI does not
+  hold the cap reliably on this machine. The first run with the
   blocks drawn (4408d64) took 268.6 core-minutes. Measured on the same day
   and load, the drawn arrays add about 28% to a transient run, most of it in
   their 1932 extracted wiring capacitors. Commit f7b6736, which the run of
